@@ -1,0 +1,7 @@
+//! Typed layout primitives for IHP SG13G2 that write SPICE, GDS and LEF from one description.
+
+pub mod device;
+pub mod geom;
+pub mod layout;
+pub mod netlist;
+pub mod tech;

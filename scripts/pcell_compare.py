@@ -1,0 +1,313 @@
+# Compares our device cells with SG13_dev PCell drawings, layer by layer (klayout -zz).
+
+import io
+import os
+import re
+import sys
+import traceback
+from collections import Counter
+from decimal import Decimal
+
+import pya
+
+LIBRARY = "SG13_dev"
+HEADER = "gds\tcell\tpcell\tparams"
+DBU = 0.001
+GDS_MAGIC = b"\x00\x06\x00\x02"
+
+LENGTH = "length"
+COUNT = "count"
+PCELL_PARAMETERS = {
+    "nmosHV": {"w": LENGTH, "l": LENGTH, "ng": COUNT},
+    "pmosHV": {"w": LENGTH, "l": LENGTH, "ng": COUNT},
+    "cmim": {"w": LENGTH, "l": LENGTH},
+}
+
+# Bounds keep a typo from asking the PCell for a device that takes minutes to draw.
+MAX_LENGTH_NM = 1000000
+MAX_COUNT = 1000
+
+LENGTH_PATTERN = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([un])")
+COUNT_PATTERN = re.compile(r"[1-9]\d*")
+ASSIGNMENT_PATTERN = re.compile(r"(\w+)=(\S+)")
+
+
+class RowError(Exception):
+    pass
+
+
+def say(text):
+    print(text)
+    sys.stdout.flush()
+
+
+# Library loading
+
+def kit_python_folders():
+    folders = [entry for entry in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if entry]
+    pdk_root = os.environ.get("PDK_ROOT")
+    if pdk_root:
+        folders.append(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout"))
+    return [os.path.join(folder, "python") for folder in folders]
+
+
+def load_library():
+    """Returns the SG13_dev library, importing the kit package if the autorun did not."""
+    library = pya.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+
+    for python_folder in kit_python_folders():
+        if os.path.isdir(os.path.join(python_folder, "sg13g2_pycell_lib")):
+            sys.path.append(python_folder)
+            sys.path.append(os.path.join(python_folder, "pycell4klayout-api", "source", "python"))
+            import sg13g2_pycell_lib  # noqa: F401
+            break
+
+    library = pya.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise RowError(f"library {LIBRARY} is not registered "
+                       "(set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
+    return library
+
+
+# List and parameters
+
+def read_list(path):
+    if not os.path.isfile(path):
+        raise RowError(f"list {path} not found")
+    with open(path, encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise RowError(f"list {path} is empty")
+    if lines[0] != HEADER:
+        raise RowError(f"bad header {lines[0]!r} in {path}, expected {HEADER!r}")
+    rows = [(number, line) for number, line in enumerate(lines[1:], start=2)]
+    if not rows:
+        raise RowError(f"list {path} has no rows")
+    return rows
+
+
+def length_value(name, text):
+    match = LENGTH_PATTERN.fullmatch(text)
+    if not match:
+        raise RowError(f"bad value {name}={text} (expected a length such as 2u or 500n)")
+    nanometres = Decimal(match.group(1)) * (1000 if match.group(2) == "u" else 1)
+    if nanometres != nanometres.to_integral_value():
+        raise RowError(f"bad value {name}={text} (off the 1 nm grid)")
+    if not 0 < nanometres <= MAX_LENGTH_NM:
+        raise RowError(f"bad value {name}={text} (out of range)")
+    microns = (nanometres / 1000).normalize()
+    return format(microns, "f") + "u"
+
+
+def count_value(name, text):
+    if not COUNT_PATTERN.fullmatch(text) or int(text) > MAX_COUNT:
+        raise RowError(f"bad value {name}={text} (expected a count from 1 to {MAX_COUNT})")
+    return text
+
+
+def parse_parameters(pcell, field, declared):
+    """Returns the PCell parameters in the kit's own string form (2u, 0.5u, 8)."""
+    allowed = PCELL_PARAMETERS[pcell]
+    parameters = {}
+    if field == "":
+        return parameters
+
+    for item in field.split(","):
+        match = ASSIGNMENT_PATTERN.fullmatch(item)
+        if not match:
+            raise RowError(f"bad parameter {item!r} (expected name=value)")
+        name, text = match.groups()
+        if name not in allowed or name not in declared:
+            raise RowError(f"unknown parameter {name} for {pcell} (known: {', '.join(allowed)})")
+        if name in parameters:
+            raise RowError(f"parameter {name} given twice")
+        if allowed[name] == LENGTH:
+            parameters[name] = length_value(name, text)
+        else:
+            parameters[name] = count_value(name, text)
+    return parameters
+
+
+# Layouts
+
+def read_our_cell(path, cell_name):
+    if not os.path.isfile(path):
+        raise RowError(f"GDS {path} not found")
+    with open(path, "rb") as handle:
+        if handle.read(4) != GDS_MAGIC:
+            raise RowError(f"GDS {path} is not a GDS file")
+
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RowError(f"GDS {path} cannot be read: {error}")
+    if abs(layout.dbu - DBU) > 1e-9:
+        raise RowError(f"GDS {path} has a database unit of {layout.dbu} um, expected {DBU}")
+
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RowError(f"no cell {cell_name} in {path}")
+    return layout, cell
+
+
+def draw_pcell(library, pcell, parameters):
+    # The kit catches its own exceptions and prints them, so we capture that
+    # output and treat any of it as a failed drawing.
+    layout = pya.Layout()
+    layout.dbu = DBU
+    saved = sys.stdout
+    sys.stdout = captured = io.StringIO()
+    try:
+        cell = layout.create_cell(pcell, library.name(), parameters)
+    finally:
+        sys.stdout = saved
+
+    output = re.sub(r"\x1b\[[0-9;]*m", "", captured.getvalue()).strip()
+    if output:
+        for line in output.splitlines():
+            say(f"  pcell: {line}")
+        raise RowError(f"PCell {pcell} printed output while drawing")
+    if cell is None:
+        raise RowError(f"PCell {pcell} could not be placed")
+    return layout, cell
+
+
+def flat_content(layout, cell):
+    """Returns {(layer, datatype): Region} and a Counter of flattened texts."""
+    regions = {}
+    texts = Counter()
+    for layer_index in layout.layer_indexes():
+        info = layout.get_info(layer_index)
+        key = (info.layer, info.datatype)
+        iterator = cell.begin_shapes_rec(layer_index)
+        region = regions.get(key, pya.Region())
+        found = False
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                text = shape.text.transformed(iterator.trans())
+                texts[(text.string, key, text.x, text.y)] += 1
+            elif shape.is_box() or shape.is_polygon() or shape.is_path():
+                region.insert(shape.polygon.transformed(iterator.trans()))
+            found = True
+            iterator.next()
+        if found:
+            regions[key] = region
+    return regions, texts
+
+
+# Comparison
+
+def layer_name(key):
+    return f"{key[0]}/{key[1]}"
+
+
+def micron_area(area):
+    return area * DBU * DBU
+
+
+def compare(cell_name, ours, drawn):
+    our_regions, our_texts = ours
+    pcell_regions, pcell_texts = drawn
+    reasons = []
+
+    for key in sorted(set(our_regions) | set(pcell_regions)):
+        our = our_regions.get(key, pya.Region())
+        pcell = pcell_regions.get(key, pya.Region())
+        xor = (our ^ pcell).area()
+        say(f"{cell_name}  {layer_name(key)}  our {micron_area(our.merged().area()):.6f}"
+            f"  pcell {micron_area(pcell.merged().area()):.6f}  xor {micron_area(xor):.6f}")
+        if key not in pcell_regions:
+            reasons.append(f"layer {layer_name(key)} only in our cell")
+        elif key not in our_regions:
+            reasons.append(f"layer {layer_name(key)} only in the PCell")
+        elif xor != 0:
+            reasons.append(f"layer {layer_name(key)} differs, xor {micron_area(xor):.6f}")
+
+    extra = our_texts - pcell_texts
+    missing = pcell_texts - our_texts
+    say(f"{cell_name}  texts  our {sum(our_texts.values())}  pcell {sum(pcell_texts.values())}"
+        f"  differ {sum(extra.values()) + sum(missing.values())}")
+    for where, texts in (("only in our cell", extra), ("only in the PCell", missing)):
+        for (string, key, x, y), count in sorted(texts.items()):
+            for _ in range(count):
+                reasons.append(f"text {string!r} {layer_name(key)} at ({x * DBU:.3f}, {y * DBU:.3f}) {where}")
+    return reasons
+
+
+def check_row(library, line):
+    fields = line.split("\t")
+    if len(fields) < 4:
+        raise RowError(f"short row, {len(fields)} fields instead of 4")
+    if len(fields) > 4:
+        raise RowError(f"long row, {len(fields)} fields instead of 4")
+    gds, cell_name, pcell, field = fields
+
+    if pcell not in PCELL_PARAMETERS:
+        raise RowError(f"unknown pcell {pcell} (known: {', '.join(PCELL_PARAMETERS)})")
+    declaration = library.layout().pcell_declaration(pcell)
+    if declaration is None:
+        raise RowError(f"library {LIBRARY} has no PCell {pcell}")
+    declared = {parameter.name for parameter in declaration.get_parameters()}
+    parameters = parse_parameters(pcell, field, declared)
+
+    our_layout, our_cell = read_our_cell(gds, cell_name)
+    pcell_layout, pcell_cell = draw_pcell(library, pcell, parameters)
+
+    ours = flat_content(our_layout, our_cell)
+    drawn = flat_content(pcell_layout, pcell_cell)
+    if all(region.is_empty() for region in drawn[0].values()):
+        raise RowError(f"PCell {pcell} {field} drew nothing")
+    return compare(cell_name, ours, drawn)
+
+
+def row_label(number, line):
+    fields = line.split("\t")
+    return f"line {number} {fields[1]}" if len(fields) > 1 and fields[1] else f"line {number}"
+
+
+def main():
+    list_path = globals().get("list")
+    if not isinstance(list_path, str) or not list_path:
+        raise RowError("no list given (run with -rd list=<file>)")
+
+    library = load_library()
+    rows = read_list(list_path)
+    failed = 0
+
+    for number, line in rows:
+        label = row_label(number, line)
+        try:
+            reasons = check_row(library, line)
+        except RowError as error:
+            reasons = [str(error)]
+        except Exception as error:
+            traceback.print_exc(file=sys.stdout)
+            reasons = [f"exception {type(error).__name__}: {error}"]
+        if reasons:
+            failed += 1
+            for reason in reasons:
+                say(f"FAIL {label}: {reason}")
+        else:
+            say(f"PASS {label}")
+
+    say(f"pcell_compare: {len(rows)} rows, {len(rows) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+try:
+    status = main()
+except RowError as error:
+    say(f"FAIL {error}")
+    say("pcell_compare: no rows compared")
+    status = 1
+except Exception as error:
+    traceback.print_exc(file=sys.stdout)
+    say(f"FAIL exception {type(error).__name__}: {error}")
+    say("pcell_compare: no rows compared")
+    status = 1
+
+sys.exit(status)

@@ -1,0 +1,760 @@
+//! Device cells of sg13_hv_nmos, sg13_hv_pmos and cap_cmim.
+//!
+//! The core cell of each device draws exactly what the SG13_dev PCell draws for the same
+//! parameters. The top cell places the core, adds its straps and tie, labels every port on
+//! metal and gives the subcircuit and the LEF abstract.
+
+use std::fmt;
+
+use crate::geom::{count_floor, grid_floor, half, on_grid, Point, Rect, GRID};
+use crate::layout::{lef_macro, Cell, Port, Text};
+use crate::netlist::{microns, Subckt};
+use crate::tech::*;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    HvNmos,
+    HvPmos,
+}
+
+impl MosKind {
+    pub fn model(&self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "sg13_hv_nmos",
+            MosKind::HvPmos => "sg13_hv_pmos",
+        }
+    }
+
+    pub fn pcell(&self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "nmosHV",
+            MosKind::HvPmos => "pmosHV",
+        }
+    }
+
+    fn prefix(&self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "hvn",
+            MosKind::HvPmos => "hvp",
+        }
+    }
+
+    pub fn min_length(&self) -> i64 {
+        match self {
+            MosKind::HvNmos => HV_NMOS_MIN_LENGTH,
+            MosKind::HvPmos => HV_PMOS_MIN_LENGTH,
+        }
+    }
+
+    // The PCell labels the thermal layer with its class name for NMOS and with 'pmos' for PMOS.
+    fn heat_label(&self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "nmosHV",
+            MosKind::HvPmos => "pmos",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum ParamError {
+    NoFingers,
+    NarrowFingerOffStep { width: i64 },
+    OffGrid { what: &'static str, value: i64 },
+    FingerWidthBelowMin { width: i64 },
+    FingerWidthAboveMax { width: i64 },
+    LengthBelowMin { model: &'static str, length: i64, min: i64 },
+    LengthAboveMax { length: i64 },
+    CmimSideBelowMin { side: i64 },
+    CmimAreaAboveMax { area_um2: i64 },
+}
+
+impl fmt::Display for ParamError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            ParamError::NoFingers => write!(f, "a transistor needs at least one finger"),
+            ParamError::NarrowFingerOffStep { width } => write!(
+                f,
+                "finger width {} nm is under 300 nm and not a multiple of {} nm, where the PCell draws no contacts",
+                width, NARROW_FINGER_STEP
+            ),
+            ParamError::OffGrid { what, value } => {
+                write!(f, "{} {} nm is off the {} nm grid", what, value, GRID)
+            }
+            ParamError::FingerWidthBelowMin { width } => {
+                write!(f, "finger width {} nm is below the minimum of {} nm", width, MIN_FINGER_WIDTH)
+            }
+            ParamError::FingerWidthAboveMax { width } => {
+                write!(f, "finger width {} nm is above the maximum of {} nm", width, MAX_FINGER_WIDTH)
+            }
+            ParamError::LengthBelowMin { model, length, min } => {
+                write!(f, "{} length {} nm is below the minimum of {} nm", model, length, min)
+            }
+            ParamError::LengthAboveMax { length } => {
+                write!(f, "length {} nm is above the maximum of {} nm", length, MAX_LENGTH)
+            }
+            ParamError::CmimSideBelowMin { side } => {
+                write!(f, "cap_cmim side {} nm is below the minimum of {} nm", side, CMIM_MIN_SIDE)
+            }
+            ParamError::CmimAreaAboveMax { area_um2 } => write!(
+                f,
+                "cap_cmim area of about {} um2 is above the {} um2 that MIM.g allows per device",
+                area_um2, CMIM_MAX_AREA_UM2
+            ),
+        }
+    }
+}
+
+impl std::error::Error for ParamError {}
+
+/// Largest area of one MIM device (MIM.g), in um2.
+pub const CMIM_MAX_AREA_UM2: i64 = 5625;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MosParams {
+    pub kind: MosKind,
+    pub finger_width: i64,
+    pub length: i64,
+    pub fingers: i64,
+}
+
+impl MosParams {
+    /// Checks a transistor size given as finger width and length in nm and a finger count.
+    pub fn new(kind: MosKind, finger_width: i64, length: i64, fingers: i64) -> Result<Self, ParamError> {
+        if fingers < 1 {
+            return Err(ParamError::NoFingers);
+        }
+        if finger_width < MIN_FINGER_WIDTH && finger_width % NARROW_FINGER_STEP != 0 {
+            return Err(ParamError::NarrowFingerOffStep { width: finger_width });
+        }
+        if !on_grid(finger_width) {
+            return Err(ParamError::OffGrid { what: "finger width", value: finger_width });
+        }
+        if !on_grid(length) {
+            return Err(ParamError::OffGrid { what: "length", value: length });
+        }
+        if finger_width < MIN_FINGER_WIDTH {
+            return Err(ParamError::FingerWidthBelowMin { width: finger_width });
+        }
+        if finger_width > MAX_FINGER_WIDTH {
+            return Err(ParamError::FingerWidthAboveMax { width: finger_width });
+        }
+        if length < kind.min_length() {
+            return Err(ParamError::LengthBelowMin { model: kind.model(), length, min: kind.min_length() });
+        }
+        if length > MAX_LENGTH {
+            return Err(ParamError::LengthAboveMax { length });
+        }
+        Ok(MosParams { kind, finger_width, length, fingers })
+    }
+
+    pub fn total_width(&self) -> i64 {
+        self.finger_width * self.fingers
+    }
+
+    /// Cell name such as hvn_w40u_l1u_ng8, with the total width.
+    pub fn name(&self) -> String {
+        format!(
+            "{}_w{}_l{}_ng{}",
+            self.kind.prefix(),
+            size_token(self.total_width()),
+            size_token(self.length),
+            self.fingers
+        )
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct CmimParams {
+    pub width: i64,
+    pub length: i64,
+}
+
+impl CmimParams {
+    pub fn new(width: i64, length: i64) -> Result<Self, ParamError> {
+        for (what, value) in [("cap_cmim width", width), ("cap_cmim length", length)] {
+            if !on_grid(value) {
+                return Err(ParamError::OffGrid { what, value });
+            }
+        }
+        for side in [width, length] {
+            if side < CMIM_MIN_SIDE {
+                return Err(ParamError::CmimSideBelowMin { side });
+            }
+        }
+        if width * length > CMIM_MAX_AREA_UM2 * 1_000_000 {
+            return Err(ParamError::CmimAreaAboveMax { area_um2: width * length / 1_000_000 });
+        }
+        Ok(CmimParams { width, length })
+    }
+
+    /// Cell name such as cmim_10x10, sides in micrometres.
+    pub fn name(&self) -> String {
+        let side = |nm: i64| size_token(nm).trim_end_matches('u').to_string();
+        format!("cmim_{}x{}", side(self.width), side(self.length))
+    }
+}
+
+/// 2000 gives 2u and 450 gives 0p45u, so that a size fits a cell name.
+fn size_token(nm: i64) -> String {
+    microns(nm).replace('.', "p")
+}
+
+/// Every view of one device, in the top cell's coordinates with its lower-left corner at the origin.
+#[derive(Clone, Debug)]
+pub struct DeviceCell {
+    pub core: Cell,
+    pub top: Cell,
+    pub ports: Vec<Port>,
+    pub obstructions: Vec<(Metal, Rect)>,
+    pub subckt: Subckt,
+    pub pcell: &'static str,
+    pub pcell_params: String,
+}
+
+impl DeviceCell {
+    pub fn name(&self) -> &str {
+        &self.top.name
+    }
+
+    pub fn bbox(&self) -> Rect {
+        self.top.bbox(&[&self.core, &self.top]).expect("device cell draws nothing")
+    }
+
+    pub fn lef(&self) -> lef21::LefMacro {
+        lef_macro(self.name(), self.bbox(), &self.ports, &self.obstructions)
+    }
+}
+
+/// Geometry of a drawn MOS core that the top cell attaches to.
+struct MosCore {
+    cell: Cell,
+    columns: Vec<i64>,
+    polys: Vec<i64>,
+    activ_end: i64,
+    metal_bottom: i64,
+    metal_top: i64,
+}
+
+/// Contacts of one source or drain column starting at x, as the PCell's contactArray places them.
+fn contact_column(x: i64, height: i64) -> Vec<Rect> {
+    let rows = count_floor(height - 2 * ACTIV_OVER_CONT + CONT_SPACE, CONT_SIZE + CONT_SPACE);
+    let bottoms: Vec<i64> = match rows {
+        rows if rows < 1 => Vec::new(),
+        1 => vec![grid_floor(height - CONT_SIZE, 2)],
+        rows => (0..rows)
+            .map(|j| {
+                grid_floor(
+                    ACTIV_OVER_CONT * (rows - 1) + j * (height - 2 * ACTIV_OVER_CONT - CONT_SIZE),
+                    rows - 1,
+                )
+            })
+            .collect(),
+    };
+    bottoms.iter().map(|&y| Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE)).collect()
+}
+
+fn mos_core(params: &MosParams, name: &str) -> MosCore {
+    let kind = params.kind;
+    let width = params.finger_width;
+    let length = params.length;
+    let mut cell = Cell::new(name);
+
+    // Metal1 extent of a column
+    let pitch = CONT_SIZE + CONT_SPACE;
+    let usable = match kind {
+        MosKind::HvNmos => width - 2 * ACTIV_OVER_CONT + CONT_SPACE,
+        MosKind::HvPmos => width - 2 * ACTIV_OVER_CONT + CONT_SPACE - 2 * METAL1_ENDCAP,
+    };
+    let contacts = count_floor(usable, pitch).max(1);
+    let offset = grid_floor(width - 2 * ACTIV_OVER_CONT - contacts * CONT_SIZE - (contacts - 1) * CONT_SPACE, 2);
+    let first_contact = ACTIV_OVER_CONT + offset;
+    let metal_bottom = (first_contact - METAL1_ENDCAP).min(0);
+    let metal_top = (first_contact + CONT_SIZE + (contacts - 1) * pitch + METAL1_ENDCAP).max(width);
+
+    // Columns and gates, left to right
+    let mut columns = vec![ACTIV_OVER_CONT];
+    let mut polys = Vec::new();
+    for _ in 0..params.fingers {
+        let poly = columns.last().unwrap() + CONT_SIZE + CONT_TO_GATE;
+        polys.push(poly);
+        columns.push(poly + length + CONT_TO_GATE);
+    }
+    let activ_end = columns.last().unwrap() + CONT_SIZE + ACTIV_OVER_CONT;
+
+    for (index, &x) in columns.iter().enumerate() {
+        let metal = Rect::new(x, metal_bottom, x + CONT_SIZE, metal_top);
+        cell.rect(METAL1, metal);
+        for contact in contact_column(x, width) {
+            cell.rect(CONT, contact);
+        }
+        cell.rect(ACTIV, Rect::new(x - ACTIV_OVER_CONT, 0, x + CONT_SIZE + ACTIV_OVER_CONT, 2 * ACTIV_OVER_CONT + CONT_SIZE));
+        if index < 2 {
+            cell.rect(METAL1_PIN, metal);
+        }
+    }
+
+    for (index, &x) in polys.iter().enumerate() {
+        let gate = Rect::new(x, -POLY_ENDCAP, x + length, width + POLY_ENDCAP);
+        cell.rect(GATPOLY, gate);
+        cell.rect(HEAT_TRANS, gate);
+        cell.text(Text {
+            string: kind.heat_label().to_string(),
+            layer: HEAT_TRANS,
+            at: gate.centre(),
+            size: 1,
+            angle: 0,
+            centred: true,
+        });
+        if index == 0 {
+            cell.text(Text {
+                string: kind.pcell().to_string(),
+                layer: TEXT,
+                at: Point::new(half(2 * x + length), half(width)),
+                size: 100,
+                angle: 90,
+                centred: true,
+            });
+            cell.rect(GATPOLY_PIN, gate);
+        }
+    }
+
+    let activ = Rect::new(0, 0, activ_end, width);
+    cell.rect(ACTIV, activ);
+
+    // Implant, well and thick oxide
+    match kind {
+        MosKind::HvNmos => {
+            cell.rect(
+                THICK_GATE_OX,
+                Rect::new(
+                    -TGO_OVER_ACTIV,
+                    -POLY_ENDCAP - TGO_OVER_GATE,
+                    activ_end + TGO_OVER_ACTIV,
+                    width + POLY_ENDCAP + TGO_OVER_GATE,
+                ),
+            );
+        }
+        MosKind::HvPmos => {
+            cell.rect(
+                PSD,
+                Rect::new(
+                    -PSD_OVER_PACTIV,
+                    -PSD_OVER_HV_GATE,
+                    activ_end + PSD_OVER_PACTIV,
+                    width + PSD_OVER_HV_GATE,
+                ),
+            );
+            let well = activ.grow(NWELL_OVER_HV_PACTIV);
+            cell.rect(NWELL, well);
+            let last = *columns.last().unwrap();
+            cell.rect(
+                SUBSTRATE,
+                Rect::new(last - ACTIV_OVER_CONT, 0, last + CONT_SIZE + ACTIV_OVER_CONT, 2 * ACTIV_OVER_CONT + CONT_SIZE),
+            );
+            cell.rect(THICK_GATE_OX, well);
+        }
+    }
+
+    MosCore { cell, columns, polys, activ_end, metal_bottom, metal_top }
+}
+
+// Top-cell offsets from the core, in nm
+const GATE_BAR_LEFT: i64 = -560;
+const GATE_BAR_HEIGHT: i64 = 300;
+const GATE_PAD_LEFT: i64 = -600;
+const GATE_PAD_RIGHT: i64 = -280;
+const DRAIN_STRAP_BOTTOM: i64 = 680;
+const DRAIN_STRAP_TOP: i64 = 940;
+const SOURCE_STRAP_BOTTOM: i64 = -700;
+const SOURCE_STRAP_TOP: i64 = -440;
+const TIE_BOTTOM: i64 = -1300;
+const TIE_TOP: i64 = -1000;
+const NWELL_BOTTOM: i64 = -1600;
+const LABEL_SIZE: i64 = 100;
+
+/// Contacts of a tie row of the given Activ extent, spread as contactArray spreads them.
+fn contact_row(activ: Rect) -> Vec<Rect> {
+    let rotated = contact_column(0, activ.width());
+    let y = activ.y0 + ACTIV_OVER_CONT;
+    rotated
+        .iter()
+        .map(|contact| Rect::new(activ.x0 + contact.y0, y, activ.x0 + contact.y1, y + CONT_SIZE))
+        .collect()
+}
+
+fn label(cell: &mut Cell, port: &Port) {
+    for shape in &port.shapes {
+        cell.rect(port.metal.pin, *shape);
+    }
+    cell.text(Text {
+        string: port.name.clone(),
+        layer: port.metal.text,
+        at: port.label,
+        size: LABEL_SIZE,
+        angle: 0,
+        centred: true,
+    });
+}
+
+/// Builds the core and the top cell of a hv transistor.
+pub fn mos(params: &MosParams) -> DeviceCell {
+    let name = params.name();
+    let core = mos_core(params, &format!("{}_core", name));
+    let width = params.finger_width;
+    let mut top = Cell::new(&name);
+    let mut shapes: Vec<(Layer, Rect)> = Vec::new();
+
+    // Gate bar with its contact on the left
+    let last_poly = *core.polys.last().unwrap() + params.length;
+    let bar = Rect::new(GATE_BAR_LEFT, width + POLY_ENDCAP, last_poly, width + POLY_ENDCAP + GATE_BAR_HEIGHT);
+    shapes.push((GATPOLY, bar));
+    let gate_contact_x = GATE_BAR_LEFT + POLY_OVER_CONT;
+    let gate_contact = Rect::new(
+        gate_contact_x,
+        bar.y0 + POLY_OVER_CONT,
+        gate_contact_x + CONT_SIZE,
+        bar.y0 + POLY_OVER_CONT + CONT_SIZE,
+    );
+    shapes.push((CONT, gate_contact));
+    let gate_pad = Rect::new(GATE_PAD_LEFT, bar.y0 - 10, GATE_PAD_RIGHT, bar.y1 + 10);
+    let gate = Port { name: "G".into(), metal: M1, shapes: vec![gate_pad], label: gate_pad.centre() };
+
+    // Drain columns up to their strap, source columns down to theirs
+    let mut drain_shapes = Vec::new();
+    let mut source_shapes = Vec::new();
+    for (index, &x) in core.columns.iter().enumerate() {
+        let column = Rect::new(x, core.metal_bottom, x + CONT_SIZE, core.metal_top);
+        if index % 2 == 1 {
+            drain_shapes.push(column);
+            drain_shapes.push(Rect::new(x, core.metal_top, x + CONT_SIZE, width + DRAIN_STRAP_TOP));
+        } else {
+            source_shapes.push(column);
+            source_shapes.push(Rect::new(x, SOURCE_STRAP_BOTTOM, x + CONT_SIZE, core.metal_bottom));
+        }
+    }
+    let drains: Vec<i64> = core.columns.iter().skip(1).step_by(2).copied().collect();
+    let sources: Vec<i64> = core.columns.iter().step_by(2).copied().collect();
+    let drain_strap = Rect::new(
+        drains[0],
+        width + DRAIN_STRAP_BOTTOM,
+        drains.last().unwrap() + CONT_SIZE,
+        width + DRAIN_STRAP_TOP,
+    );
+    let source_strap = Rect::new(sources[0], SOURCE_STRAP_BOTTOM, sources.last().unwrap() + CONT_SIZE, SOURCE_STRAP_TOP);
+    drain_shapes.push(drain_strap);
+    source_shapes.push(source_strap);
+    let drain = Port { name: "D".into(), metal: M1, shapes: drain_shapes, label: drain_strap.centre() };
+    let source = Port { name: "S".into(), metal: M1, shapes: source_shapes, label: source_strap.centre() };
+
+    // Body tie under the source strap
+    let tie = Rect::new(0, TIE_BOTTOM, core.activ_end, TIE_TOP);
+    shapes.push((ACTIV, tie));
+    let tie_contacts = contact_row(tie);
+    for contact in &tie_contacts {
+        shapes.push((CONT, *contact));
+    }
+    let tie_metal = Rect::new(
+        tie_contacts[0].x0 - METAL1_ENDCAP,
+        tie.y0 + ACTIV_OVER_CONT - METAL1_ENDCAP,
+        tie_contacts.last().unwrap().x1 + METAL1_ENDCAP,
+        tie.y1 - ACTIV_OVER_CONT + METAL1_ENDCAP,
+    );
+    let body = Port { name: "B".into(), metal: M1, shapes: vec![tie_metal], label: tie_metal.centre() };
+    match params.kind {
+        MosKind::HvNmos => shapes.push((PSD, tie.grow(PSD_OVER_PACTIV_IN_PWELL))),
+        MosKind::HvPmos => shapes.push((
+            NWELL,
+            Rect::new(-NWELL_OVER_HV_PACTIV, NWELL_BOTTOM, core.activ_end + NWELL_OVER_HV_PACTIV, width + NWELL_OVER_HV_PACTIV),
+        )),
+    }
+
+    let ports = vec![drain, gate, source, body];
+    for port in &ports {
+        for shape in &port.shapes {
+            shapes.push((port.metal.drawing, *shape));
+        }
+    }
+
+    // Move everything so that the top cell starts at the origin
+    let mut bbox = core.cell.bbox(&[&core.cell]).unwrap();
+    for (_, rect) in &shapes {
+        bbox = bbox.union(rect);
+    }
+    let shift = Point::new(-bbox.x0, -bbox.y0);
+    top.place(&core.cell, shift);
+    for (layer, rect) in &shapes {
+        top.rect(*layer, rect.translate(shift));
+    }
+    let ports: Vec<Port> = ports.iter().map(|port| port.translated(shift)).collect();
+    for port in &ports {
+        label(&mut top, port);
+    }
+
+    let mut subckt = Subckt::new(&name, &["D", "G", "S", "B"]);
+    subckt.add(
+        "XM1",
+        &["D", "G", "S", "B"],
+        params.kind.model(),
+        &[
+            ("w", microns(params.total_width())),
+            ("l", microns(params.length)),
+            ("ng", params.fingers.to_string()),
+        ],
+    );
+
+    DeviceCell {
+        core: core.cell,
+        top,
+        ports,
+        obstructions: Vec::new(),
+        subckt,
+        pcell: params.kind.pcell(),
+        pcell_params: format!(
+            "w={},l={},ng={}",
+            microns(params.total_width()),
+            microns(params.length),
+            params.fingers
+        ),
+    }
+}
+
+fn cmim_core(params: &CmimParams, name: &str) -> (Cell, Rect, Rect) {
+    let mut cell = Cell::new(name);
+    let pitch = VMIM_SIZE + VMIM_SPACE;
+    let spread = |side: i64| {
+        let count = count_floor(side - 2 * MIM_OVER_VMIM + VMIM_SPACE, pitch);
+        let used = count * pitch - VMIM_SPACE + 2 * MIM_OVER_VMIM;
+        grid_floor(side - used, 2)
+    };
+    let x_offset = spread(params.width);
+    let y_offset = spread(params.length);
+
+    // Vias and the position after the last, as the PCell's loops leave them
+    let mut y = MIM_OVER_VMIM + y_offset;
+    let mut x_after = MIM_OVER_VMIM + x_offset;
+    while y + VMIM_SIZE + MIM_OVER_VMIM <= params.length {
+        let mut x = MIM_OVER_VMIM + x_offset;
+        while x + VMIM_SIZE + MIM_OVER_VMIM <= params.width {
+            cell.rect(VMIM, Rect::new(x, y, x + VMIM_SIZE, y + VMIM_SIZE));
+            x += pitch;
+        }
+        x_after = x;
+        y += pitch;
+    }
+    let y_after = y;
+
+    let top_plate = Rect::new(
+        MIM_OVER_VMIM - TOP_METAL1_OVER_VMIM + x_offset,
+        MIM_OVER_VMIM - TOP_METAL1_OVER_VMIM + y_offset,
+        x_after + TOP_METAL1_OVER_VMIM - VMIM_SPACE,
+        y_after + TOP_METAL1_OVER_VMIM - VMIM_SPACE,
+    );
+    let bottom_plate = Rect::new(0, 0, params.width, params.length).grow(METAL5_OVER_MIM);
+    cell.rect(MIM, Rect::new(0, 0, params.width, params.length));
+    cell.rect(METAL5, bottom_plate);
+    cell.rect(TOP_METAL1, top_plate);
+    (cell, top_plate, bottom_plate)
+}
+
+/// Builds the core and the top cell of a cap_cmim.
+pub fn cmim(params: &CmimParams) -> DeviceCell {
+    let name = params.name();
+    let (core, top_plate, bottom_plate) = cmim_core(params, &format!("{}_core", name));
+    let shift = Point::new(-bottom_plate.x0.min(top_plate.x0), -bottom_plate.y0.min(top_plate.y0));
+    let mut top = Cell::new(&name);
+    top.place(&core, shift);
+
+    // MINUS is labelled on the Metal5 margin, clear of the top plate.
+    let plus = Port { name: "PLUS".into(), metal: TM1, shapes: vec![top_plate], label: top_plate.centre() };
+    let minus = Port {
+        name: "MINUS".into(),
+        metal: M5,
+        shapes: vec![bottom_plate],
+        label: Point::new(half(bottom_plate.x0 + top_plate.x0), half(params.length)),
+    };
+    let ports: Vec<Port> = [plus, minus].iter().map(|port| port.translated(shift)).collect();
+    for port in &ports {
+        label(&mut top, port);
+    }
+
+    let mut subckt = Subckt::new(&name, &["PLUS", "MINUS"]);
+    subckt.add("XC1", &["PLUS", "MINUS"], "cap_cmim", &[("w", microns(params.width)), ("l", microns(params.length))]);
+
+    DeviceCell {
+        core,
+        top,
+        ports,
+        obstructions: Vec::new(),
+        subckt,
+        pcell: "cmim",
+        pcell_params: format!("w={},l={}", microns(params.width), microns(params.length)),
+    }
+}
+
+/// The device cells that the library signs off.
+pub fn catalogue() -> Vec<DeviceCell> {
+    let mos_sizes = [
+        (MosKind::HvNmos, 1_000, 1_000, 2),
+        (MosKind::HvNmos, 5_000, 1_000, 8),
+        (MosKind::HvPmos, 1_000, 1_000, 2),
+        (MosKind::HvPmos, 5_000, 1_000, 16),
+    ];
+    let cap_sizes = [(5_000, 5_000), (10_000, 10_000)];
+    let mut cells: Vec<DeviceCell> = mos_sizes
+        .iter()
+        .map(|&(kind, finger_width, length, fingers)| {
+            mos(&MosParams::new(kind, finger_width, length, fingers).expect("catalogue size is legal"))
+        })
+        .collect();
+    cells.extend(
+        cap_sizes
+            .iter()
+            .map(|&(width, length)| cmim(&CmimParams::new(width, length).expect("catalogue size is legal"))),
+    );
+    cells
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nmos(width: i64, length: i64, fingers: i64) -> Result<MosParams, ParamError> {
+        MosParams::new(MosKind::HvNmos, width, length, fingers)
+    }
+
+    fn pmos(width: i64, length: i64, fingers: i64) -> Result<MosParams, ParamError> {
+        MosParams::new(MosKind::HvPmos, width, length, fingers)
+    }
+
+    #[test]
+    fn refuses_finger_width_below_minimum() {
+        assert_eq!(nmos(290, 1000, 1), Err(ParamError::FingerWidthBelowMin { width: 290 }));
+        assert!(nmos(300, 1000, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_finger_width_above_maximum() {
+        assert_eq!(pmos(10_005, 1000, 1), Err(ParamError::FingerWidthAboveMax { width: 10_005 }));
+        assert!(pmos(10_000, 1000, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_short_hv_nmos() {
+        assert_eq!(
+            nmos(1000, 445, 1),
+            Err(ParamError::LengthBelowMin { model: "sg13_hv_nmos", length: 445, min: 450 })
+        );
+        assert!(nmos(1000, 450, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_short_hv_pmos() {
+        assert_eq!(
+            pmos(1000, 395, 1),
+            Err(ParamError::LengthBelowMin { model: "sg13_hv_pmos", length: 395, min: 400 })
+        );
+        assert!(pmos(1000, 400, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_long_channel() {
+        assert_eq!(nmos(1000, 10_005, 1), Err(ParamError::LengthAboveMax { length: 10_005 }));
+        assert!(nmos(1000, 10_000, 1).is_ok());
+        assert_eq!(pmos(1000, 10_005, 1), Err(ParamError::LengthAboveMax { length: 10_005 }));
+        assert!(pmos(1000, 10_000, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_zero_fingers() {
+        assert_eq!(nmos(1000, 1000, 0), Err(ParamError::NoFingers));
+        assert!(nmos(1000, 1000, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_sizes_off_grid() {
+        assert_eq!(nmos(1003, 1000, 1), Err(ParamError::OffGrid { what: "finger width", value: 1003 }));
+        assert!(nmos(1005, 1000, 1).is_ok());
+        assert_eq!(pmos(1000, 1002, 1), Err(ParamError::OffGrid { what: "length", value: 1002 }));
+        assert!(pmos(1000, 1005, 1).is_ok());
+        assert_eq!(CmimParams::new(5001, 5000), Err(ParamError::OffGrid { what: "cap_cmim width", value: 5001 }));
+        assert_eq!(CmimParams::new(5000, 4999), Err(ParamError::OffGrid { what: "cap_cmim length", value: 4999 }));
+        assert!(CmimParams::new(5005, 4995).is_ok());
+    }
+
+    // Every width under 300 nm is refused, but a width off the 10 nm step must name its own
+    // reason, so 295 nm gives that error and 290 nm falls through to the minimum.
+    #[test]
+    fn refuses_narrow_finger_off_ten_nm() {
+        assert_eq!(nmos(295, 1000, 1), Err(ParamError::NarrowFingerOffStep { width: 295 }));
+        assert_eq!(nmos(290, 1000, 1), Err(ParamError::FingerWidthBelowMin { width: 290 }));
+        assert!(nmos(305, 1000, 1).is_ok());
+    }
+
+    #[test]
+    fn refuses_small_cmim() {
+        assert_eq!(CmimParams::new(1135, 5000), Err(ParamError::CmimSideBelowMin { side: 1135 }));
+        assert_eq!(CmimParams::new(5000, 1135), Err(ParamError::CmimSideBelowMin { side: 1135 }));
+        assert!(CmimParams::new(1140, 1140).is_ok());
+    }
+
+    #[test]
+    fn refuses_large_cmim() {
+        assert_eq!(CmimParams::new(75_005, 75_000), Err(ParamError::CmimAreaAboveMax { area_um2: 5625 }));
+        assert!(CmimParams::new(75_000, 75_000).is_ok());
+    }
+
+    #[test]
+    fn names() {
+        assert_eq!(nmos(5000, 1000, 8).unwrap().name(), "hvn_w40u_l1u_ng8");
+        assert_eq!(pmos(500, 450, 2).unwrap().name(), "hvp_w1u_l0p45u_ng2");
+        assert_eq!(CmimParams::new(10_000, 5_500).unwrap().name(), "cmim_10x5p5");
+    }
+
+    #[test]
+    fn nmos_core_matches_pcell_reading() {
+        let cell = mos(&nmos(1000, 1000, 2).unwrap());
+        let contacts: Vec<Rect> = cell.core.rects.iter().filter(|(layer, _)| *layer == CONT).map(|(_, r)| *r).collect();
+        assert_eq!(contacts.len(), 9);
+        assert!(contacts.contains(&Rect::new(70, 420, 230, 580)));
+        assert!(cell.core.rects.contains(&(ACTIV, Rect::new(0, 0, 3060, 1000))));
+        assert!(cell.core.rects.contains(&(THICK_GATE_OX, Rect::new(-270, -520, 3330, 1520))));
+    }
+
+    #[test]
+    fn cmim_core_matches_pcell_reading() {
+        let cell = cmim(&CmimParams::new(5000, 5000).unwrap());
+        let vias: Vec<Rect> = cell.core.rects.iter().filter(|(layer, _)| *layer == VMIM).map(|(_, r)| *r).collect();
+        assert_eq!(vias.len(), 16);
+        assert!(vias.contains(&Rect::new(400, 400, 820, 820)));
+        assert!(cell.core.rects.contains(&(TOP_METAL1, Rect::new(-20, -20, 5020, 5020))));
+    }
+
+    #[test]
+    fn every_shape_is_on_grid_and_top_cells_start_at_origin() {
+        for device in catalogue() {
+            for (_, rect) in device.top.flat_rects(&[&device.core, &device.top]) {
+                assert!(rect.on_grid(), "{} has {:?} off grid", device.name(), rect);
+            }
+            let bbox = device.bbox();
+            assert_eq!((bbox.x0, bbox.y0), (0, 0), "{}", device.name());
+        }
+    }
+
+    #[test]
+    fn every_port_is_labelled_on_its_metal() {
+        for device in catalogue() {
+            for port in &device.ports {
+                assert!(
+                    port.shapes.iter().any(|shape| shape.x0 <= port.label.x
+                        && port.label.x <= shape.x1
+                        && shape.y0 <= port.label.y
+                        && port.label.y <= shape.y1),
+                    "{} port {} label off its metal",
+                    device.name(),
+                    port.name
+                );
+                assert!(device.top.texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
+            }
+        }
+    }
+}

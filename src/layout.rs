@@ -1,0 +1,271 @@
+//! Cells of rectangles, texts and placements, written to GDS with gds21 and to LEF with lef21.
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsPresentation, GdsStrans,
+    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+};
+use lef21::{
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPoint, LefPort, LefShape,
+};
+
+use crate::geom::{Point, Rect};
+use crate::tech::{Layer, Metal};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Text {
+    pub string: String,
+    pub layer: Layer,
+    pub at: Point,
+    /// Text height in nm, written as the GDS magnification in micrometres.
+    pub size: i64,
+    pub angle: i32,
+    pub centred: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Placement {
+    pub cell: String,
+    pub at: Point,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub rects: Vec<(Layer, Rect)>,
+    pub texts: Vec<Text>,
+    pub placements: Vec<Placement>,
+}
+
+impl Cell {
+    pub fn new(name: &str) -> Self {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn rect(&mut self, layer: Layer, rect: Rect) {
+        self.rects.push((layer, rect));
+    }
+
+    pub fn text(&mut self, text: Text) {
+        self.texts.push(text);
+    }
+
+    pub fn place(&mut self, cell: &Cell, at: Point) {
+        self.placements.push(Placement { cell: cell.name.clone(), at });
+    }
+
+    /// Every rectangle of the cell and of the cells placed in it, in this cell's coordinates.
+    pub fn flat_rects(&self, library: &[&Cell]) -> Vec<(Layer, Rect)> {
+        let mut rects = self.rects.clone();
+        for placement in &self.placements {
+            let child = library
+                .iter()
+                .find(|cell| cell.name == placement.cell)
+                .unwrap_or_else(|| panic!("cell {} places unknown cell {}", self.name, placement.cell));
+            for (layer, rect) in child.flat_rects(library) {
+                rects.push((layer, rect.translate(placement.at)));
+            }
+        }
+        rects
+    }
+
+    pub fn bbox(&self, library: &[&Cell]) -> Option<Rect> {
+        self.flat_rects(library).iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
+    }
+
+    /// A copy moved by `by`, placements included.
+    pub fn translated(&self, by: Point) -> Cell {
+        Cell {
+            name: self.name.clone(),
+            rects: self.rects.iter().map(|(layer, rect)| (*layer, rect.translate(by))).collect(),
+            texts: self
+                .texts
+                .iter()
+                .map(|text| Text { at: Point::new(text.at.x + by.x, text.at.y + by.y), ..text.clone() })
+                .collect(),
+            placements: self
+                .placements
+                .iter()
+                .map(|placement| Placement {
+                    cell: placement.cell.clone(),
+                    at: Point::new(placement.at.x + by.x, placement.at.y + by.y),
+                })
+                .collect(),
+        }
+    }
+}
+
+/// A port of a top cell: its metal shapes, one labelled point and the LEF pin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub metal: Metal,
+    pub shapes: Vec<Rect>,
+    pub label: Point,
+}
+
+impl Port {
+    pub fn translated(&self, by: Point) -> Port {
+        Port {
+            name: self.name.clone(),
+            metal: self.metal,
+            shapes: self.shapes.iter().map(|rect| rect.translate(by)).collect(),
+            label: Point::new(self.label.x + by.x, self.label.y + by.y),
+        }
+    }
+}
+
+fn gds_point(point: Point) -> GdsPoint {
+    GdsPoint::new(
+        i32::try_from(point.x).expect("coordinate exceeds GDS range"),
+        i32::try_from(point.y).expect("coordinate exceeds GDS range"),
+    )
+}
+
+// Fixed stamps keep rebuilt GDS byte-identical.
+fn fixed_dates() -> GdsDateTimes {
+    let stamp = GdsDateTime { year: 1970, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: stamp.clone(), accessed: stamp }
+}
+
+fn gds_struct(cell: &Cell) -> GdsStruct {
+    let mut gds = GdsStruct::new(cell.name.clone());
+    gds.dates = fixed_dates();
+    for (layer, rect) in &cell.rects {
+        let mut xy: Vec<GdsPoint> = rect.corners().iter().map(|&corner| gds_point(corner)).collect();
+        xy.push(xy[0].clone());
+        gds.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.number,
+            datatype: layer.datatype,
+            xy,
+            ..Default::default()
+        }));
+    }
+    for text in &cell.texts {
+        gds.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: text.string.clone(),
+            layer: text.layer.number,
+            texttype: text.layer.datatype,
+            xy: gds_point(text.at),
+            presentation: if text.centred { Some(GdsPresentation(0, 5)) } else { None },
+            strans: Some(GdsStrans {
+                reflected: false,
+                abs_mag: false,
+                abs_angle: false,
+                mag: Some(text.size as f64 / 1000.0),
+                angle: if text.angle == 0 { None } else { Some(text.angle as f64) },
+            }),
+            ..Default::default()
+        }));
+    }
+    for placement in &cell.placements {
+        gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: placement.cell.clone(),
+            xy: gds_point(placement.at),
+            ..Default::default()
+        }));
+    }
+    gds
+}
+
+/// Writes the cells, children first, into one GDS library with 1 nm database units.
+pub fn write_gds(cells: &[&Cell], path: &Path) -> Result<(), String> {
+    let mut library = GdsLibrary::new("ibaprim");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = fixed_dates();
+    library.structs = cells.iter().map(|cell| gds_struct(cell)).collect();
+    library.save(path).map_err(|error| format!("cannot write {}: {:?}", path.display(), error))
+}
+
+fn lef_microns(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn lef_point(point: Point) -> LefPoint {
+    LefPoint::new(lef_microns(point.x), lef_microns(point.y))
+}
+
+fn lef_rects(metal: Metal, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: metal.lef_name.to_string(),
+        geometries: rects
+            .iter()
+            .map(|rect| LefGeometry::Shape(LefShape::Rect(lef_point(Point::new(rect.x0, rect.y0)), lef_point(Point::new(rect.x1, rect.y1)))))
+            .collect(),
+        ..Default::default()
+    }
+}
+
+/// The LEF abstract of a top cell whose lower-left corner is at the origin.
+///
+/// Each port lists all metal of its net, and metal on no port goes under OBS.
+pub fn lef_macro(name: &str, size: Rect, ports: &[Port], obstructions: &[(Metal, Rect)]) -> LefMacro {
+    assert!(size.x0 == 0 && size.y0 == 0, "cell {} must start at the origin", name);
+    let mut lef = LefMacro::new(name);
+    lef.class = Some(LefMacroClass::Block { tp: None });
+    lef.foreign = Some(LefForeign { cell_name: name.to_string(), pt: Some(lef_point(Point::new(0, 0))), orient: None });
+    lef.origin = Some(lef_point(Point::new(0, 0)));
+    lef.size = Some((lef_microns(size.x1), lef_microns(size.y1)));
+    for port in ports {
+        lef.pins.push(LefPin {
+            name: port.name.clone(),
+            ports: vec![LefPort { class: None, layers: vec![lef_rects(port.metal, &port.shapes)] }],
+            direction: Some(LefPinDirection::Inout),
+            ..Default::default()
+        });
+    }
+    let mut by_layer: BTreeMap<&str, (Metal, Vec<Rect>)> = BTreeMap::new();
+    for (metal, rect) in obstructions {
+        by_layer.entry(metal.lef_name).or_insert((*metal, Vec::new())).1.push(*rect);
+    }
+    for (_, (metal, rects)) in by_layer {
+        lef.obs.push(lef_rects(metal, &rects));
+    }
+    lef
+}
+
+pub fn write_lef(macros: Vec<LefMacro>, path: &Path) -> Result<(), String> {
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros = macros;
+    library.save(path).map_err(|error| format!("cannot write {}: {:?}", path.display(), error))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::{ACTIV, M1, METAL1};
+
+    #[test]
+    fn flat_rects_follow_placements() {
+        let mut inner = Cell::new("inner");
+        inner.rect(ACTIV, Rect::new(0, 0, 100, 50));
+        let mut outer = Cell::new("outer");
+        outer.place(&inner, Point::new(10, 20));
+        outer.rect(METAL1, Rect::new(-5, -5, 0, 0));
+        let library = [&inner, &outer];
+        assert_eq!(outer.bbox(&library), Some(Rect::new(-5, -5, 110, 70)));
+    }
+
+    #[test]
+    fn gds_and_lef_round_trip() {
+        let folder = std::env::temp_dir().join(format!("ibaprim-layout-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let mut cell = Cell::new("top");
+        cell.rect(METAL1, Rect::new(0, 0, 400, 300));
+        write_gds(&[&cell], &folder.join("top.gds")).unwrap();
+        let read = GdsLibrary::open(folder.join("top.gds")).unwrap();
+        assert_eq!(read.structs.len(), 1);
+        assert_eq!(read.structs[0].elems.len(), 1);
+
+        let port = Port { name: "A".into(), metal: M1, shapes: vec![Rect::new(0, 0, 400, 300)], label: Point::new(200, 150) };
+        let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port], &[]);
+        write_lef(vec![lef], &folder.join("top.lef")).unwrap();
+        let text = std::fs::read_to_string(folder.join("top.lef")).unwrap();
+        assert!(text.contains("SIZE 0.4 BY 0.3"), "{}", text);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
