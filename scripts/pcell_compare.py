@@ -135,14 +135,18 @@ def parse_parameters(pcell, field, declared):
 def read_our_cell(path, cell_name):
     if not os.path.isfile(path):
         raise RowError(f"GDS {path} not found")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_MAGIC:
-            raise RowError(f"GDS {path} is not a GDS file")
+    try:
+        with open(path, "rb") as handle:
+            magic = handle.read(4)
+    except OSError as error:
+        raise RowError(f"GDS {path} cannot be read: {error}")
+    if magic != GDS_MAGIC:
+        raise RowError(f"GDS {path} is not a GDS file")
 
     layout = pya.Layout()
     try:
         layout.read(path)
-    except RuntimeError as error:
+    except (RuntimeError, OSError) as error:
         raise RowError(f"GDS {path} cannot be read: {error}")
     if abs(layout.dbu - DBU) > 1e-9:
         raise RowError(f"GDS {path} has a database unit of {layout.dbu} um, expected {DBU}")
@@ -241,9 +245,9 @@ def compare(cell_name, ours, drawn):
 def check_row(library, line):
     fields = line.split("\t")
     if len(fields) < 4:
-        raise RowError(f"short row, {len(fields)} fields instead of 4")
+        raise RowError(f"short row ({len(fields)} of 4 fields)")
     if len(fields) > 4:
-        raise RowError(f"long row, {len(fields)} fields instead of 4")
+        raise RowError(f"long row ({len(fields)} fields, expected 4)")
     gds, cell_name, pcell, field = fields
 
     if pcell not in PCELL_PARAMETERS:
@@ -294,20 +298,23 @@ def main():
         else:
             say(f"PASS {label}")
 
-    say(f"pcell_compare: {len(rows)} rows, {len(rows) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    if failed:
+        say(f"pcell_compare: FAIL, {failed} of {len(rows)} rows differ or could not be checked")
+        return 1
+    say(f"pcell_compare: PASS, all {len(rows)} rows match")
+    return 0
 
 
 try:
     status = main()
 except RowError as error:
     say(f"FAIL {error}")
-    say("pcell_compare: no rows compared")
+    say("pcell_compare: FAIL, no rows compared")
     status = 1
 except Exception as error:
     traceback.print_exc(file=sys.stdout)
     say(f"FAIL exception {type(error).__name__}: {error}")
-    say("pcell_compare: no rows compared")
+    say("pcell_compare: FAIL, no rows compared")
     status = 1
 
 sys.exit(status)
