@@ -32,7 +32,7 @@ COUNT_PATTERN = re.compile(r"[1-9]\d*")
 ASSIGNMENT_PATTERN = re.compile(r"(\w+)=(\S+)")
 
 
-class RowError(Exception):
+class CheckError(Exception):
     pass
 
 
@@ -66,7 +66,7 @@ def load_library():
 
     library = pya.Library.library_by_name(LIBRARY)
     if library is None:
-        raise RowError(f"library {LIBRARY} is not registered "
+        raise CheckError(f"library {LIBRARY} is not registered "
                        "(set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
     return library
 
@@ -75,35 +75,35 @@ def load_library():
 
 def read_list(path):
     if not os.path.isfile(path):
-        raise RowError(f"list {path} not found")
+        raise CheckError(f"list {path} not found")
     with open(path, encoding="utf-8") as handle:
         lines = handle.read().splitlines()
     if not lines:
-        raise RowError(f"list {path} is empty")
+        raise CheckError(f"list {path} is empty")
     if lines[0] != HEADER:
-        raise RowError(f"bad header {lines[0]!r} in {path}, expected {HEADER!r}")
+        raise CheckError(f"bad header {lines[0]!r} in {path}, expected {HEADER!r}")
     rows = [(number, line) for number, line in enumerate(lines[1:], start=2)]
     if not rows:
-        raise RowError(f"list {path} has no rows")
+        raise CheckError(f"list {path} has no rows")
     return rows
 
 
 def length_value(name, text):
     match = LENGTH_PATTERN.fullmatch(text)
     if not match:
-        raise RowError(f"bad value {name}={text} (expected a length such as 2u or 500n)")
+        raise CheckError(f"bad value {name}={text} (expected a length such as 2u or 500n)")
     nanometres = Decimal(match.group(1)) * (1000 if match.group(2) == "u" else 1)
     if nanometres != nanometres.to_integral_value():
-        raise RowError(f"bad value {name}={text} (off the 1 nm grid)")
+        raise CheckError(f"bad value {name}={text} (off the 1 nm grid)")
     if not 0 < nanometres <= MAX_LENGTH_NM:
-        raise RowError(f"bad value {name}={text} (out of range)")
+        raise CheckError(f"bad value {name}={text} (out of range)")
     microns = (nanometres / 1000).normalize()
     return format(microns, "f") + "u"
 
 
 def count_value(name, text):
     if not COUNT_PATTERN.fullmatch(text) or int(text) > MAX_COUNT:
-        raise RowError(f"bad value {name}={text} (expected a count from 1 to {MAX_COUNT})")
+        raise CheckError(f"bad value {name}={text} (expected a count from 1 to {MAX_COUNT})")
     return text
 
 
@@ -112,21 +112,24 @@ def parse_parameters(pcell, field, declared):
     allowed = PCELL_PARAMETERS[pcell]
     parameters = {}
     if field == "":
-        return parameters
+        raise CheckError(f"no parameters for {pcell} (expected {', '.join(allowed)})")
 
     for item in field.split(","):
         match = ASSIGNMENT_PATTERN.fullmatch(item)
         if not match:
-            raise RowError(f"bad parameter {item!r} (expected name=value)")
+            raise CheckError(f"bad parameter {item!r} (expected name=value)")
         name, text = match.groups()
         if name not in allowed or name not in declared:
-            raise RowError(f"unknown parameter {name} for {pcell} (known: {', '.join(allowed)})")
+            raise CheckError(f"unknown parameter {name} for {pcell} (known: {', '.join(allowed)})")
         if name in parameters:
-            raise RowError(f"parameter {name} given twice")
+            raise CheckError(f"parameter {name} given twice")
         if allowed[name] == LENGTH:
             parameters[name] = length_value(name, text)
         else:
             parameters[name] = count_value(name, text)
+    missing = [name for name in allowed if name not in parameters]
+    if missing:
+        raise CheckError(f"missing parameter {', '.join(missing)} for {pcell}")
     return parameters
 
 
@@ -134,26 +137,26 @@ def parse_parameters(pcell, field, declared):
 
 def read_our_cell(path, cell_name):
     if not os.path.isfile(path):
-        raise RowError(f"GDS {path} not found")
+        raise CheckError(f"GDS {path} not found")
     try:
         with open(path, "rb") as handle:
             magic = handle.read(4)
     except OSError as error:
-        raise RowError(f"GDS {path} cannot be read: {error}")
+        raise CheckError(f"GDS {path} cannot be read: {error}")
     if magic != GDS_MAGIC:
-        raise RowError(f"GDS {path} is not a GDS file")
+        raise CheckError(f"GDS {path} is not a GDS file")
 
     layout = pya.Layout()
     try:
         layout.read(path)
     except (RuntimeError, OSError) as error:
-        raise RowError(f"GDS {path} cannot be read: {error}")
+        raise CheckError(f"GDS {path} cannot be read: {error}")
     if abs(layout.dbu - DBU) > 1e-9:
-        raise RowError(f"GDS {path} has a database unit of {layout.dbu} um, expected {DBU}")
+        raise CheckError(f"GDS {path} has a database unit of {layout.dbu} um, expected {DBU}")
 
     cell = layout.cell(cell_name)
     if cell is None:
-        raise RowError(f"no cell {cell_name} in {path}")
+        raise CheckError(f"no cell {cell_name} in {path}")
     return layout, cell
 
 
@@ -173,14 +176,16 @@ def draw_pcell(library, pcell, parameters):
     if output:
         for line in output.splitlines():
             say(f"  pcell: {line}")
-        raise RowError(f"PCell {pcell} printed output while drawing")
+        raise CheckError(f"PCell {pcell} printed output while drawing")
     if cell is None:
-        raise RowError(f"PCell {pcell} could not be placed")
+        raise CheckError(f"PCell {pcell} could not be placed")
     return layout, cell
 
 
 def flat_content(layout, cell):
     """Returns {(layer, datatype): Region} and a Counter of flattened texts."""
+    # We read through recursive iterators instead of flattening in place, so
+    # no cell is pruned and no row can disturb the PCell variants of another.
     regions = {}
     texts = Counter()
     for layer_index in layout.layer_indexes():
@@ -193,7 +198,7 @@ def flat_content(layout, cell):
             shape = iterator.shape()
             if shape.is_text():
                 text = shape.text.transformed(iterator.trans())
-                texts[(text.string, key, text.x, text.y)] += 1
+                texts[(text.string, key, text.x, text.y, text.trans.rot, text.size)] += 1
             elif shape.is_box() or shape.is_polygon() or shape.is_path():
                 region.insert(shape.polygon.transformed(iterator.trans()))
             found = True
@@ -236,25 +241,26 @@ def compare(cell_name, ours, drawn):
     say(f"{cell_name}  texts  our {sum(our_texts.values())}  pcell {sum(pcell_texts.values())}"
         f"  differ {sum(extra.values()) + sum(missing.values())}")
     for where, texts in (("only in our cell", extra), ("only in the PCell", missing)):
-        for (string, key, x, y), count in sorted(texts.items()):
+        for (string, key, x, y, rotation, size), count in sorted(texts.items()):
             for _ in range(count):
-                reasons.append(f"text {string!r} {layer_name(key)} at ({x * DBU:.3f}, {y * DBU:.3f}) {where}")
+                reasons.append(f"text {string!r} {layer_name(key)} at ({x * DBU:.3f}, {y * DBU:.3f})"
+                               f" turned {90 * rotation} size {size * DBU:.3f} {where}")
     return reasons
 
 
 def check_row(library, line):
     fields = line.split("\t")
     if len(fields) < 4:
-        raise RowError(f"short row ({len(fields)} of 4 fields)")
+        raise CheckError(f"short row ({len(fields)} of 4 fields)")
     if len(fields) > 4:
-        raise RowError(f"long row ({len(fields)} fields, expected 4)")
+        raise CheckError(f"long row ({len(fields)} fields, expected 4)")
     gds, cell_name, pcell, field = fields
 
     if pcell not in PCELL_PARAMETERS:
-        raise RowError(f"unknown pcell {pcell} (known: {', '.join(PCELL_PARAMETERS)})")
+        raise CheckError(f"unknown pcell {pcell} (known: {', '.join(PCELL_PARAMETERS)})")
     declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
-        raise RowError(f"library {LIBRARY} has no PCell {pcell}")
+        raise CheckError(f"library {LIBRARY} has no PCell {pcell}")
     declared = {parameter.name for parameter in declaration.get_parameters()}
     parameters = parse_parameters(pcell, field, declared)
 
@@ -264,7 +270,7 @@ def check_row(library, line):
     ours = flat_content(our_layout, our_cell)
     drawn = flat_content(pcell_layout, pcell_cell)
     if all(region.is_empty() for region in drawn[0].values()):
-        raise RowError(f"PCell {pcell} {field} drew nothing")
+        raise CheckError(f"PCell {pcell} {field} drew nothing")
     return compare(cell_name, ours, drawn)
 
 
@@ -274,9 +280,11 @@ def row_label(number, line):
 
 
 def main():
+    # klayout -rd list=... sets a global that shadows the builtin list, so we
+    # read it from globals() and never call list() in this script.
     list_path = globals().get("list")
     if not isinstance(list_path, str) or not list_path:
-        raise RowError("no list given (run with -rd list=<file>)")
+        raise CheckError("no list given (run with -rd list=<file>)")
 
     library = load_library()
     rows = read_list(list_path)
@@ -286,7 +294,7 @@ def main():
         label = row_label(number, line)
         try:
             reasons = check_row(library, line)
-        except RowError as error:
+        except CheckError as error:
             reasons = [str(error)]
         except Exception as error:
             traceback.print_exc(file=sys.stdout)
@@ -307,7 +315,7 @@ def main():
 
 try:
     status = main()
-except RowError as error:
+except CheckError as error:
     say(f"FAIL {error}")
     say("pcell_compare: FAIL, no rows compared")
     status = 1

@@ -117,6 +117,17 @@ def mutations(shapes, texts):
             break
     yield "text_moved", shapes, shifted
 
+    turned = list(texts)
+    for index, (key, text) in enumerate(turned):
+        if key == TEXT_LAYER:
+            upright = db.Text(text.string, db.Trans(db.Vector(text.x, text.y)))
+            upright.size = text.size
+            upright.halign = text.halign
+            upright.valign = text.valign
+            turned[index] = (key, upright)
+            break
+    yield "text_turned", shapes, turned
+
 
 def reference_lines(name, pcell, params, shapes, texts):
     setting = ",".join(f"{key}={value}" for key, value in params.items())

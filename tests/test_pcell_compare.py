@@ -100,8 +100,10 @@ def test_all_six_draw_in_any_order(workdir, tmp_path):
     ("cut_moved", ["layer 6/0 differs, xor 0.001600"]),
     ("missing_layer", ["layer 44/0 only in the PCell"]),
     ("extra_layer", ["layer 10/0 only in our cell"]),
-    ("text_moved", ["text 'nmosHV' 63/0 at (0.845, 0.500) only in our cell",
-                    "text 'nmosHV' 63/0 at (0.840, 0.500) only in the PCell"]),
+    ("text_moved", ["text 'nmosHV' 63/0 at (0.845, 0.500) turned 90 size 0.100 only in our cell",
+                    "text 'nmosHV' 63/0 at (0.840, 0.500) turned 90 size 0.100 only in the PCell"]),
+    ("text_turned", ["text 'nmosHV' 63/0 at (0.840, 0.500) turned 0 size 0.100 only in our cell",
+                     "text 'nmosHV' 63/0 at (0.840, 0.500) turned 90 size 0.100 only in the PCell"]),
 ])
 def test_differences_fail(workdir, name, reasons):
     code, output = run_case(workdir, name)
@@ -133,6 +135,8 @@ def test_one_differing_row_fails_the_list(workdir, name, failing, passing):
     ("unknown_pcell", "FAIL line 2 hvn_w2u_l1u_ng2_core: unknown pcell nmosX"),
     ("bad_value", "FAIL line 2 hvn_w2u_l1u_ng2_core: bad value w=2x"),
     ("unknown_parameter", "FAIL line 2 hvn_w2u_l1u_ng2_core: unknown parameter nf for nmosHV"),
+    ("missing_parameter", "FAIL line 2 hvn_w2u_l1u_ng2_core: missing parameter ng for nmosHV"),
+    ("no_parameters", "FAIL line 2 cmim_5x5_core: no parameters for cmim"),
 ])
 def test_bad_row_fails(workdir, name, reason):
     code, output = run_case(workdir, name)
@@ -176,16 +180,15 @@ def test_nanometre_values_pass(workdir, tmp_path):
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("bad_header", "FAIL bad header"),
+    ("bad_header", "FAIL bad header 'gds\\tcell\\tpcell'"),
     ("empty", "FAIL list"),
 ])
 def test_bad_list_fails(workdir, name, reason):
     code, output = run_case(workdir, name)
     assert code == 1, output
     assert fail_lines(output)[0].startswith(reason), output
+    assert name != "empty" or fail_lines(output)[0].endswith("has no rows"), output
     assert "pcell_compare: FAIL, no rows compared" in output, output
-    if name == "empty":
-        assert "has no rows" in output, output
 
 
 def test_missing_list_fails(workdir):
@@ -212,3 +215,15 @@ def test_pcell_that_draws_nothing_or_prints_fails(workdir, tmp_path):
         "FAIL line 2 hvn_w2u_l1u_ng2_core: PCell nmosHV w=2u,l=1u,ng=2 drew nothing",
         "FAIL line 3 cmim_5x5_core: PCell cmim printed output while drawing",
     ], output
+
+
+# Hand calculation
+
+def test_cmim_areas_match_hand_calculation(workdir):
+    # A 5 um x 5 um cap_cmim has 4 x 4 Vmim of 0.42 um, so 16 x 0.1764 = 2.8224 um2 of via,
+    # 25 um2 of MIM and a Metal5 plate of 6.2 um x 6.2 um = 38.44 um2.
+    code, output = run_case(workdir, "equal_cmim")
+    assert code == 0, output
+    assert "cmim_5x5_core  36/0  our 25.000000  pcell 25.000000  xor 0.000000" in output, output
+    assert "cmim_5x5_core  129/0  our 2.822400  pcell 2.822400  xor 0.000000" in output, output
+    assert "cmim_5x5_core  67/0  our 38.440000  pcell 38.440000  xor 0.000000" in output, output
