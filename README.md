@@ -62,7 +62,14 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 yet.
 
 A whole `signoff run signoff/primitives.toml` over the six device cells took
-about 5 s on 8 cores here, under 1 s per cell.
+10 s on 8 cores here (run of 2026-12-25). DRC took 4 s of it, LVS, extraction and
+the LEF checks under 1 s each, and the planted contact fault 6 s, so each device
+cell costs well under 1 s. A clean clone took 90 s through `.ci/run`, most of it
+the cargo build and the 57 s of comparison tests.
+
+The planted fault in tests/faults/contact_moved.patch moves one contact of
+hvn_w2u_l1u_ng2_core by 5 nm. The `[[fault]]` entry applies it to a copy, rebuilds
+the views and expects `make compare` to fail on layer 6/0.
 
 ## Tools
 
