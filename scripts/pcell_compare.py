@@ -43,31 +43,12 @@ def say(text):
 
 # Library loading
 
-def kit_python_folders():
-    folders = [entry for entry in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if entry]
-    pdk_root = os.environ.get("PDK_ROOT")
-    if pdk_root:
-        folders.append(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout"))
-    return [os.path.join(folder, "python") for folder in folders]
-
-
 def load_library():
-    """Returns the SG13_dev library, importing the kit package if the autorun did not."""
-    library = pya.Library.library_by_name(LIBRARY)
-    if library is not None:
-        return library
-
-    for python_folder in kit_python_folders():
-        if os.path.isdir(os.path.join(python_folder, "sg13g2_pycell_lib")):
-            sys.path.append(python_folder)
-            sys.path.append(os.path.join(python_folder, "pycell4klayout-api", "source", "python"))
-            import sg13g2_pycell_lib  # noqa: F401
-            break
-
+    # The kit's autorun registers SG13_dev only when KLAYOUT_PATH names its klayout folder.
     library = pya.Library.library_by_name(LIBRARY)
     if library is None:
         raise CheckError(f"library {LIBRARY} is not registered "
-                       "(set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
+                         "(set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
     return library
 
 

@@ -205,7 +205,6 @@ pub struct DeviceCell {
     pub core: Cell,
     pub top: Cell,
     pub ports: Vec<Port>,
-    pub obstructions: Vec<(Metal, Rect)>,
     pub subckt: Subckt,
     pub pcell: &'static str,
     pub pcell_params: String,
@@ -221,7 +220,7 @@ impl DeviceCell {
     }
 
     pub fn lef(&self) -> lef21::LefMacro {
-        lef_macro(self.name(), self.bbox(), &self.ports, &self.obstructions)
+        lef_macro(self.name(), self.bbox(), &self.ports)
     }
 }
 
@@ -309,7 +308,7 @@ fn mos_core(params: &MosParams, name: &str) -> MosCore {
             cell.text(Text {
                 string: kind.pcell().to_string(),
                 layer: TEXT,
-                at: Point::new(half(2 * x + length), half(width)),
+                at: gate.centre(),
                 size: 100,
                 angle: 90,
                 centred: true,
@@ -506,7 +505,6 @@ pub fn mos(params: &MosParams) -> DeviceCell {
         core: core.cell,
         top,
         ports,
-        obstructions: Vec::new(),
         subckt,
         pcell: params.kind.pcell(),
         pcell_params: format!(
@@ -584,7 +582,6 @@ pub fn cmim(params: &CmimParams) -> DeviceCell {
         core,
         top,
         ports,
-        obstructions: Vec::new(),
         subckt,
         pcell: "cmim",
         pcell_params: format!("w={},l={}", microns(params.width), microns(params.length)),

@@ -13,10 +13,6 @@ impl Point {
     pub const fn new(x: i64, y: i64) -> Self {
         Point { x, y }
     }
-
-    pub fn on_grid(&self) -> bool {
-        on_grid(self.x) && on_grid(self.y)
-    }
 }
 
 /// Axis-aligned rectangle, normalised so that (x0, y0) is the lower-left corner.
@@ -70,10 +66,6 @@ impl Rect {
     /// Grows the rectangle by `by` on every side.
     pub fn grow(&self, by: i64) -> Rect {
         Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
-    }
-
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
     }
 
     pub fn on_grid(&self) -> bool {

@@ -1,6 +1,5 @@
 //! Cells of rectangles, texts and placements, written to GDS with gds21 and to LEF with lef21.
 
-use std::collections::BTreeMap;
 use std::path::Path;
 
 use gds21::{
@@ -74,27 +73,6 @@ impl Cell {
 
     pub fn bbox(&self, library: &[&Cell]) -> Option<Rect> {
         self.flat_rects(library).iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
-    }
-
-    /// A copy moved by `by`, placements included.
-    pub fn translated(&self, by: Point) -> Cell {
-        Cell {
-            name: self.name.clone(),
-            rects: self.rects.iter().map(|(layer, rect)| (*layer, rect.translate(by))).collect(),
-            texts: self
-                .texts
-                .iter()
-                .map(|text| Text { at: Point::new(text.at.x + by.x, text.at.y + by.y), ..text.clone() })
-                .collect(),
-            placements: self
-                .placements
-                .iter()
-                .map(|placement| Placement {
-                    cell: placement.cell.clone(),
-                    at: Point::new(placement.at.x + by.x, placement.at.y + by.y),
-                })
-                .collect(),
-        }
     }
 }
 
@@ -201,8 +179,8 @@ fn lef_rects(metal: Metal, rects: &[Rect]) -> LefLayerGeometries {
 
 /// The LEF abstract of a top cell whose lower-left corner is at the origin.
 ///
-/// Each port lists all metal of its net, and metal on no port goes under OBS.
-pub fn lef_macro(name: &str, size: Rect, ports: &[Port], obstructions: &[(Metal, Rect)]) -> LefMacro {
+/// Each port lists all metal of its net, so the device cells need no OBS.
+pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
     assert!(size.x0 == 0 && size.y0 == 0, "cell {} must start at the origin", name);
     let mut lef = LefMacro::new(name);
     lef.class = Some(LefMacroClass::Block { tp: None });
@@ -216,13 +194,6 @@ pub fn lef_macro(name: &str, size: Rect, ports: &[Port], obstructions: &[(Metal,
             direction: Some(LefPinDirection::Inout),
             ..Default::default()
         });
-    }
-    let mut by_layer: BTreeMap<&str, (Metal, Vec<Rect>)> = BTreeMap::new();
-    for (metal, rect) in obstructions {
-        by_layer.entry(metal.lef_name).or_insert((*metal, Vec::new())).1.push(*rect);
-    }
-    for (_, (metal, rects)) in by_layer {
-        lef.obs.push(lef_rects(metal, &rects));
     }
     lef
 }
@@ -262,7 +233,7 @@ mod tests {
         assert_eq!(read.structs[0].elems.len(), 1);
 
         let port = Port { name: "A".into(), metal: M1, shapes: vec![Rect::new(0, 0, 400, 300)], label: Point::new(200, 150) };
-        let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port], &[]);
+        let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port]);
         write_lef(vec![lef], &folder.join("top.lef")).unwrap();
         let text = std::fs::read_to_string(folder.join("top.lef")).unwrap();
         assert!(text.contains("SIZE 0.4 BY 0.3"), "{}", text);

@@ -227,3 +227,11 @@ def test_cmim_areas_match_hand_calculation(workdir):
     assert "cmim_5x5_core  36/0  our 25.000000  pcell 25.000000  xor 0.000000" in output, output
     assert "cmim_5x5_core  129/0  our 2.822400  pcell 2.822400  xor 0.000000" in output, output
     assert "cmim_5x5_core  67/0  our 38.440000  pcell 38.440000  xor 0.000000" in output, output
+
+
+def test_unregistered_library_fails(workdir, tmp_path):
+    # A KLAYOUT_PATH without the kit's autorun leaves SG13_dev unregistered.
+    code, output = run_case(workdir, "equal_cmim", klayout_path=tmp_path)
+    assert code == 1, output
+    assert fail_lines(output)[0].startswith("FAIL library SG13_dev is not registered"), output
+    assert "pcell_compare: FAIL, no rows compared" in output, output
