@@ -1,16 +1,27 @@
-# Views go to build/, which is never committed.
+# Views, samples and constants go to build/, which is never committed.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
 CARGO ?= cargo
+JOBS ?= $(shell nproc)
 BIN := target/release/ibaprim
 
-.PHONY: all views compare test-rust test-compare pending signoff check clean
+CHAR_DECKS := $(sort $(wildcard characterisation/mos_w*.cir characterisation/rhigh_w*.cir characterisation/cmim_w*.cir characterisation/noise_w*.cir))
+CHAR_RUNS := $(CHAR_DECKS:characterisation/%.cir=build/characterisation/%/done)
+CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisation/check_flicker/ngspice.log
+
+.SECONDARY:
+
+.PHONY: all views compare test-rust test-compare bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
-views:
+bin:
 	$(CARGO) build --release --locked
+
+views: bin
 	$(BIN) views build
 
 compare: views
@@ -22,6 +33,38 @@ test-rust:
 test-compare:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Each deck runs in a folder of its own with one ngspice thread and the kit's .spiceinit.
+build/characterisation/%/ngspice.log: characterisation/%.cir $(wildcard characterisation/*.inc)
+	rm -rf $(@D) && mkdir -p $(@D)
+	{ cat $(KIT_SPICEINIT); echo 'set num_threads=1'; } > $(@D)/.spiceinit
+	cd $(@D) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/$< > ngspice.log.part 2>&1 \
+		|| { tail -20 ngspice.log.part; exit 1; }
+	mv $(@D)/ngspice.log.part $@
+
+build/characterisation/%/done: build/characterisation/%/ngspice.log
+	$(BIN) samples characterisation/$*.cir $(@D) build/samples
+	touch $@
+
+sample-runs: $(CHAR_RUNS) $(CHECK_RUNS)
+
+samples: bin
+	rm -rf build/samples build/characterisation
+	$(MAKE) -j$(JOBS) sample-runs
+
+fit: samples
+	$(BIN) fit build/samples build/data/constants.toml
+
+# Writes the committed constants and the sample tables that the tests read.
+constants: fit
+	cp build/data/constants.toml data/constants.toml
+	rm -f tests/cases/constants/*.tsv
+	cp build/samples/*.tsv tests/cases/constants/
+
+constants-check: fit
+	$(PYTHON) scripts/constants_check.py --samples build/samples --constants build/data/constants.toml \
+		--kit $(KIT_MODELS) --gm-id build/characterisation/check_gm_id/ngspice.log \
+		--flicker build/characterisation/check_flicker/ngspice.log
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
@@ -29,7 +72,7 @@ pending:
 signoff: views
 	signoff run signoff/primitives.toml
 
-check: test-rust compare test-compare pending signoff
+check: test-rust compare test-compare constants-check pending signoff
 
 clean:
 	rm -rf build

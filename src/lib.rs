@@ -1,7 +1,11 @@
 //! Typed layout primitives for IHP SG13G2 that write SPICE, GDS and LEF from one description.
 
+pub mod constants;
 pub mod device;
+pub mod fit;
 pub mod geom;
 pub mod layout;
 pub mod netlist;
+pub mod raw;
+pub mod samples;
 pub mod tech;

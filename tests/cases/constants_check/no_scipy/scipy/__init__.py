@@ -1,0 +1,1 @@
+raise ImportError("scipy is hidden by a test")
