@@ -14,7 +14,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views compare test-rust test-compare bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -30,7 +30,7 @@ compare: views
 test-rust:
 	$(CARGO) test --locked
 
-test-compare:
+test-python:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Each deck runs in a folder of its own with one ngspice thread and the kit's .spiceinit.
@@ -69,10 +69,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-signoff: views
+signoff: views fit
 	signoff run signoff/primitives.toml
 
-check: test-rust compare test-compare constants-check pending signoff
+check: test-rust compare test-python constants-check pending signoff
 
 clean:
 	rm -rf build

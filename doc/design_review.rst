@@ -5,10 +5,11 @@ This table holds the faults that two reviews found by reading the plan before
 any of the amplifier was built. Each row names the failing case, how the plan
 answers it and the test or run that covers it.
 
-So far only the device cells of step 2 exist (hv NMOS, hv PMOS and cap_cmim,
-each a bare inner cell inside an outer cell with its tie). They have their own
-primitive sign-off and a layer-by-layer comparison with the PDK's SG13_dev
-PCells. Neither covers a finding below, so no finding has a test yet. The
+So far the device constants of step 1 and the device cells of step 2 exist
+(hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
+with its tie). The cells have their own primitive sign-off and a layer-by-layer
+comparison with the PDK's SG13_dev PCells, which cover no finding below. The
+constants and their checks cover finding 11. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
 
@@ -89,7 +90,7 @@ fixes are now part of the plan.
      - A deck on the plain models gives zero spread in both AVT fits, which then agree, a per-device fit is 1/√2 too small in both, and without scipy the check cannot run.
      - minor
      - A zero spread, or one that does not fall with area, is an error. The fit is compared once with √2 times the PDK's per-device constant, and a missing scipy fails the check.
-     - Not yet. The constants check tests, including a degenerate input and a failing import (step 1).
+     - Covered (step 1). The fit refuses a zero spread and one that does not fall with area (unit tests in src/fit.rs), and the planted fault tests/faults/plain_mos_models.patch, whose decks load mos_tt, must make `make fit` refuse the deck. `make constants-check` compares AVT with √2 times the per-device constant read from the PDK's hv MOS mismatch file at test time, within 20 %, and the planted fault tests/faults/per_device_sigma.patch, which fits the per-device spread, must fail it. tests/test_constants_check.py hides scipy behind a failing import and expects the check to exit non-zero.
 
 Second review
 -------------

@@ -17,6 +17,7 @@ except ImportError as error:
 SCIPY_TOLERANCE = 0.10
 KIT_TOLERANCE = 0.20
 HAND_TOLERANCE = 0.20
+SPREAD_TOLERANCE = 1e-4
 
 MOS = {"sg13_hv_nmos": "hvn", "sg13_hv_pmos": "hvp"}
 
@@ -64,25 +65,45 @@ def read_table(path):
     return meta, columns, rows
 
 
-def vt_differences_mv(samples_folder, device):
-    # Pair differences of VT in mV, keyed by drawn area in um2.
+def millivolts(a, b):
+    return (a - b) * 1e3
+
+
+def percent(a, b):
+    return (a - b) / ((a + b) / 2) * 100
+
+
+# Each mismatch constant with its device, its two columns and the pair difference in its unit.
+MISMATCH = {
+    ("sg13_hv_nmos", "avt"): ("vt_a_V", "vt_b_V", millivolts),
+    ("sg13_hv_nmos", "aid"): ("id_a_A", "id_b_A", percent),
+    ("sg13_hv_pmos", "avt"): ("vt_a_V", "vt_b_V", millivolts),
+    ("sg13_hv_pmos", "aid"): ("id_a_A", "id_b_A", percent),
+    ("rhigh", "ar"): ("r_a_ohm", "r_b_ohm", percent),
+    ("cap_cmim", "ac"): ("c_a_F", "c_b_F", percent),
+}
+
+
+def pair_samples(samples_folder, device, name):
+    # Pair differences keyed by drawn area in um2.
+    first, second, difference = MISMATCH[(device, name)]
     if not os.path.isdir(samples_folder):
         raise CheckError(f"samples folder {samples_folder} not found")
     groups = {}
-    for name in sorted(os.listdir(samples_folder)):
-        if not name.endswith(".tsv"):
+    for file_name in sorted(os.listdir(samples_folder)):
+        if not file_name.endswith(".tsv"):
             continue
-        meta, columns, rows = read_table(os.path.join(samples_folder, name))
+        meta, columns, rows = read_table(os.path.join(samples_folder, file_name))
         if meta.get("device") != device or meta.get("analysis") != "pairs":
             continue
         try:
-            a, b = columns.index("vt_a_V"), columns.index("vt_b_V")
+            a, b = columns.index(first), columns.index(second)
             area = round(float(meta["w_um"]) * float(meta["l_um"]), 9)
         except (ValueError, KeyError):
-            raise CheckError(f"{name}: no VT columns or no geometry")
+            raise CheckError(f"{file_name}: no {first} and {second} columns or no geometry")
         if area in groups:
-            raise CheckError(f"{name}: area {area} um2 is given twice")
-        groups[area] = np.array([(row[a] - row[b]) * 1e3 for row in rows])
+            raise CheckError(f"{file_name}: area {area} um2 is given twice")
+        groups[area] = np.array([difference(row[a], row[b]) for row in rows])
     return groups
 
 
@@ -191,6 +212,28 @@ def scipy_fit(groups):
     return float(fitted[0])
 
 
+def spreads_agree(constants, device, name, groups):
+    # The spread per area in the constants file against numpy's, to the five digits that the file keeps.
+    areas = constants.get(device, {}).get(name, {}).get("areas_um2")
+    sigmas = constants.get(device, {}).get(name, {}).get("sigma")
+    if not isinstance(areas, list) or not isinstance(sigmas, list) or len(areas) != len(sigmas):
+        raise CheckError(f"constants have no matching {device}.{name} areas and spreads")
+    ours = {round(float(area), 9): float(sigma) for area, sigma in zip(areas, sigmas)}
+    if sorted(ours) != sorted(groups):
+        print(f"FAIL {device} {name} spreads: the constants list areas {sorted(ours)}, the samples {sorted(groups)}")
+        return False
+    worst = 0.0
+    for area, samples in groups.items():
+        spread = float(np.std(samples, ddof=1)) if len(samples) > 1 else 0.0
+        if not math.isfinite(spread) or spread == 0.0:
+            raise CheckError(f"{device} {name}: area {area} um2 has no spread or a non-finite sample")
+        worst = max(worst, abs(ours[area] / spread - 1))
+    verdict = "PASS" if worst <= SPREAD_TOLERANCE else "FAIL"
+    print(f"{verdict} {device} {name} spreads of {len(groups)} areas against numpy: "
+          f"worst ratio off by {worst:.1e}, limit {SPREAD_TOLERANCE:.0e}")
+    return verdict == "PASS"
+
+
 def compare(name, value, reference, tolerance):
     ratio = value / reference
     verdict = "PASS" if abs(ratio - 1) <= tolerance else "FAIL"
@@ -203,9 +246,12 @@ def run(arguments):
     constants = read_constants(arguments.constants)
     results = []
 
+    for (device, name) in MISMATCH:
+        results.append(spreads_agree(constants, device, name, pair_samples(arguments.samples, device, name)))
+
     for device in MOS:
         ours = constant(constants, device, "avt", "value")
-        theirs = scipy_fit(vt_differences_mv(arguments.samples, device))
+        theirs = scipy_fit(pair_samples(arguments.samples, device, "avt"))
         results.append(compare(f"{device} AVT, ibaprim against scipy (mV*um)", ours, theirs, SCIPY_TOLERANCE))
 
     for (device, name), reference in kit_pair_constants(arguments.kit).items():

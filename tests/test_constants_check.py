@@ -72,7 +72,7 @@ def line_of(output, start):
 def test_committed_constants_pass():
     code, output = run_check()
     assert code == 0, output
-    assert "constants: 10 passed, 0 failed" in output
+    assert "constants: 16 passed, 0 failed" in output
 
 
 @pytest.mark.parametrize("factor, verdict", [(1.11, "FAIL"), (1.09, "PASS"), (0.89, "FAIL"), (0.91, "PASS")])
@@ -147,32 +147,37 @@ def test_garbled_or_missing_figures_fail(tmp_path):
     assert code == 2 and "cannot read" in output, output
 
 
-def test_garbled_samples_fail(tmp_path):
+def altered_samples(tmp_path, alter):
+    # A copy of the sample tables whose 2 x 2 um hv NMOS table has its lines after the column line altered.
     folder = tmp_path / "samples"
     shutil.copytree(SAMPLES, folder)
     victim = folder / "mos_w2000_l2000.sg13_hv_nmos.pairs.tsv"
     lines = victim.read_text().splitlines()
-    victim.write_text("\n".join(lines[:-1] + [lines[-1].replace("\t", "\tx", 1)]) + "\n")
+    header = [index for index, line in enumerate(lines) if line.startswith("pair\t")][0]
+    victim.write_text("\n".join(lines[:header + 1] + alter(lines[header + 1:])) + "\n")
+    return folder
+
+
+def test_garbled_samples_fail(tmp_path):
+    folder = altered_samples(tmp_path, lambda rows: rows[:-1] + [rows[-1].replace("\t", "\tx", 1)])
     code, output = run_check(samples=folder)
     assert code == 2 and "not a number" in output, output
     code, output = run_check(samples=tmp_path / "none")
     assert code == 2 and "not found" in output, output
 
 
-def test_zero_spread_fails(tmp_path):
+def equal_halves(rows):
     # every pair of one geometry equal, as from a deck that loaded mos_tt instead of mos_tt_mismatch
-    folder = tmp_path / "samples"
-    shutil.copytree(SAMPLES, folder)
-    victim = folder / "mos_w2000_l2000.sg13_hv_nmos.pairs.tsv"
-    lines = victim.read_text().splitlines()
-    header = [index for index, line in enumerate(lines) if line.startswith("pair\t")][0]
-    rows = []
-    for line in lines[header + 1:]:
-        cells = line.split("\t")
+    altered = []
+    for row in rows:
+        cells = row.split("\t")
         cells[2] = cells[1]
-        rows.append("\t".join(cells))
-    victim.write_text("\n".join(lines[:header + 1] + rows) + "\n")
-    code, output = run_check(samples=folder)
+        altered.append("\t".join(cells))
+    return altered
+
+
+def test_zero_spread_fails(tmp_path):
+    code, output = run_check(samples=altered_samples(tmp_path, equal_halves))
     assert code == 2 and "no spread" in output, output
 
 
@@ -183,7 +188,7 @@ def test_garbled_constants_fail(tmp_path):
     assert code == 2 and "cannot read constants" in output, output
     path.write_text(CONSTANTS.read_text().replace("[cap_cmim.ac]", "[cap_cmim.other]"))
     code, output = run_check(constants=path)
-    assert code == 2 and "no cap_cmim.ac.value" in output, output
+    assert code == 2 and "no matching cap_cmim.ac areas" in output, output
 
 
 def test_missing_scipy_fails():
@@ -213,3 +218,18 @@ def test_scipy_fit_in_both_orders():
         check.scipy_fit({1.0: np.array([3.0, -3.0]), 4.0: np.array([2.0, -2.0]), 16.0: np.array([2.0, -2.0])})
     with pytest.raises(check.CheckError, match="at least 3"):
         check.scipy_fit({1.0: np.array([3.0, -3.0]), 4.0: np.array([2.0, -2.0])})
+
+
+def test_spreads_are_compared_with_numpy(tmp_path):
+    text = CONSTANTS.read_text()
+    start = text.index("[rhigh.ar]")
+    line = re.compile(r"^sigma = \[(\S+?),", re.MULTILINE).search(text, start)
+    value = float(line.group(1))
+    for factor, verdict in [(1.001, "FAIL"), (1.00001, "PASS"), (0.999, "FAIL")]:
+        path = tmp_path / "constants.toml"
+        path.write_text(text[:line.start(1)] + f"{value * factor:.6e}" + text[line.end(1):])
+        _, output = run_check(constants=path)
+        assert line_of(output, f"{verdict} rhigh ar spreads"), output
+    path.write_text(text.replace("areas_um2 = [9, 18.0625,", "areas_um2 = [9.5, 18.0625,"))
+    code, output = run_check(constants=path)
+    assert code == 1 and line_of(output, "FAIL cap_cmim ac spreads: the constants list areas"), output
