@@ -19,7 +19,9 @@ KIT_TOLERANCE = 0.20
 HAND_TOLERANCE = 0.20
 SPREAD_TOLERANCE = 1e-4
 
+# Our name of each MOS device, with the prefix of its figures in the check decks' logs and of its kit parameters.
 MOS = {"sg13_hv_nmos": "hvn", "sg13_hv_pmos": "hvp"}
+KIT_PREFIX = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}
 
 # The one point of the hand and second-simulation comparisons, as in the check decks.
 POINT_AREA_UM2 = 4.0
@@ -174,7 +176,8 @@ def kit_pair_constants(models):
     capacitors = kit_text(os.path.join(models, "capacitors_mod_mismatch.lib"))
     expected = {}
     for device in MOS:
-        per_device = kit_number(mos, rf"^\s*\.param\s+sg13g2_{device[5:]}_delvto_mm\s*=\s*({NUMBER})", f"sg13g2_{device[5:]}_delvto_mm")
+        parameter = f"{KIT_PREFIX[device]}_delvto_mm"
+        per_device = kit_number(mos, rf"^\s*\.param\s+{parameter}\s*=\s*({NUMBER})", parameter)
         expected[(device, "avt")] = math.sqrt(2) * per_device * 1e3
     rhigh = kit_block(resistors, ".model rmod_rhigh", ".ends", "model rmod_rhigh")
     expected[("rhigh", "ar")] = math.sqrt(2) * kit_number(rhigh, rf"smm_rsh\s*=\s*({NUMBER})", "smm_rsh of rmod_rhigh")
