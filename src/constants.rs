@@ -88,20 +88,17 @@ fn percent(a: f64, b: f64) -> f64 {
 }
 
 fn flicker(tables: &[Table], device: &str) -> Result<Flicker, String> {
-    let mut spectra = Vec::new();
-    let mut decks = Vec::new();
+    let mut found = Vec::new();
     for table in tables {
         if table.key("device")? != device || table.key("analysis")? != "noise" {
             continue;
         }
-        let frequencies = table.column("f_Hz")?;
-        let densities = table.column("svg_V2_per_Hz")?;
+        let points = table.column("f_Hz")?.into_iter().zip(table.column("svg_V2_per_Hz")?).collect();
         let area_um2 = area_um2(table.number("w_um")?, table.number("l_um")?);
-        spectra.push((area_um2, Spectrum { area_um2, points: frequencies.into_iter().zip(densities).collect() }, table.key("deck")?.to_string()));
+        found.push((Spectrum { area_um2, points }, table.key("deck")?.to_string()));
     }
-    spectra.sort_by(|x, y| x.0.total_cmp(&y.0));
-    decks.extend(spectra.iter().map(|s| s.2.clone()));
-    let spectra: Vec<Spectrum> = spectra.into_iter().map(|s| s.1).collect();
+    found.sort_by(|x, y| x.0.area_um2.total_cmp(&y.0.area_um2));
+    let (spectra, decks): (Vec<Spectrum>, Vec<String>) = found.into_iter().unzip();
     let fit = fit::flicker(&spectra, FLICKER_BAND).map_err(|error| format!("1/f of {}: {}", device, error))?;
     Ok(Flicker { fit, decks })
 }
