@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO cmim_10x10 ; 
+MACRO cmim_10x10
     CLASS BLOCK  ;
     FOREIGN cmim_10x10 0 0 ;
     ORIGIN 0 0 ;

@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO cmim_5x5 ; 
+MACRO cmim_5x5
     CLASS BLOCK  ;
     FOREIGN cmim_5x5 0 0 ;
     ORIGIN 0 0 ;

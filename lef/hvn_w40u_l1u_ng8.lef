@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO hvn_w40u_l1u_ng8 ; 
+MACRO hvn_w40u_l1u_ng8
     CLASS BLOCK  ;
     FOREIGN hvn_w40u_l1u_ng8 0 0 ;
     ORIGIN 0 0 ;

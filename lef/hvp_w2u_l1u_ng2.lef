@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO hvp_w2u_l1u_ng2 ; 
+MACRO hvp_w2u_l1u_ng2
     CLASS BLOCK  ;
     FOREIGN hvp_w2u_l1u_ng2 0 0 ;
     ORIGIN 0 0 ;

@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO hvp_w80u_l1u_ng16 ; 
+MACRO hvp_w80u_l1u_ng16
     CLASS BLOCK  ;
     FOREIGN hvp_w80u_l1u_ng16 0 0 ;
     ORIGIN 0 0 ;

@@ -23,8 +23,9 @@ PCELL_PARAMETERS = {
     "cmim": {"w": LENGTH, "l": LENGTH},
 }
 
-# Bounds keep a typo from asking the PCell for a device that takes minutes to draw.
-MAX_LENGTH_NM = 1000000
+# Bounds keep a typo from asking the PCell for a device that takes minutes to draw. The
+# longest side that the constructors accept is the 2343.75 um cap_cmim strip at MIM.g's area.
+MAX_LENGTH_NM = 2500000
 MAX_COUNT = 1000
 
 LENGTH_PATTERN = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([un])")

@@ -58,20 +58,25 @@ impl MosKind {
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum ParamError {
     NoFingers,
+    FingersAboveMax { fingers: i64 },
     NarrowFingerOffStep { width: i64 },
     OffGrid { what: &'static str, value: i64 },
     FingerWidthBelowMin { width: i64 },
     FingerWidthAboveMax { width: i64 },
     LengthBelowMin { model: &'static str, length: i64, min: i64 },
     LengthAboveMax { length: i64 },
-    CmimSideBelowMin { side: i64 },
-    CmimAreaAboveMax { area_um2: i64 },
+    CmimAreaBelowMin { area_nm2: i64 },
+    CmimPlateNarrow { side: i64, plate: i64 },
+    CmimAreaAboveMax { area_nm2: i64 },
 }
 
 impl fmt::Display for ParamError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
             ParamError::NoFingers => write!(f, "a transistor needs at least one finger"),
+            ParamError::FingersAboveMax { fingers } => {
+                write!(f, "{} fingers are more than the {} that the PCell draws", fingers, MAX_FINGERS)
+            }
             ParamError::NarrowFingerOffStep { width } => write!(
                 f,
                 "finger width {} nm is under 300 nm and not a multiple of {} nm, where the PCell draws no contacts",
@@ -92,13 +97,22 @@ impl fmt::Display for ParamError {
             ParamError::LengthAboveMax { length } => {
                 write!(f, "length {} nm is above the maximum of {} nm", length, MAX_LENGTH)
             }
-            ParamError::CmimSideBelowMin { side } => {
-                write!(f, "cap_cmim side {} nm is below the minimum of {} nm", side, CMIM_MIN_SIDE)
-            }
-            ParamError::CmimAreaAboveMax { area_um2 } => write!(
+            ParamError::CmimAreaBelowMin { area_nm2 } => write!(
                 f,
-                "cap_cmim area of about {} um2 is above the {} um2 that MIM.g allows per device",
-                area_um2, CMIM_MAX_AREA_UM2
+                "cap_cmim area of {} um2 is below the {} um2 that MIM.f requires per device",
+                square_microns(*area_nm2),
+                square_microns(MIM_MIN_AREA_NM2)
+            ),
+            ParamError::CmimPlateNarrow { side, plate } => write!(
+                f,
+                "cap_cmim side {} nm holds fewer than {} Vmim, so the TopMetal1 plate is {} nm wide and breaks TM1.a ({} nm); the least side is {} nm",
+                side, CMIM_MIN_VIAS, plate, TOP_METAL1_MIN_WIDTH, CMIM_MIN_SIDE
+            ),
+            ParamError::CmimAreaAboveMax { area_nm2 } => write!(
+                f,
+                "cap_cmim area of {} um2 is above the {} um2 that MIM.g allows per device",
+                square_microns(*area_nm2),
+                square_microns(MIM_MAX_AREA_NM2)
             ),
         }
     }
@@ -106,8 +120,10 @@ impl fmt::Display for ParamError {
 
 impl std::error::Error for ParamError {}
 
-/// Largest area of one MIM device (MIM.g), in um2.
-pub const CMIM_MAX_AREA_UM2: i64 = 5625;
+fn square_microns(nm2: i64) -> String {
+    let text = format!("{:.6}", nm2 as f64 / 1e6);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MosParams {
@@ -122,6 +138,9 @@ impl MosParams {
     pub fn new(kind: MosKind, finger_width: i64, length: i64, fingers: i64) -> Result<Self, ParamError> {
         if fingers < 1 {
             return Err(ParamError::NoFingers);
+        }
+        if fingers > MAX_FINGERS {
+            return Err(ParamError::FingersAboveMax { fingers });
         }
         if finger_width < MIN_FINGER_WIDTH && finger_width % NARROW_FINGER_STEP != 0 {
             return Err(ParamError::NarrowFingerOffStep { width: finger_width });
@@ -176,13 +195,17 @@ impl CmimParams {
                 return Err(ParamError::OffGrid { what, value });
             }
         }
+        let area = width * length;
+        if area < MIM_MIN_AREA_NM2 {
+            return Err(ParamError::CmimAreaBelowMin { area_nm2: area });
+        }
         for side in [width, length] {
             if side < CMIM_MIN_SIDE {
-                return Err(ParamError::CmimSideBelowMin { side });
+                return Err(ParamError::CmimPlateNarrow { side, plate: top_plate_width(side) });
             }
         }
-        if width * length > CMIM_MAX_AREA_UM2 * 1_000_000 {
-            return Err(ParamError::CmimAreaAboveMax { area_um2: width * length / 1_000_000 });
+        if area > MIM_MAX_AREA_NM2 {
+            return Err(ParamError::CmimAreaAboveMax { area_nm2: area });
         }
         Ok(CmimParams { width, length })
     }
@@ -516,12 +539,21 @@ pub fn mos(params: &MosParams) -> DeviceCell {
     }
 }
 
+/// Vmim that the PCell fits along one side.
+fn vmim_count(side: i64) -> i64 {
+    count_floor(side - 2 * MIM_OVER_VMIM + VMIM_SPACE, VMIM_PITCH).max(0)
+}
+
+/// Width of the TopMetal1 plate across a side, as cmim_core draws it.
+fn top_plate_width(side: i64) -> i64 {
+    vmim_count(side) * VMIM_PITCH - VMIM_SPACE + 2 * TOP_METAL1_OVER_VMIM
+}
+
 fn cmim_core(params: &CmimParams, name: &str) -> (Cell, Rect, Rect) {
     let mut cell = Cell::new(name);
-    let pitch = VMIM_SIZE + VMIM_SPACE;
+    let pitch = VMIM_PITCH;
     let spread = |side: i64| {
-        let count = count_floor(side - 2 * MIM_OVER_VMIM + VMIM_SPACE, pitch);
-        let used = count * pitch - VMIM_SPACE + 2 * MIM_OVER_VMIM;
+        let used = vmim_count(side) * pitch - VMIM_SPACE + 2 * MIM_OVER_VMIM;
         grid_floor(side - used, 2)
     };
     let x_offset = spread(params.width);
@@ -588,15 +620,32 @@ pub fn cmim(params: &CmimParams) -> DeviceCell {
     }
 }
 
-/// The device cells that the library signs off.
+/// Cells of everyday sizes, and the smallest and largest sizes that each constructor accepts,
+/// so that the kit's DRC and LVS prove the bounds.
 pub fn catalogue() -> Vec<DeviceCell> {
-    let mos_sizes = [
+    let mut mos_sizes = vec![
         (MosKind::HvNmos, 1_000, 1_000, 2),
         (MosKind::HvNmos, 5_000, 1_000, 8),
         (MosKind::HvPmos, 1_000, 1_000, 2),
         (MosKind::HvPmos, 5_000, 1_000, 16),
     ];
-    let cap_sizes = [(5_000, 5_000), (10_000, 10_000)];
+    for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+        mos_sizes.push((kind, MIN_FINGER_WIDTH, kind.min_length(), 1));
+        mos_sizes.push((kind, MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS));
+    }
+
+    // The area bound ties the two cap_cmim sides, so the longest strip is drawn both ways.
+    let largest_square = (1..).map(|step| step * GRID).take_while(|side| side * side <= MIM_MAX_AREA_NM2).last().unwrap();
+    let longest = MIM_MAX_AREA_NM2 / CMIM_MIN_SIDE / GRID * GRID;
+    let cap_sizes = [
+        (5_000, 5_000),
+        (10_000, 10_000),
+        (CMIM_MIN_SIDE, CMIM_MIN_SIDE),
+        (largest_square, largest_square),
+        (CMIM_MIN_SIDE, longest),
+        (longest, CMIM_MIN_SIDE),
+    ];
+
     let mut cells: Vec<DeviceCell> = mos_sizes
         .iter()
         .map(|&(kind, finger_width, length, fingers)| {
@@ -688,16 +737,75 @@ mod tests {
     }
 
     #[test]
-    fn refuses_small_cmim() {
-        assert_eq!(CmimParams::new(1135, 5000), Err(ParamError::CmimSideBelowMin { side: 1135 }));
-        assert_eq!(CmimParams::new(5000, 1135), Err(ParamError::CmimSideBelowMin { side: 1135 }));
-        assert!(CmimParams::new(1140, 1140).is_ok());
+    fn refuses_cmim_below_mim_f_area() {
+        assert_eq!(CmimParams::new(1140, 1140), Err(ParamError::CmimAreaBelowMin { area_nm2: 1_299_600 }));
+        // One grid step more passes MIM.f, and TM1.a refuses it next.
+        assert_eq!(CmimParams::new(1145, 1140), Err(ParamError::CmimPlateNarrow { side: 1145, plate: 1260 }));
+        assert_eq!(CmimParams::new(1140, 1145), Err(ParamError::CmimPlateNarrow { side: 1140, plate: 1260 }));
     }
 
     #[test]
-    fn refuses_large_cmim() {
-        assert_eq!(CmimParams::new(75_005, 75_000), Err(ParamError::CmimAreaAboveMax { area_um2: 5625 }));
+    fn refuses_cmim_with_narrow_top_plate() {
+        assert_eq!((CMIM_MIN_VIAS, CMIM_MIN_SIDE), (2, 2400));
+        assert_eq!(CmimParams::new(2395, 30_000), Err(ParamError::CmimPlateNarrow { side: 2395, plate: 1260 }));
+        assert_eq!(CmimParams::new(30_000, 2395), Err(ParamError::CmimPlateNarrow { side: 2395, plate: 1260 }));
+        assert!(CmimParams::new(2400, 2400).is_ok());
+    }
+
+    #[test]
+    fn narrow_plate_bound_follows_the_drawing() {
+        let plate = |side: i64| {
+            let (_, top_plate, _) = cmim_core(&CmimParams { width: side, length: side }, "probe");
+            top_plate.width()
+        };
+        assert_eq!(plate(CMIM_MIN_SIDE - GRID), 1260);
+        assert!(plate(CMIM_MIN_SIDE - GRID) < TOP_METAL1_MIN_WIDTH);
+        assert_eq!(plate(CMIM_MIN_SIDE), 2520);
+        assert_eq!(top_plate_width(CMIM_MIN_SIDE), plate(CMIM_MIN_SIDE));
+    }
+
+    #[test]
+    fn refuses_cmim_above_mim_g_area() {
+        assert_eq!(CmimParams::new(75_005, 75_000), Err(ParamError::CmimAreaAboveMax { area_nm2: 5_625_375_000 }));
+        assert_eq!(CmimParams::new(75_000, 75_005), Err(ParamError::CmimAreaAboveMax { area_nm2: 5_625_375_000 }));
         assert!(CmimParams::new(75_000, 75_000).is_ok());
+        assert_eq!(CmimParams::new(2400, 2_343_755), Err(ParamError::CmimAreaAboveMax { area_nm2: 5_625_012_000 }));
+        assert_eq!(CmimParams::new(2_343_755, 2400), Err(ParamError::CmimAreaAboveMax { area_nm2: 5_625_012_000 }));
+        assert!(CmimParams::new(2400, 2_343_750).is_ok());
+        assert!(CmimParams::new(2_343_750, 2400).is_ok());
+    }
+
+    #[test]
+    fn cmim_errors_name_their_rule() {
+        let text = |width, length| CmimParams::new(width, length).unwrap_err().to_string();
+        assert_eq!(text(1140, 1140), "cap_cmim area of 1.2996 um2 is below the 1.3 um2 that MIM.f requires per device");
+        assert!(text(2395, 5000).contains("breaks TM1.a (1640 nm); the least side is 2400 nm"));
+        assert!(text(75_005, 75_000).contains("above the 5625 um2 that MIM.g allows"));
+    }
+
+    #[test]
+    fn refuses_too_many_fingers() {
+        assert_eq!(nmos(1000, 1000, 101), Err(ParamError::FingersAboveMax { fingers: 101 }));
+        assert!(nmos(1000, 1000, 100).is_ok());
+        assert_eq!(pmos(1000, 1000, 101), Err(ParamError::FingersAboveMax { fingers: 101 }));
+        assert!(pmos(1000, 1000, 100).is_ok());
+    }
+
+    #[test]
+    fn catalogue_holds_the_extreme_sizes() {
+        let names: Vec<String> = catalogue().iter().map(|device| device.name().to_string()).collect();
+        for name in [
+            "hvn_w0p3u_l0p45u_ng1",
+            "hvn_w1000u_l10u_ng100",
+            "hvp_w0p3u_l0p4u_ng1",
+            "hvp_w1000u_l10u_ng100",
+            "cmim_2p4x2p4",
+            "cmim_75x75",
+            "cmim_2p4x2343p75",
+            "cmim_2343p75x2p4",
+        ] {
+            assert!(names.iter().any(|found| found == name), "{} missing from {:?}", name, names);
+        }
     }
 
     #[test]

@@ -80,9 +80,13 @@ pub const NWELL_OVER_TIE: i64 = 240;
 // MIM rules in nm
 pub const VMIM_SIZE: i64 = 420;
 pub const VMIM_SPACE: i64 = 840;
+pub const VMIM_PITCH: i64 = VMIM_SIZE + VMIM_SPACE;
 pub const MIM_OVER_VMIM: i64 = 360;
 pub const TOP_METAL1_OVER_VMIM: i64 = 420;
 pub const METAL5_OVER_MIM: i64 = 600;
+pub const TOP_METAL1_MIN_WIDTH: i64 = 1_640;
+pub const MIM_MIN_AREA_NM2: i64 = 1_300_000;
+pub const MIM_MAX_AREA_NM2: i64 = 5_625_000_000;
 
 // Device limits in nm
 pub const MIN_FINGER_WIDTH: i64 = 300;
@@ -91,4 +95,13 @@ pub const NARROW_FINGER_STEP: i64 = 10;
 pub const HV_NMOS_MIN_LENGTH: i64 = 450;
 pub const HV_PMOS_MIN_LENGTH: i64 = 400;
 pub const MAX_LENGTH: i64 = 10_000;
-pub const CMIM_MIN_SIDE: i64 = 1_140;
+// The SG13_dev PCells of both hv devices take at most 100 gates (maxNG).
+pub const MAX_FINGERS: i64 = 100;
+
+/// The PCell spans the TopMetal1 plate over its Vmim with TOP_METAL1_OVER_VMIM each side, so a
+/// row of n vias gives a plate n * VMIM_PITCH wide. TM1.a then needs two vias in each direction.
+pub const CMIM_MIN_VIAS: i64 =
+    (TOP_METAL1_MIN_WIDTH - 2 * TOP_METAL1_OVER_VMIM + VMIM_SPACE + VMIM_PITCH - 1) / VMIM_PITCH;
+
+/// Least cap_cmim side that holds CMIM_MIN_VIAS inside MIM_OVER_VMIM (2.4 um).
+pub const CMIM_MIN_SIDE: i64 = CMIM_MIN_VIAS * VMIM_PITCH - VMIM_SPACE + 2 * MIM_OVER_VMIM;

@@ -158,7 +158,7 @@ def test_garbled_gds_fails(workdir, tmp_path, gds, reason):
 
 
 def test_bad_lengths_fail(workdir, tmp_path):
-    values = ["abc", "-2u", "0u", "2.0005u", "2", "2um", "1001u"]
+    values = ["abc", "-2u", "0u", "2.0005u", "2", "2um", "2500.005u"]
     path = write_list(tmp_path, "bad_lengths",
                       [f"gds/hvn_w2u_l1u_ng2.gds\thvn_w2u_l1u_ng2_core\tnmosHV\tw={value},l=1u,ng=2" for value in values])
     code, output = run_compare(workdir, path)
