@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+FLOW_HOME ?= /opt/orfs/flow
+TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 PYTHON ?= python3
 CARGO ?= cargo
 JOBS ?= $(shell nproc)
@@ -14,7 +16,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -23,6 +25,15 @@ bin:
 
 views: bin
 	$(BIN) views build
+
+# Writes the committed LEF, which signoff's rebuilt check holds equal to the built one.
+lef: views
+	rm -f lef/*.lef
+	cp build/lef/*.lef lef/
+
+lef-read: views
+	$(PYTHON) scripts/lef_read.py --tech $(TECH_LEF) --gds build/gds --run build/lef_read/built build/lef/*.lef
+	$(PYTHON) scripts/lef_read.py --tech $(TECH_LEF) --gds build/gds --run build/lef_read/committed lef/*.lef
 
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
@@ -69,10 +80,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
+# A fault run patches a copy, so the tree must hold no patch leftovers afterwards.
 signoff: views fit
 	signoff run signoff/primitives.toml
+	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
+	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust compare test-python constants-check pending signoff
+check: test-rust compare lef-read test-python constants-check pending signoff
 
 clean:
 	rm -rf build

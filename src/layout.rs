@@ -202,7 +202,26 @@ pub fn write_lef(macros: Vec<LefMacro>, path: &Path) -> Result<(), String> {
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros = macros;
-    library.save(path).map_err(|error| format!("cannot write {}: {:?}", path.display(), error))
+    let text = library.to_string().map_err(|error| format!("cannot write {}: {:?}", path.display(), error))?;
+    std::fs::write(path, standard_macro_lines(&text)).map_err(|error| format!("cannot write {}: {}", path.display(), error))
+}
+
+/// Drops the semicolon that lef21 3.0.0-pre.2 writes after a macro name.
+///
+/// The LEF standard has none there, and OpenROAD's reader stops at it and drops the file. The
+/// fix is upstream but not in a release that the registry serves, so the correction stays until
+/// one builds here (the test lef21_still_writes_the_macro_semicolon tells when).
+fn standard_macro_lines(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ";"] if line.starts_with("MACRO") => out.push_str(&format!("MACRO {}", name)),
+            _ => out.push_str(line),
+        }
+        out.push('\n');
+    }
+    out
 }
 
 #[cfg(test)]
@@ -237,6 +256,23 @@ mod tests {
         write_lef(vec![lef], &folder.join("top.lef")).unwrap();
         let text = std::fs::read_to_string(folder.join("top.lef")).unwrap();
         assert!(text.contains("SIZE 0.4 BY 0.3"), "{}", text);
+        assert!(text.lines().any(|line| line == "MACRO top"), "{}", text);
+        assert!(!text.lines().any(|line| line.starts_with("MACRO") && line.contains(';')), "{}", text);
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn macro_line_loses_only_its_semicolon() {
+        let text = "VERSION 5.8 ; \nMACRO cell_a ; \n    PIN MACRO \n    END MACRO \nEND cell_a \n";
+        assert_eq!(standard_macro_lines(text), "VERSION 5.8 ; \nMACRO cell_a\n    PIN MACRO \n    END MACRO \nEND cell_a \n");
+    }
+
+    // Fails once lef21 writes standard macro lines, and then standard_macro_lines can go.
+    #[test]
+    fn lef21_still_writes_the_macro_semicolon() {
+        let mut library = LefLibrary::new();
+        library.macros = vec![LefMacro::new("probe")];
+        let text = library.to_string().unwrap();
+        assert!(text.lines().any(|line| line.trim_end() == "MACRO probe ;"), "{}", text);
     }
 }

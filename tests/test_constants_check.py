@@ -1,6 +1,5 @@
 # Runs scripts/constants_check.py on the committed constants and on altered copies of its inputs.
 
-import importlib.util
 import math
 import os
 import re
@@ -10,6 +9,8 @@ import sys
 from pathlib import Path
 
 import pytest
+
+from script_module import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "constants_check.py"
@@ -198,16 +199,9 @@ def test_missing_scipy_fails():
     assert code != 0 and "FAIL scipy cannot be imported" in output, output
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("constants_check", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_scipy_fit_in_both_orders():
     import numpy as np
-    check = load_script()
+    check = load_script(SCRIPT)
     # ±σ alternating has a spread of exactly σ·sqrt(n/(n-1)); the fit must not depend on the order given
     groups = {area: np.array([sigma, -sigma] * 100) for area, sigma in [(1.0, 10.5), (4.0, 4.8), (16.0, 2.6)]}
     forward = check.scipy_fit(groups)
