@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table holds the faults that two reviews found by reading the plan before
-any of the amplifier was built. Each row names the failing case, how the plan
-answers it and the test or run that covers it.
+These tables hold the faults that three reviews found by reading the plan before
+any of the amplifier was built. The first review gave findings 1 to 11, a second
+reading of the plan against the specification gave 12 to 17, and a review of the
+plan's answers to those gave 18 to 22. Each row names the failing case, how the
+plan answers it and the test or run that covers it.
 
 So far the device constants of step 1 and the device cells of step 2 exist
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
@@ -39,7 +41,7 @@ fixes are now part of the plan.
    * - 1
      - After a supply ramp with empty capacitors, the pseudo-resistor alone charges X, which is still 0.35 V off its bias at 2 ms (tt), so one input device is cut off and the output has not settled.
      - blocker
-     - While rst is high, TG switches tie X and the PMOS gate nodes to their replicas for at least 10 clock periods. Case 1 of the second review shows that this reset is not yet enough.
+     - While rst is high, TG switches tie X and the PMOS gate nodes to their replicas for at least 10 clock periods. Findings 12 and 20 add what the reset must also clear and the order of its release.
      - Not yet. `ccia:spec:startup` with its bench at the three corners, and the corner study at fast and hot (`ibaprim:study:corners`), both in step 4.
    * - 2
      - With one gate node driving both input halves, the stack must fit inside Vgs_n + \|Vgs_p\| (about 0.8 V at ff and 125 °C), which leaves X only ±50 mV there and ±29 mV at ss_hot.
@@ -96,8 +98,7 @@ Second review
 -------------
 
 None of the amplifier is built, so every case is open until the part that it
-concerns is built to the rule given here. The second review rated none of its
-cases, so the severities below are our own.
+concerns is built to the fix given here.
 
 .. list-table::
    :header-rows: 1
@@ -106,42 +107,90 @@ cases, so the severities below are our own.
    * - No.
      - Failing case
      - Severity
-     - Rule for the part
+     - Fix in the plan
      - Covered by
      - Status
-   * - 1
-     - The 0.9 mV stage-1 offset rails the open loop at .op, and rst leaves the output and Cm charged, so at release about 20 mV is trapped on X and acts as offset for seconds.
-     - blocker
-     - While rst is high, the differential output and each Cm must be held at zero and both plates of each Cin at one voltage, and X must be released first.
-     - `ccia:spec:startup`, run with mismatch and a 5 mV input at release (step 4).
-     - not built yet, listed
-   * - 2
-     - The chopped offset averages to (2D-1)·Vos, and a 45 % duty on clk gives 270 µV at 3σ against 100 µV.
+   * - 12
+     - A sample with 0.9 mV of stage-1 offset rails the open-loop output while X is tied. At release, 2 V across Cfb leaves about 20 mV on X and a 5 mV input stored on Cin about 5 mV, each acting as stage-1 offset for seconds.
      - major
-     - The clock cell must take clk at 50 kHz and halve it with a flip-flop, so the phases have 50 % duty whatever the duty of clk.
-     - `ccia:spec:offset`, run with a 45 % clk (step 4).
+     - While rst is high, a TG switch shorts outp to outn and each Cm, and the input plates of the two Cin are tied together. The clock cell releases X, the gate nodes and the plate tie together at the first chopping edge after rst falls, and the output short one chopping period later.
+     - `ccia:spec:startup`, run with a mismatch sample and a 5 mV input, printing the ripple beside the same sample at zero input (step 4). The release sequence comes with the clock cell (step 2).
      - not built yet, listed
-   * - 3
-     - The corner study runs only the shortest bench, which a collapsed amplifier passes at fast and hot or slow and cold at 3.0 V.
+   * - 13
+     - Chopper phases made directly from a 45 % clk average the stage-1 offset to 0.1·Vos1, about 270 µV at 3σ against 100 µV.
      - major
-     - At every crossing, every bench whose row must hold there must be run outside CI, including gain at both common-mode ends and the offset samples.
-     - `ibaprim:study:corners` (step 4).
-     - not built yet, listed
-   * - 4
-     - A slow common-mode change is still allowed without reset, and 0.4 V over 50 ms moves X by over 300 mV against its ±100 mV window.
+     - clk runs at 50 kHz and a flip-flop in the clock cell halves it, so the phases have 50 % duty whatever the duty of clk (30 to 70 %).
+     - The clock bench at 30 % and 70 % duty (step 2), and an own offset row of signoff/ccia.toml with a 45 % clk (step 4).
+     - not built yet, listed under `ccia:spec:offset`
+   * - 14
+     - At ff, 125 °C and 3.0 V the stage-1 cascodes may leave saturation. The supply bench, the only one that the study ran, still passes there while gain and offset fail.
      - major
-     - The largest common-mode change allowed without rst, at any rate, must be derived from the X window at the worst crossing and stated with the ports.
-     - `ibaprim:miss:cm_step_without_reset`, a bench that steps the common mode by that amount and checks the gain (step 4).
+     - At every crossing every bench whose row must hold there is run, gain at both common-mode ends and the offset samples included.
+     - `ibaprim:study:corners`, run once per block outside CI, results in the corner study (step 4).
      - not built yet, listed
-   * - 5
-     - No bench reaches the settled bias of X, where junction leakage (1 pA on 10 pF moves a node by 100 mV per second) competes with the pseudo-resistors.
+   * - 15
+     - Cin couples about 0.93 of an input common-mode move onto X, and the pseudo-resistors take seconds to restore it, so 0.4 V over 50 ms moves X by over 300 mV against a ±100 mV window.
      - major
-     - At each corner and crossing, an .op of the extracted block with rst low, mismatch on and gmin at most 1e-16 must leave every pseudo-resistor node inside its window.
-     - `ibaprim:miss:settled_x_bias_leakage` (step 5, on the extracted block).
+     - After rst falls the input common mode must stay inside a band of total width ΔVcm,max, stated with the ports (sharpened by finding 18).
+     - The cmstep bench, which steps the common mode across the band and measures the gain (step 4), listed as `ibaprim:miss:cm_step_without_reset`.
      - not built yet, listed
-   * - 6
-     - The psrr row runs on a matched block, which passes by symmetry alone.
+   * - 16
+     - The transient benches last 2 ms, while after rst falls junction leakage of the reset switches and wells competes with the pseudo-resistors (a net 1 pA on 10 pF moves X by 100 mV per second), most at 125 °C.
+     - major
+     - An xbias bench runs `.op` on the extracted block with rst low, mismatch on and gmin at 1e-16, and checks every pseudo-resistor node against half of its window.
+     - xbias at every corner and crossing (step 5, on the extracted block), listed as `ibaprim:miss:settled_x_bias_leakage`.
+     - not built yet, listed
+   * - 17
+     - The psrr row runs without mismatch, where a supply step moves both outputs equally and the row reads far above 90 dB. A real part with 100 µV/V has 80 dB.
      - minor
-     - The psrr bench must run on 40 mismatch samples with every sample at least 90 dB, and the 50 Hz comparison must use one of these samples.
-     - `ibaprim:miss:psrr_over_mismatch` (step 4).
+     - An own row runs the psrr bench on 40 mismatch samples at 90 dB each, and the 50 Hz comparison uses one of those samples.
+     - That row of signoff/ccia.toml (step 4), listed as `ibaprim:miss:psrr_over_mismatch`.
      - not built yet, listed
+
+Review of the changes
+---------------------
+
+The fixes of findings 12 to 17 were reviewed once more, by hand and with short
+ngspice runs on the kit models. None of these parts is built yet, so the last
+column names the step that will add the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 18
+     - The common mode drifts up 0.25 V over a minute, the pseudo-resistors re-centre X, and a rule that counts only the move from the value at reset then allows a move to 0.25 V below it. X moves about 0.47 V, twice a ±0.23 V window.
+     - major
+     - ΔVcm,max is the total width of the band that the common mode may occupy after rst falls. The sizing script derives it from the X window at the worst crossing minus the settled error that xbias allows, aiming for at least 0.4 V, and the datasheet states the figure reached.
+     - cmstep, starting at one edge of the band with X at its bias and stepping across the whole band both ways (step 4). The derivation of ΔVcm,max comes with the sizing script (step 3).
+     - not built yet, listed as `ibaprim:miss:cm_step_without_reset`
+   * - 19
+     - `.op` has no clock edge, so a hold latch of hv inverters can settle at its metastable point (1.40 V and 1.18 V in one run) and hold a reset TG half on. With 10 pA of leakage X was then 0.4 mV off its replica, against 69 mV with the latch released.
+     - major
+     - xbias sets every release latch to its released state with `.nodeset` and fails unless every reset, tie and short switch gate is within 50 mV of its off rail.
+     - xbias, and a test with the latches set the other way that must fail (step 5, on the extracted block).
+     - not built yet, listed as `ibaprim:miss:settled_x_bias_leakage`
+   * - 20
+     - If rst releases the Cin plate tie directly and X only at the next chopping edge, CHin charges Cin to a 5 mV input in about 19 ns while X is still held, and about 4.7 mV stays on X as a DC error (about 0.33 V of ripple for seconds).
+     - major
+     - The plate tie is released together with X, at the first chopping edge after rst falls.
+     - The startup bench, which prints the ripple of the 5 mV run beside the same sample at zero input (step 4). The release sequence comes with the clock cell (step 2).
+     - not built yet, listed under `ccia:spec:startup`
+   * - 21
+     - "Within 1 % of its final value" on the raw output is a ±5 mV band at 500 mV, while a sample with 0.145 mV of stage-1 offset already ripples by more, so about 87 % of samples never settle by that test.
+     - major
+     - startup reads the per-period average of the differential output against the mean of its last periods.
+     - The startup bench (step 4).
+     - not built yet, listed under `ccia:spec:startup`
+   * - 22
+     - The PMOS input gates reach their replica only through the pseudo-resistors while the PMOS tail sits on vdd. A fast drop from 3.6 to 3.0 V takes about 0.55 V from the tail's Vsd, leaving about 0.2 V of margin beside a 0.25 V common-mode move.
+     - minor
+     - After rst falls vdd must stay inside a band of total width ΔVdd,max, and the X window is budgeted for both bands together at the worst crossing.
+     - cmstep, with a vdd step across ΔVdd,max in the worse direction together with the common-mode step (step 4). The window budget for both bands comes with the sizing script (step 3).
+     - not built yet, listed as `ibaprim:miss:cm_step_without_reset`

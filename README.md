@@ -69,23 +69,67 @@ places the core and adds the straps, the tie and a label on metal for every port
 |---|---|---|---|---|
 | hvn_w2u_l1u_ng2 | sg13_hv_nmos | W 2 µm, L 1 µm, 2 fingers | D G S B | ptap row under the source strap |
 | hvn_w40u_l1u_ng8 | sg13_hv_nmos | W 40 µm, L 1 µm, 8 fingers | D G S B | ptap row under the source strap |
+| hvn_w0p3u_l0p45u_ng1 | sg13_hv_nmos | W 0.3 µm, L 0.45 µm, 1 finger (smallest) | D G S B | ptap row under the source strap |
+| hvn_w1000u_l10u_ng100 | sg13_hv_nmos | 100 fingers of 10 µm, L 10 µm (largest) | D G S B | ptap row under the source strap |
 | hvp_w2u_l1u_ng2 | sg13_hv_pmos | W 2 µm, L 1 µm, 2 fingers | D G S B | ntap row in the extended NWell |
 | hvp_w80u_l1u_ng16 | sg13_hv_pmos | W 80 µm, L 1 µm, 16 fingers | D G S B | ntap row in the extended NWell |
+| hvp_w0p3u_l0p4u_ng1 | sg13_hv_pmos | W 0.3 µm, L 0.4 µm, 1 finger (smallest) | D G S B | ntap row in the extended NWell |
+| hvp_w1000u_l10u_ng100 | sg13_hv_pmos | 100 fingers of 10 µm, L 10 µm (largest) | D G S B | ntap row in the extended NWell |
 | cmim_5x5 | cap_cmim | 5 µm × 5 µm | PLUS MINUS | none |
 | cmim_10x10 | cap_cmim | 10 µm × 10 µm | PLUS MINUS | none |
+| cmim_2p4x2p4 | cap_cmim | 2.4 µm × 2.4 µm (smallest) | PLUS MINUS | none |
+| cmim_75x75 | cap_cmim | 75 µm × 75 µm (largest square) | PLUS MINUS | none |
+| cmim_2p4x2343p75 | cap_cmim | 2.4 µm × 2343.75 µm (narrowest at the largest area) | PLUS MINUS | none |
+| cmim_2343p75x2p4 | cap_cmim | 2343.75 µm × 2.4 µm (the same turned) | PLUS MINUS | none |
 
 W is the total width. In the MOS top cells the gate bar runs above the fingers and
 is contacted at its left end (G), the drains go up to a Metal1 strap (D) and the
 sources down to another (S). PLUS of a cap_cmim is its TopMetal1 plate and MINUS
 its Metal5 plate.
 
-The parameter constructors refuse a finger width below 0.30 µm or above 10 µm, a
-hv NMOS length below 0.45 µm, a hv PMOS length below 0.40 µm, a length above
-10 µm, zero fingers, a size off the 5 nm grid, a finger width under 0.3 µm that is
-no multiple of 10 nm, a cap_cmim side below 1.14 µm and a cap_cmim area above
-the 5625 µm² of MIM.g. The 10 nm rule never decides for the hv devices, whose
-minimum is 0.30 µm, but it has its own error because the PCell draws a finger
-without contacts there.
+The parameter constructors refuse every size whose drawing would break a rule of
+the kit, and each error names the rule or limit:
+
+| Refused | Reason |
+|---|---|
+| finger width below 0.30 µm or above 10 µm | the PCell's range (minW, maxW) |
+| finger width under 0.30 µm that is no multiple of 10 nm | the PCell draws such a finger without contacts |
+| hv NMOS length below 0.45 µm, hv PMOS length below 0.40 µm, any length above 10 µm | the PCell's range (minL, maxL) |
+| no finger, or more than 100 | the PCell's range (maxNG) |
+| a size off the 5 nm grid | the manufacturing grid |
+| cap_cmim area below 1.30 µm² | MIM.f |
+| cap_cmim side below 2.4 µm | TM1.a, through the via count |
+| cap_cmim area above 5625 µm² | MIM.g |
+
+The PCell spreads Vmim at a pitch of 1.26 µm with 0.36 µm of MIM around them, and
+its TopMetal1 plate reaches 0.42 µm past the outer vias, so a row of n vias gives a
+plate n·1.26 µm wide. TM1.a asks for 1.64 µm, which takes two vias, so each side
+must be at least 2·1.26 − 0.84 + 2·0.36 = 2.4 µm. The 10 nm rule never decides for
+the hv devices, whose minimum is 0.30 µm, but it has its own error because the
+PCell draws a finger without contacts there. MIM.f never decides once both sides
+are 2.4 µm, and it keeps its own error so that a tiny plate is refused by the rule
+that it breaks first.
+
+The smallest and the largest size that each constructor accepts are cells of the
+sign-off configuration and rows of the PCell comparison, so the kit's DRC and LVS
+test the bounds in every CI run. A cap_cmim's sides are tied by its area, so the
+narrowest strip at the largest area is drawn both ways round.
+
+## LEF
+
+Each top cell has a LEF macro of CLASS BLOCK whose pins list all metal of their
+net, so no OBS is needed. The committed copies in lef/ are written by `make lef`.
+lef21 3.0.0-pre.2, the newest release that the registry serves, writes a semicolon
+after each macro name, which the LEF standard does not have and which makes
+OpenROAD's reader drop the file. The library removes it after writing, and a unit
+test fails once lef21 stops writing it, so that the correction can go.
+
+`make lef-read` reads every built and every committed LEF with OpenROAD, after the
+sg13g2 technology LEF of the flow's platform, and compares each macro with the top
+cell of its GDS. It fails on any warning or error of the reader, on a file that
+leaves no macro, on a size that differs from the cell's bounding box and on pins
+that differ from the port labels. Its tests (tests/test_lef_read.py) include a copy
+of a LEF with the semicolon put back (tests/cases/lef_read/semicolon/).
 
 ## Commands
 
@@ -93,7 +137,8 @@ without contacts there.
 Nothing under build/ is committed.
 
 `make check` is the test command. It runs `cargo test`, the comparison of every
-core cell with its PCell, the Python tests of both own checks, the
+core cell with its PCell, the OpenROAD reading of every LEF, the Python tests of
+the own checks, the
 characterisation decks with the fit and its checks, prints the open items of
 signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
 when any of these fails. CI runs it through `.ci/run`, which installs what it uses.
@@ -114,18 +159,19 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-A whole `signoff run signoff/primitives.toml` took 90 s on 8 cores here (run of
-2026-12-25). DRC took 6 s of it, LVS, extraction, the LEF checks and the
-comparison of the rebuilt constants under 1 s each, so each device cell costs
-well under 1 s. The three planted faults took 80 s, most of it the cargo build
-in each copy. A whole `make check` took 3 min 53 s.
+A whole `signoff run signoff/primitives.toml` took 74 s on 8 cores here (run of
+2026-12-25, 14 cells). DRC took 6 s of it, and LVS, extraction, the LEF checks and
+the comparison of the rebuilt files 1 s or less each, so each device cell costs
+well under 1 s, the largest extreme cells included. The four planted faults took
+67 s, most of it the cargo build in each copy. A whole `make check` took 2 min 56 s.
 
-Three planted faults under tests/faults/ are applied to a copy by their
+Four planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
 |---|---|---|
 | contact_moved.patch | one contact of hvn_w2u_l1u_ng2_core moves by 5 nm | `make compare`, on layer 6/0 |
+| lef_macro_semicolon.patch | the LEF is written without the macro line correction | `make lef-read`, on a file that leaves no macro |
 | plain_mos_models.patch | the hv MOS pair decks load mos_tt, so every pair is equal | `make fit`, on a spread of zero |
 | per_device_sigma.patch | the fit takes the pair difference over √2, a per-device spread | `make constants-check`, on the comparison of AVT with the kit |
 
@@ -136,7 +182,8 @@ The machine must provide these, on PATH or at the paths given:
 | Tool | Used for |
 |---|---|
 | Rust and cargo | the library, its tests and the view writer |
-| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`) |
+| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading |
+| OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
 | signoff | DRC, LVS, extraction, LEF and lock checks |
 | Magic and Netgen | called by signoff for LVS and extraction |
