@@ -124,6 +124,16 @@ def test_one_bad_file_fails_the_set(gds, tmp_path):
         assert "lef_read: FAIL, 1 of 2 files" in output, output
 
 
+def test_macro_named_apart_from_its_file_fails(gds, tmp_path):
+    folder = tmp_path / "lefs"
+    folder.mkdir()
+    lef = folder / "cmim_5x5.lef"
+    lef.write_text(case("good").read_text().replace("cmim_5x5", "cmim_6x6"))
+    code, output = run([lef], gds, tmp_path)
+    assert code == 1, output
+    assert "expected one macro cmim_5x5, read ['cmim_6x6']" in output, output
+
+
 def test_duplicate_names_fail(gds, tmp_path):
     code, output = run([case("good"), case("wide")], gds, tmp_path)
     assert code == 1, output
