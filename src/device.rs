@@ -200,8 +200,9 @@ impl CmimParams {
             return Err(ParamError::CmimAreaBelowMin { area_nm2: area });
         }
         for side in [width, length] {
-            if side < CMIM_MIN_SIDE {
-                return Err(ParamError::CmimPlateNarrow { side, plate: top_plate_width(side) });
+            let plate = top_plate_width(side);
+            if plate < TOP_METAL1_MIN_WIDTH {
+                return Err(ParamError::CmimPlateNarrow { side, plate });
             }
         }
         if area > MIM_MAX_AREA_NM2 {
@@ -635,7 +636,7 @@ pub fn catalogue() -> Vec<DeviceCell> {
     }
 
     // The area bound ties the two cap_cmim sides, so the longest strip is drawn both ways.
-    let largest_square = (1..).map(|step| step * GRID).take_while(|side| side * side <= MIM_MAX_AREA_NM2).last().unwrap();
+    let largest_square = MIM_MAX_AREA_NM2.isqrt() / GRID * GRID;
     let longest = MIM_MAX_AREA_NM2 / CMIM_MIN_SIDE / GRID * GRID;
     let cap_sizes = [
         (5_000, 5_000),

@@ -75,7 +75,6 @@ pub const PSD_OVER_PACTIV: i64 = 180;
 pub const PSD_OVER_PACTIV_IN_PWELL: i64 = 30;
 pub const PSD_OVER_HV_GATE: i64 = 400;
 pub const NWELL_OVER_HV_PACTIV: i64 = 620;
-pub const NWELL_OVER_TIE: i64 = 240;
 
 // MIM rules in nm
 pub const VMIM_SIZE: i64 = 420;
