@@ -57,7 +57,7 @@ fixes are now part of the plan.
      - With one 38 fF Cfb unit, every fF between X and the feedback plate costs 2.6 % of gain, and 10 µm of route over X gives 0.7 fF and a gain of 98.2.
      - major
      - Cfb is two units and Cin 200. The feedback plate is routed under a grounded shield and its coupling to X is held below 0.15 fF.
-     - Not yet. The feedback coupling check on the extracted netlist (step 5), and `ccia:spec:gain` and `ccia:spec:gain_mismatch` after extraction (step 4).
+     - Not yet. The feedback coupling check on the extracted netlist (step 5), listed as `ibaprim:miss:feedback_coupling`, and `ccia:spec:gain` and `ccia:spec:gain_mismatch` after extraction (step 4).
    * - 5
      - A loop gain of 90 dB with β = 1/109 gives 0.345 % of gain error by itself, and with Cfb mismatch the 1 % budget is spent.
      - major
@@ -82,7 +82,7 @@ fixes are now part of the plan.
      - The ripple row ran only at the nominal corners, where no mismatch is drawn, so it would read near zero although the stage-1 offset gives tens of mV at 1σ.
      - minor
      - The ripple row reads the offset runs, which include mismatch. It is expected to stay unmet without a ripple-reduction loop, and the datasheet says so.
-     - Not yet. `ccia:spec:ripple` (step 4) and the datasheet (step 5).
+     - Not yet. `ccia:spec:ripple` (step 4), a stretch row that gates nothing in sign-off and is therefore listed as `ibaprim:miss:stretch_ripple`, and the datasheet (step 5).
    * - 10
      - Half-size TG dummies can be illegal although the main width is legal (0.59 µm gives uncontacted 0.295 µm dummies, 0.50 µm gives 0.25 µm, 0.605 µm is off grid).
      - minor
