@@ -16,7 +16,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -35,13 +35,18 @@ lef-read: views
 	$(PYTHON) scripts/lef_read.py --tech $(TECH_LEF) --gds build/gds --run build/lef_read/built build/lef/*.lef
 	$(PYTHON) scripts/lef_read.py --tech $(TECH_LEF) --gds build/gds --run build/lef_read/committed lef/*.lef
 
+# The cells come from the sign-off configuration, never from the generator.
+rings: views
+	$(PYTHON) scripts/rings_dummies.py --config signoff/primitives.toml
+
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
 
 test-rust:
 	$(CARGO) test --locked
 
-test-python:
+# One test reads the built first-stage pair.
+test-python: views
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Each deck runs in a folder of its own with one ngspice thread and the kit's .spiceinit.
@@ -86,7 +91,7 @@ signoff: views fit
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust compare lef-read test-python constants-check pending signoff
+check: test-rust compare lef-read rings test-python constants-check pending signoff
 
 clean:
 	rm -rf build

@@ -7,10 +7,12 @@ reading of the plan against the specification gave 12 to 17, and a review of the
 plan's answers to those gave 18 to 22. Each row names the failing case, how the
 plan answers it and the test or run that covers it.
 
-So far the device constants of step 1 and the device cells of step 2 exist
+So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
-with its tie). The cells have their own primitive sign-off and a layer-by-layer
-comparison with the PDK's SG13_dev PCells, which cover no finding below. The
+with its tie), the guard rings and the interdigitated pair exist. The cells
+have their own primitive sign-off, the device cells a layer-by-layer
+comparison with the PDK's SG13_dev PCells, and the rings and pairs our ring
+and dummy check on the GDS. None of these covers a finding below. The
 constants and their checks cover finding 11. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:

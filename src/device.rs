@@ -32,7 +32,7 @@ impl MosKind {
         }
     }
 
-    fn prefix(&self) -> &'static str {
+    pub(crate) fn prefix(&self) -> &'static str {
         match self {
             MosKind::HvNmos => "hvn",
             MosKind::HvPmos => "hvp",
@@ -219,7 +219,7 @@ impl CmimParams {
 }
 
 /// 2000 gives 2u and 450 gives 0p45u, so that a size fits a cell name.
-fn size_token(nm: i64) -> String {
+pub(crate) fn size_token(nm: i64) -> String {
     microns(nm).replace('.', "p")
 }
 
@@ -259,7 +259,7 @@ struct MosCore {
 }
 
 /// Contacts of one source or drain column starting at x, as the PCell's contactArray places them.
-fn contact_column(x: i64, height: i64) -> Vec<Rect> {
+pub(crate) fn contact_column(x: i64, height: i64) -> Vec<Rect> {
     let rows = count_floor(height - 2 * ACTIV_OVER_CONT + CONT_SPACE, CONT_SIZE + CONT_SPACE);
     let bottoms: Vec<i64> = match rows {
         rows if rows < 1 => Vec::new(),
@@ -276,13 +276,8 @@ fn contact_column(x: i64, height: i64) -> Vec<Rect> {
     bottoms.iter().map(|&y| Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE)).collect()
 }
 
-fn mos_core(params: &MosParams, name: &str) -> MosCore {
-    let kind = params.kind;
-    let width = params.finger_width;
-    let length = params.length;
-    let mut cell = Cell::new(name);
-
-    // Metal1 extent of a column
+/// Lower and upper end of the Metal1 on a source or drain column, as the PCell draws it.
+pub(crate) fn column_metal(kind: MosKind, width: i64) -> (i64, i64) {
     let pitch = CONT_SIZE + CONT_SPACE;
     let usable = match kind {
         MosKind::HvNmos => width - 2 * ACTIV_OVER_CONT + CONT_SPACE,
@@ -291,8 +286,18 @@ fn mos_core(params: &MosParams, name: &str) -> MosCore {
     let contacts = count_floor(usable, pitch).max(1);
     let offset = grid_floor(width - 2 * ACTIV_OVER_CONT - contacts * CONT_SIZE - (contacts - 1) * CONT_SPACE, 2);
     let first_contact = ACTIV_OVER_CONT + offset;
-    let metal_bottom = (first_contact - METAL1_ENDCAP).min(0);
-    let metal_top = (first_contact + CONT_SIZE + (contacts - 1) * pitch + METAL1_ENDCAP).max(width);
+    let bottom = (first_contact - METAL1_ENDCAP).min(0);
+    let top = (first_contact + CONT_SIZE + (contacts - 1) * pitch + METAL1_ENDCAP).max(width);
+    (bottom, top)
+}
+
+fn mos_core(params: &MosParams, name: &str) -> MosCore {
+    let kind = params.kind;
+    let width = params.finger_width;
+    let length = params.length;
+    let mut cell = Cell::new(name);
+
+    let (metal_bottom, metal_top) = column_metal(kind, width);
 
     // Columns and gates, left to right
     let mut columns = vec![ACTIV_OVER_CONT];
@@ -396,7 +401,7 @@ const NWELL_BOTTOM: i64 = -1600;
 const LABEL_SIZE: i64 = 100;
 
 /// Contacts of a tie row of the given Activ extent, spread as contactArray spreads them.
-fn contact_row(activ: Rect) -> Vec<Rect> {
+pub(crate) fn contact_row(activ: Rect) -> Vec<Rect> {
     let rotated = contact_column(0, activ.width());
     let y = activ.y0 + ACTIV_OVER_CONT;
     rotated
@@ -405,9 +410,9 @@ fn contact_row(activ: Rect) -> Vec<Rect> {
         .collect()
 }
 
-fn label(cell: &mut Cell, port: &Port) {
-    for shape in &port.shapes {
-        cell.rect(port.metal.pin, *shape);
+pub(crate) fn label(cell: &mut Cell, port: &Port) {
+    for (metal, shape) in &port.shapes {
+        cell.rect(metal.pin, *shape);
     }
     cell.text(Text {
         string: port.name.clone(),
@@ -419,12 +424,18 @@ fn label(cell: &mut Cell, port: &Port) {
     });
 }
 
-/// Builds the core and the top cell of a hv transistor.
-pub fn mos(params: &MosParams) -> DeviceCell {
-    let name = params.name();
-    let core = mos_core(params, &format!("{}_core", name));
+/// A hv transistor without its tie, in the core's coordinates: the core cell, the gate bar
+/// and straps drawn around it, and the ports D, G and S.
+pub(crate) struct MosParts {
+    pub core: Cell,
+    pub activ_end: i64,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub ports: Vec<Port>,
+}
+
+pub(crate) fn mos_parts(params: &MosParams) -> MosParts {
+    let core = mos_core(params, &format!("{}_core", params.name()));
     let width = params.finger_width;
-    let mut top = Cell::new(&name);
     let mut shapes: Vec<(Layer, Rect)> = Vec::new();
 
     // Gate bar with its contact on the left
@@ -440,7 +451,7 @@ pub fn mos(params: &MosParams) -> DeviceCell {
     );
     shapes.push((CONT, gate_contact));
     let gate_pad = Rect::new(GATE_PAD_LEFT, bar.y0 - 10, GATE_PAD_RIGHT, bar.y1 + 10);
-    let gate = Port { name: "G".into(), metal: M1, shapes: vec![gate_pad], label: gate_pad.centre() };
+    let gate = Port::on("G", M1, vec![gate_pad], gate_pad.centre());
 
     // Drain columns up to their strap, source columns down to theirs
     let mut drain_shapes = Vec::new();
@@ -466,11 +477,20 @@ pub fn mos(params: &MosParams) -> DeviceCell {
     let source_strap = Rect::new(sources[0], SOURCE_STRAP_BOTTOM, sources.last().unwrap() + CONT_SIZE, SOURCE_STRAP_TOP);
     drain_shapes.push(drain_strap);
     source_shapes.push(source_strap);
-    let drain = Port { name: "D".into(), metal: M1, shapes: drain_shapes, label: drain_strap.centre() };
-    let source = Port { name: "S".into(), metal: M1, shapes: source_shapes, label: source_strap.centre() };
+    let drain = Port::on("D", M1, drain_shapes, drain_strap.centre());
+    let source = Port::on("S", M1, source_shapes, source_strap.centre());
+    MosParts { core: core.cell, activ_end: core.activ_end, shapes, ports: vec![drain, gate, source] }
+}
+
+/// Builds the core and the top cell of a hv transistor.
+pub fn mos(params: &MosParams) -> DeviceCell {
+    let name = params.name();
+    let width = params.finger_width;
+    let MosParts { core, activ_end, mut shapes, ports } = mos_parts(params);
+    let mut top = Cell::new(&name);
 
     // Body tie under the source strap
-    let tie = Rect::new(0, TIE_BOTTOM, core.activ_end, TIE_TOP);
+    let tie = Rect::new(0, TIE_BOTTOM, activ_end, TIE_TOP);
     shapes.push((ACTIV, tie));
     let tie_contacts = contact_row(tie);
     for contact in &tie_contacts {
@@ -482,29 +502,30 @@ pub fn mos(params: &MosParams) -> DeviceCell {
         tie_contacts.last().unwrap().x1 + METAL1_ENDCAP,
         tie.y1 - ACTIV_OVER_CONT + METAL1_ENDCAP,
     );
-    let body = Port { name: "B".into(), metal: M1, shapes: vec![tie_metal], label: tie_metal.centre() };
+    let body = Port::on("B", M1, vec![tie_metal], tie_metal.centre());
     match params.kind {
         MosKind::HvNmos => shapes.push((PSD, tie.grow(PSD_OVER_PACTIV_IN_PWELL))),
         MosKind::HvPmos => shapes.push((
             NWELL,
-            Rect::new(-NWELL_OVER_HV_PACTIV, NWELL_BOTTOM, core.activ_end + NWELL_OVER_HV_PACTIV, width + NWELL_OVER_HV_PACTIV),
+            Rect::new(-NWELL_OVER_HV_PACTIV, NWELL_BOTTOM, activ_end + NWELL_OVER_HV_PACTIV, width + NWELL_OVER_HV_PACTIV),
         )),
     }
 
-    let ports = vec![drain, gate, source, body];
+    let mut ports = ports;
+    ports.push(body);
     for port in &ports {
-        for shape in &port.shapes {
-            shapes.push((port.metal.drawing, *shape));
+        for (metal, shape) in &port.shapes {
+            shapes.push((metal.drawing, *shape));
         }
     }
 
     // Move everything so that the top cell starts at the origin
-    let mut bbox = core.cell.bbox(&[&core.cell]).unwrap();
+    let mut bbox = core.bbox(&[&core]).unwrap();
     for (_, rect) in &shapes {
         bbox = bbox.union(rect);
     }
     let shift = Point::new(-bbox.x0, -bbox.y0);
-    top.place(&core.cell, shift);
+    top.place(&core, shift);
     for (layer, rect) in &shapes {
         top.rect(*layer, rect.translate(shift));
     }
@@ -526,7 +547,7 @@ pub fn mos(params: &MosParams) -> DeviceCell {
     );
 
     DeviceCell {
-        core: core.cell,
+        core,
         top,
         ports,
         subckt,
@@ -596,13 +617,8 @@ pub fn cmim(params: &CmimParams) -> DeviceCell {
     top.place(&core, shift);
 
     // MINUS is labelled on the Metal5 margin, clear of the top plate.
-    let plus = Port { name: "PLUS".into(), metal: TM1, shapes: vec![top_plate], label: top_plate.centre() };
-    let minus = Port {
-        name: "MINUS".into(),
-        metal: M5,
-        shapes: vec![bottom_plate],
-        label: Point::new(half(bottom_plate.x0 + top_plate.x0), half(params.length)),
-    };
+    let plus = Port::on("PLUS", TM1, vec![top_plate], top_plate.centre());
+    let minus = Port::on("MINUS", M5, vec![bottom_plate], Point::new(half(bottom_plate.x0 + top_plate.x0), half(params.length)));
     let ports: Vec<Port> = [plus, minus].iter().map(|port| port.translated(shift)).collect();
     for port in &ports {
         label(&mut top, port);
@@ -850,15 +866,7 @@ mod tests {
     fn every_port_is_labelled_on_its_metal() {
         for device in catalogue() {
             for port in &device.ports {
-                assert!(
-                    port.shapes.iter().any(|shape| shape.x0 <= port.label.x
-                        && port.label.x <= shape.x1
-                        && shape.y0 <= port.label.y
-                        && port.label.y <= shape.y1),
-                    "{} port {} label off its metal",
-                    device.name(),
-                    port.name
-                );
+                assert!(port.label_on_metal(), "{} port {} label off its metal", device.name(), port.name);
                 assert!(device.top.texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
             }
         }

@@ -76,23 +76,43 @@ impl Cell {
     }
 }
 
-/// A port of a top cell: its metal shapes, one labelled point and the LEF pin.
+/// A port of a top cell: the metal shapes of its net, one labelled point on `metal` and the LEF pin.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Port {
     pub name: String,
     pub metal: Metal,
-    pub shapes: Vec<Rect>,
+    pub shapes: Vec<(Metal, Rect)>,
     pub label: Point,
 }
 
 impl Port {
+    /// A port whose every shape is on the metal of its label.
+    pub fn on(name: &str, metal: Metal, shapes: Vec<Rect>, label: Point) -> Port {
+        Port { name: name.to_string(), metal, shapes: shapes.into_iter().map(|rect| (metal, rect)).collect(), label }
+    }
+
     pub fn translated(&self, by: Point) -> Port {
         Port {
             name: self.name.clone(),
             metal: self.metal,
-            shapes: self.shapes.iter().map(|rect| rect.translate(by)).collect(),
+            shapes: self.shapes.iter().map(|(metal, rect)| (*metal, rect.translate(by))).collect(),
             label: Point::new(self.label.x + by.x, self.label.y + by.y),
         }
+    }
+
+    pub fn renamed(&self, name: &str) -> Port {
+        Port { name: name.to_string(), ..self.clone() }
+    }
+
+    /// Whether the label point lies on a shape of the label's metal.
+    pub fn label_on_metal(&self) -> bool {
+        self.shapes.iter().any(|(metal, shape)| {
+            *metal == self.metal
+                && shape.x0 <= self.label.x
+                && self.label.x <= shape.x1
+                && shape.y0 <= self.label.y
+                && self.label.y <= shape.y1
+        })
     }
 }
 
@@ -166,7 +186,7 @@ fn lef_point(point: Point) -> LefPoint {
     LefPoint::new(lef_microns(point.x), lef_microns(point.y))
 }
 
-fn lef_rects(metal: Metal, rects: &[Rect]) -> LefLayerGeometries {
+fn lef_rects(metal: Metal, rects: &[&Rect]) -> LefLayerGeometries {
     LefLayerGeometries {
         layer_name: metal.lef_name.to_string(),
         geometries: rects
@@ -188,9 +208,22 @@ pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
     lef.origin = Some(lef_point(Point::new(0, 0)));
     lef.size = Some((lef_microns(size.x1), lef_microns(size.y1)));
     for port in ports {
+        let mut metals: Vec<Metal> = Vec::new();
+        for (metal, _) in &port.shapes {
+            if !metals.contains(metal) {
+                metals.push(*metal);
+            }
+        }
+        let layers = metals
+            .iter()
+            .map(|metal| {
+                let rects: Vec<&Rect> = port.shapes.iter().filter(|(on, _)| on == metal).map(|(_, rect)| rect).collect();
+                lef_rects(*metal, &rects)
+            })
+            .collect();
         lef.pins.push(LefPin {
             name: port.name.clone(),
-            ports: vec![LefPort { class: None, layers: vec![lef_rects(port.metal, &port.shapes)] }],
+            ports: vec![LefPort { class: None, layers }],
             direction: Some(LefPinDirection::Inout),
             ..Default::default()
         });
@@ -251,7 +284,7 @@ mod tests {
         assert_eq!(read.structs.len(), 1);
         assert_eq!(read.structs[0].elems.len(), 1);
 
-        let port = Port { name: "A".into(), metal: M1, shapes: vec![Rect::new(0, 0, 400, 300)], label: Point::new(200, 150) };
+        let port = Port::on("A", M1, vec![Rect::new(0, 0, 400, 300)], Point::new(200, 150));
         let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port]);
         write_lef(vec![lef], &folder.join("top.lef")).unwrap();
         let text = std::fs::read_to_string(folder.join("top.lef")).unwrap();

@@ -6,6 +6,7 @@ pub mod fit;
 pub mod geom;
 pub mod layout;
 pub mod netlist;
+pub mod prim;
 pub mod raw;
 pub mod samples;
 pub mod tech;

@@ -5,6 +5,7 @@ use std::process::ExitCode;
 use ibaprim::constants::Constants;
 use ibaprim::device::catalogue;
 use ibaprim::layout::{write_gds, write_lef};
+use ibaprim::prim;
 use ibaprim::samples::{self, Deck};
 
 const USAGE: &str = "usage: ibaprim views [FOLDER]              writes gds/, spice/, lef/ and pcell_compare.tsv (default build)
@@ -24,6 +25,13 @@ fn write_views(folder: &Path) -> Result<(), String> {
         fs::write(&spice, device.subckt.to_spice()).map_err(|error| format!("cannot write {}: {}", spice.display(), error))?;
         write_lef(vec![device.lef()], &folder.join("lef").join(format!("{}.lef", name)))?;
         list.push_str(&format!("{}\t{}\t{}\t{}\n", gds.display(), device.core.name, device.pcell, device.pcell_params));
+    }
+    for cell in prim::catalogue() {
+        let name = cell.name().to_string();
+        write_gds(&cell.library(), &folder.join("gds").join(format!("{}.gds", name)))?;
+        let spice = folder.join("spice").join(format!("{}.spice", name));
+        fs::write(&spice, cell.subckt.to_spice()).map_err(|error| format!("cannot write {}: {}", spice.display(), error))?;
+        write_lef(vec![cell.lef()], &folder.join("lef").join(format!("{}.lef", name)))?;
     }
     let tsv = folder.join("pcell_compare.tsv");
     fs::write(&tsv, list).map_err(|error| format!("cannot write {}: {}", tsv.display(), error))

@@ -18,7 +18,11 @@ pub const CONT: Layer = layer("Cont", 6, 0);
 pub const METAL1: Layer = layer("Metal1", 8, 0);
 pub const METAL1_PIN: Layer = layer("Metal1.pin", 8, 2);
 pub const METAL1_TEXT: Layer = layer("Metal1.text", 8, 25);
+pub const METAL2: Layer = layer("Metal2", 10, 0);
+pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2);
+pub const METAL2_TEXT: Layer = layer("Metal2.text", 10, 25);
 pub const PSD: Layer = layer("pSD", 14, 0);
+pub const VIA1: Layer = layer("Via1", 19, 0);
 pub const NWELL: Layer = layer("NWell", 31, 0);
 pub const MIM: Layer = layer("MIM", 36, 0);
 pub const SUBSTRATE: Layer = layer("Substrate", 40, 0);
@@ -48,6 +52,12 @@ pub const M1: Metal = Metal {
     text: METAL1_TEXT,
     lef_name: "Metal1",
 };
+pub const M2: Metal = Metal {
+    drawing: METAL2,
+    pin: METAL2_PIN,
+    text: METAL2_TEXT,
+    lef_name: "Metal2",
+};
 pub const M5: Metal = Metal {
     drawing: METAL5,
     pin: METAL5_PIN,
@@ -75,6 +85,30 @@ pub const PSD_OVER_PACTIV: i64 = 180;
 pub const PSD_OVER_PACTIV_IN_PWELL: i64 = 30;
 pub const PSD_OVER_HV_GATE: i64 = 400;
 pub const NWELL_OVER_HV_PACTIV: i64 = 620;
+pub const ACTIV_SPACE: i64 = 210;
+pub const GATPOLY_SPACE: i64 = 180;
+pub const GATPOLY_TO_ACTIV: i64 = 70;
+pub const POLY_CONT_TO_ACTIV: i64 = 140;
+pub const METAL1_SPACE: i64 = 180;
+pub const METAL1_MIN_AREA: i64 = 90_000;
+pub const METAL1_WIDE_SPACE: i64 = 220;
+pub const METAL1_WIDE_LINE: i64 = 300;
+pub const TGO_TO_ACTIV: i64 = 270;
+pub const PSD_TO_HV_NGATE: i64 = 400;
+pub const PSD_TO_NACTIV_IN_NWELL: i64 = 30;
+pub const PSD_MIN_SPACE: i64 = 310;
+pub const NWELL_OVER_NTIE: i64 = 240;
+pub const NWELL_TO_PTIE: i64 = 240;
+pub const CONT_ARRAY_ROWS: i64 = 4;
+pub const LATCH_UP_REACH: i64 = 20_000;
+
+// Via1 and Metal2 rules in nm
+pub const VIA1_SIZE: i64 = 190;
+pub const METAL1_OVER_VIA1: i64 = 10;
+pub const METAL1_ENDCAP_VIA1: i64 = 50;
+pub const METAL2_OVER_VIA1: i64 = 5;
+pub const METAL2_ENDCAP_VIA1: i64 = 50;
+pub const METAL2_WIDTH: i64 = 200;
 
 // MIM rules in nm
 pub const VMIM_SIZE: i64 = 420;

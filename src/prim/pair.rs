@@ -1,0 +1,495 @@
+//! The interdigitated pair: two equal hv MOS with a common source, whose two-finger units
+//! alternate along one Activ row between dummy fingers, inside a guard ring.
+
+use crate::device::{column_metal, contact_column, size_token, MosKind, MosParams};
+use crate::geom::{grid_floor, Rect, GRID};
+use crate::layout::Port;
+use crate::netlist::{microns, Subckt};
+use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
+use crate::prim::{Drawing, PrimCell, PrimError};
+use crate::tech::*;
+
+/// Dummy fingers at each end. More would only add area, so the constructor refuses them and
+/// the largest row that it accepts is a cell of the sign-off.
+pub const MAX_DUMMIES: i64 = 2;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    A,
+    B,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Finger {
+    Device(Side),
+    LeftDummy,
+    RightDummy,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Net {
+    Source,
+    Drain(Side),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PairParams {
+    pub device: MosParams,
+    /// Two-finger units along the row, repeated until each device has all its fingers.
+    pub pattern: Vec<Side>,
+    pub dummies: i64,
+    pub ring_width: i64,
+}
+
+impl PairParams {
+    pub fn new(a: MosParams, b: MosParams, pattern: &str, dummies: i64, ring_width: i64) -> Result<Self, PrimError> {
+        if a != b {
+            return Err(PrimError::UnequalDevices { a: a.name(), b: b.name() });
+        }
+        if pattern.is_empty() {
+            return Err(PrimError::PatternEmpty);
+        }
+        let mut sides = Vec::new();
+        for letter in pattern.chars() {
+            match letter {
+                'A' => sides.push(Side::A),
+                'B' => sides.push(Side::B),
+                _ => return Err(PrimError::PatternLetter { pattern: pattern.to_string(), letter }),
+            }
+        }
+        let units_a = sides.iter().filter(|&&side| side == Side::A).count();
+        let units_b = sides.len() - units_a;
+        if units_a != units_b {
+            return Err(PrimError::PatternUnbalanced { pattern: pattern.to_string(), a: units_a, b: units_b });
+        }
+        if a.fingers % 2 != 0 {
+            return Err(PrimError::OddFingers { fingers: a.fingers });
+        }
+        if (a.fingers / 2) % units_a as i64 != 0 {
+            return Err(PrimError::PatternRepeat { pattern: pattern.to_string(), fingers: a.fingers });
+        }
+        if dummies < 1 {
+            return Err(PrimError::NoDummies);
+        }
+        if dummies > MAX_DUMMIES {
+            return Err(PrimError::DummiesAboveMax { dummies });
+        }
+        check_width(ring_width)?;
+        Ok(PairParams { device: a, pattern: sides, dummies, ring_width })
+    }
+
+    /// Checks both devices with the device constructor first.
+    #[allow(clippy::too_many_arguments)]
+    pub fn from_sizes(
+        kind: MosKind,
+        finger_width: i64,
+        length: i64,
+        fingers: i64,
+        pattern: &str,
+        dummies: i64,
+        ring_width: i64,
+    ) -> Result<Self, PrimError> {
+        let device = MosParams::new(kind, finger_width, length, fingers)?;
+        PairParams::new(device, device, pattern, dummies, ring_width)
+    }
+
+    pub fn pattern_text(&self) -> String {
+        self.pattern.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
+    }
+
+    /// Cell name such as ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u, with the size of one device.
+    pub fn name(&self) -> String {
+        format!(
+            "ipair_{}_{}_d{}_r{}",
+            self.device.name(),
+            self.pattern_text().to_lowercase(),
+            self.dummies,
+            size_token(self.ring_width)
+        )
+    }
+
+    /// Every finger of the row, left to right.
+    pub fn row(&self) -> Vec<Finger> {
+        let repeats = self.device.fingers / 2 / (self.pattern.len() as i64 / 2);
+        let mut row = vec![Finger::LeftDummy; self.dummies as usize];
+        for _ in 0..repeats {
+            for side in &self.pattern {
+                row.push(Finger::Device(*side));
+                row.push(Finger::Device(*side));
+            }
+        }
+        row.extend(vec![Finger::RightDummy; self.dummies as usize]);
+        row
+    }
+}
+
+// Distances from the Activ row, in nm
+const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
+const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
+const GATE_PAD_SIDE: i64 = 70;
+const GATE_PAD_END: i64 = 80;
+const STRAP_HEIGHT: i64 = 260;
+
+pub fn pair(params: &PairParams) -> PrimCell {
+    let name = params.name();
+    let device = params.device;
+    let (width, length) = (device.finger_width, device.length);
+    let row = params.row();
+
+    // Columns and gates, left to right
+    let mut nets = vec![Net::Source];
+    for (index, finger) in row.iter().enumerate() {
+        nets.push(match finger {
+            Finger::Device(side) if row[index + 1..].first() == Some(finger) && nets[index] == Net::Source => {
+                Net::Drain(*side)
+            }
+            _ => Net::Source,
+        });
+    }
+    let mut columns = vec![ACTIV_OVER_CONT];
+    let mut polys = Vec::new();
+    for _ in &row {
+        let poly = columns.last().unwrap() + CONT_SIZE + CONT_TO_GATE;
+        polys.push(poly);
+        columns.push(poly + length + CONT_TO_GATE);
+    }
+    let activ_end = columns.last().unwrap() + CONT_SIZE + ACTIV_OVER_CONT;
+    let (metal_bottom, metal_top) = column_metal(device.kind, width);
+
+    let mut drawing = Drawing::new();
+    let activ = Rect::new(0, 0, activ_end, width);
+    drawing.shapes.push((ACTIV, activ));
+    for &x in &columns {
+        drawing.shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
+    }
+
+    // Gate bars, A above the row and B below, each contacted beside its outer finger
+    let first = |side: Side| row.iter().position(|finger| *finger == Finger::Device(side)).unwrap();
+    let last = |side: Side| row.iter().rposition(|finger| *finger == Finger::Device(side)).unwrap();
+    let bar_a = Rect::new(
+        columns[first(Side::A)] - POLY_OVER_CONT,
+        width + BAR_GAP,
+        polys[last(Side::A)] + length,
+        width + BAR_GAP + BAR_HEIGHT,
+    );
+    let bar_b = Rect::new(
+        polys[first(Side::B)],
+        -BAR_GAP - BAR_HEIGHT,
+        columns[last(Side::B) + 1] + CONT_SIZE + POLY_OVER_CONT,
+        -BAR_GAP,
+    );
+    let contact_a = Rect::new(bar_a.x0 + POLY_OVER_CONT, bar_a.y0 + POLY_OVER_CONT, bar_a.x0 + POLY_OVER_CONT + CONT_SIZE, bar_a.y1 - POLY_OVER_CONT);
+    let contact_b = Rect::new(bar_b.x1 - POLY_OVER_CONT - CONT_SIZE, bar_b.y0 + POLY_OVER_CONT, bar_b.x1 - POLY_OVER_CONT, bar_b.y1 - POLY_OVER_CONT);
+    drawing.shapes.extend([(GATPOLY, bar_a), (GATPOLY, bar_b), (CONT, contact_a), (CONT, contact_b)]);
+    let pad = |contact: Rect| {
+        Rect::new(contact.x0 - GATE_PAD_SIDE, contact.y0 - GATE_PAD_END, contact.x1 + GATE_PAD_SIDE, contact.y1 + GATE_PAD_END)
+    };
+    let (pad_a, pad_b) = (pad(contact_a), pad(contact_b));
+
+    // Fingers, with the dummies contacted outside the row away from the bars
+    let mut dummy_contacts = Vec::new();
+    for (finger, &x) in row.iter().zip(&polys) {
+        let contact_x = x + grid_floor(length - CONT_SIZE, 2);
+        let gate = match finger {
+            Finger::Device(Side::A) => Rect::new(x, -POLY_ENDCAP, x + length, bar_a.y1),
+            Finger::Device(Side::B) => Rect::new(x, bar_b.y0, x + length, width + POLY_ENDCAP),
+            Finger::LeftDummy => {
+                let contact = Rect::new(contact_x, -POLY_CONT_TO_ACTIV - CONT_SIZE, contact_x + CONT_SIZE, -POLY_CONT_TO_ACTIV);
+                dummy_contacts.push((*finger, contact));
+                Rect::new(x, contact.y0 - POLY_OVER_CONT, x + length, width + POLY_ENDCAP)
+            }
+            Finger::RightDummy => {
+                let contact =
+                    Rect::new(contact_x, width + POLY_CONT_TO_ACTIV, contact_x + CONT_SIZE, width + POLY_CONT_TO_ACTIV + CONT_SIZE);
+                dummy_contacts.push((*finger, contact));
+                Rect::new(x, -POLY_ENDCAP, x + length, contact.y1 + POLY_OVER_CONT)
+            }
+        };
+        drawing.shapes.push((GATPOLY, gate));
+    }
+    drawing.shapes.extend(dummy_contacts.iter().map(|(_, contact)| (CONT, *contact)));
+
+    // Drain straps outside the bars, sources joined on Metal2 over the row
+    let strap_a = Rect::new(0, pad_a.y1 + METAL1_SPACE, 0, pad_a.y1 + METAL1_SPACE + STRAP_HEIGHT);
+    let strap_b = Rect::new(0, pad_b.y0 - METAL1_SPACE - STRAP_HEIGHT, 0, pad_b.y0 - METAL1_SPACE);
+    let mut drain_a = Vec::new();
+    let mut drain_b = Vec::new();
+    let mut source = Vec::new();
+    let mut vias = Vec::new();
+    let via_y = grid_floor(width - VIA1_SIZE, 2);
+
+    // A source column of a narrow row reaches M1.d's area only when lengthened about its centre
+    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
+    let source_height = (source_height + GRID - 1) / GRID * GRID;
+    let source_bottom = grid_floor(width - source_height, 2);
+    for (&x, net) in columns.iter().zip(&nets) {
+        match net {
+            Net::Drain(Side::A) => drain_a.push((M1, Rect::new(x, metal_bottom, x + CONT_SIZE, strap_a.y1))),
+            Net::Drain(Side::B) => drain_b.push((M1, Rect::new(x, strap_b.y0, x + CONT_SIZE, metal_top))),
+            Net::Source => {
+                let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
+                let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
+                vias.push(via);
+                source.push((M1, Rect::new(x, metal_bottom.min(source_bottom), x + CONT_SIZE, metal_top.max(source_bottom + source_height))));
+                source.push((
+                    M1,
+                    Rect::new(via.x0 - METAL1_OVER_VIA1, via.y0 - METAL1_ENDCAP_VIA1, via.x1 + METAL1_OVER_VIA1, via.y1 + METAL1_ENDCAP_VIA1),
+                ));
+            }
+        }
+    }
+    let span = |shapes: &[(Metal, Rect)], strap: Rect| {
+        let x0 = shapes.iter().map(|(_, rect)| rect.x0).min().unwrap();
+        let x1 = shapes.iter().map(|(_, rect)| rect.x1).max().unwrap();
+        Rect::new(x0, strap.y0, x1, strap.y1)
+    };
+    let strap_a = span(&drain_a, strap_a);
+    let strap_b = span(&drain_b, strap_b);
+    drain_a.push((M1, strap_a));
+    drain_b.push((M1, strap_b));
+    let source_strap = Rect::new(
+        vias[0].x0 - METAL2_ENDCAP_VIA1,
+        via_y - METAL2_OVER_VIA1,
+        vias.last().unwrap().x1 + METAL2_ENDCAP_VIA1,
+        via_y + VIA1_SIZE + METAL2_OVER_VIA1,
+    );
+    source.push((M2, source_strap));
+    drawing.shapes.extend(vias.iter().map(|via| (VIA1, *via)));
+
+    drawing.ports = vec![
+        Port { name: "DA".into(), metal: M1, shapes: drain_a, label: strap_a.centre() },
+        Port { name: "DB".into(), metal: M1, shapes: drain_b, label: strap_b.centre() },
+        Port::on("GA", M1, vec![pad_a], pad_a.centre()),
+        Port::on("GB", M1, vec![pad_b], pad_b.centre()),
+        Port { name: "S".into(), metal: M2, shapes: source, label: source_strap.centre() },
+    ];
+
+    // Thick oxide over the row and its bars, pSD over a PMOS row
+    let poly_extent = drawing
+        .shapes
+        .iter()
+        .filter(|(layer, _)| *layer == GATPOLY)
+        .map(|(_, rect)| *rect)
+        .fold(activ, |a, b| a.union(&b));
+    drawing.shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
+    if device.kind == MosKind::HvPmos {
+        drawing.shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
+    }
+
+    // Ring, and the dummy gates tied to it
+    let ring = RingParams::around(RingKind::for_mos(device.kind), &drawing.flat(), params.ring_width)
+        .expect("a checked pair fits its ring");
+    drawing.shapes.extend(ring.shapes());
+    let outer = ring.outer();
+    let mut body = ring.metal();
+    for (finger, contact) in &dummy_contacts {
+        body.push(match finger {
+            Finger::LeftDummy => Rect::new(contact.x0, outer.y0, contact.x1, contact.y1 + METAL1_ENDCAP),
+            _ => Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, outer.y1),
+        });
+    }
+    let label = ring.sides()[0].centre();
+    drawing.ports.push(Port::on("B", M1, body, label));
+
+    let mut subckt = Subckt::new(&name, &["DA", "DB", "GA", "GB", "S", "B"]);
+    let sizes = [
+        ("w", microns(device.total_width())),
+        ("l", microns(length)),
+        ("ng", device.fingers.to_string()),
+    ];
+    subckt.add("XA", &["DA", "GA", "S", "B"], device.kind.model(), &sizes);
+    subckt.add("XB", &["DB", "GB", "S", "B"], device.kind.model(), &sizes);
+    let dummy = [("w", microns(width)), ("l", microns(length)), ("ng", "1".to_string())];
+    for (index, (finger, _)) in dummy_contacts.iter().enumerate() {
+        let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
+        subckt.add(&format!("XD{}{}", end, index + 1), &["S", "B", "S", "B"], device.kind.model(), &dummy);
+    }
+    drawing.finish(&name, subckt)
+}
+
+/// The first-stage pairs of the plan, and the smallest and largest pair that the constructor
+/// accepts for each kind.
+pub fn catalogue() -> Vec<PrimCell> {
+    let mut sizes = vec![
+        (MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500),
+        (MosKind::HvPmos, 5_000, 1_000, 16, "ABBA", 1, 500),
+    ];
+    for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+        sizes.push((kind, MIN_FINGER_WIDTH, kind.min_length(), 2, "AB", 1, RING_MIN_WIDTH));
+        sizes.push((kind, MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS, "ABBA", MAX_DUMMIES, RING_MAX_WIDTH));
+    }
+    sizes
+        .into_iter()
+        .map(|(kind, finger_width, length, fingers, pattern, dummies, ring_width)| {
+            pair(&PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width).expect("catalogue pair is legal"))
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::ParamError;
+
+    fn nmos(finger_width: i64, length: i64, fingers: i64) -> MosParams {
+        MosParams::new(MosKind::HvNmos, finger_width, length, fingers).unwrap()
+    }
+
+    #[test]
+    fn refuses_unequal_devices() {
+        let a = nmos(5000, 1000, 8);
+        for b in [nmos(5005, 1000, 8), nmos(5000, 1005, 8), nmos(5000, 1000, 10)] {
+            assert!(matches!(PairParams::new(a, b, "ABBA", 1, 500), Err(PrimError::UnequalDevices { .. })));
+            assert!(matches!(PairParams::new(b, a, "ABBA", 1, 500), Err(PrimError::UnequalDevices { .. })));
+        }
+        let p = MosParams::new(MosKind::HvPmos, 5000, 1000, 8).unwrap();
+        assert!(matches!(PairParams::new(a, p, "ABBA", 1, 500), Err(PrimError::UnequalDevices { .. })));
+        assert!(PairParams::new(a, a, "ABBA", 1, 500).is_ok());
+    }
+
+    #[test]
+    fn refuses_unbalanced_or_foreign_patterns() {
+        let a = nmos(5000, 1000, 8);
+        assert_eq!(
+            PairParams::new(a, a, "ABB", 1, 500),
+            Err(PrimError::PatternUnbalanced { pattern: "ABB".into(), a: 1, b: 2 })
+        );
+        assert_eq!(
+            PairParams::new(a, a, "AAB", 1, 500),
+            Err(PrimError::PatternUnbalanced { pattern: "AAB".into(), a: 2, b: 1 })
+        );
+        assert_eq!(PairParams::new(a, a, "", 1, 500), Err(PrimError::PatternEmpty));
+        assert_eq!(
+            PairParams::new(a, a, "ABCA", 1, 500),
+            Err(PrimError::PatternLetter { pattern: "ABCA".into(), letter: 'C' })
+        );
+        assert!(PairParams::new(a, a, "ABAB", 1, 500).is_ok());
+        assert!(PairParams::new(a, a, "BAAB", 1, 500).is_ok());
+    }
+
+    #[test]
+    fn refuses_fingers_that_do_not_fill_the_pattern() {
+        assert_eq!(
+            PairParams::new(nmos(5000, 1000, 7), nmos(5000, 1000, 7), "AB", 1, 500),
+            Err(PrimError::OddFingers { fingers: 7 })
+        );
+        let six = nmos(5000, 1000, 6);
+        assert_eq!(PairParams::new(six, six, "ABBA", 1, 500), Err(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 }));
+        assert!(PairParams::new(six, six, "AB", 1, 500).is_ok());
+        let two = nmos(5000, 1000, 2);
+        assert!(PairParams::new(two, two, "AB", 1, 500).is_ok());
+    }
+
+    #[test]
+    fn refuses_dummy_counts_out_of_range() {
+        let a = nmos(5000, 1000, 8);
+        assert_eq!(PairParams::new(a, a, "ABBA", 0, 500), Err(PrimError::NoDummies));
+        assert!(PairParams::new(a, a, "ABBA", 1, 500).is_ok());
+        assert!(PairParams::new(a, a, "ABBA", MAX_DUMMIES, 500).is_ok());
+        assert_eq!(PairParams::new(a, a, "ABBA", MAX_DUMMIES + 1, 500), Err(PrimError::DummiesAboveMax { dummies: 3 }));
+    }
+
+    #[test]
+    fn refuses_what_the_ring_and_device_refuse() {
+        let a = nmos(5000, 1000, 8);
+        assert_eq!(PairParams::new(a, a, "ABBA", 1, 295), Err(PrimError::RingNarrow { width: 295 }));
+        assert_eq!(PairParams::new(a, a, "ABBA", 1, 1660), Err(PrimError::RingWide { width: 1660 }));
+        let device = |finger_width, length, fingers| {
+            PairParams::from_sizes(MosKind::HvNmos, finger_width, length, fingers, "AB", 1, 500)
+        };
+        assert_eq!(device(290, 1000, 2), Err(PrimError::Device(ParamError::FingerWidthBelowMin { width: 290 })));
+        assert_eq!(device(10_005, 1000, 2), Err(PrimError::Device(ParamError::FingerWidthAboveMax { width: 10_005 })));
+        assert_eq!(
+            device(1000, 445, 2),
+            Err(PrimError::Device(ParamError::LengthBelowMin { model: "sg13_hv_nmos", length: 445, min: 450 }))
+        );
+        assert_eq!(device(1000, 10_005, 2), Err(PrimError::Device(ParamError::LengthAboveMax { length: 10_005 })));
+        assert_eq!(device(1000, 1000, 0), Err(PrimError::Device(ParamError::NoFingers)));
+        assert_eq!(device(1000, 1000, 102), Err(PrimError::Device(ParamError::FingersAboveMax { fingers: 102 })));
+        assert_eq!(device(1003, 1000, 2), Err(PrimError::Device(ParamError::OffGrid { what: "finger width", value: 1003 })));
+        assert_eq!(device(295, 1000, 2), Err(PrimError::Device(ParamError::NarrowFingerOffStep { width: 295 })));
+        assert!(device(300, 450, 2).is_ok());
+        assert!(device(10_000, 10_000, 100).is_ok());
+    }
+
+    #[test]
+    fn errors_say_what_is_wrong() {
+        let text = |error: PrimError| error.to_string();
+        assert_eq!(
+            text(PrimError::UnequalDevices { a: "hvn_w40u_l1u_ng8".into(), b: "hvn_w40u_l1u_ng10".into() }),
+            "the two devices of a pair must be equal, and hvn_w40u_l1u_ng8 differs from hvn_w40u_l1u_ng10"
+        );
+        assert_eq!(
+            text(PrimError::PatternUnbalanced { pattern: "ABB".into(), a: 1, b: 2 }),
+            "pattern ABB is unbalanced, with 1 A and 2 B"
+        );
+        assert!(text(PrimError::OddFingers { fingers: 7 }).contains("two fingers around a drain"));
+        assert!(text(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 }).contains("whole number of repeats"));
+        assert_eq!(text(PrimError::NoDummies), "a pair needs at least one dummy finger at each end");
+        assert!(text(PrimError::DummiesAboveMax { dummies: 3 }).contains("more than the 2"));
+        assert_eq!(
+            text(PrimError::Device(ParamError::NoFingers)),
+            "a transistor needs at least one finger"
+        );
+    }
+
+    #[test]
+    fn row_repeats_the_pattern_between_dummies() {
+        let a = nmos(5000, 1000, 8);
+        let params = PairParams::new(a, a, "ABBA", 1, 500).unwrap();
+        let text: String = params
+            .row()
+            .iter()
+            .map(|finger| match finger {
+                Finger::Device(Side::A) => 'A',
+                Finger::Device(Side::B) => 'B',
+                _ => 'd',
+            })
+            .collect();
+        assert_eq!(text, "dAABBBBAAAABBBBAAd");
+    }
+
+    // The 40/1 um pair drawn by hand: 16 fingers of 5 um by 1 um give 80 um2 of gate, and the
+    // two dummies add 10 um2.
+    #[test]
+    fn gate_area_by_hand() {
+        let cell = pair(&PairParams::from_sizes(MosKind::HvNmos, 5000, 1000, 8, "ABBA", 1, 500).unwrap());
+        let rects = &cell.top().rects;
+        let row = rects.iter().find(|(layer, _)| *layer == ACTIV).unwrap().1;
+        assert_eq!(row.height(), 5000);
+        let gate_area: i64 = rects
+            .iter()
+            .filter(|(layer, _)| *layer == GATPOLY)
+            .filter_map(|(_, poly)| {
+                let x0 = poly.x0.max(row.x0);
+                let x1 = poly.x1.min(row.x1);
+                let y0 = poly.y0.max(row.y0);
+                let y1 = poly.y1.min(row.y1);
+                (x0 < x1 && y0 < y1).then(|| (x1 - x0) * (y1 - y0))
+            })
+            .sum();
+        assert_eq!(gate_area, 90_000_000);
+        assert_eq!(cell.subckt.instances.len(), 4);
+        assert!(cell.subckt.to_spice().contains("XA DA GA S B sg13_hv_nmos w=40u l=1u ng=8\n"));
+        assert!(cell.subckt.to_spice().contains("XDR2 S B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
+        assert!(!cell.subckt.to_spice().contains(" m="));
+    }
+
+    #[test]
+    fn catalogue_holds_the_extreme_pairs() {
+        let names: Vec<String> = catalogue().iter().map(|cell| cell.name().to_string()).collect();
+        assert_eq!(
+            names,
+            [
+                "ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u",
+                "ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u",
+                "ipair_hvn_w0p6u_l0p45u_ng2_ab_d1_r0p3u",
+                "ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u",
+                "ipair_hvp_w0p6u_l0p4u_ng2_ab_d1_r0p3u",
+                "ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u",
+            ]
+        );
+        assert_eq!((RING_MIN_WIDTH, RING_MAX_WIDTH), (300, 1655));
+    }
+
+}

@@ -1,0 +1,363 @@
+# Runs scripts/rings_dummies.py on the text layouts of tests/cases/rings, written to GDS here.
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from layout_case import CaseError, read_case, write_case
+from script_module import load_script
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "rings_dummies.py"
+CASES = ROOT / "tests" / "cases" / "rings"
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rings_gds")
+    cases = sorted(CASES.glob("*.txt"))
+    assert cases, f"no cases in {CASES}"
+    for case in cases:
+        write_case(case, folder)
+    return folder
+
+
+def run(*arguments, cwd=None):
+    command = [sys.executable, str(SCRIPT)] + [str(argument) for argument in arguments]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=cwd)
+    return result.returncode, result.stdout + result.stderr
+
+
+def run_cells(folder, *cells):
+    return run("--layout", f"{folder}/{{cell}}.gds", *cells)
+
+
+def last_line(output):
+    lines = output.strip().splitlines()
+    return lines[-1] if lines else ""
+
+
+def assert_pass(code, output):
+    assert code == 0, output
+    assert last_line(output) == "rings_dummies: PASS", output
+    assert "FAIL" not in output, output
+
+
+def assert_fail(code, output):
+    assert code == 1, output
+    assert last_line(output) == "rings_dummies: FAIL", output
+
+
+# Closed and open rings
+
+def test_matched_row_in_closed_ring_passes(gds):
+    code, output = run_cells(gds, "nmos_matched")
+    assert_pass(code, output)
+    assert "nmos_matched ring 1: substrate, closed," in output, output
+    assert "dummy at both ends" in output, output
+    assert "PASS nmos_matched: 1 matched row" in output, output
+
+
+def test_ring_contacts_and_gate_area_match_a_hand_count(gds):
+    code, output = run_cells(gds, "nmos_matched")
+    assert_pass(code, output)
+    # The ring is 18.18 um by 7 um outside and 0.5 um wide. The bottom and top sides take
+    # (18180 - 2 * 170 - 160) // 400 + 1 = 45 contacts each, the sides between them
+    # (6000 - 2 * 120 - 160) // 400 + 1 = 15 each, so 2 * 45 + 2 * 15 = 120 contacts.
+    assert "nmos_matched ring 1: substrate, closed, 120 contacts, holds 10 NMOS channels" in output, output
+    # Eight gates of 1 um by 2 um give 16 um2, the two dummies of the same size 4 um2.
+    assert ("nmos_matched row 1: 10 fingers, gates on 2 nets, dummy at both ends, "
+            "gate area 16 um2 and 4 um2 of dummies") in output, output
+
+
+def test_ring_with_gap_fails(gds):
+    code, output = run_cells(gds, "nmos_ring_gap")
+    assert_fail(code, output)
+    assert "nmos_ring_gap ring 1: substrate, open (Activ has no hole)" in output, output
+    assert "FAIL nmos_ring_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
+
+
+def test_gap_in_ring_metal_only_fails(gds):
+    code, output = run_cells(gds, "nmos_metal_gap")
+    assert_fail(code, output)
+    assert "nmos_metal_gap ring 1: substrate, open (Metal1 has no hole around its channels)" in output, output
+    assert "FAIL nmos_metal_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
+
+
+def test_ring_without_contacts_fails(gds):
+    code, output = run_cells(gds, "nmos_no_contact")
+    assert_fail(code, output)
+    assert "nmos_no_contact ring 1: substrate, open (no contact)" in output, output
+    assert "FAIL nmos_no_contact: 10 NMOS channels lie outside a closed substrate ring" in output, output
+
+
+def test_row_placed_from_its_own_cell_passes(gds):
+    code, output = run_cells(gds, "nmos_placed")
+    assert_pass(code, output)
+    assert "nmos_placed ring 1: substrate, closed, 120 contacts, holds 10 NMOS channels" in output, output
+    assert "nmos_placed row 1: 10 fingers, gates on 2 nets, dummy at both ends" in output, output
+
+
+# End dummies
+
+@pytest.mark.parametrize("cell, end", [("nmos_no_right_dummy", "right"), ("nmos_no_left_dummy", "left")])
+def test_missing_end_dummy_fails(gds, cell, end):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert f"dummy at its {'left' if end == 'right' else 'right'} end only" in output, output
+    assert f"FAIL {cell} row 1: no dummy at its {end} end" in output, output
+    assert f"{cell} ring 1: substrate, closed" in output, output
+    assert "outside a closed" not in output, output
+
+
+def test_dummy_shorted_to_its_own_diffusions_passes(gds):
+    code, output = run_cells(gds, "nmos_source_dummy")
+    assert_pass(code, output)
+    assert ("nmos_source_dummy row 1: 10 fingers, gates on 2 nets, dummy at both ends, "
+            "gate area 16 um2 and 4 um2 of dummies") in output, output
+
+
+# A gate tied to one of its own diffusions alone is a diode, as in a mirror's reference
+# device, so only the shorted finger counts as a dummy.
+def test_diode_connected_end_finger_is_no_dummy(gds):
+    code, output = run_cells(gds, "nmos_diode_end")
+    assert code == 1, output
+    assert "nmos_diode_end row 1: 10 fingers, gates on 3 nets, dummy at its left end only" in output, output
+    assert "FAIL nmos_diode_end row 1: no dummy at its right end" in output, output
+
+
+def test_single_device_is_not_judged(gds):
+    code, output = run_cells(gds, "nmos_single")
+    assert_pass(code, output)
+    assert "nmos_single row 1: 4 fingers, gates on 1 net, no dummy at either end" in output, output
+    assert "nmos_single: no matched group, not judged" in output, output
+
+
+def test_channel_under_stray_psd_fails(gds):
+    code, output = run_cells(gds, "nmos_unknown")
+    assert_fail(code, output)
+    assert "FAIL nmos_unknown: 3 channels are neither NMOS nor PMOS (unknown device)" in output, output
+
+
+def test_row_turned_upwards_has_its_left_end_at_the_bottom(gds):
+    code, output = run_cells(gds, "nmos_turned")
+    assert_fail(code, output)
+    assert "nmos_turned ring 1: substrate, closed" in output, output
+    assert "FAIL nmos_turned row 1: no dummy at its left end" in output, output
+    assert "no dummy at its right end" not in output, output
+
+
+def write_inline(folder, text):
+    case = folder / "inline.txt"
+    case.write_text(text)
+    return write_case(case, folder)
+
+
+def test_activ_that_is_no_tie_fails(tmp_path):
+    write_inline(tmp_path, "cell diffusion\nbox 1/0 0 0 1000 1000\nbox 6/0 420 420 580 580\n")
+    code, output = run_cells(tmp_path, "diffusion")
+    assert_fail(code, output)
+    assert "FAIL diffusion ring 1: Activ without a gate at (0.5, 0.5) um is neither a substrate nor an n-well tie" \
+        in output, output
+
+
+def test_gate_touching_activ_without_channel_fails(tmp_path):
+    write_inline(tmp_path, "cell touching\nbox 1/0 0 0 1000 1000\nbox 5/0 1000 -200 1500 1200\n")
+    code, output = run_cells(tmp_path, "touching")
+    assert_fail(code, output)
+    assert "FAIL touching: Activ at (0.5, 0.5) um touches GatPoly but holds no channel" in output, output
+
+
+def test_empty_cell_fails(tmp_path):
+    write_inline(tmp_path, "cell blank\n")
+    code, output = run_cells(tmp_path, "blank")
+    assert_fail(code, output)
+    assert f"FAIL blank: cell blank in {tmp_path}/blank.gds draws nothing" in output, output
+
+
+def test_other_database_unit_fails(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.005
+    cell = layout.create_cell("coarse")
+    cell.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "coarse.gds"))
+    code, output = run_cells(tmp_path, "coarse")
+    assert_fail(code, output)
+    assert "database unit 0.005 um, expected 0.001 um" in output, output
+
+
+# PMOS
+
+def test_pmos_row_in_closed_nwell_ring_passes(gds):
+    code, output = run_cells(gds, "pmos_matched")
+    assert_pass(code, output)
+    assert "pmos_matched ring 1: n-well, closed, 120 contacts, holds 10 PMOS channels" in output, output
+    assert "pmos_matched row 1: 10 fingers, gates on 2 nets, dummy at both ends" in output, output
+
+
+def test_pmos_row_in_open_nwell_ring_fails(gds):
+    code, output = run_cells(gds, "pmos_ring_gap")
+    assert_fail(code, output)
+    assert "pmos_ring_gap ring 1: n-well, open (Activ has no hole)" in output, output
+    assert "FAIL pmos_ring_gap: 10 PMOS channels lie outside a closed n-well ring" in output, output
+
+
+# Several cells
+
+@pytest.mark.parametrize("cells", [("nmos_ring_gap", "nmos_matched"), ("nmos_matched", "nmos_ring_gap")])
+def test_one_failing_cell_fails_the_run(gds, cells):
+    code, output = run_cells(gds, *cells)
+    assert_fail(code, output)
+    assert "nmos_matched ring 1: substrate, closed, 120 contacts" in output, output
+    assert "PASS nmos_matched: 1 matched row" in output, output
+    assert "FAIL nmos_ring_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
+
+
+# Unreadable input
+
+def test_missing_gds_fails(tmp_path):
+    code, output = run_cells(tmp_path, "nmos_matched")
+    assert_fail(code, output)
+    assert f"FAIL nmos_matched: no such file {tmp_path}/nmos_matched.gds" in output, output
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "nmos_matched.gds").write_bytes(random.Random(13).randbytes(4096))
+    code, output = run_cells(tmp_path, "nmos_matched")
+    assert_fail(code, output)
+    assert f"FAIL nmos_matched: cannot read {tmp_path}/nmos_matched.gds: not a GDS stream" in output, output
+
+
+def test_truncated_gds_fails(gds, tmp_path):
+    whole = (gds / "nmos_matched.gds").read_bytes()
+    (tmp_path / "nmos_matched.gds").write_bytes(whole[:len(whole) // 2])
+    code, output = run_cells(tmp_path, "nmos_matched")
+    assert_fail(code, output)
+    assert f"FAIL nmos_matched: cannot read {tmp_path}/nmos_matched.gds: " in output, output
+
+
+def test_cell_missing_from_gds_fails(gds):
+    code, output = run("--layout", gds / "nmos_matched.gds", "nmos_other")
+    assert_fail(code, output)
+    assert f"FAIL nmos_other: no cell nmos_other in {gds}/nmos_matched.gds" in output, output
+
+
+# Command line and config
+
+def test_config_names_the_cells(gds, tmp_path):
+    config = tmp_path / "primitives.toml"
+    config.write_text(f'[library]\ncells = ["nmos_matched", "pmos_matched"]\nlayout = "{gds}/{{cell}}.gds"\n')
+    code, output = run("--config", config)
+    assert_pass(code, output)
+    assert "PASS nmos_matched: 1 matched row" in output, output
+    assert "PASS pmos_matched: 1 matched row" in output, output
+
+
+def test_config_layout_is_relative_to_the_current_folder(gds, tmp_path):
+    config = tmp_path / "primitives.toml"
+    config.write_text('[library]\ncells = ["nmos_single"]\nlayout = "{cell}.gds"\n')
+    code, output = run("--config", config, cwd=gds)
+    assert_pass(code, output)
+    assert "nmos_single: no matched group, not judged" in output, output
+
+
+@pytest.mark.parametrize("text", ['[library]\nlayout = "{cell}.gds"\n', 'cells = ["nmos_matched"]\n',
+                                  '[library]\ncells = []\nlayout = "{cell}.gds"\n', "[library\n"])
+def test_config_without_cells_fails(tmp_path, text):
+    config = tmp_path / "primitives.toml"
+    config.write_text(text)
+    code, output = run("--config", config)
+    assert_fail(code, output)
+    assert "FAIL " in output and str(config) in output, output
+
+
+def test_missing_config_fails(tmp_path):
+    code, output = run("--config", tmp_path / "absent.toml")
+    assert_fail(code, output)
+    assert "cannot read" in output, output
+
+
+@pytest.mark.parametrize("arguments", [[], ["--layout", "{cell}.gds"], ["--config", "a.toml", "nmos_matched"],
+                                       ["--config", "a.toml", "--layout", "{cell}.gds", "nmos_matched"]])
+def test_usage_errors_exit_with_2(arguments):
+    code, output = run(*arguments)
+    assert code == 2, output
+
+
+# Helpers
+
+def test_areas_are_printed_in_um2_to_three_decimals():
+    module = load_script(SCRIPT)
+    assert module.square_microns(80_000_000) == "80"
+    assert module.square_microns(135_000) == "0.135"
+    assert module.square_microns(1_234_567) == "1.235"
+    assert module.square_microns(0) == "0"
+
+
+def test_case_files_match_their_generator():
+    generator = load_script(CASES / "make_cases.py")
+    committed = sorted(path.stem for path in CASES.glob("*.txt"))
+    assert committed == sorted(generator.CASES)
+    for name in generator.CASES:
+        assert (CASES / f"{name}.txt").read_text() == generator.case_text(name), name
+
+
+def test_case_reader_refuses_a_bad_line(tmp_path):
+    case = tmp_path / "bad.txt"
+    case.write_text("cell bad\nbox 1/0 0 0 10\n")
+    with pytest.raises(CaseError, match="bad.txt:2"):
+        read_case(case)
+
+
+# The built pair of the first stage
+
+BUILT = ROOT / "build" / "gds"
+PAIR = "ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u"
+
+
+def ring_outline(path, cell_name):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).merged()
+    rings = [polygon for polygon in activ.each() if polygon.holes() > 0]
+    assert len(rings) == 1, f"{cell_name} has {len(rings)} Activ rings"
+    ring = rings[0]
+    outer = ring.bbox()
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return outer, hole
+
+
+def per_side(length_nm, margin_nm):
+    return (length_nm - 2 * margin_nm + 180) // 340
+
+
+def test_built_pair_matches_a_hand_count():
+    path = BUILT / f"{PAIR}.gds"
+    assert path.is_file(), f"{path} is missing; make views builds it"
+    code, output = run("--layout", f"{BUILT}/{{cell}}.gds", PAIR)
+    assert_pass(code, output)
+
+    # Contacts sit 0.07 um inside the Activ across each side and at the 0.34 um pitch
+    # along it. The bottom and top sides run the whole outer width, the left and right
+    # sides the hole's height with 0.11 um kept from the corner rows. A 0.5 um ring holds
+    # one row, as (500 - 140 + 180) // 340 = 1.
+    outer, hole = ring_outline(path, PAIR)
+    width = hole.left - outer.left
+    assert width == 500 and per_side(width, 70) == 1
+    # Here the outer width is 27.22 um and the hole 7.66 um high, so 2 * 80 + 2 * 22.
+    assert (outer.width(), hole.height()) == (27220, 7660)
+    contacts = 2 * per_side(outer.width(), 70) + 2 * per_side(hole.height(), 110)
+    assert contacts == 204
+    assert f"{PAIR} ring 1: substrate, closed, {contacts} contacts, holds 18 NMOS channels" in output, output
+
+    # Each device has 8 fingers of 5 um by 1 um, 40 um2, and each end one dummy of 5 um2.
+    assert (f"{PAIR} row 1: 18 fingers, gates on 2 nets, dummy at both ends, "
+            "gate area 80 um2 and 10 um2 of dummies") in output, output

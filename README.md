@@ -81,8 +81,20 @@ places the core and adds the straps, the tie and a label on metal for every port
 | cmim_75x75 | cap_cmim | 75 µm × 75 µm (largest square) | PLUS MINUS | none |
 | cmim_2p4x2343p75 | cap_cmim | 2.4 µm × 2343.75 µm (narrowest at the largest area) | PLUS MINUS | none |
 | cmim_2343p75x2p4 | cap_cmim | 2343.75 µm × 2.4 µm (the same turned) | PLUS MINUS | none |
+| ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 | two sg13_hv_nmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.5 µm |
+| ringwell_r0p5u_hvp_w2u_l1u_ng2_x2 | two sg13_hv_pmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | n-well ring, 0.5 µm |
+| ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2 | two sg13_hv_nmos | the smallest each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.3 µm (narrowest) |
+| ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1 | one sg13_hv_nmos | the largest | D1 G1 S1 B | substrate ring, 1.655 µm (widest) |
+| ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2 | two sg13_hv_pmos | the smallest each | D1 G1 S1 D2 G2 S2 B | n-well ring, 0.3 µm (narrowest) |
+| ringwell_r1p655u_hvp_w1000u_l10u_ng100_x1 | one sg13_hv_pmos | the largest | D1 G1 S1 B | n-well ring, 1.655 µm (widest) |
+| ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u | interdigitated pair of sg13_hv_nmos | 8 fingers of 5 µm, L 1 µm each (the first stage's size), ABBA, 1 dummy each end | DA DB GA GB S B | substrate ring, 0.5 µm |
+| ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u | interdigitated pair of sg13_hv_pmos | 16 fingers of 5 µm, L 1 µm each (the first stage's size), ABBA, 1 dummy each end | DA DB GA GB S B | n-well ring, 0.5 µm |
+| ipair_hvn_w0p6u_l0p45u_ng2_ab_d1_r0p3u | interdigitated pair of sg13_hv_nmos | 2 fingers of 0.3 µm, L 0.45 µm each, AB, 1 dummy each end (smallest) | DA DB GA GB S B | substrate ring, 0.3 µm |
+| ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u | interdigitated pair of sg13_hv_nmos | 100 fingers of 10 µm, L 10 µm each, ABBA, 2 dummies each end (largest) | DA DB GA GB S B | substrate ring, 1.655 µm |
+| ipair_hvp_w0p6u_l0p4u_ng2_ab_d1_r0p3u | interdigitated pair of sg13_hv_pmos | 2 fingers of 0.3 µm, L 0.4 µm each, AB, 1 dummy each end (smallest) | DA DB GA GB S B | n-well ring, 0.3 µm |
+| ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u | interdigitated pair of sg13_hv_pmos | 100 fingers of 10 µm, L 10 µm each, ABBA, 2 dummies each end (largest) | DA DB GA GB S B | n-well ring, 1.655 µm |
 
-W is the total width. In the MOS top cells the gate bar runs above the fingers and
+W is the total width. The ring cells and the pairs are described below. In the MOS top cells the gate bar runs above the fingers and
 is contacted at its left end (G), the drains go up to a Metal1 strap (D) and the
 sources down to another (S). PLUS of a cap_cmim is its TopMetal1 plate and MINUS
 its Metal5 plate.
@@ -115,6 +127,133 @@ sign-off configuration and rows of the PCell comparison, so the kit's DRC and LV
 test the bounds in every CI run. A cap_cmim's sides are tied by its area, so the
 narrowest strip at the largest area is drawn both ways round.
 
+## Guard rings and the interdigitated pair
+
+The primitives are in the `prim` module, one file each. Like a device, a
+primitive is built from a parameter struct whose constructor refuses every size
+that would break a rule, and it writes a subcircuit, a GDS cell and a LEF macro.
+
+### Guard rings
+
+A guard ring is a closed ring of tie Activ, contacted all round and covered by a
+closed Metal1 ring of the same outline. The substrate ring is p+ Activ inside a
+pSD ring that overlaps it by 0.03 µm on both edges, and it goes around NMOS. The
+n-well ring is n+ Activ, and an NWell covers it and everything inside it with
+0.24 µm to spare (NW.e). It goes around PMOS. Both rings stay outside
+ThickGateOx. The contacts are spread evenly along each side at a pitch of at
+least 0.34 µm (Cnt.b), in as many rows as the width holds. The bottom and top
+sides run through the corners, and the contacts of the left and right sides keep
+0.18 µm from the corner rows.
+
+`RingParams` takes the kind, the hole of the Activ ring (its inner extent) and
+the ring width. `RingParams::around` gives the least hole that clears a group of
+shapes, with these distances from the ring's Activ:
+
+| Shape inside | Substrate ring | N-well ring | Rule |
+|---|---|---|---|
+| Activ | 0.43 µm | 0.21 µm | pSD.j1 (0.40 µm from the ring's pSD to an hv NMOS gate), Act.b |
+| GatPoly | 0.07 µm | 0.07 µm | Gat.d |
+| ThickGateOx | 0.27 µm | 0.27 µm | TGO.b |
+| Metal1 | 0.18 µm, or 0.22 µm when the ring is wider than 0.30 µm | the same | M1.b, M1.e |
+| NWell | 0.24 µm | covered | NW.f |
+| pSD | 0.34 µm | 0.03 µm | pSD.b, pSD.d1 |
+
+A ring cell holds a row of equal devices drawn without their own ties, so the
+ring is their only body contact. Its ports are D, G and S of each device,
+numbered from the left, and the ring's net B.
+
+The hole has no upper bound of its own, so the largest ring drawn is the one
+around the largest accepted content, the pairs below included.
+
+### Interdigitated pair
+
+The pair holds two equal hv devices, A and B, with a common source S, as an input
+pair needs. Each letter of the pattern is a unit of two fingers around a drain,
+with a source column on both sides, and the pattern is repeated until each device
+has all its fingers. ABBA with 8 fingers per device gives the row
+AABBBBAAAABBBBAA. One or two dummy fingers of the same size sit at each end of
+the row, with both their diffusions on S and their gates tied to the ring, which
+is the body net B.
+
+The A gates are joined by a poly bar above the row and contacted at its left end
+(GA), the B gates by a bar below the row and contacted at its right end (GB). The
+drains of A go up to a Metal1 strap (DA) and those of B down to another (DB),
+and the source columns are joined by a Metal2 strap over the middle of the row
+(S). The left dummies are contacted below the row and the right dummies above
+it, each with a Metal1 line out to the ring. The row lies in ThickGateOx that
+reaches 0.27 µm past its Activ and bars, and a PMOS row also in pSD as the PCell
+draws it. The ring is then sized around all of it.
+
+| Port | Net |
+|---|---|
+| DA, DB | drains of A and B |
+| GA, GB | gates of A and B |
+| S | common source, on Metal2 |
+| B | body, the guard ring and the dummy gates |
+
+The subcircuit lists A, B and every dummy as its own instance, for example
+`XDL1 S B S B sg13_hv_nmos w=5u l=1u ng=1` for the first dummy on the left.
+
+### Refusals
+
+Besides everything that the device constructor refuses for either device, the
+constructors refuse:
+
+| Refused | Reason |
+|---|---|
+| a ring narrower than 0.30 µm | one contact with its Activ enclosure (Cnt.a, Cnt.c) |
+| a ring wider than 1.655 µm | a fifth contact row, which Cnt.b1 would space wider |
+| a zero or off-grid ring width or hole | the manufacturing grid |
+| a hole that does not clear its content by the distances above | the rule named in the table |
+| content farther than 20 µm from the ring | LU.b for a substrate ring, LU.a for an n-well ring |
+| devices A and B of different kind, width, length or finger count | a pair must be matched |
+| an empty pattern, a letter other than A or B, or unequal counts of A and B | the pattern must balance |
+| an odd finger count, or one that fills no whole number of repeats | each unit is two fingers |
+| no dummy at the ends, or more than two | at least one is needed, and more would only add area |
+
+### The ring and dummy check
+
+LVS compares each layout with a schematic that the same generator writes, so a
+ring or a dummy that the generator leaves out is missing from both and LVS still
+passes. `make rings` runs scripts/rings_dummies.py, in
+KLayout Python, on the GDS of every cell that signoff/primitives.toml lists, and
+it takes its expectation from the layout alone. It flattens each cell and finds:
+
+- channels (GatPoly over Activ), NMOS outside NWell and pSD and PMOS inside both,
+- ties (Activ without a gate), p+ outside NWell for the substrate and n+ inside
+  NWell for a well,
+- closed rings, each a tie with a hole that holds at least one contact and lies
+  under Metal1 whose outline closes around the same channels,
+- rows, each an Activ with channels, with its fingers ordered along it.
+
+Nets come from KLayout's netlist extraction of the same cell, with the substrate
+ties on one global net. A finger is a dummy when its gate is on the body net, or
+when its gate and both its diffusions are on one net. A gate on one of its own
+diffusions alone is a diode, such as the reference device of a mirror, so it is
+not a dummy. A row is matched when its other fingers have gates on two or more
+nets.
+
+In a cell that holds a matched row, every NMOS channel must lie inside a closed
+substrate ring, every PMOS channel inside a closed n-well ring, and every matched
+row must have a dummy at both ends. A cell without a matched row is printed as not
+judged. Each ring and each row gets a line, and the last line is
+`rings_dummies: PASS` or `rings_dummies: FAIL`. For the 40/1 µm NMOS pair it
+prints:
+
+```
+ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u ring 1: substrate, closed, 204 contacts, holds 18 NMOS channels
+ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u row 1: 18 fingers, gates on 2 nets, dummy at both ends, gate area 80 um2 and 10 um2 of dummies
+```
+
+A test holds both figures against a hand count. The ring measures 27.22 µm by
+8.66 µm outside with a hole 7.66 µm high and takes one row of contacts, 80 on
+each long side and 22 on each short one. Sixteen fingers of 5 µm by 1 µm give
+80 µm², and the two dummies 10 µm². The other tests draw their layouts from text
+files in tests/cases/rings/, which make_cases.py there writes. A ring cut by one
+5 nm gap, a Metal1 ring cut alone, a ring without contacts, a row without its
+left or its right dummy and an end finger wired as a diode must fail, and so must
+a missing, garbled or truncated GDS and a cell that is not in its file.
+
 ## LEF
 
 Each top cell has a LEF macro of CLASS BLOCK whose pins list all metal of their
@@ -137,8 +276,8 @@ of a LEF with the semicolon put back (tests/cases/lef_read/semicolon/).
 Nothing under build/ is committed.
 
 `make check` is the test command. It runs `cargo test`, the comparison of every
-core cell with its PCell, the OpenROAD reading of every LEF, the Python tests of
-the own checks, the
+core cell with its PCell, the OpenROAD reading of every LEF, the ring and dummy
+check, the Python tests of the own checks, the
 characterisation decks with the fit and its checks, prints the open items of
 signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
 when any of these fails. CI runs it through `.ci/run`, which installs what it uses.
@@ -159,13 +298,13 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-A whole `signoff run signoff/primitives.toml` took 74 s on 8 cores here (run of
-2026-12-25, 14 cells). DRC took 6 s of it, and LVS, extraction, the LEF checks and
-the comparison of the rebuilt files 1 s or less each, so each device cell costs
-well under 1 s, the largest extreme cells included. The four planted faults took
-67 s, most of it the cargo build in each copy. A whole `make check` took 2 min 56 s.
+A whole `signoff run signoff/primitives.toml` took 1 min 39 s on 8 cores here
+(run of 2026-12-25, 26 cells). DRC took 24 s, LVS 26 s and extraction 25 s, and
+the LEF checks and the comparison of the rebuilt files 2 s or less each. The six
+planted faults took 73 s, most of it the cargo build in each copy. A whole
+`make check` took 4 min 1 s, and the ring and dummy check alone 2.5 s.
 
-Four planted faults under tests/faults/ are applied to a copy by their
+Six planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -174,6 +313,8 @@ Four planted faults under tests/faults/ are applied to a copy by their
 | lef_macro_semicolon.patch | the LEF is written without the macro line correction | `make lef-read`, on a file that leaves no macro |
 | plain_mos_models.patch | the hv MOS pair decks load mos_tt, so every pair is equal | `make fit`, on a spread of zero |
 | per_device_sigma.patch | the fit takes the pair difference over √2, a per-device spread | `make constants-check`, on the comparison of AVT with the kit |
+| ring_deleted.patch | the 40/1 µm NMOS pair is drawn without its substrate ring | `make rings`, on its channels outside a closed substrate ring |
+| dummy_deleted.patch | every pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
 
 ## Tools
 
@@ -182,7 +323,7 @@ The machine must provide these, on PATH or at the paths given:
 | Tool | Used for |
 |---|---|
 | Rust and cargo | the library, its tests and the view writer |
-| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading |
+| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading and the ring and dummy check |
 | OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
 | signoff | DRC, LVS, extraction, LEF and lock checks |
