@@ -8,6 +8,8 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 # SG13G2 puts port labels on datatype 25 of each metal (Metal1.text is 8/25).
 LABEL_DATATYPE = 25
 
@@ -102,15 +104,12 @@ def parse_log(log, lefs):
 
 def gds_cell(path, name):
     """Size in nm and the port labels of the one top cell of a GDS file."""
-    import klayout.db as db
+    from gds_file import GdsError, read_gds
 
-    if not path.is_file():
-        raise CheckError(f"GDS {path} not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"GDS {path} cannot be read: {error}")
+        layout = read_gds(path)
+    except GdsError as error:
+        raise CheckError(str(error))
     tops = layout.top_cells()
     if len(tops) != 1 or tops[0].name != name:
         raise CheckError(f"GDS {path} has top cells {[cell.name for cell in tops]}, expected only {name}")

@@ -10,10 +10,13 @@ from decimal import Decimal
 
 import pya
 
+# KLayout's own Python starts with no path to this folder.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_file import GdsError, named_cell, read_gds  # noqa: E402
+
 LIBRARY = "SG13_dev"
 HEADER = "gds\tcell\tpcell\tparams"
 DBU = 0.001
-GDS_MAGIC = b"\x00\x06\x00\x02"
 
 LENGTH = "length"
 COUNT = "count"
@@ -118,28 +121,11 @@ def parse_parameters(pcell, field, declared):
 # Layouts
 
 def read_our_cell(path, cell_name):
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS {path} not found")
     try:
-        with open(path, "rb") as handle:
-            magic = handle.read(4)
-    except OSError as error:
-        raise CheckError(f"GDS {path} cannot be read: {error}")
-    if magic != GDS_MAGIC:
-        raise CheckError(f"GDS {path} is not a GDS file")
-
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except (RuntimeError, OSError) as error:
-        raise CheckError(f"GDS {path} cannot be read: {error}")
-    if abs(layout.dbu - DBU) > 1e-9:
-        raise CheckError(f"GDS {path} has a database unit of {layout.dbu} um, expected {DBU}")
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"no cell {cell_name} in {path}")
-    return layout, cell
+        layout = read_gds(path, DBU)
+        return layout, named_cell(layout, cell_name, path)
+    except GdsError as error:
+        raise CheckError(str(error))
 
 
 def draw_pcell(library, pcell, parameters):

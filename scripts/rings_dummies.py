@@ -8,15 +8,16 @@ import traceback
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
+    from gds_file import GdsError, named_cell, read_gds
 except ImportError as error:
-    print(f"FAIL klayout.db cannot be imported ({error}); install it with 'python3 -m pip install klayout'")
+    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db and scripts/gds_file.py")
     print("rings_dummies: FAIL")
     sys.exit(1)
 
 DBU = 0.001
-GDS_MAGIC = b"\x00\x06\x00\x02"
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -79,28 +80,11 @@ def hull(polygon):
 # Layout reading
 
 def read_cell(path_text, name):
-    path = Path(path_text)
-    if not path.is_file():
-        raise CheckError(f"no such file {path_text}")
     try:
-        with open(path, "rb") as handle:
-            magic = handle.read(4)
-    except OSError as error:
-        raise CheckError(f"cannot read {path_text}: {error.strerror}")
-    if magic != GDS_MAGIC:
-        raise CheckError(f"cannot read {path_text}: not a GDS stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise CheckError(f"cannot read {path_text}: {' '.join(str(error).split())}")
-    if abs(layout.dbu - DBU) > 1e-9:
-        raise CheckError(f"cannot read {path_text}: database unit {layout.dbu:g} um, expected {DBU:g} um")
-
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"no cell {name} in {path_text}")
+        layout = read_gds(path_text, DBU)
+        cell = named_cell(layout, name, path_text)
+    except GdsError as error:
+        raise CheckError(str(error))
     if cell.bbox().empty():
         raise CheckError(f"cell {name} in {path_text} draws nothing")
     return layout, cell

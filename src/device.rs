@@ -291,6 +291,20 @@ pub(crate) fn column_metal(kind: MosKind, width: i64) -> (i64, i64) {
     (bottom, top)
 }
 
+/// Left edges of the source and drain columns and of the gates of a row of fingers, left to
+/// right, and the right end of its Activ, as the PCell places them.
+pub(crate) fn finger_positions(length: i64, fingers: usize) -> (Vec<i64>, Vec<i64>, i64) {
+    let mut columns = vec![ACTIV_OVER_CONT];
+    let mut polys = Vec::new();
+    for _ in 0..fingers {
+        let poly = columns.last().unwrap() + CONT_SIZE + CONT_TO_GATE;
+        polys.push(poly);
+        columns.push(poly + length + CONT_TO_GATE);
+    }
+    let activ_end = columns.last().unwrap() + CONT_SIZE + ACTIV_OVER_CONT;
+    (columns, polys, activ_end)
+}
+
 fn mos_core(params: &MosParams, name: &str) -> MosCore {
     let kind = params.kind;
     let width = params.finger_width;
@@ -299,15 +313,7 @@ fn mos_core(params: &MosParams, name: &str) -> MosCore {
 
     let (metal_bottom, metal_top) = column_metal(kind, width);
 
-    // Columns and gates, left to right
-    let mut columns = vec![ACTIV_OVER_CONT];
-    let mut polys = Vec::new();
-    for _ in 0..params.fingers {
-        let poly = columns.last().unwrap() + CONT_SIZE + CONT_TO_GATE;
-        polys.push(poly);
-        columns.push(poly + length + CONT_TO_GATE);
-    }
-    let activ_end = columns.last().unwrap() + CONT_SIZE + ACTIV_OVER_CONT;
+    let (columns, polys, activ_end) = finger_positions(length, params.fingers as usize);
 
     for (index, &x) in columns.iter().enumerate() {
         let metal = Rect::new(x, metal_bottom, x + CONT_SIZE, metal_top);

@@ -4,7 +4,9 @@ use std::process::ExitCode;
 
 use ibaprim::constants::Constants;
 use ibaprim::device::catalogue;
-use ibaprim::layout::{write_gds, write_lef};
+use ibaprim::layout::{write_gds, write_lef, Cell};
+use ibaprim::netlist::Subckt;
+use lef21::LefMacro;
 use ibaprim::prim;
 use ibaprim::samples::{self, Deck};
 
@@ -12,26 +14,28 @@ const USAGE: &str = "usage: ibaprim views [FOLDER]              writes gds/, spi
        ibaprim samples DECK RUN OUT        writes the sample tables of the ngspice run of DECK in folder RUN to folder OUT
        ibaprim fit SAMPLES CONSTANTS       fits the tables in folder SAMPLES and writes the constants file";
 
+/// Writes the GDS, the subcircuit and the LEF of one top cell, and gives the GDS path.
+fn write_cell(folder: &Path, cells: &[&Cell], subckt: &Subckt, lef: LefMacro) -> Result<PathBuf, String> {
+    let name = &subckt.name;
+    let gds = folder.join("gds").join(format!("{}.gds", name));
+    write_gds(cells, &gds)?;
+    let spice = folder.join("spice").join(format!("{}.spice", name));
+    fs::write(&spice, subckt.to_spice()).map_err(|error| format!("cannot write {}: {}", spice.display(), error))?;
+    write_lef(vec![lef], &folder.join("lef").join(format!("{}.lef", name)))?;
+    Ok(gds)
+}
+
 fn write_views(folder: &Path) -> Result<(), String> {
     for sub in ["gds", "spice", "lef"] {
         fs::create_dir_all(folder.join(sub)).map_err(|error| format!("cannot create {}/{}: {}", folder.display(), sub, error))?;
     }
     let mut list = String::from("gds\tcell\tpcell\tparams\n");
     for device in catalogue() {
-        let name = device.name().to_string();
-        let gds = folder.join("gds").join(format!("{}.gds", name));
-        write_gds(&[&device.core, &device.top], &gds)?;
-        let spice = folder.join("spice").join(format!("{}.spice", name));
-        fs::write(&spice, device.subckt.to_spice()).map_err(|error| format!("cannot write {}: {}", spice.display(), error))?;
-        write_lef(vec![device.lef()], &folder.join("lef").join(format!("{}.lef", name)))?;
+        let gds = write_cell(folder, &[&device.core, &device.top], &device.subckt, device.lef())?;
         list.push_str(&format!("{}\t{}\t{}\t{}\n", gds.display(), device.core.name, device.pcell, device.pcell_params));
     }
     for cell in prim::catalogue() {
-        let name = cell.name().to_string();
-        write_gds(&cell.library(), &folder.join("gds").join(format!("{}.gds", name)))?;
-        let spice = folder.join("spice").join(format!("{}.spice", name));
-        fs::write(&spice, cell.subckt.to_spice()).map_err(|error| format!("cannot write {}: {}", spice.display(), error))?;
-        write_lef(vec![cell.lef()], &folder.join("lef").join(format!("{}.lef", name)))?;
+        write_cell(folder, &cell.library(), &cell.subckt, cell.lef())?;
     }
     let tsv = folder.join("pcell_compare.tsv");
     fs::write(&tsv, list).map_err(|error| format!("cannot write {}: {}", tsv.display(), error))

@@ -156,7 +156,7 @@ def test_bad_gds_fails(tmp_path):
     folder.mkdir()
     (folder / "cmim_5x5.gds").write_text("this is not a GDS stream\n")
     code, output = run([case("good")], folder, tmp_path)
-    assert code == 1 and "cannot be read" in output, output
+    assert code == 1 and "cmim_5x5.gds is not a GDS file" in output, output
     draw(folder / "cmim_5x5.gds", name="cmim_6x6")
     code, output = run([case("good")], folder, tmp_path)
     assert code == 1 and "has top cells ['cmim_6x6'], expected only cmim_5x5" in output, output

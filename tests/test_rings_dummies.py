@@ -188,7 +188,7 @@ def test_other_database_unit_fails(tmp_path):
     layout.write(str(tmp_path / "coarse.gds"))
     code, output = run_cells(tmp_path, "coarse")
     assert_fail(code, output)
-    assert "database unit 0.005 um, expected 0.001 um" in output, output
+    assert "has a database unit of 0.005 um, expected 0.001" in output, output
 
 
 # PMOS
@@ -223,14 +223,14 @@ def test_one_failing_cell_fails_the_run(gds, cells):
 def test_missing_gds_fails(tmp_path):
     code, output = run_cells(tmp_path, "nmos_matched")
     assert_fail(code, output)
-    assert f"FAIL nmos_matched: no such file {tmp_path}/nmos_matched.gds" in output, output
+    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds not found" in output, output
 
 
 def test_garbled_gds_fails(tmp_path):
     (tmp_path / "nmos_matched.gds").write_bytes(random.Random(13).randbytes(4096))
     code, output = run_cells(tmp_path, "nmos_matched")
     assert_fail(code, output)
-    assert f"FAIL nmos_matched: cannot read {tmp_path}/nmos_matched.gds: not a GDS stream" in output, output
+    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds is not a GDS file" in output, output
 
 
 def test_truncated_gds_fails(gds, tmp_path):
@@ -238,7 +238,7 @@ def test_truncated_gds_fails(gds, tmp_path):
     (tmp_path / "nmos_matched.gds").write_bytes(whole[:len(whole) // 2])
     code, output = run_cells(tmp_path, "nmos_matched")
     assert_fail(code, output)
-    assert f"FAIL nmos_matched: cannot read {tmp_path}/nmos_matched.gds: " in output, output
+    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds cannot be read: " in output, output
 
 
 def test_cell_missing_from_gds_fails(gds):

@@ -6,7 +6,7 @@ pub mod ring;
 use std::fmt;
 
 use crate::device::ParamError;
-use crate::geom::{Point, Rect, GRID};
+use crate::geom::{on_grid, Point, Rect, GRID};
 use crate::layout::{lef_macro, Cell, Port};
 use crate::netlist::Subckt;
 use crate::tech::*;
@@ -105,7 +105,7 @@ pub(crate) fn check_size(what: &'static str, value: i64) -> Result<(), PrimError
     if value <= 0 {
         return Err(PrimError::Zero { what });
     }
-    if value % GRID != 0 {
+    if !on_grid(value) {
         return Err(PrimError::OffGrid { what, value });
     }
     Ok(())
@@ -175,8 +175,12 @@ impl Drawing {
         rects
     }
 
+    pub fn extent(&self) -> Rect {
+        self.flat().iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b)).expect("drawing is empty")
+    }
+
     pub fn finish(self, name: &str, subckt: Subckt) -> PrimCell {
-        let bbox = self.flat().iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b)).expect("drawing is empty");
+        let bbox = self.extent();
         let shift = Point::new(-bbox.x0, -bbox.y0);
         let mut top = Cell::new(name);
         for (child, at) in &self.placements {

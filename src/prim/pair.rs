@@ -1,7 +1,7 @@
 //! The interdigitated pair: two equal hv MOS with a common source, whose two-finger units
 //! alternate along one Activ row between dummy fingers, inside a guard ring.
 
-use crate::device::{column_metal, contact_column, size_token, MosKind, MosParams};
+use crate::device::{column_metal, contact_column, finger_positions, size_token, MosKind, MosParams};
 use crate::geom::{grid_floor, Rect, GRID};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
@@ -79,7 +79,6 @@ impl PairParams {
     }
 
     /// Checks both devices with the device constructor first.
-    #[allow(clippy::too_many_arguments)]
     pub fn from_sizes(
         kind: MosKind,
         finger_width: i64,
@@ -136,24 +135,15 @@ pub fn pair(params: &PairParams) -> PrimCell {
     let (width, length) = (device.finger_width, device.length);
     let row = params.row();
 
-    // Columns and gates, left to right
+    // Nets of the columns. Every unit starts on a source column, so its first finger ends on the drain.
     let mut nets = vec![Net::Source];
     for (index, finger) in row.iter().enumerate() {
         nets.push(match finger {
-            Finger::Device(side) if row[index + 1..].first() == Some(finger) && nets[index] == Net::Source => {
-                Net::Drain(*side)
-            }
+            Finger::Device(side) if nets[index] == Net::Source => Net::Drain(*side),
             _ => Net::Source,
         });
     }
-    let mut columns = vec![ACTIV_OVER_CONT];
-    let mut polys = Vec::new();
-    for _ in &row {
-        let poly = columns.last().unwrap() + CONT_SIZE + CONT_TO_GATE;
-        polys.push(poly);
-        columns.push(poly + length + CONT_TO_GATE);
-    }
-    let activ_end = columns.last().unwrap() + CONT_SIZE + ACTIV_OVER_CONT;
+    let (columns, polys, activ_end) = finger_positions(length, row.len());
     let (metal_bottom, metal_top) = column_metal(device.kind, width);
 
     let mut drawing = Drawing::new();

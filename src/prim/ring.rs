@@ -10,11 +10,10 @@ use crate::tech::*;
 /// One contact with Cnt.c of Activ on both sides.
 pub const RING_MIN_WIDTH: i64 = CONT_SIZE + 2 * ACTIV_OVER_CONT;
 
-/// Widest ring whose contacts fit in CONT_ARRAY_ROWS rows at the Cnt.b spacing (1.655 um).
-pub const RING_MAX_WIDTH: i64 =
-    CONT_ARRAY_ROWS * (CONT_SIZE + CONT_SPACE) - CONT_SPACE + 2 * ACTIV_OVER_CONT + CONT_SIZE + CONT_SPACE - GRID;
-
 const CONT_PITCH: i64 = CONT_SIZE + CONT_SPACE;
+
+/// One grid step short of the width that holds a fifth contact row at the Cnt.b spacing (1.655 um).
+pub const RING_MAX_WIDTH: i64 = (CONT_ARRAY_ROWS + 1) * CONT_PITCH - CONT_SPACE + 2 * ACTIV_OVER_CONT - GRID;
 
 // Gap between the devices of a ring group
 const GROUP_GAP: i64 = 1_000;
@@ -274,20 +273,14 @@ pub fn ring_group(params: &RingGroupParams) -> Result<PrimCell, PrimError> {
     let device = &params.device;
     let parts = mos_parts(device);
     let mut drawing = Drawing::new();
-    let mut ports_list = Vec::new();
     let mut subckt_ports: Vec<String> = Vec::new();
 
-    // Devices left to right
-    let part_shapes = {
-        let mut flat = parts.core.flat_rects(&[&parts.core]);
-        flat.extend(parts.shapes.iter().copied());
-        for port in &parts.ports {
-            flat.extend(port.shapes.iter().map(|(metal, rect)| (metal.drawing, *rect)));
-        }
-        flat
-    };
-    let extent = part_shapes.iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b)).unwrap();
-    let pitch = extent.width() + GROUP_GAP;
+    // Devices left to right, each as wide as the first with GROUP_GAP between
+    let mut first = Drawing::new();
+    first.place(&parts.core, Point::new(0, 0));
+    first.shapes = parts.shapes.clone();
+    first.ports = parts.ports.clone();
+    let pitch = first.extent().width() + GROUP_GAP;
     for index in 0..params.count {
         let at = Point::new(index * pitch, 0);
         drawing.place(&parts.core, at);
@@ -295,10 +288,9 @@ pub fn ring_group(params: &RingGroupParams) -> Result<PrimCell, PrimError> {
         for port in &parts.ports {
             let renamed = port.translated(at).renamed(&format!("{}{}", port.name, index + 1));
             subckt_ports.push(renamed.name.clone());
-            ports_list.push(renamed);
+            drawing.ports.push(renamed);
         }
     }
-    drawing.ports = ports_list;
 
     let ring = RingParams::around(params.kind(), &drawing.flat(), params.ring_width)?;
     drawing.shapes.extend(ring.shapes());
