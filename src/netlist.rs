@@ -2,22 +2,32 @@
 
 use std::fmt::Write;
 
+/// One instance line of a subcircuit: a device or a call of another subcircuit.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
+    /// Instance name with its SPICE prefix, as "XM1".
     pub name: String,
+    /// Nets on the model's terminals, in the model's terminal order.
     pub nodes: Vec<String>,
+    /// Model or subcircuit name, as "sg13_hv_nmos".
     pub model: String,
+    /// Parameters as (name, value), written `name=value` in this order; lengths via [`microns`].
     pub params: Vec<(String, String)>,
 }
 
+/// A SPICE subcircuit of one cell: its name, ports and instances.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subckt {
+    /// Subcircuit name, as written after `.subckt` and `.ends`.
     pub name: String,
+    /// Port names in `.subckt` order.
     pub ports: Vec<String>,
+    /// Instances in the order they are written.
     pub instances: Vec<Instance>,
 }
 
 impl Subckt {
+    /// Empty subcircuit with the given name and ports.
     pub fn new(name: &str, ports: &[&str]) -> Self {
         Subckt {
             name: name.to_string(),
@@ -26,6 +36,7 @@ impl Subckt {
         }
     }
 
+    /// Appends an instance; parameter values are written as given ([`microns`] for lengths in nm).
     pub fn add(&mut self, name: &str, nodes: &[&str], model: &str, params: &[(&str, String)]) {
         self.instances.push(Instance {
             name: name.to_string(),
@@ -35,7 +46,7 @@ impl Subckt {
         });
     }
 
-    /// The deck text, with a title line naming the cell.
+    /// SPICE text: a `*` title line naming the cell, `.subckt`, one line per instance and `.ends`.
     pub fn to_spice(&self) -> String {
         let mut text = String::new();
         writeln!(text, "* {} written by ibaprim", self.name).unwrap();
