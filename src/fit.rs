@@ -6,17 +6,22 @@ use std::fmt;
 /// (mV for ΔVT, % for ΔID/ID, ΔR/R and ΔC/C).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Group {
+    /// W·L of the devices in µm².
     pub area_um2: f64,
+    /// One difference per pair; the fit needs at least two.
     pub samples: Vec<f64>,
 }
 
 /// σ = A/√(WL) fitted over several areas.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PelgromFit {
+    /// A in the sample unit times µm: mV·µm for AVT, %·µm for AID, AR and AC.
     pub constant: f64,
-    /// Areas in ascending order, with the spread and the sample count of each.
+    /// Areas in µm², ascending.
     pub areas_um2: Vec<f64>,
+    /// Spread σ of each area (n - 1), in the sample unit, in the order of `areas_um2`.
     pub sigmas: Vec<f64>,
+    /// Samples of each area, that is pairs per deck, in the order of `areas_um2`.
     pub counts: Vec<usize>,
     /// Largest |σ / (A/√(WL)) - 1| over the areas.
     pub worst_residual: f64,
@@ -25,48 +30,144 @@ pub struct PelgromFit {
 /// The gate-referred density of one device over frequency, in V²/Hz.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Spectrum {
+    /// W·L of the device in µm².
     pub area_um2: f64,
+    /// (frequency in Hz, density in V²/Hz), frequencies strictly ascending; must hold the
+    /// floor frequency and at least two points of the band.
     pub points: Vec<(f64, f64)>,
 }
 
 /// Where the 1/f part is read, and where its white floor is.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Band {
+    /// Lowest frequency of the fit in Hz, above 0.
     pub low_hz: f64,
+    /// Highest frequency of the fit in Hz.
     pub high_hz: f64,
+    /// Frequency in Hz whose density is taken as the white floor, above `high_hz`.
     pub floor_hz: f64,
 }
 
 /// S_vg(f) = K/(WL·f^α) fitted to the densities less their white floor.
 #[derive(Clone, Debug, PartialEq)]
 pub struct FlickerFit {
-    /// V²·µm²/Hz at 1 Hz.
+    /// K in V²·µm²/Hz: the density of 1 µm² at 1 Hz.
     pub k: f64,
+    /// Exponent α of f; 1 for a pure 1/f density.
     pub alpha: f64,
+    /// Areas in µm², ascending.
     pub areas_um2: Vec<f64>,
     /// White floor of each area in V²/Hz, in the order of `areas_um2`.
     pub floors: Vec<f64>,
+    /// Points in the fit over all areas: band points per area times areas.
     pub points: usize,
     /// Largest |S_model / S - 1| over the points in the band.
     pub worst_residual: f64,
 }
 
+/// Why [`pelgrom`] or [`flicker`] refused its data. Areas are in µm².
 #[derive(Clone, Debug, PartialEq)]
 pub enum FitError {
-    TooFewAreas { found: usize, needed: usize },
-    BadArea { area_um2: f64 },
-    DuplicateArea { area_um2: f64 },
-    TooFewSamples { area_um2: f64, found: usize },
-    NonFinite { area_um2: f64, index: usize },
-    ZeroSpread { area_um2: f64 },
-    NotFallingWithArea { smaller_um2: f64, larger_um2: f64, smaller_value: f64, larger_value: f64 },
-    BadFrequency { area_um2: f64, index: usize },
-    NonPositiveDensity { area_um2: f64, frequency_hz: f64 },
-    NoFloorPoint { area_um2: f64, floor_hz: f64 },
-    TooFewBandPoints { area_um2: f64, found: usize },
-    FloorNotBelow { area_um2: f64, frequency_hz: f64 },
-    DifferentFrequencies { area_um2: f64 },
-    NotFallingWithFrequency { area_um2: f64, lower_hz: f64, higher_hz: f64 },
+    /// Fewer areas than the fit needs: three for [`pelgrom`], two for [`flicker`].
+    TooFewAreas {
+        /// Areas given.
+        found: usize,
+        /// Areas the fit needs.
+        needed: usize,
+    },
+    /// An area that is not finite and above 0.
+    BadArea {
+        /// The area.
+        area_um2: f64,
+    },
+    /// The same area given twice.
+    DuplicateArea {
+        /// The area.
+        area_um2: f64,
+    },
+    /// [`pelgrom`]: a group of fewer than two samples.
+    TooFewSamples {
+        /// Area of the group.
+        area_um2: f64,
+        /// Samples it holds.
+        found: usize,
+    },
+    /// [`pelgrom`]: a sample that is NaN or infinite.
+    NonFinite {
+        /// Area of the group.
+        area_um2: f64,
+        /// Index of the sample, from 0.
+        index: usize,
+    },
+    /// [`pelgrom`]: all samples of a group are equal, as when a deck loaded the models
+    /// without mismatch.
+    ZeroSpread {
+        /// Area of the group.
+        area_um2: f64,
+    },
+    /// The spread ([`pelgrom`]), or the density less its floor at the lowest band
+    /// frequency ([`flicker`]), of an area is not below that of the next smaller area.
+    NotFallingWithArea {
+        /// The smaller area.
+        smaller_um2: f64,
+        /// The next larger area.
+        larger_um2: f64,
+        /// Value at the smaller area: σ in the sample unit, or V²/Hz.
+        smaller_value: f64,
+        /// Value at the larger area, in the same unit.
+        larger_value: f64,
+    },
+    /// [`flicker`]: a frequency that is not finite, or not above the one before (the
+    /// first must be above 0).
+    BadFrequency {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// Index of the point, from 0.
+        index: usize,
+    },
+    /// [`flicker`]: a density, in or out of the band, that is not finite and above 0.
+    NonPositiveDensity {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// Frequency of the point in Hz.
+        frequency_hz: f64,
+    },
+    /// [`flicker`]: no point within 1 ppm of the floor frequency.
+    NoFloorPoint {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// The floor frequency in Hz.
+        floor_hz: f64,
+    },
+    /// [`flicker`]: fewer than two points in the band.
+    TooFewBandPoints {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// Points in the band.
+        found: usize,
+    },
+    /// [`flicker`]: a density in the band that is not above the white floor.
+    FloorNotBelow {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// Frequency of the point in Hz.
+        frequency_hz: f64,
+    },
+    /// [`flicker`]: band frequencies that differ from those of the smallest area.
+    DifferentFrequencies {
+        /// Area of the spectrum.
+        area_um2: f64,
+    },
+    /// [`flicker`]: the density less its floor does not fall from one band point to the next.
+    NotFallingWithFrequency {
+        /// Area of the spectrum.
+        area_um2: f64,
+        /// The lower frequency in Hz.
+        lower_hz: f64,
+        /// The next higher frequency in Hz.
+        higher_hz: f64,
+    },
+    /// [`flicker`]: the band is not 0 < low < high < floor with a finite floor.
     BadBand,
 }
 
@@ -131,7 +232,9 @@ impl fmt::Display for FitError {
 
 impl std::error::Error for FitError {}
 
-/// Sample standard deviation (n - 1).
+/// Sample standard deviation (n - 1), in the unit of the samples.
+///
+/// Needs at least two samples: fewer give NaN or 0, not an error.
 pub fn spread(samples: &[f64]) -> f64 {
     let count = samples.len() as f64;
     let mean = samples.iter().sum::<f64>() / count;
@@ -158,6 +261,10 @@ fn check_areas(areas: &[f64], needed: usize) -> Result<(), FitError> {
 ///
 /// Each spread is weighted by 1/σ², because the standard error of a spread from n samples
 /// is σ/√(2(n-1)), so every area counts with the same relative error.
+///
+/// Fails for fewer than three areas, an area that is not positive or is given twice, a group
+/// of fewer than two samples, a sample that is not finite, a spread of zero, or a spread that
+/// does not fall with area.
 pub fn pelgrom(groups: &[Group]) -> Result<PelgromFit, FitError> {
     let areas: Vec<f64> = groups.iter().map(|group| group.area_um2).collect();
     check_areas(&areas, 3)?;
@@ -212,6 +319,11 @@ pub fn pelgrom(groups: &[Group]) -> Result<PelgromFit, FitError> {
 
 /// Fits ln(S·WL) = ln K - α·ln f over the band, after the white floor of each spectrum
 /// (its density at the floor frequency) is taken off.
+///
+/// Fails for a bad band, fewer than two areas or a bad area, a frequency or density that is
+/// not positive and finite, a missing floor point, fewer than two band points, band
+/// frequencies that differ between areas, or a density less floor that is not positive or
+/// does not fall with frequency or with area.
 pub fn flicker(spectra: &[Spectrum], band: Band) -> Result<FlickerFit, FitError> {
     if !(band.low_hz > 0.0 && band.low_hz < band.high_hz && band.high_hz < band.floor_hz && band.floor_hz.is_finite()) {
         return Err(FitError::BadBand);

@@ -3,12 +3,16 @@
 use std::fs;
 use std::path::Path;
 
+/// The one plot of an ASCII raw file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Raw {
+    /// The `Plotname:` line, such as `Operating Point` or `AC Analysis`.
     pub plotname: String,
+    /// True when `Flags:` is `complex`, as in an AC plot.
     pub complex: bool,
+    /// Vector names in file order, the scale (such as `frequency`) first when there is one.
     pub names: Vec<String>,
-    /// values[point][variable] as (real, imaginary); the imaginary part is 0 in a real plot.
+    /// `values[point][variable]` as (real, imaginary); the imaginary part is 0 in a real plot.
     pub values: Vec<Vec<(f64, f64)>>,
 }
 
@@ -33,6 +37,12 @@ fn value(token: &str, complex: bool) -> Result<(f64, f64), String> {
     }
 }
 
+/// Parses the text of a raw file with one plot.
+///
+/// Fails when a header line or the `Variables:` or `Values:` line is missing, the flags are
+/// neither real nor complex, the plot is empty, the variable list does not match its count or
+/// names a vector twice, the value count does not match, a point is misnumbered, or a value
+/// is no number or not of the plot's kind.
 pub fn parse(text: &str) -> Result<Raw, String> {
     let lines: Vec<&str> = text.lines().collect();
     let variables_at = lines.iter().position(|line| line.trim() == "Variables:").ok_or("no 'Variables:' line")?;
@@ -84,23 +94,28 @@ pub fn parse(text: &str) -> Result<Raw, String> {
     Ok(Raw { plotname, complex, names, values })
 }
 
+/// Reads and parses a raw file; fails when it cannot be read or does not parse, naming the path.
 pub fn read(path: &Path) -> Result<Raw, String> {
     let text = fs::read_to_string(path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
     parse(&text).map_err(|error| format!("{}: {}", path.display(), error))
 }
 
 impl Raw {
+    /// Position of a vector in `names` and in each point of `values`; fails for an unknown name.
     pub fn index(&self, name: &str) -> Result<usize, String> {
         self.names.iter().position(|known| known == name).ok_or_else(|| format!("no vector {}", name))
     }
 
-    /// The vector's values at every point, as (real, imaginary).
+    /// The vector's values at every point, as (real, imaginary); fails for an unknown name.
     pub fn vector(&self, name: &str) -> Result<Vec<(f64, f64)>, String> {
         let index = self.index(name)?;
         Ok(self.values.iter().map(|point| point[index]).collect())
     }
 
     /// The value of a real vector in a plot of one point, such as an operating point.
+    ///
+    /// Fails when the plot has more than one point, the name is unknown or the value has an
+    /// imaginary part.
     pub fn scalar(&self, name: &str) -> Result<f64, String> {
         if self.values.len() != 1 {
             return Err(format!("{} has {} points where one was expected", name, self.values.len()));
