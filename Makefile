@@ -8,7 +8,9 @@ TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 PYTHON ?= python3
 CARGO ?= cargo
 JOBS ?= $(shell nproc)
-BIN := target/release/ibaprim
+TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
+BIN := $(TARGET_DIR)/release/ibaprim
+EXAMPLE := $(TARGET_DIR)/release/examples/pair_and_cap
 
 CHAR_DECKS := $(sort $(wildcard characterisation/mos_w*.cir characterisation/rhigh_w*.cir characterisation/cmim_w*.cir characterisation/noise_w*.cir))
 CHAR_RUNS := $(CHAR_DECKS:characterisation/%.cir=build/characterisation/%/done)
@@ -16,7 +18,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read rings compare test-rust test-python bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -44,6 +46,20 @@ compare: views
 
 test-rust:
 	$(CARGO) test --locked
+
+doc:
+	RUSTDOCFLAGS="-D warnings" $(CARGO) doc --no-deps --locked
+
+# The example program writes its views and the deck simulates them with the kit.
+example:
+	$(CARGO) build --release --locked --examples
+	rm -rf build/example && mkdir -p build/example
+	$(EXAMPLE) build/example
+	{ cat $(KIT_SPICEINIT); echo 'set num_threads=1'; } > build/example/.spiceinit
+	cd build/example && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/examples/pair_and_cap.cir > ngspice.log 2>&1 \
+		|| { tail -20 ngspice.log; exit 1; }
+	grep -q '^example: PASS' build/example/ngspice.log || { tail -20 build/example/ngspice.log; exit 1; }
+	grep '^example:' build/example/ngspice.log
 
 # One test reads the built first-stage pair.
 test-python: views
@@ -85,13 +101,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-# A fault run patches a copy, so the tree must hold no patch leftovers afterwards.
+# A fault run patches a copy, so the tree must hold no patch leftovers afterwards. The copies
+# build without CARGO_TARGET_DIR, because a shared target folder would let a patched binary
+# replace ours.
 signoff: views fit
-	signoff run signoff/primitives.toml
+	env -u CARGO_TARGET_DIR signoff run signoff/primitives.toml
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust compare lef-read rings test-python constants-check pending signoff
+check: test-rust doc example compare lef-read rings test-python constants-check pending signoff
 
 clean:
 	rm -rf build

@@ -7,17 +7,22 @@
 use std::fmt;
 
 use crate::geom::{count_floor, grid_floor, half, on_grid, Point, Rect, GRID};
-use crate::layout::{lef_macro, Cell, Port, Text};
+use crate::layout::{Cell, Port, Text};
 use crate::netlist::{microns, Subckt};
 use crate::tech::*;
+use crate::views::{CellViews, PcellReference};
 
+/// The 3.3 V transistors of the kit that the library draws.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum MosKind {
+    /// sg13_hv_nmos, drawn as the nmosHV PCell.
     HvNmos,
+    /// sg13_hv_pmos, drawn as the pmosHV PCell.
     HvPmos,
 }
 
 impl MosKind {
+    /// Model name in the kit's SPICE libraries.
     pub fn model(&self) -> &'static str {
         match self {
             MosKind::HvNmos => "sg13_hv_nmos",
@@ -25,6 +30,7 @@ impl MosKind {
         }
     }
 
+    /// PCell name in the SG13_dev library.
     pub fn pcell(&self) -> &'static str {
         match self {
             MosKind::HvNmos => "nmosHV",
@@ -39,6 +45,7 @@ impl MosKind {
         }
     }
 
+    /// Least gate length in nm that the PCell allows (minL).
     pub fn min_length(&self) -> i64 {
         match self {
             MosKind::HvNmos => HV_NMOS_MIN_LENGTH,
@@ -55,19 +62,70 @@ impl MosKind {
     }
 }
 
+/// Why a device size was refused. Lengths are in nm and areas in nm², and the message of
+/// each names the PCell limit or the rule.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum ParamError {
+    /// Fewer than one finger.
     NoFingers,
-    FingersAboveMax { fingers: i64 },
-    NarrowFingerOffStep { width: i64 },
-    OffGrid { what: &'static str, value: i64 },
-    FingerWidthBelowMin { width: i64 },
-    FingerWidthAboveMax { width: i64 },
-    LengthBelowMin { model: &'static str, length: i64, min: i64 },
-    LengthAboveMax { length: i64 },
-    CmimAreaBelowMin { area_nm2: i64 },
-    CmimPlateNarrow { side: i64, plate: i64 },
-    CmimAreaAboveMax { area_nm2: i64 },
+    /// More fingers than the PCell's maxNG of 100.
+    FingersAboveMax {
+        /// Fingers asked for.
+        fingers: i64,
+    },
+    /// A finger under 300 nm that is no multiple of 10 nm, which the PCell draws without contacts.
+    NarrowFingerOffStep {
+        /// Finger width asked for.
+        width: i64,
+    },
+    /// A size off the 5 nm manufacturing grid.
+    OffGrid {
+        /// Which size.
+        what: &'static str,
+        /// The size asked for.
+        value: i64,
+    },
+    /// A finger below the PCell's minW of 300 nm.
+    FingerWidthBelowMin {
+        /// Finger width asked for.
+        width: i64,
+    },
+    /// A finger above the PCell's maxW of 10 µm.
+    FingerWidthAboveMax {
+        /// Finger width asked for.
+        width: i64,
+    },
+    /// A length below the PCell's minL of the model.
+    LengthBelowMin {
+        /// The model, sg13_hv_nmos or sg13_hv_pmos.
+        model: &'static str,
+        /// Length asked for.
+        length: i64,
+        /// The least length of that model.
+        min: i64,
+    },
+    /// A length above the PCell's maxL of 10 µm.
+    LengthAboveMax {
+        /// Length asked for.
+        length: i64,
+    },
+    /// A cap_cmim area below the 1.30 µm² of MIM.f.
+    CmimAreaBelowMin {
+        /// Area asked for.
+        area_nm2: i64,
+    },
+    /// A cap_cmim side under 2.4 µm, whose TopMetal1 plate would be narrower than TM1.a allows.
+    CmimPlateNarrow {
+        /// The side asked for.
+        side: i64,
+        /// Width of the TopMetal1 plate that the PCell would draw across it.
+        plate: i64,
+    },
+    /// A cap_cmim area above the 5625 µm² of MIM.g.
+    CmimAreaAboveMax {
+        /// Area asked for.
+        area_nm2: i64,
+    },
 }
 
 impl fmt::Display for ParamError {
@@ -75,7 +133,7 @@ impl fmt::Display for ParamError {
         match self {
             ParamError::NoFingers => write!(f, "a transistor needs at least one finger"),
             ParamError::FingersAboveMax { fingers } => {
-                write!(f, "{} fingers are more than the {} that the PCell draws", fingers, MAX_FINGERS)
+                write!(f, "{} fingers are more than the {} that the PCell draws (maxNG)", fingers, MAX_FINGERS)
             }
             ParamError::NarrowFingerOffStep { width } => write!(
                 f,
@@ -86,16 +144,16 @@ impl fmt::Display for ParamError {
                 write!(f, "{} {} nm is off the {} nm grid", what, value, GRID)
             }
             ParamError::FingerWidthBelowMin { width } => {
-                write!(f, "finger width {} nm is below the minimum of {} nm", width, MIN_FINGER_WIDTH)
+                write!(f, "finger width {} nm is below the PCell's minimum of {} nm (minW)", width, MIN_FINGER_WIDTH)
             }
             ParamError::FingerWidthAboveMax { width } => {
-                write!(f, "finger width {} nm is above the maximum of {} nm", width, MAX_FINGER_WIDTH)
+                write!(f, "finger width {} nm is above the PCell's maximum of {} nm (maxW)", width, MAX_FINGER_WIDTH)
             }
             ParamError::LengthBelowMin { model, length, min } => {
-                write!(f, "{} length {} nm is below the minimum of {} nm", model, length, min)
+                write!(f, "{} length {} nm is below the PCell's minimum of {} nm (minL)", model, length, min)
             }
             ParamError::LengthAboveMax { length } => {
-                write!(f, "length {} nm is above the maximum of {} nm", length, MAX_LENGTH)
+                write!(f, "length {} nm is above the PCell's maximum of {} nm (maxL)", length, MAX_LENGTH)
             }
             ParamError::CmimAreaBelowMin { area_nm2 } => write!(
                 f,
@@ -125,16 +183,41 @@ fn square_microns(nm2: i64) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
+/// The size of one hv transistor: finger width and gate length in nm and the number of
+/// fingers (gates), each finger as wide as `finger_width`.
+///
+/// [`MosParams::new`] is the only way to build one, and it refuses every size that the
+/// PCell or the kit's rules do not allow:
+///
+/// ```
+/// use ibaprim::device::{MosKind, MosParams};
+///
+/// let params = MosParams::new(MosKind::HvNmos, 5_000, 1_000, 8).unwrap();
+/// assert_eq!((params.total_width(), params.name().as_str()), (40_000, "hvn_w40u_l1u_ng8"));
+/// assert!(MosParams::new(MosKind::HvNmos, 100, 130, 3).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::{MosKind, MosParams};
+///
+/// let params = MosParams { kind: MosKind::HvNmos, finger_width: 100, length: 130, fingers: 3 };
+/// ```
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MosParams {
-    pub kind: MosKind,
-    pub finger_width: i64,
-    pub length: i64,
-    pub fingers: i64,
+    kind: MosKind,
+    finger_width: i64,
+    length: i64,
+    fingers: i64,
 }
 
 impl MosParams {
     /// Checks a transistor size given as finger width and length in nm and a finger count.
+    ///
+    /// The error names the PCell limit or the rule that the size breaks: a finger width from
+    /// 300 nm to 10 µm (a multiple of 10 nm below 300 nm), a length from 450 nm (hv NMOS) or
+    /// 400 nm (hv PMOS) to 10 µm, 1 to 100 fingers, and every size on the 5 nm grid.
     pub fn new(kind: MosKind, finger_width: i64, length: i64, fingers: i64) -> Result<Self, ParamError> {
         if fingers < 1 {
             return Err(ParamError::NoFingers);
@@ -166,6 +249,27 @@ impl MosParams {
         Ok(MosParams { kind, finger_width, length, fingers })
     }
 
+    /// Device type.
+    pub fn kind(&self) -> MosKind {
+        self.kind
+    }
+
+    /// Width of one finger in nm.
+    pub fn finger_width(&self) -> i64 {
+        self.finger_width
+    }
+
+    /// Gate length in nm.
+    pub fn length(&self) -> i64 {
+        self.length
+    }
+
+    /// Number of fingers, which is the PCell's ng.
+    pub fn fingers(&self) -> i64 {
+        self.fingers
+    }
+
+    /// Total width in nm, the PCell's w.
     pub fn total_width(&self) -> i64 {
         self.finger_width * self.fingers
     }
@@ -182,13 +286,36 @@ impl MosParams {
     }
 }
 
+/// The size of one cap_cmim: the width and length of its MIM plate in nm.
+///
+/// [`CmimParams::new`] is the only way to build one:
+///
+/// ```
+/// use ibaprim::device::CmimParams;
+///
+/// let params = CmimParams::new(5_000, 5_000).unwrap();
+/// assert_eq!(params.name(), "cmim_5x5");
+/// assert!(CmimParams::new(1_000, 1_000).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::CmimParams;
+///
+/// let params = CmimParams { width: 1_000, length: 1_000 };
+/// ```
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct CmimParams {
-    pub width: i64,
-    pub length: i64,
+    width: i64,
+    length: i64,
 }
 
 impl CmimParams {
+    /// Checks a cap_cmim plate of `width` by `length` nm.
+    ///
+    /// It refuses sizes off the 5 nm grid, an area below 1.30 µm² (MIM.f), a side below
+    /// 2.4 µm, whose TopMetal1 plate would break TM1.a, and an area above 5625 µm² (MIM.g).
     pub fn new(width: i64, length: i64) -> Result<Self, ParamError> {
         for (what, value) in [("cap_cmim width", width), ("cap_cmim length", length)] {
             if !on_grid(value) {
@@ -211,6 +338,16 @@ impl CmimParams {
         Ok(CmimParams { width, length })
     }
 
+    /// Width of the MIM plate in nm, the PCell's w.
+    pub fn width(&self) -> i64 {
+        self.width
+    }
+
+    /// Length of the MIM plate in nm, the PCell's l.
+    pub fn length(&self) -> i64 {
+        self.length
+    }
+
     /// Cell name such as cmim_10x10, sides in micrometres.
     pub fn name(&self) -> String {
         let side = |nm: i64| size_token(nm).trim_end_matches('u').to_string();
@@ -221,31 +358,6 @@ impl CmimParams {
 /// 2000 gives 2u and 450 gives 0p45u, so that a size fits a cell name.
 pub(crate) fn size_token(nm: i64) -> String {
     microns(nm).replace('.', "p")
-}
-
-/// Every view of one device, in the top cell's coordinates with its lower-left corner at the origin.
-#[derive(Clone, Debug)]
-pub struct DeviceCell {
-    pub core: Cell,
-    pub top: Cell,
-    pub ports: Vec<Port>,
-    pub subckt: Subckt,
-    pub pcell: &'static str,
-    pub pcell_params: String,
-}
-
-impl DeviceCell {
-    pub fn name(&self) -> &str {
-        &self.top.name
-    }
-
-    pub fn bbox(&self) -> Rect {
-        self.top.bbox(&[&self.core, &self.top]).expect("device cell draws nothing")
-    }
-
-    pub fn lef(&self) -> lef21::LefMacro {
-        lef_macro(self.name(), self.bbox(), &self.ports)
-    }
 }
 
 /// Geometry of a drawn MOS core that the top cell attaches to.
@@ -488,8 +600,9 @@ pub(crate) fn mos_parts(params: &MosParams) -> MosParts {
     MosParts { core: core.cell, activ_end: core.activ_end, shapes, ports: vec![drain, gate, source] }
 }
 
-/// Builds the core and the top cell of a hv transistor.
-pub fn mos(params: &MosParams) -> DeviceCell {
+/// Draws a hv transistor: the core cell as the PCell draws it, and the top cell with the gate
+/// bar, the drain and source straps, the body tie and the ports D, G, S and B on Metal1.
+pub fn mos(params: &MosParams) -> CellViews {
     let name = params.name();
     let width = params.finger_width;
     let MosParts { core, activ_end, mut shapes, ports } = mos_parts(params);
@@ -552,19 +665,12 @@ pub fn mos(params: &MosParams) -> DeviceCell {
         ],
     );
 
-    DeviceCell {
-        core,
-        top,
-        ports,
-        subckt,
-        pcell: params.kind.pcell(),
-        pcell_params: format!(
-            "w={},l={},ng={}",
-            microns(params.total_width()),
-            microns(params.length),
-            params.fingers
-        ),
-    }
+    let pcell = PcellReference::new(
+        &core.name,
+        params.kind.pcell(),
+        format!("w={},l={},ng={}", microns(params.total_width()), microns(params.length), params.fingers),
+    );
+    CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 
 /// Vmim that the PCell fits along one side.
@@ -614,8 +720,9 @@ fn cmim_core(params: &CmimParams, name: &str) -> (Cell, Rect, Rect) {
     (cell, top_plate, bottom_plate)
 }
 
-/// Builds the core and the top cell of a cap_cmim.
-pub fn cmim(params: &CmimParams) -> DeviceCell {
+/// Draws a cap_cmim: the core cell as the PCell draws it, and the top cell with the ports PLUS
+/// (the TopMetal1 plate) and MINUS (the Metal5 plate).
+pub fn cmim(params: &CmimParams) -> CellViews {
     let name = params.name();
     let (core, top_plate, bottom_plate) = cmim_core(params, &format!("{}_core", name));
     let shift = Point::new(-bottom_plate.x0.min(top_plate.x0), -bottom_plate.y0.min(top_plate.y0));
@@ -633,19 +740,13 @@ pub fn cmim(params: &CmimParams) -> DeviceCell {
     let mut subckt = Subckt::new(&name, &["PLUS", "MINUS"]);
     subckt.add("XC1", &["PLUS", "MINUS"], "cap_cmim", &[("w", microns(params.width)), ("l", microns(params.length))]);
 
-    DeviceCell {
-        core,
-        top,
-        ports,
-        subckt,
-        pcell: "cmim",
-        pcell_params: format!("w={},l={}", microns(params.width), microns(params.length)),
-    }
+    let pcell = PcellReference::new(&core.name, "cmim", format!("w={},l={}", microns(params.width), microns(params.length)));
+    CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 
 /// Cells of everyday sizes, and the smallest and largest sizes that each constructor accepts,
 /// so that the kit's DRC and LVS prove the bounds.
-pub fn catalogue() -> Vec<DeviceCell> {
+pub fn catalogue() -> Vec<CellViews> {
     let mut mos_sizes = vec![
         (MosKind::HvNmos, 1_000, 1_000, 2),
         (MosKind::HvNmos, 5_000, 1_000, 8),
@@ -669,7 +770,7 @@ pub fn catalogue() -> Vec<DeviceCell> {
         (longest, CMIM_MIN_SIDE),
     ];
 
-    let mut cells: Vec<DeviceCell> = mos_sizes
+    let mut cells: Vec<CellViews> = mos_sizes
         .iter()
         .map(|&(kind, finger_width, length, fingers)| {
             mos(&MosParams::new(kind, finger_width, length, fingers).expect("catalogue size is legal"))
@@ -806,6 +907,27 @@ mod tests {
         assert!(text(75_005, 75_000).contains("above the 5625 um2 that MIM.g allows"));
     }
 
+    // The literals of the compile_fail examples build inside this module, so outside the crate
+    // they fail only on the private fields.
+    #[test]
+    fn doc_literals_name_the_real_fields() {
+        let mos = MosParams { kind: MosKind::HvNmos, finger_width: 100, length: 130, fingers: 3 };
+        assert_eq!(mos.name(), "hvn_w0p3u_l0p13u_ng3");
+        assert!(MosParams::new(mos.kind(), mos.finger_width(), mos.length(), mos.fingers()).is_err());
+        let cap = CmimParams { width: 1_000, length: 1_000 };
+        assert!(CmimParams::new(cap.width(), cap.length()).is_err());
+    }
+
+    #[test]
+    fn errors_name_the_pcell_limit() {
+        let text = |result: Result<MosParams, ParamError>| result.unwrap_err().to_string();
+        assert_eq!(text(pmos(10_005, 1000, 1)), "finger width 10005 nm is above the PCell's maximum of 10000 nm (maxW)");
+        assert!(text(nmos(290, 1000, 1)).ends_with("(minW)"));
+        assert!(text(nmos(1000, 445, 1)).ends_with("(minL)"));
+        assert!(text(nmos(1000, 10_005, 1)).ends_with("(maxL)"));
+        assert!(text(nmos(1000, 1000, 101)).ends_with("(maxNG)"));
+    }
+
     #[test]
     fn refuses_too_many_fingers() {
         assert_eq!(nmos(1000, 1000, 101), Err(ParamError::FingersAboveMax { fingers: 101 }));
@@ -841,26 +963,26 @@ mod tests {
     #[test]
     fn nmos_core_matches_pcell_reading() {
         let cell = mos(&nmos(1000, 1000, 2).unwrap());
-        let contacts: Vec<Rect> = cell.core.rects.iter().filter(|(layer, _)| *layer == CONT).map(|(_, r)| *r).collect();
+        let contacts: Vec<Rect> = cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == CONT).map(|(_, r)| *r).collect();
         assert_eq!(contacts.len(), 9);
         assert!(contacts.contains(&Rect::new(70, 420, 230, 580)));
-        assert!(cell.core.rects.contains(&(ACTIV, Rect::new(0, 0, 3060, 1000))));
-        assert!(cell.core.rects.contains(&(THICK_GATE_OX, Rect::new(-270, -520, 3330, 1520))));
+        assert!(cell.cells()[0].rects.contains(&(ACTIV, Rect::new(0, 0, 3060, 1000))));
+        assert!(cell.cells()[0].rects.contains(&(THICK_GATE_OX, Rect::new(-270, -520, 3330, 1520))));
     }
 
     #[test]
     fn cmim_core_matches_pcell_reading() {
         let cell = cmim(&CmimParams::new(5000, 5000).unwrap());
-        let vias: Vec<Rect> = cell.core.rects.iter().filter(|(layer, _)| *layer == VMIM).map(|(_, r)| *r).collect();
+        let vias: Vec<Rect> = cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == VMIM).map(|(_, r)| *r).collect();
         assert_eq!(vias.len(), 16);
         assert!(vias.contains(&Rect::new(400, 400, 820, 820)));
-        assert!(cell.core.rects.contains(&(TOP_METAL1, Rect::new(-20, -20, 5020, 5020))));
+        assert!(cell.cells()[0].rects.contains(&(TOP_METAL1, Rect::new(-20, -20, 5020, 5020))));
     }
 
     #[test]
     fn every_shape_is_on_grid_and_top_cells_start_at_origin() {
         for device in catalogue() {
-            for (_, rect) in device.top.flat_rects(&[&device.core, &device.top]) {
+            for (_, rect) in device.top().flat_rects(&device.library()) {
                 assert!(rect.on_grid(), "{} has {:?} off grid", device.name(), rect);
             }
             let bbox = device.bbox();
@@ -871,9 +993,9 @@ mod tests {
     #[test]
     fn every_port_is_labelled_on_its_metal() {
         for device in catalogue() {
-            for port in &device.ports {
+            for port in device.ports() {
                 assert!(port.label_on_metal(), "{} port {} label off its metal", device.name(), port.name);
-                assert!(device.top.texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
+                assert!(device.top().texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
             }
         }
     }

@@ -476,7 +476,7 @@ mod tests {
 
     #[test]
     fn pelgrom_weights_by_relative_error() {
-        // Unequal spreads: 10 at 1 um2 is 10 % high, 5 at 4 um2 and 2.5 at 16 um2 fit A = 10
+        // Unequal spreads: 11 at 1 um2 is 10 % high, 5 at 4 um2 and 2.5 at 16 um2 fit A = 10
         // Weights 1/σ² give A = Σ(x/σ) / Σ(x/σ)², with x = 1/√area.
         let fit = pelgrom(&[group(1.0, 11.0), group(4.0, 5.0), group(16.0, 2.5)]).unwrap();
         let terms = [(1.0f64, 11.0f64), (0.5, 5.0), (0.25, 2.5)];

@@ -14,44 +14,62 @@ use lef21::{
 use crate::geom::{Point, Rect};
 use crate::tech::{Layer, Metal};
 
+/// A GDS text, such as a port label.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Text {
+    /// The string, such as a net name.
     pub string: String,
+    /// Layer and purpose, such as Metal1.text for a label.
     pub layer: Layer,
+    /// Anchor point in nm.
     pub at: Point,
     /// Text height in nm, written as the GDS magnification in micrometres.
     pub size: i64,
+    /// Rotation in degrees, counter-clockwise.
     pub angle: i32,
+    /// Whether the text is centred on its anchor rather than starting at it.
     pub centred: bool,
 }
 
+/// A placement of a child cell, unrotated, with its origin at `at` (nm).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Placement {
+    /// Name of the placed cell.
     pub cell: String,
+    /// Where its origin lands, in nm.
     pub at: Point,
 }
 
+/// A GDS cell of rectangles, texts and placements, in nm.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Cell {
+    /// Cell name.
     pub name: String,
+    /// Rectangles with their layers.
     pub rects: Vec<(Layer, Rect)>,
+    /// Texts, such as port labels.
     pub texts: Vec<Text>,
+    /// Child cells placed in this one.
     pub placements: Vec<Placement>,
 }
 
 impl Cell {
+    /// An empty cell.
     pub fn new(name: &str) -> Self {
         Cell { name: name.to_string(), ..Default::default() }
     }
 
+    /// Adds a rectangle on a layer.
     pub fn rect(&mut self, layer: Layer, rect: Rect) {
         self.rects.push((layer, rect));
     }
 
+    /// Adds a text.
     pub fn text(&mut self, text: Text) {
         self.texts.push(text);
     }
 
+    /// Places `cell` with its origin at `at`. The child must be written with this cell.
     pub fn place(&mut self, cell: &Cell, at: Point) {
         self.placements.push(Placement { cell: cell.name.clone(), at });
     }
@@ -71,6 +89,7 @@ impl Cell {
         rects
     }
 
+    /// Bounding box of the flattened cell in nm, None for a cell that draws nothing.
     pub fn bbox(&self, library: &[&Cell]) -> Option<Rect> {
         self.flat_rects(library).iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
     }
@@ -79,9 +98,13 @@ impl Cell {
 /// A port of a top cell: the metal shapes of its net, one labelled point on `metal` and the LEF pin.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Port {
+    /// Port name, which is the net name in the subcircuit, the label and the LEF pin.
     pub name: String,
+    /// Metal of the label.
     pub metal: Metal,
+    /// Every metal shape of the net in nm, which the pin layer covers and the LEF pin lists.
     pub shapes: Vec<(Metal, Rect)>,
+    /// Label point in nm, which must lie on a shape of the label's metal.
     pub label: Point,
 }
 
@@ -91,6 +114,7 @@ impl Port {
         Port { name: name.to_string(), metal, shapes: shapes.into_iter().map(|rect| (metal, rect)).collect(), label }
     }
 
+    /// The same port moved by `by` (nm).
     pub fn translated(&self, by: Point) -> Port {
         Port {
             name: self.name.clone(),
@@ -100,6 +124,7 @@ impl Port {
         }
     }
 
+    /// The same port under another name.
     pub fn renamed(&self, name: &str) -> Port {
         Port { name: name.to_string(), ..self.clone() }
     }
@@ -231,6 +256,9 @@ pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
     lef
 }
 
+/// Writes LEF 5.8 macros into one file, without the semicolon after each macro name.
+///
+/// It fails when lef21 cannot write the library or the file cannot be written.
 pub fn write_lef(macros: Vec<LefMacro>, path: &Path) -> Result<(), String> {
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));

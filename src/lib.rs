@@ -1,4 +1,5 @@
 //! Typed layout primitives for IHP SG13G2 that write SPICE, GDS and LEF from one description.
+#![warn(missing_docs)]
 
 pub mod constants;
 pub mod device;
@@ -10,3 +11,4 @@ pub mod prim;
 pub mod raw;
 pub mod samples;
 pub mod tech;
+pub mod views;

@@ -7,28 +7,103 @@ use std::fmt;
 
 use crate::device::ParamError;
 use crate::geom::{on_grid, Point, Rect, GRID};
-use crate::layout::{lef_macro, Cell, Port};
+use crate::layout::{Cell, Port};
 use crate::netlist::Subckt;
 use crate::tech::*;
+use crate::views::CellViews;
 
+/// Why a primitive was refused. Lengths are in nm, and the message of each names its rule or
+/// reason.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum PrimError {
+    /// A device that the device constructor refuses.
     Device(ParamError),
-    Zero { what: &'static str },
-    OffGrid { what: &'static str, value: i64 },
-    RingNarrow { width: i64 },
-    RingWide { width: i64 },
+    /// A size of zero or less.
+    Zero {
+        /// Which size.
+        what: &'static str,
+    },
+    /// A size off the 5 nm manufacturing grid.
+    OffGrid {
+        /// Which size.
+        what: &'static str,
+        /// The size asked for.
+        value: i64,
+    },
+    /// A ring narrower than one contact with its Activ enclosure (Cnt.a, Cnt.c), 300 nm.
+    RingNarrow {
+        /// Width asked for.
+        width: i64,
+    },
+    /// A ring wider than 1655 nm, where a fifth contact row would need the spacing of Cnt.b1.
+    RingWide {
+        /// Width asked for.
+        width: i64,
+    },
+    /// A ring with nothing inside, or a group of no devices.
     RingEmpty,
-    RingContent { rule: &'static str, layer: &'static str, clearance: i64, short: i64 },
-    RingLatchUp { rule: &'static str, reach: i64 },
-    UnequalDevices { a: String, b: String },
+    /// A ring whose hole does not clear a shape of its content by the distance of a rule.
+    RingContent {
+        /// The rule, such as pSD.j1 or Gat.d.
+        rule: &'static str,
+        /// Layer of the shape.
+        layer: &'static str,
+        /// Distance that the rule asks for between the shape and the ring's Activ.
+        clearance: i64,
+        /// How much the hole falls short of it.
+        short: i64,
+    },
+    /// A device Activ farther from the ring than latch-up allows.
+    RingLatchUp {
+        /// LU.b for a substrate ring, LU.a for an n-well ring.
+        rule: &'static str,
+        /// Largest distance from the Activ to the ring.
+        reach: i64,
+    },
+    /// Devices A and B of a pair that differ in type or size.
+    UnequalDevices {
+        /// Cell name of device A.
+        a: String,
+        /// Cell name of device B.
+        b: String,
+    },
+    /// A pair with an empty pattern.
     PatternEmpty,
-    PatternLetter { pattern: String, letter: char },
-    PatternUnbalanced { pattern: String, a: usize, b: usize },
-    OddFingers { fingers: i64 },
-    PatternRepeat { pattern: String, fingers: i64 },
+    /// A pattern with a letter other than A or B.
+    PatternLetter {
+        /// The pattern.
+        pattern: String,
+        /// The first letter that is neither A nor B.
+        letter: char,
+    },
+    /// A pattern with unequal counts of A and B.
+    PatternUnbalanced {
+        /// The pattern.
+        pattern: String,
+        /// Units of A.
+        a: usize,
+        /// Units of B.
+        b: usize,
+    },
+    /// An odd finger count, where each unit of a pattern is two fingers.
+    OddFingers {
+        /// Fingers per device.
+        fingers: i64,
+    },
+    /// A finger count that fills no whole number of repeats of the pattern.
+    PatternRepeat {
+        /// The pattern.
+        pattern: String,
+        /// Fingers per device.
+        fingers: i64,
+    },
+    /// A pair without a dummy finger at its ends.
     NoDummies,
-    DummiesAboveMax { dummies: i64 },
+    /// More dummy fingers at each end than the pair draws.
+    DummiesAboveMax {
+        /// Dummies asked for at each end.
+        dummies: i64,
+    },
 }
 
 impl From<ParamError> for PrimError {
@@ -111,36 +186,6 @@ pub(crate) fn check_size(what: &'static str, value: i64) -> Result<(), PrimError
     Ok(())
 }
 
-/// Every view of one primitive, with the top cell last and its lower-left corner at the origin.
-#[derive(Clone, Debug)]
-pub struct PrimCell {
-    pub cells: Vec<Cell>,
-    pub ports: Vec<Port>,
-    pub subckt: Subckt,
-}
-
-impl PrimCell {
-    pub fn top(&self) -> &Cell {
-        self.cells.last().expect("a primitive has a top cell")
-    }
-
-    pub fn name(&self) -> &str {
-        &self.top().name
-    }
-
-    pub fn library(&self) -> Vec<&Cell> {
-        self.cells.iter().collect()
-    }
-
-    pub fn bbox(&self) -> Rect {
-        self.top().bbox(&self.library()).expect("primitive cell draws nothing")
-    }
-
-    pub fn lef(&self) -> lef21::LefMacro {
-        lef_macro(self.name(), self.bbox(), &self.ports)
-    }
-}
-
 /// Shapes, placements and ports of a cell under construction, moved to the origin at the end.
 pub(crate) struct Drawing {
     pub children: Vec<Cell>,
@@ -179,7 +224,7 @@ impl Drawing {
         self.flat().iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b)).expect("drawing is empty")
     }
 
-    pub fn finish(self, name: &str, subckt: Subckt) -> PrimCell {
+    pub fn finish(self, name: &str, subckt: Subckt) -> CellViews {
         let bbox = self.extent();
         let shift = Point::new(-bbox.x0, -bbox.y0);
         let mut top = Cell::new(name);
@@ -198,12 +243,12 @@ impl Drawing {
         }
         let mut cells = self.children;
         cells.push(top);
-        PrimCell { cells, ports, subckt }
+        CellViews::new(cells, ports, subckt, None)
     }
 }
 
 /// Cells of everyday sizes, and the smallest and largest sizes that each constructor accepts.
-pub fn catalogue() -> Vec<PrimCell> {
+pub fn catalogue() -> Vec<CellViews> {
     let mut cells = ring::catalogue();
     cells.extend(pair::catalogue());
     cells
@@ -222,9 +267,9 @@ mod tests {
             }
             let bbox = cell.bbox();
             assert_eq!((bbox.x0, bbox.y0), (0, 0), "{}", cell.name());
-            let names: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
-            assert_eq!(names, cell.subckt.ports.iter().map(String::as_str).collect::<Vec<_>>(), "{}", cell.name());
-            for port in &cell.ports {
+            let names: Vec<&str> = cell.ports().iter().map(|port| port.name.as_str()).collect();
+            assert_eq!(names, cell.subckt().ports.iter().map(String::as_str).collect::<Vec<_>>(), "{}", cell.name());
+            for port in cell.ports() {
                 assert!(port.label_on_metal(), "{} port {} label off its metal", cell.name(), port.name);
                 assert!(cell.top().texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
             }

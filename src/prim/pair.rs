@@ -6,23 +6,31 @@ use crate::geom::{grid_floor, Rect, GRID};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
-use crate::prim::{Drawing, PrimCell, PrimError};
+use crate::prim::{Drawing, PrimError};
 use crate::tech::*;
+use crate::views::CellViews;
 
 /// Dummy fingers at each end. More would only add area, so the constructor refuses them and
 /// the largest row that it accepts is a cell of the sign-off.
 pub const MAX_DUMMIES: i64 = 2;
 
+/// One of the two devices of a pair.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
+    /// Device A, with ports DA and GA.
     A,
+    /// Device B, with ports DB and GB.
     B,
 }
 
+/// A finger of the pair's row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Finger {
+    /// A finger of device A or B.
     Device(Side),
+    /// A dummy at the left end, contacted below the row.
     LeftDummy,
+    /// A dummy at the right end, contacted above the row.
     RightDummy,
 }
 
@@ -32,16 +40,47 @@ enum Net {
     Drain(Side),
 }
 
+/// Two equal hv devices A and B with a common source, interdigitated along one Activ row
+/// between dummy fingers, inside a guard ring.
+///
+/// Each letter of the pattern is a unit of two fingers around a drain, and the pattern is
+/// repeated until each device has all its fingers. `dummies` fingers of the same size sit at
+/// each end of the row, and the ring's sides are `ring_width` nm wide. The constructors are
+/// the only way to build one:
+///
+/// ```
+/// use ibaprim::device::MosKind;
+/// use ibaprim::prim::pair::PairParams;
+///
+/// let params = PairParams::from_sizes(MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500).unwrap();
+/// assert_eq!(params.name(), "ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u");
+/// assert!(PairParams::from_sizes(MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 100).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::{MosKind, MosParams};
+/// use ibaprim::prim::pair::{PairParams, Side};
+///
+/// let device = MosParams::new(MosKind::HvNmos, 5_000, 1_000, 8).unwrap();
+/// let params = PairParams { device, pattern: vec![Side::A, Side::B], dummies: 1, ring_width: 100 };
+/// ```
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct PairParams {
-    pub device: MosParams,
-    /// Two-finger units along the row, repeated until each device has all its fingers.
-    pub pattern: Vec<Side>,
-    pub dummies: i64,
-    pub ring_width: i64,
+    device: MosParams,
+    pattern: Vec<Side>,
+    dummies: i64,
+    ring_width: i64,
 }
 
 impl PairParams {
+    /// Checks a pair of devices `a` and `b`, a pattern of the letters A and B, the dummy
+    /// fingers at each end and the ring width in nm.
+    ///
+    /// It refuses unequal devices, an empty pattern, a letter other than A or B, unequal
+    /// counts of A and B, an odd finger count or one that fills no whole number of repeats,
+    /// fewer than 1 or more than 2 dummies, and every ring width that the ring refuses.
     pub fn new(a: MosParams, b: MosParams, pattern: &str, dummies: i64, ring_width: i64) -> Result<Self, PrimError> {
         if a != b {
             return Err(PrimError::UnequalDevices { a: a.name(), b: b.name() });
@@ -62,11 +101,11 @@ impl PairParams {
         if units_a != units_b {
             return Err(PrimError::PatternUnbalanced { pattern: pattern.to_string(), a: units_a, b: units_b });
         }
-        if a.fingers % 2 != 0 {
-            return Err(PrimError::OddFingers { fingers: a.fingers });
+        if a.fingers() % 2 != 0 {
+            return Err(PrimError::OddFingers { fingers: a.fingers() });
         }
-        if (a.fingers / 2) % units_a as i64 != 0 {
-            return Err(PrimError::PatternRepeat { pattern: pattern.to_string(), fingers: a.fingers });
+        if (a.fingers() / 2) % units_a as i64 != 0 {
+            return Err(PrimError::PatternRepeat { pattern: pattern.to_string(), fingers: a.fingers() });
         }
         if dummies < 1 {
             return Err(PrimError::NoDummies);
@@ -92,6 +131,27 @@ impl PairParams {
         PairParams::new(device, device, pattern, dummies, ring_width)
     }
 
+    /// The device of A and of B.
+    pub fn device(&self) -> MosParams {
+        self.device
+    }
+
+    /// Two-finger units along the row, repeated until each device has all its fingers.
+    pub fn pattern(&self) -> &[Side] {
+        &self.pattern
+    }
+
+    /// Dummy fingers at each end of the row.
+    pub fn dummies(&self) -> i64 {
+        self.dummies
+    }
+
+    /// Width of each side of the ring in nm.
+    pub fn ring_width(&self) -> i64 {
+        self.ring_width
+    }
+
+    /// The pattern as letters, such as ABBA.
     pub fn pattern_text(&self) -> String {
         self.pattern.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
     }
@@ -107,9 +167,9 @@ impl PairParams {
         )
     }
 
-    /// Every finger of the row, left to right.
+    /// Every finger of the row, left to right, dummies included.
     pub fn row(&self) -> Vec<Finger> {
-        let repeats = self.device.fingers / 2 / (self.pattern.len() as i64 / 2);
+        let repeats = self.device.fingers() / 2 / (self.pattern.len() as i64 / 2);
         let mut row = vec![Finger::LeftDummy; self.dummies as usize];
         for _ in 0..repeats {
             for side in &self.pattern {
@@ -129,10 +189,15 @@ const GATE_PAD_SIDE: i64 = 70;
 const GATE_PAD_END: i64 = 80;
 const STRAP_HEIGHT: i64 = 260;
 
-pub fn pair(params: &PairParams) -> PrimCell {
+/// Draws the pair: the row of fingers with its gate bars, drain straps and source strap, and
+/// the least ring of the pair's width around it, which the dummy gates are tied to.
+///
+/// It fails only when the ring cannot hold the row within latch-up reach (LU.b or LU.a), which
+/// no accepted size reaches, because the row is at most 10 µm high.
+pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let name = params.name();
     let device = params.device;
-    let (width, length) = (device.finger_width, device.length);
+    let (width, length) = (device.finger_width(), device.length());
     let row = params.row();
 
     // Nets of the columns. Every unit starts on a source column, so its first finger ends on the drain.
@@ -144,7 +209,7 @@ pub fn pair(params: &PairParams) -> PrimCell {
         });
     }
     let (columns, polys, activ_end) = finger_positions(length, row.len());
-    let (metal_bottom, metal_top) = column_metal(device.kind, width);
+    let (metal_bottom, metal_top) = column_metal(device.kind(), width);
 
     let mut drawing = Drawing::new();
     let activ = Rect::new(0, 0, activ_end, width);
@@ -262,13 +327,12 @@ pub fn pair(params: &PairParams) -> PrimCell {
         .map(|(_, rect)| *rect)
         .fold(activ, |a, b| a.union(&b));
     drawing.shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
-    if device.kind == MosKind::HvPmos {
+    if device.kind() == MosKind::HvPmos {
         drawing.shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
     }
 
     // Ring, and the dummy gates tied to it
-    let ring = RingParams::around(RingKind::for_mos(device.kind), &drawing.flat(), params.ring_width)
-        .expect("a checked pair fits its ring");
+    let ring = RingParams::around(RingKind::for_mos(device.kind()), &drawing.flat(), params.ring_width)?;
     drawing.shapes.extend(ring.shapes());
     let outer = ring.outer();
     let mut body = ring.metal();
@@ -285,21 +349,21 @@ pub fn pair(params: &PairParams) -> PrimCell {
     let sizes = [
         ("w", microns(device.total_width())),
         ("l", microns(length)),
-        ("ng", device.fingers.to_string()),
+        ("ng", device.fingers().to_string()),
     ];
-    subckt.add("XA", &["DA", "GA", "S", "B"], device.kind.model(), &sizes);
-    subckt.add("XB", &["DB", "GB", "S", "B"], device.kind.model(), &sizes);
+    subckt.add("XA", &["DA", "GA", "S", "B"], device.kind().model(), &sizes);
+    subckt.add("XB", &["DB", "GB", "S", "B"], device.kind().model(), &sizes);
     let dummy = [("w", microns(width)), ("l", microns(length)), ("ng", "1".to_string())];
     for (index, (finger, _)) in dummy_contacts.iter().enumerate() {
         let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
-        subckt.add(&format!("XD{}{}", end, index + 1), &["S", "B", "S", "B"], device.kind.model(), &dummy);
+        subckt.add(&format!("XD{}{}", end, index + 1), &["S", "B", "S", "B"], device.kind().model(), &dummy);
     }
-    drawing.finish(&name, subckt)
+    Ok(drawing.finish(&name, subckt))
 }
 
 /// The first-stage pairs of the plan, and the smallest and largest pair that the constructor
 /// accepts for each kind.
-pub fn catalogue() -> Vec<PrimCell> {
+pub fn catalogue() -> Vec<CellViews> {
     let mut sizes = vec![
         (MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500),
         (MosKind::HvPmos, 5_000, 1_000, 16, "ABBA", 1, 500),
@@ -311,7 +375,9 @@ pub fn catalogue() -> Vec<PrimCell> {
     sizes
         .into_iter()
         .map(|(kind, finger_width, length, fingers, pattern, dummies, ring_width)| {
-            pair(&PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width).expect("catalogue pair is legal"))
+            let params = PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width)
+                .expect("catalogue pair is legal");
+            pair(&params).expect("catalogue pair is legal")
         })
         .collect()
 }
@@ -443,7 +509,7 @@ mod tests {
     // two dummies add 10 um2.
     #[test]
     fn gate_area_by_hand() {
-        let cell = pair(&PairParams::from_sizes(MosKind::HvNmos, 5000, 1000, 8, "ABBA", 1, 500).unwrap());
+        let cell = pair(&PairParams::from_sizes(MosKind::HvNmos, 5000, 1000, 8, "ABBA", 1, 500).unwrap()).unwrap();
         let rects = &cell.top().rects;
         let row = rects.iter().find(|(layer, _)| *layer == ACTIV).unwrap().1;
         assert_eq!(row.height(), 5000);
@@ -459,10 +525,40 @@ mod tests {
             })
             .sum();
         assert_eq!(gate_area, 90_000_000);
-        assert_eq!(cell.subckt.instances.len(), 4);
-        assert!(cell.subckt.to_spice().contains("XA DA GA S B sg13_hv_nmos w=40u l=1u ng=8\n"));
-        assert!(cell.subckt.to_spice().contains("XDR2 S B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
-        assert!(!cell.subckt.to_spice().contains(" m="));
+        assert_eq!(cell.subckt().instances.len(), 4);
+        assert!(cell.subckt().to_spice().contains("XA DA GA S B sg13_hv_nmos w=40u l=1u ng=8\n"));
+        assert!(cell.subckt().to_spice().contains("XDR2 S B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
+        assert!(!cell.subckt().to_spice().contains(" m="));
+    }
+
+    // A literal with a 100 nm ring once reached an expect on the ring fit inside pair(). The
+    // constructor refuses that width now, and every extreme that it accepts draws.
+    #[test]
+    fn former_panic_path_is_closed() {
+        let device = nmos(5000, 1000, 8);
+        assert_eq!(PairParams::new(device, device, "ABBA", 1, 100), Err(PrimError::RingNarrow { width: 100 }));
+        for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+            let sizes = [(MIN_FINGER_WIDTH, kind.min_length(), 2, "AB"), (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS, "ABBA")];
+            for (finger_width, length, fingers, pattern) in sizes {
+                for dummies in [1, MAX_DUMMIES] {
+                    for ring_width in [RING_MIN_WIDTH, RING_MAX_WIDTH] {
+                        let params =
+                            PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width).unwrap();
+                        assert!(pair(&params).is_ok(), "{}", params.name());
+                    }
+                }
+            }
+        }
+    }
+
+    // The literal of the compile_fail example builds inside this module, so outside the crate
+    // it fails only on the private fields.
+    #[test]
+    fn doc_literal_names_the_real_fields() {
+        let device = MosParams::new(MosKind::HvNmos, 5_000, 1_000, 8).unwrap();
+        let params = PairParams { device, pattern: vec![Side::A, Side::B], dummies: 1, ring_width: 100 };
+        let text = params.pattern_text();
+        assert!(PairParams::new(params.device(), params.device(), &text, params.dummies(), params.ring_width()).is_err());
     }
 
     #[test]

@@ -4,8 +4,9 @@ use crate::device::{mos_parts, size_token, MosKind, MosParams};
 use crate::geom::{count_floor, grid_floor, on_grid, Point, Rect, GRID};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
-use crate::prim::{check_size, Drawing, PrimCell, PrimError};
+use crate::prim::{check_size, Drawing, PrimError};
 use crate::tech::*;
+use crate::views::CellViews;
 
 /// One contact with Cnt.c of Activ on both sides.
 pub const RING_MIN_WIDTH: i64 = CONT_SIZE + 2 * ACTIV_OVER_CONT;
@@ -18,13 +19,17 @@ pub const RING_MAX_WIDTH: i64 = (CONT_ARRAY_ROWS + 1) * CONT_PITCH - CONT_SPACE 
 // Gap between the devices of a ring group
 const GROUP_GAP: i64 = 1_000;
 
+/// The two guard rings.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {
+    /// p+ Activ in a pSD ring, around hv NMOS.
     Substrate,
+    /// n+ Activ in an NWell that covers the ring and all inside it, around hv PMOS.
     NWell,
 }
 
 impl RingKind {
+    /// The ring that a device type needs.
     pub fn for_mos(kind: MosKind) -> RingKind {
         match kind {
             MosKind::HvNmos => RingKind::Substrate,
@@ -65,16 +70,43 @@ impl RingKind {
     }
 }
 
-/// A closed ring of contacted tie Activ with a closed Metal1 ring on it. `inner` is the hole
-/// of the Activ ring and `width` the width of each side.
+/// A closed ring of contacted tie Activ with a closed Metal1 ring on it, given by the hole of
+/// the Activ ring (its inner extent) and the width of each side, both in nm.
+///
+/// The constructors are the only way to build one. [`RingParams::around`] gives the least
+/// ring that clears a group of shapes:
+///
+/// ```
+/// use ibaprim::geom::Rect;
+/// use ibaprim::prim::ring::{RingKind, RingParams};
+/// use ibaprim::tech::ACTIV;
+///
+/// let content = [(ACTIV, Rect::new(0, 0, 2_000, 1_000))];
+/// let ring = RingParams::around(RingKind::Substrate, &content, 500).unwrap();
+/// assert_eq!(ring.inner(), Rect::new(-430, -430, 2_430, 1_430));
+/// assert!(RingParams::new(RingKind::Substrate, ring.inner(), 100).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::geom::Rect;
+/// use ibaprim::prim::ring::{RingKind, RingParams};
+///
+/// let ring = RingParams { kind: RingKind::Substrate, inner: Rect::new(0, 0, 1_000, 1_000), width: 100 };
+/// ```
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct RingParams {
-    pub kind: RingKind,
-    pub inner: Rect,
-    pub width: i64,
+    kind: RingKind,
+    inner: Rect,
+    width: i64,
 }
 
 impl RingParams {
+    /// Checks a ring of the given hole and side width in nm, without content.
+    ///
+    /// It refuses a width below 300 nm (one contact, Cnt.a and Cnt.c) or above 1655 nm (a fifth
+    /// contact row, Cnt.b1), and a zero or off-grid width or hole.
     pub fn new(kind: RingKind, inner: Rect, width: i64) -> Result<Self, PrimError> {
         check_width(width)?;
         check_size("ring inner width", inner.width())?;
@@ -102,6 +134,22 @@ impl RingParams {
         RingParams::holding(kind, needed, width, content)
     }
 
+    /// Ring type.
+    pub fn kind(&self) -> RingKind {
+        self.kind
+    }
+
+    /// The hole of the Activ ring in nm.
+    pub fn inner(&self) -> Rect {
+        self.inner
+    }
+
+    /// Width of each side in nm.
+    pub fn width(&self) -> i64 {
+        self.width
+    }
+
+    /// Outer edge of the Activ ring in nm.
     pub fn outer(&self) -> Rect {
         self.inner.grow(self.width)
     }
@@ -240,16 +288,41 @@ fn reach(inner: Rect, rect: Rect) -> i64 {
     along(inner.x0, inner.x1, rect.x0, rect.x1).min(along(inner.y0, inner.y1, rect.y0, rect.y1))
 }
 
-/// A guard ring alone around a row of equal devices, whose ports are D1 G1 S1, D2 G2 S2, ...
-/// and the ring's B.
+/// A row of `count` equal devices without their own ties inside a guard ring of `ring_width`
+/// nm, so the ring is their only body contact. The cell's ports are D1 G1 S1, D2 G2 S2, ...
+/// numbered from the left, and the ring's B.
+///
+/// [`RingGroupParams::new`] is the only way to build one:
+///
+/// ```
+/// use ibaprim::device::{MosKind, MosParams};
+/// use ibaprim::prim::ring::RingGroupParams;
+///
+/// let device = MosParams::new(MosKind::HvNmos, 1_000, 1_000, 2).unwrap();
+/// let params = RingGroupParams::new(device, 2, 500).unwrap();
+/// assert_eq!(params.name(), "ringsub_r0p5u_hvn_w2u_l1u_ng2_x2");
+/// assert!(RingGroupParams::new(device, 2, 100).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::{MosKind, MosParams};
+/// use ibaprim::prim::ring::RingGroupParams;
+///
+/// let device = MosParams::new(MosKind::HvNmos, 1_000, 1_000, 2).unwrap();
+/// let params = RingGroupParams { device, count: 2, ring_width: 100 };
+/// ```
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct RingGroupParams {
-    pub device: MosParams,
-    pub count: i64,
-    pub ring_width: i64,
+    device: MosParams,
+    count: i64,
+    ring_width: i64,
 }
 
 impl RingGroupParams {
+    /// Checks a group of `count` devices, at least one, in a ring of `ring_width` nm, which the
+    /// ring constructor's width bounds hold.
     pub fn new(device: MosParams, count: i64, ring_width: i64) -> Result<Self, PrimError> {
         if count < 1 {
             return Err(PrimError::RingEmpty);
@@ -258,8 +331,24 @@ impl RingGroupParams {
         Ok(RingGroupParams { device, count, ring_width })
     }
 
+    /// The device of every position in the row.
+    pub fn device(&self) -> MosParams {
+        self.device
+    }
+
+    /// Number of devices in the row.
+    pub fn count(&self) -> i64 {
+        self.count
+    }
+
+    /// Width of each side of the ring in nm.
+    pub fn ring_width(&self) -> i64 {
+        self.ring_width
+    }
+
+    /// Substrate ring for hv NMOS, n-well ring for hv PMOS.
     pub fn kind(&self) -> RingKind {
-        RingKind::for_mos(self.device.kind)
+        RingKind::for_mos(self.device.kind())
     }
 
     /// Cell name such as ringsub_r0p5u_hvn_w2u_l1u_ng2_x2.
@@ -268,7 +357,11 @@ impl RingGroupParams {
     }
 }
 
-pub fn ring_group(params: &RingGroupParams) -> Result<PrimCell, PrimError> {
+/// Draws a ring group: the devices left to right with 1 µm between them, and the least ring
+/// of the given width around them.
+///
+/// It fails only when the ring cannot hold the devices within latch-up reach (LU.b or LU.a).
+pub fn ring_group(params: &RingGroupParams) -> Result<CellViews, PrimError> {
     let name = params.name();
     let device = &params.device;
     let parts = mos_parts(device);
@@ -306,11 +399,11 @@ pub fn ring_group(params: &RingGroupParams) -> Result<PrimCell, PrimError> {
         subckt.add(
             &format!("XM{}", index),
             &nodes,
-            device.kind.model(),
+            device.kind().model(),
             &[
                 ("w", microns(device.total_width())),
-                ("l", microns(device.length)),
-                ("ng", device.fingers.to_string()),
+                ("l", microns(device.length())),
+                ("ng", device.fingers().to_string()),
             ],
         );
     }
@@ -319,7 +412,7 @@ pub fn ring_group(params: &RingGroupParams) -> Result<PrimCell, PrimError> {
 
 /// A ring of the everyday width around two small devices of each kind, and the narrowest and
 /// widest ring around the smallest and the largest device.
-pub fn catalogue() -> Vec<PrimCell> {
+pub fn catalogue() -> Vec<CellViews> {
     let mut groups = Vec::new();
     for kind in [MosKind::HvNmos, MosKind::HvPmos] {
         let small = MosParams::new(kind, 1_000, 1_000, 2).expect("catalogue size is legal");
@@ -499,6 +592,17 @@ mod tests {
                 }
             }
         }
+    }
+
+    // The literals of the compile_fail examples build inside this module, so outside the crate
+    // they fail only on the private fields.
+    #[test]
+    fn doc_literals_name_the_real_fields() {
+        let ring = RingParams { kind: RingKind::Substrate, inner: Rect::new(0, 0, 1_000, 1_000), width: 100 };
+        assert!(RingParams::new(ring.kind(), ring.inner(), ring.width()).is_err());
+        let device = MosParams::new(MosKind::HvNmos, 1_000, 1_000, 2).unwrap();
+        let group = RingGroupParams { device, count: 2, ring_width: 100 };
+        assert!(RingGroupParams::new(group.device(), group.count(), group.ring_width()).is_err());
     }
 
     #[test]

@@ -10,6 +10,76 @@ The first block built from these primitives will be `ccia`, a capacitively coupl
 chopper instrumentation amplifier for microwatt sensor front ends, on
 sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh.
 
+## Using the library from Rust
+
+The crate is not published to a registry, so a program takes it by path beside its own
+`Cargo.toml`:
+
+```toml
+[dependencies]
+ibaprim = { path = "../ibaprim" }
+```
+
+Every cell starts from a parameter struct whose constructor checks the size and returns
+an error that names the rule or PCell limit it breaks. The fields are private, so the
+constructor is the only way to get one. A generator turns the parameters into a
+`CellViews`, which holds the GDS cells, the ports, the subcircuit and the LEF macro,
+and `write_views` writes the GDS, the SPICE subcircuit and the LEF into the subfolders
+gds/, spice/ and lef/ of a folder. Sizes are integer nanometres. This program
+(examples/pair_and_cap.rs) draws the 40/1 µm input pair in its ring and a 5 µm by 5 µm
+cap_cmim:
+
+```rust
+use std::path::Path;
+
+use ibaprim::device::{cmim, CmimParams, MosKind};
+use ibaprim::prim::pair::{pair, PairParams};
+use ibaprim::views::write_views;
+
+fn main() -> Result<(), Box<dyn std::error::Error>> {
+    let folder = std::env::args().nth(1).unwrap_or_else(|| "views".to_string());
+    let input_pair = PairParams::from_sizes(MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500)?;
+    let unit = CmimParams::new(5_000, 5_000)?;
+    for cell in [pair(&input_pair)?, cmim(&unit)] {
+        let paths = write_views(&cell, Path::new(&folder))?;
+        println!("{} written to {}", cell.name(), paths.gds.display());
+    }
+    Ok(())
+}
+```
+
+| Parameters | Constructor | Generator | Cell |
+|---|---|---|---|
+| `device::MosParams` | `new(kind, finger_width, length, fingers)` | `device::mos` | hv MOS with its tie |
+| `device::CmimParams` | `new(width, length)` | `device::cmim` | cap_cmim |
+| `prim::ring::RingGroupParams` | `new(device, count, ring_width)` | `prim::ring::ring_group` | a row of devices in a guard ring |
+| `prim::pair::PairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::pair::pair` | interdigitated pair in its ring |
+
+`cargo doc --no-deps --open` gives the reference of every public item.
+
+A written subcircuit is simulated with the kit's models in ngspice. ngspice must
+run with PDK=ihp-sg13g2 and PDK_ROOT set, from a folder that holds a copy of the
+kit's .spiceinit (libs.tech/ngspice/.spiceinit), which sets the model search path and
+loads the PSP models. The deck loads the hv MOS and capacitor sections of the kit
+and includes the subcircuits:
+
+```spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include spice/ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u.spice
+.include spice/cmim_5x5.spice
+Xpair da db g g s 0 ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u
+Xunit c 0 cmim_5x5
+```
+
+`make example` builds the program, writes its views into build/example and runs
+examples/pair_and_cap.cir there. The deck feeds the pair from a 1 µA tail with both
+gates at 1.65 V and drives the unit capacitor at 1 MHz. It fails unless the two drain
+currents are equal and each is half of the tail within 0.2 %, and unless the unit is
+38.3 fF within 1 %, which is 1.5 fF/µm² over 25 µm² plus 0.04 fF/µm along its 20 µm
+edge. In the run of 2026-12-25 each drain carried 500.38 nA, of which 0.38 nA leaves
+through the body at a VDS of 2.4 V, and the unit gave 38.30 fF.
+
 ## Device constants
 
 Sizing reads its mismatch and 1/f constants from `data/constants.toml` and from
@@ -275,12 +345,32 @@ of a LEF with the semicolon put back (tests/cases/lef_read/semicolon/).
 `make` builds every view into build/ (gds/, spice/, lef/ and the comparison list).
 Nothing under build/ is committed.
 
-`make check` is the test command. It runs `cargo test`, the comparison of every
-core cell with its PCell, the OpenROAD reading of every LEF, the ring and dummy
-check, the Python tests of the own checks, the
-characterisation decks with the fit and its checks, prints the open items of
-signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
-when any of these fails. CI runs it through `.ci/run`, which installs what it uses.
+`make check` is the test command. It runs `cargo test` with the doc tests,
+`cargo doc` with warnings as errors, the example and its deck, the comparison of
+every core cell with its PCell, the OpenROAD reading of every LEF, the ring and
+dummy check, the Python tests of the own checks, the characterisation decks with
+the fit and its checks, prints the open items of signoff/pending, and runs
+`signoff run signoff/primitives.toml` whole. It fails when any of these fails. CI
+runs it through `.ci/run`, which installs what it uses. A whole `make check` took
+4 min 21 s on 8 cores (run of 2026-12-25).
+
+Parts of it run alone, each after `make` has built the views. The times are from
+runs of 2026-12-25 on 8 cores with the crate already built:
+
+| Target | Runs | Time |
+|---|---|---|
+| `make test-rust` | `cargo test`, unit and doc tests | 2 s (15 s with a cold build) |
+| `make doc` | `cargo doc --no-deps` with warnings as errors | 1.4 s |
+| `make example` | the example program and its deck in ngspice | 3.4 s |
+| `make compare` | the comparison of every core cell with its PCell | 4.1 s |
+| `make lef-read` | the OpenROAD reading of every built and committed LEF | 1.5 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 3.1 s |
+| `make test-python` | the pytest cases of the own checks | 2 min 2 s |
+| `make fit` | every characterisation deck and the fit | 6.2 s |
+
+`JOBS` sets how many characterisation decks run at once, and it defaults to the
+number of cores (`make fit JOBS=2` took 16.5 s). `CARGO_TARGET_DIR` is honoured,
+and the fault copies of the sign-off build in their own folders whatever it says.
 
 `make constants` rewrites `data/constants.toml` and the sample tables under
 `tests/cases/constants/` after a deck has changed. Both are committed.
@@ -298,13 +388,12 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-A whole `signoff run signoff/primitives.toml` took 1 min 39 s on 8 cores here
-(run of 2026-12-25, 26 cells). DRC took 24 s, LVS 26 s and extraction 25 s, and
-the LEF checks and the comparison of the rebuilt files 2 s or less each. The six
-planted faults took 73 s, most of it the cargo build in each copy. A whole
-`make check` took 4 min 1 s, and the ring and dummy check alone 2.5 s.
+In the `signoff run signoff/primitives.toml` of the `make check` above (26 cells,
+8 cores, run of 2026-12-25) DRC took 30 s, LVS 29 s and extraction 29 s, and the
+LEF checks and the comparison of the rebuilt files 3 s or less each. The seven
+planted faults took 95 s, most of it the cargo build in each copy.
 
-Six planted faults under tests/faults/ are applied to a copy by their
+Seven planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -315,6 +404,7 @@ Six planted faults under tests/faults/ are applied to a copy by their
 | per_device_sigma.patch | the fit takes the pair difference over √2, a per-device spread | `make constants-check`, on the comparison of AVT with the kit |
 | ring_deleted.patch | the 40/1 µm NMOS pair is drawn without its substrate ring | `make rings`, on its channels outside a closed substrate ring |
 | dummy_deleted.patch | every pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
+| public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
 ## Tools
 
@@ -322,12 +412,12 @@ The machine must provide these, on PATH or at the paths given:
 
 | Tool | Used for |
 |---|---|
-| Rust and cargo | the library, its tests and the view writer |
+| Rust and cargo | the library, its tests, its documentation, the example and the view writer |
 | KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading and the ring and dummy check |
 | OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
 | signoff | DRC, LVS, extraction, LEF and lock checks |
 | Magic and Netgen | called by signoff for LVS and extraction |
-| ngspice 45 | the characterisation decks (run with PDK=ihp-sg13g2) |
+| ngspice 45 | the characterisation decks and the example deck (run with PDK=ihp-sg13g2) |
 | Python 3 with pytest, NumPy and scipy | the tests of both own checks and the scipy fit (`python3 -m pip install pytest scipy`) |
 | GNU make and patch | the commands above and the planted faults |
