@@ -274,6 +274,11 @@ impl MosParams {
         self.finger_width * self.fingers
     }
 
+    /// Instance parameters w, l and ng, as the subcircuit and the PCell take them.
+    pub(crate) fn instance_params(&self) -> Vec<(&'static str, String)> {
+        vec![("w", microns(self.total_width())), ("l", microns(self.length)), ("ng", self.fingers.to_string())]
+    }
+
     /// Cell name such as hvn_w40u_l1u_ng8, with the total width.
     pub fn name(&self) -> String {
         format!(
@@ -346,6 +351,11 @@ impl CmimParams {
     /// Length of the MIM plate in nm, the PCell's l.
     pub fn length(&self) -> i64 {
         self.length
+    }
+
+    /// Instance parameters w and l, as the subcircuit and the PCell take them.
+    pub(crate) fn instance_params(&self) -> Vec<(&'static str, String)> {
+        vec![("w", microns(self.width)), ("l", microns(self.length))]
     }
 
     /// Cell name such as cmim_10x10, sides in micrometres.
@@ -654,23 +664,19 @@ pub fn mos(params: &MosParams) -> CellViews {
     }
 
     let mut subckt = Subckt::new(&name, &["D", "G", "S", "B"]);
-    subckt.add(
-        "XM1",
-        &["D", "G", "S", "B"],
-        params.kind.model(),
-        &[
-            ("w", microns(params.total_width())),
-            ("l", microns(params.length)),
-            ("ng", params.fingers.to_string()),
-        ],
-    );
+    subckt.add("XM1", &["D", "G", "S", "B"], params.kind.model(), &params.instance_params());
 
     let pcell = PcellReference::new(
         &core.name,
         params.kind.pcell(),
-        format!("w={},l={},ng={}", microns(params.total_width()), microns(params.length), params.fingers),
+        pcell_text(&params.instance_params()),
     );
     CellViews::new(vec![core, top], ports, subckt, Some(pcell))
+}
+
+/// Parameters as the PCell comparison passes them, such as w=2u,l=1u,ng=2.
+fn pcell_text(params: &[(&str, String)]) -> String {
+    params.iter().map(|(key, value)| format!("{}={}", key, value)).collect::<Vec<_>>().join(",")
 }
 
 /// Vmim that the PCell fits along one side.
@@ -738,9 +744,9 @@ pub fn cmim(params: &CmimParams) -> CellViews {
     }
 
     let mut subckt = Subckt::new(&name, &["PLUS", "MINUS"]);
-    subckt.add("XC1", &["PLUS", "MINUS"], "cap_cmim", &[("w", microns(params.width)), ("l", microns(params.length))]);
+    subckt.add("XC1", &["PLUS", "MINUS"], "cap_cmim", &params.instance_params());
 
-    let pcell = PcellReference::new(&core.name, "cmim", format!("w={},l={}", microns(params.width), microns(params.length)));
+    let pcell = PcellReference::new(&core.name, "cmim", pcell_text(&params.instance_params()));
     CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 

@@ -346,11 +346,7 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     drawing.ports.push(Port::on("B", M1, body, label));
 
     let mut subckt = Subckt::new(&name, &["DA", "DB", "GA", "GB", "S", "B"]);
-    let sizes = [
-        ("w", microns(device.total_width())),
-        ("l", microns(length)),
-        ("ng", device.fingers().to_string()),
-    ];
+    let sizes = device.instance_params();
     subckt.add("XA", &["DA", "GA", "S", "B"], device.kind().model(), &sizes);
     subckt.add("XB", &["DB", "GB", "S", "B"], device.kind().model(), &sizes);
     let dummy = [("w", microns(width)), ("l", microns(length)), ("ng", "1".to_string())];

@@ -3,7 +3,7 @@
 use crate::device::{mos_parts, size_token, MosKind, MosParams};
 use crate::geom::{count_floor, grid_floor, on_grid, Point, Rect, GRID};
 use crate::layout::Port;
-use crate::netlist::{microns, Subckt};
+use crate::netlist::Subckt;
 use crate::prim::{check_size, Drawing, PrimError};
 use crate::tech::*;
 use crate::views::CellViews;
@@ -400,11 +400,7 @@ pub fn ring_group(params: &RingGroupParams) -> Result<CellViews, PrimError> {
             &format!("XM{}", index),
             &nodes,
             device.kind().model(),
-            &[
-                ("w", microns(device.total_width())),
-                ("l", microns(device.length())),
-                ("ng", device.fingers().to_string()),
-            ],
+            &device.instance_params(),
         );
     }
     Ok(drawing.finish(&name, subckt))
