@@ -11,8 +11,9 @@ So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
 with its tie), the guard rings and the interdigitated pair exist. The cells
 have their own primitive sign-off, the device cells a layer-by-layer
-comparison with the PDK's SG13_dev PCells, and the rings and pairs our ring
-and dummy check on the GDS. None of these covers a finding below. The
+comparison with the PDK's SG13_dev PCells, and every ring and pair our ring
+and dummy check on the GDS, which judges each ring side and the dummy beside
+each end device of a matched row. None of these covers a finding below. The
 constants and their checks cover finding 11. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
@@ -196,3 +197,57 @@ column names the step that will add the test.
      - After rst falls vdd must stay inside a band of total width ΔVdd,max, and the X window is budgeted for both bands together at the worst crossing.
      - cmstep, with a vdd step across ΔVdd,max in the worse direction together with the common-mode step (step 4). The window budget for both bands comes with the sizing script (step 3).
      - not built yet, listed as `ibaprim:miss:cm_step_without_reset`
+
+Review of the sizing step
+-------------------------
+
+The plan was read once more with the work orders of the sizing step, using hand
+calculations and short runs on the kit models. None of these parts is built
+yet, so the last column names the step that will add the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 23
+     - Tables that stop at |VDS| = 1.65 V refuse the NMOS cascode of the bias branch (1.69 to 1.88 V), an uncascoded mirror output (3.0 V) and a weak-inversion cascode bottom (0.10 to 0.15 V), so no corner can be sized.
+     - major
+     - The tables sweep |VDS| from 0.05 V to 3.6 V and flag points above 3.3 V, the model card's stated maximum.
+     - The gm/ID tables and the refusal tests of their reader (step 3).
+     - not built yet, listed under `ibaprim:sizing`
+   * - 24
+     - At 125 °C the hv PMOS has n of 1.61 to 1.71 at 100 pA per square, and 2.08 at L = 8 µm when the current is read at the drain, where 28 pA of junction leakage sits beside 125 pA of channel current. A bound of 1.1 to 1.6 fails on correct kit data.
+     - minor
+     - The current is read at the source, a table starts where the leakage is below 1 % of the current, and n must lie between 1.1 and 1.8.
+     - The physics test of the tables (step 3).
+     - not built yet, listed under `ibaprim:sizing`
+   * - 25
+     - At 27 °C the OTA has 30.8 nV/√Hz thermal beside 15.8 nV/√Hz of 1/f at 25 kHz, so a K twice too high moves the total by only 10 %, and the shrunk-pair fault would be sized off it. K also rises about 1.37 times from 27 to 125 °C, while the constants give one temperature.
+     - major
+     - The 1/f fit is made at -40, 27 and 125 °C, and the noise model is compared with `.noise` in two parts (thermal at 1 MHz or above, 1/f near 100 Hz) within 10 % each, at 125 °C, at the nominal pair and at the fault's size.
+     - The fit over temperature (step 3) and the comparison of the sizing script (step 3).
+     - not built yet, listed under `ibaprim:sizing`
+   * - 26
+     - A DC difference between the X nodes or between the PMOS gate nodes is chopped like the stage-1 offset and gives about 69 mV of ripple per mV at tt. xbias allows half a ±100 mV window, which would ripple by volts.
+     - major
+     - xbias also runs on 40 mismatch samples and holds both differences within the 3σ stage-1 offset, and the sizing adds that term to its ripple and swing lines.
+     - xbias over mismatch (step 5) and the ripple line of the sizing script (step 3).
+     - not built yet, listed as `ibaprim:miss:settled_x_bias_leakage` and under `ibaprim:sizing`
+   * - 27
+     - X moves by e + 0.93·B, with e up to half the window W, so a band B of 0.4 V needs W = 0.74 V each way, while ff at 125 °C and 3.0 V allows about 0.5 V, which gives B of about 0.27 V.
+     - major
+     - xbias allows a fifth of the common-mode window, which gives B of about 0.4 V at W = 0.47 V. The sizing budgets that share and prints the band reached.
+     - The band line of the sizing script (step 3), xbias and cmstep.
+     - not built yet, listed under `ibaprim:sizing` and as `ibaprim:miss:cm_step_without_reset`
+   * - 28
+     - A proxy of the block ran at 0.23 to 0.38 s per period only with an ideal pulse clock and default tolerances, at 21 to 26 s without an explicit tmax, and with a divider of hv devices as the clock it stopped with "timestep too small" a few ns after a clk edge. At 10 to 25 s per period the benches take 30 to 80 times the CI budget.
+     - major
+     - Every bench gives tmax. The clock bench runs the cell with its real load and a bias branch like the amplifier's for at least 20 periods at every corner, records the cost per period and fails if the run cannot finish. The budget is recomputed from the first extracted netlist, as finding 8 asks.
+     - The clock bench (step 2) and the cost per period recorded with the benches (step 4).
+     - not built yet, listed under `primitives:spec:clock_gap`

@@ -114,7 +114,7 @@ class Extraction:
         self.nwell = polygons(NWELL)
         self.psd = polygons(PSD)
 
-        # Devices and ties
+        # Devices, ties and rows
         self.channels = list((self.gatpoly & self.activ).merged().each())
         self.channel_index = {channel: number for number, channel in enumerate(self.channels)}
         self.channel_region = db.Region(self.channels)
@@ -126,18 +126,19 @@ class Extraction:
         for polygon in self.activ.each():
             region = db.Region(polygon)
             if region.interacting(self.gatpoly).is_empty():
-                self.ties.append((polygon, self.tie_kind(region)))
+                self.ties.append(polygon)
             elif self.channels_inside(region):
                 self.rows.append(polygon)
             else:
                 self.bare.append(polygon)
-        self.ties.sort(key=lambda tie: position(tie[0]))
+        self.ties.sort(key=position)
         self.rows.sort(key=position)
 
         # Nets
         self.sd = self.activ - self.gatpoly
-        self.substrate_ties = db.Region([polygon for polygon, kind in self.ties if kind == SUBSTRATE])
-        self.nwell_ties = db.Region([polygon for polygon, kind in self.ties if kind == NWELL_TIE])
+        ties = db.Region(self.ties)
+        self.substrate_ties = ((ties & self.psd) - self.nwell).merged()
+        self.nwell_ties = ((ties & self.nwell) - self.psd).merged()
         conductors = {"sd": self.sd, "gatpoly": self.gatpoly, "cont": self.cont, "metal1": self.metal1,
                       "via1": self.via1, "metal2": self.metal2, "nwell": self.nwell,
                       "ptap": self.substrate_ties, "ntap": self.nwell_ties}
@@ -206,50 +207,190 @@ def position(polygon):
     return box.bottom, box.left
 
 
+def span_text(axis, low, high):
+    return f"{axis} = {low * DBU:g} to {high * DBU:g} um"
+
+
 # Rings
 
-def ring_state(extraction, polygon):
-    """Gives the reasons the ring is open, its contact count and the channels it holds."""
-    ring = db.Region(polygon)
-    contacts = extraction.cont.inside(ring).count()
-    if polygon.holes() == 0:
-        return ["Activ has no hole"], contacts, set()
+# A run of a ring side longer than this, in nm, without a contact fails. The drawn rings leave
+# at most a few hundred nm at a corner, so only a missing run of contacts comes near it.
+MAX_UNCONTACTED = 2000
 
-    enclosed = extraction.channels_inside(hull(polygon))
-    reasons = []
-    if contacts == 0:
-        reasons.append("no contact")
+SIDES = ("bottom", "top", "left", "right")
+
+
+def along(side):
+    return "x" if side in ("bottom", "top") else "y"
+
+
+class Ring:
+    """Tie Activ that holds channels in its outline: one piece with a hole, or pieces around them."""
+
+    def __init__(self, extraction, pieces):
+        self.activ = db.Region(pieces).merged()
+        self.outer = self.activ.bbox()
+        frame = db.Region(self.outer) - self.activ
+        self.inside = db.Region([piece for piece in frame.each() if extraction.channels_inside(db.Region(piece))])
+        if self.inside.is_empty():
+            self.inside = db.Region([db.Polygon(list(polygon.each_point_hole(hole)))
+                                     for polygon in self.activ.each() for hole in range(polygon.holes())])
+        self.hole = self.inside.bbox()
+        self.enclosed = extraction.channels_inside(self.inside)
+        self.kind = implant_kind(extraction, self.activ)
+        self.contacts = extraction.cont.inside(self.activ)
+        self.gaps = self.find_gaps()
+
+    def find_gaps(self):
+        """Gives (side, low, high) for each stretch where the inside reaches the outline."""
+        box = self.outer
+        edges = {"bottom": db.Box(box.left, box.bottom, box.right, box.bottom + 1),
+                 "top": db.Box(box.left, box.top - 1, box.right, box.top),
+                 "left": db.Box(box.left, box.bottom, box.left + 1, box.top),
+                 "right": db.Box(box.right - 1, box.bottom, box.right, box.top)}
+        gaps = []
+        for side in SIDES:
+            for piece in (self.inside & db.Region(edges[side])).merged().each():
+                extent = piece.bbox()
+                if along(side) == "x":
+                    gaps.append((side, extent.left, extent.right))
+                else:
+                    gaps.append((side, extent.bottom, extent.top))
+        return gaps
+
+    def sides(self):
+        """Bottom and top across the whole width, left and right between them."""
+        outer, hole = self.outer, self.hole
+        return {"bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+                "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+                "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+                "right": db.Box(hole.right, hole.bottom, outer.right, hole.top)}
+
+
+def implant_kind(extraction, region):
+    """The tie kind over the larger part of the Activ, or None when no part is a tie."""
+    substrate = ((region & extraction.psd) - extraction.nwell).area()
+    well = ((region & extraction.nwell) - extraction.psd).area()
+    if substrate == 0 and well == 0:
+        return None
+    return SUBSTRATE if substrate >= well else NWELL_TIE
+
+
+def holds_channel(extraction, box):
+    return bool(extraction.channels_inside(db.Region(box)))
+
+
+def find_rings(extraction):
+    """Splits the ties into rings and plain ties, and gives the rings and the plain ties with their kinds."""
+    rings = []
+    plain = []
+    for polygon in extraction.ties:
+        if polygon.holes() > 0 or holds_channel(extraction, polygon.bbox()):
+            rings.append([polygon])
+        else:
+            plain.append(polygon)
+
+    # Pieces of one kind on two or more sides of a channel are a ring broken apart.
+    by_kind = {}
+    for polygon in plain:
+        by_kind.setdefault(implant_kind(extraction, db.Region(polygon)), []).append(polygon)
+    ties = []
+    for kind, pieces in by_kind.items():
+        if kind is not None and len(pieces) > 1 and holds_channel(extraction, db.Region(pieces).bbox()):
+            rings.append(pieces)
+        else:
+            ties += [(polygon, extraction.tie_kind(db.Region(polygon))) for polygon in pieces]
+    rings = [Ring(extraction, pieces) for pieces in rings]
+    rings.sort(key=lambda ring: (ring.outer.bottom, ring.outer.left))
+    ties.sort(key=lambda tie: position(tie[0]))
+    return rings, ties
+
+
+def gap_text(ring, side, low, high):
+    hole = ring.hole
+    full = (hole.left, hole.right) if along(side) == "x" else (hole.bottom, hole.top)
+    if low <= full[0] and high >= full[1]:
+        return f"its {side} side is missing"
+    return f"a gap of {(high - low) * DBU:g} um crosses its {side} side at {span_text(along(side), low, high)}"
+
+
+def implant_faults(extraction, ring, side, box):
+    """Gives what is wrong with the implant of one side."""
+    activ = ring.activ & db.Region(box)
+    if ring.kind == SUBSTRATE:
+        wrong = [("lacks pSD", activ - extraction.psd), ("lies in NWell", activ & extraction.nwell)]
+    else:
+        wrong = [("has pSD", activ & extraction.psd), ("lies outside NWell", activ - extraction.nwell)]
+    faults = []
+    for text, region in wrong:
+        if not region.is_empty():
+            extent = region.bbox()
+            low, high = (extent.left, extent.right) if along(side) == "x" else (extent.bottom, extent.top)
+            faults.append(f"its {side} side {text} at {span_text(along(side), low, high)}")
+    return faults
+
+
+def longest_uncontacted(ring, side, box):
+    """Gives the longest run of the side without a contact, as (length, low, high) in dbu."""
+    if along(side) == "x":
+        start, end = box.left, box.right
+        spans = sorted((contact.bbox().left, contact.bbox().right) for contact in ring.contacts.each()
+                       if box.contains(contact.bbox().center()))
+    else:
+        start, end = box.bottom, box.top
+        spans = sorted((contact.bbox().bottom, contact.bbox().top) for contact in ring.contacts.each()
+                       if box.contains(contact.bbox().center()))
+    longest = (0, start, start)
+    reached = start
+    for low, high in spans + [(end, end)]:
+        if low - reached > longest[0]:
+            longest = (low - reached, reached, low)
+        reached = max(reached, high)
+    return longest, len(spans)
+
+
+def metal_closed(extraction, ring):
     # A Metal1 strap out to a dummy gate can split the ring's hole in two, so we test
     # against the filled outline of the Metal1 polygon instead of against one hole.
-    metal_closed = False
-    for metal in extraction.metal1.overlapping(ring).each():
-        if metal.holes() > 0 and enclosed <= extraction.channels_inside(hull(metal)):
-            metal_closed = True
-            break
-    if not metal_closed:
-        reasons.append("Metal1 has no hole around its channels")
-    return reasons, contacts, enclosed
+    for metal in extraction.metal1.overlapping(ring.activ).each():
+        if metal.holes() > 0 and ring.enclosed <= extraction.channels_inside(hull(metal)):
+            return True
+    return False
 
 
-def check_rings(name, extraction):
-    """Prints a line for every tie and gives the channels inside closed rings of each kind, and the failures."""
-    held = {SUBSTRATE: set(), NWELL_TIE: set()}
-    failures = 0
-    for number, (polygon, kind) in enumerate(extraction.ties, start=1):
-        if kind is None:
-            say(f"FAIL {name} ring {number}: Activ without a gate at {microns(polygon.bbox())} "
-                "is neither a substrate nor an n-well tie")
-            failures += 1
-            continue
-        reasons, contacts, enclosed = ring_state(extraction, polygon)
-        if reasons:
-            say(f"{name} ring {number}: {kind}, open ({' and '.join(reasons)})")
-            continue
-        devices = [channel for channel in enclosed if extraction.kinds[channel] == RING_DEVICE[kind]]
-        held[kind] |= enclosed
-        say(f"{name} ring {number}: {kind}, closed, {counted(contacts, 'contact')}, "
-            f"holds {counted(len(devices), RING_DEVICE[kind] + ' channel')}")
-    return held, failures
+def check_ring(name, number, extraction, ring):
+    """Prints the ring and its faults, and gives the failure count."""
+    label = f"{name} ring {number}"
+    if ring.kind is None:
+        say(f"FAIL {label}: Activ without a gate around channels at {microns(ring.outer)} "
+            "is neither a substrate nor an n-well tie")
+        return 1
+    if ring.gaps:
+        say(f"{label}: {ring.kind}, open on Activ")
+        for side, low, high in ring.gaps:
+            say(f"FAIL {label}: Activ is not closed, {gap_text(ring, side, low, high)}")
+        return len(ring.gaps)
+
+    faults = []
+    counts = []
+    for side, box in ring.sides().items():
+        faults += implant_faults(extraction, ring, side, box)
+        (length, low, high), count = longest_uncontacted(ring, side, box)
+        counts.append(f"{side} {count}")
+        if count == 0:
+            faults.append(f"its {side} side has no contact")
+        elif length > MAX_UNCONTACTED:
+            faults.append(f"its {side} side has no contact for {length * DBU:g} um, "
+                          f"at {span_text(along(side), low, high)}")
+    if not metal_closed(extraction, ring):
+        faults.append("its Metal1 does not close around its channels")
+
+    devices = [channel for channel in ring.enclosed if extraction.kinds[channel] == RING_DEVICE[ring.kind]]
+    say(f"{label}: {ring.kind}, closed, {counted(ring.contacts.count(), 'contact')} ({', '.join(counts)}), "
+        f"holds {counted(len(devices), RING_DEVICE[ring.kind] + ' channel')}")
+    for fault in faults:
+        say(f"FAIL {label}: {fault}")
+    return len(faults)
 
 
 # Rows
@@ -264,41 +405,81 @@ def ends_text(first, last):
     return "no dummy at either end"
 
 
-def check_row(name, number, extraction, polygon):
-    """Prints the row and gives whether it is matched and whether its first and last fingers are dummies."""
-    fingers = sorted(extraction.channels_inside(db.Region(polygon)))
-    centres = {finger: extraction.channels[finger].bbox().center() for finger in fingers}
-    x_spread = max(centre.x for centre in centres.values()) - min(centre.x for centre in centres.values())
-    y_spread = max(centre.y for centre in centres.values()) - min(centre.y for centre in centres.values())
-    along_x = x_spread >= y_spread
-    fingers.sort(key=lambda finger: (centres[finger].x, centres[finger].y) if along_x
-                 else (centres[finger].y, centres[finger].x))
-
-    sd = (db.Region(polygon) - extraction.gatpoly).merged()
-    gates = set()
-    dummies = []
-    gate_area = 0
-    dummy_area = 0
-    for finger in fingers:
-        channel = extraction.channels[finger]
-        gate = extraction.net(extraction.gatpoly, channel).cluster_id
-        body = extraction.body_net(finger)
-        neighbours = {extraction.net(extraction.sd, piece).cluster_id
-                      for piece in sd.interacting(db.Region(channel)).each()}
-        # A gate on one of its own diffusions alone is a diode, so a dummy off the body net
-        # must have its gate and both diffusions on one net.
-        dummy = (body is not None and gate == body.cluster_id) or neighbours == {gate}
-        dummies.append(dummy)
-        if dummy:
-            dummy_area += channel.area()
+class Row:
+    def __init__(self, extraction, polygon):
+        fingers = sorted(extraction.channels_inside(db.Region(polygon)))
+        centres = {finger: extraction.channels[finger].bbox().center() for finger in fingers}
+        x_spread = max(centre.x for centre in centres.values()) - min(centre.x for centre in centres.values())
+        y_spread = max(centre.y for centre in centres.values()) - min(centre.y for centre in centres.values())
+        self.along_x = x_spread >= y_spread
+        if self.along_x:
+            fingers.sort(key=lambda finger: (centres[finger].x, centres[finger].y))
+            self.places = [centres[finger].x for finger in fingers]
         else:
-            gates.add(gate)
-            gate_area += channel.area()
+            fingers.sort(key=lambda finger: (centres[finger].y, centres[finger].x))
+            self.places = [centres[finger].y for finger in fingers]
+        self.fingers = fingers
 
-    say(f"{name} row {number}: {counted(len(fingers), 'finger')}, gates on {counted(len(gates), 'net')}, "
-        f"{ends_text(dummies[0], dummies[-1])}, gate area {square_microns(gate_area)} um2 "
-        f"and {square_microns(dummy_area)} um2 of dummies")
-    return len(gates) >= 2, dummies[0], dummies[-1]
+        sd = (db.Region(polygon) - extraction.gatpoly).merged()
+        self.gates = set()
+        self.dummies = []
+        self.gate_area = 0
+        self.dummy_area = 0
+        for finger in fingers:
+            channel = extraction.channels[finger]
+            gate = extraction.net(extraction.gatpoly, channel).cluster_id
+            body = extraction.body_net(finger)
+            neighbours = {extraction.net(extraction.sd, piece).cluster_id
+                          for piece in sd.interacting(db.Region(channel)).each()}
+            # A gate on one of its own diffusions alone is a diode, so a dummy off the body net
+            # must have its gate and both diffusions on one net.
+            dummy = (body is not None and gate == body.cluster_id) or neighbours == {gate}
+            self.dummies.append(dummy)
+            if dummy:
+                self.dummy_area += channel.area()
+            else:
+                self.gates.add(gate)
+                self.gate_area += channel.area()
+        self.matched = len(self.gates) >= 2
+
+    def pitch(self):
+        """The least spacing of neighbouring fingers from the first device finger to the last."""
+        devices = [index for index, dummy in enumerate(self.dummies) if not dummy]
+        if len(devices) < 2:
+            return None
+        return min(self.places[index + 1] - self.places[index] for index in range(devices[0], devices[-1]))
+
+
+def check_row(name, number, extraction, polygon):
+    """Prints the row and gives it."""
+    row = Row(extraction, polygon)
+    pitch = row.pitch()
+    pitch_text = "" if pitch is None else f", device pitch {pitch * DBU:g} um"
+    say(f"{name} row {number}: {counted(len(row.fingers), 'finger')}{pitch_text}, "
+        f"gates on {counted(len(row.gates), 'net')}, {ends_text(row.dummies[0], row.dummies[-1])}, "
+        f"gate area {square_microns(row.gate_area)} um2 and {square_microns(row.dummy_area)} um2 of dummies")
+    return row
+
+
+def check_ends(name, number, row):
+    """Fails each end device whose outer neighbour is no dummy at the row's device pitch."""
+    devices = [index for index, dummy in enumerate(row.dummies) if not dummy]
+    pitch = row.pitch()
+    ends = (("left", "left of"), ("right", "right of")) if row.along_x else (("bottom", "below"), ("top", "above"))
+    failures = 0
+    for (end, beyond), device, step in zip(ends, (devices[0], devices[-1]), (-1, 1)):
+        neighbour = device + step
+        if not 0 <= neighbour < len(row.fingers):
+            say(f"FAIL {name} row {number}: no dummy {beyond} finger {device}, the {end} end device")
+            failures += 1
+            continue
+        distance = abs(row.places[neighbour] - row.places[device])
+        if distance != pitch:
+            say(f"FAIL {name} row {number}: no dummy at the device pitch of {pitch * DBU:g} um {beyond} "
+                f"finger {device}, the {end} end device, whose next finger out ({neighbour}) "
+                f"is {distance * DBU:g} um away")
+            failures += 1
+    return failures
 
 
 # Cells
@@ -307,14 +488,25 @@ def check_cell(name, path_text):
     """Prints the lines of one cell and gives its failure count."""
     layout, cell = read_cell(path_text, name)
     extraction = Extraction(layout, cell)
+    rings, ties = find_rings(extraction)
 
-    held, failures = check_rings(name, extraction)
+    failures = 0
+    for polygon, kind in ties:
+        if kind is None:
+            say(f"FAIL {name}: Activ without a gate at {microns(polygon.bbox())} "
+                "is neither a substrate nor an n-well tie")
+            failures += 1
+    held = {SUBSTRATE: set(), NWELL_TIE: set()}
+    for number, ring in enumerate(rings, start=1):
+        failures += check_ring(name, number, extraction, ring)
+        if ring.kind is not None and not ring.gaps:
+            held[ring.kind] |= ring.enclosed
 
     matched = []
     for number, polygon in enumerate(extraction.rows, start=1):
-        is_matched, first, last = check_row(name, number, extraction, polygon)
-        if is_matched:
-            matched.append((number, first, last))
+        row = check_row(name, number, extraction, polygon)
+        if row.matched:
+            matched.append((number, row))
 
     for polygon in extraction.bare:
         say(f"FAIL {name}: Activ at {microns(polygon.bbox())} touches GatPoly but holds no channel")
@@ -326,30 +518,27 @@ def check_cell(name, path_text):
             f"the first at {microns(extraction.channels[unknown[0]].bbox())}")
         failures += 1
 
-    if not matched:
-        say(f"{name}: no matched group, not judged")
+    if not rings and not matched:
+        say(f"{name}: no guard ring and no matched row, not judged")
         return failures
 
     # Judgement
-    for number, first, last in matched:
-        if not first:
-            say(f"FAIL {name} row {number}: no dummy at its left end")
-            failures += 1
-        if not last:
-            say(f"FAIL {name} row {number}: no dummy at its right end")
-            failures += 1
+    for number, row in matched:
+        failures += check_ends(name, number, row)
     totals = {}
-    for ring, kind in RING_DEVICE.items():
+    for ring_kind, kind in RING_DEVICE.items():
         channels = [number for number, device in enumerate(extraction.kinds) if device == kind]
-        outside = [number for number in channels if number not in held[ring]]
+        outside = [number for number in channels if number not in held[ring_kind]]
         totals[kind] = len(channels)
         if outside:
             verb = "lies" if len(outside) == 1 else "lie"
-            say(f"FAIL {name}: {counted(len(outside), kind + ' channel')} {verb} outside a closed {ring} ring")
+            say(f"FAIL {name}: {counted(len(outside), kind + ' channel')} {verb} outside a closed {ring_kind} ring")
             failures += 1
     if not failures:
-        say(f"PASS {name}: {counted(len(matched), 'matched row')}, {totals[NMOS]} NMOS and {totals[PMOS]} PMOS "
-            "channels inside closed rings, dummies at the row ends")
+        rows_text = f", dummies at the device pitch beside every end device of {counted(len(matched), 'matched row')}" \
+            if matched else ""
+        say(f"PASS {name}: {counted(len(rings), 'ring')} closed and contacted on every side, "
+            f"{totals[NMOS]} NMOS and {totals[PMOS]} PMOS channels inside{rows_text}")
     return failures
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from layout_case import CaseError, read_case, write_case
+from ring_mutations import MutationError, mutate, read_cases
 from script_module import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,7 +59,8 @@ def test_matched_row_in_closed_ring_passes(gds):
     assert_pass(code, output)
     assert "nmos_matched ring 1: substrate, closed," in output, output
     assert "dummy at both ends" in output, output
-    assert "PASS nmos_matched: 1 matched row" in output, output
+    assert ("PASS nmos_matched: 1 ring closed and contacted on every side, 10 NMOS and 0 PMOS channels inside, "
+            "dummies at the device pitch beside every end device of 1 matched row") in output, output
 
 
 def test_ring_contacts_and_gate_area_match_a_hand_count(gds):
@@ -67,56 +69,125 @@ def test_ring_contacts_and_gate_area_match_a_hand_count(gds):
     # The ring is 18.18 um by 7 um outside and 0.5 um wide. The bottom and top sides take
     # (18180 - 2 * 170 - 160) // 400 + 1 = 45 contacts each, the sides between them
     # (6000 - 2 * 120 - 160) // 400 + 1 = 15 each, so 2 * 45 + 2 * 15 = 120 contacts.
-    assert "nmos_matched ring 1: substrate, closed, 120 contacts, holds 10 NMOS channels" in output, output
-    # Eight gates of 1 um by 2 um give 16 um2, the two dummies of the same size 4 um2.
-    assert ("nmos_matched row 1: 10 fingers, gates on 2 nets, dummy at both ends, "
+    assert ("nmos_matched ring 1: substrate, closed, 120 contacts (bottom 45, top 45, left 15, right 15), "
+            "holds 10 NMOS channels") in output, output
+    # Eight gates of 1 um by 2 um give 16 um2, the two dummies of the same size 4 um2. The
+    # fingers repeat at 1 um of gate plus 0.38 um of sd column.
+    assert ("nmos_matched row 1: 10 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends, "
             "gate area 16 um2 and 4 um2 of dummies") in output, output
 
 
 def test_ring_with_gap_fails(gds):
     code, output = run_cells(gds, "nmos_ring_gap")
     assert_fail(code, output)
-    assert "nmos_ring_gap ring 1: substrate, open (Activ has no hole)" in output, output
+    assert "nmos_ring_gap ring 1: substrate, open on Activ" in output, output
+    # The 5 nm cut sits halfway up the right side, between two of its contacts.
+    assert ("FAIL nmos_ring_gap ring 1: Activ is not closed, a gap of 0.005 um crosses its right side "
+            "at y = 1.2 to 1.205 um") in output, output
     assert "FAIL nmos_ring_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
 
 
 def test_gap_in_ring_metal_only_fails(gds):
     code, output = run_cells(gds, "nmos_metal_gap")
     assert_fail(code, output)
-    assert "nmos_metal_gap ring 1: substrate, open (Metal1 has no hole around its channels)" in output, output
-    assert "FAIL nmos_metal_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
+    assert "nmos_metal_gap ring 1: substrate, closed, 120 contacts" in output, output
+    assert "FAIL nmos_metal_gap ring 1: its Metal1 does not close around its channels" in output, output
 
 
-def test_ring_without_contacts_fails(gds):
+def test_ring_without_contacts_fails_on_every_side(gds):
     code, output = run_cells(gds, "nmos_no_contact")
     assert_fail(code, output)
-    assert "nmos_no_contact ring 1: substrate, open (no contact)" in output, output
-    assert "FAIL nmos_no_contact: 10 NMOS channels lie outside a closed substrate ring" in output, output
+    assert "nmos_no_contact ring 1: substrate, closed, 0 contacts (bottom 0, top 0, left 0, right 0)" in output, output
+    for side in ("bottom", "top", "left", "right"):
+        assert f"FAIL nmos_no_contact ring 1: its {side} side has no contact" in output, output
+
+
+# The right side's contacts stand 2.16 um and 2.165 um apart, so 160 nm contacts leave runs
+# of 2 um, the limit, and of 2.005 um.
+def test_contact_run_at_the_limit_passes(gds):
+    code, output = run_cells(gds, "nmos_contact_run_2000")
+    assert_pass(code, output)
+    assert "nmos_contact_run_2000 ring 1: substrate, closed, 108 contacts (bottom 45, top 45, left 15, right 3)" \
+        in output, output
+
+
+def test_contact_run_past_the_limit_fails(gds):
+    code, output = run_cells(gds, "nmos_contact_run_2005")
+    assert_fail(code, output)
+    assert "FAIL nmos_contact_run_2005 ring 1: its right side has no contact for 2.005 um, at y = -1.72 to 0.285 um" \
+        in output, output
+
+
+def test_ring_broken_into_two_sides_fails(gds):
+    code, output = run_cells(gds, "nmos_ring_halves")
+    assert_fail(code, output)
+    assert "FAIL nmos_ring_halves ring 1: Activ is not closed, its left side is missing" in output, output
+    assert "FAIL nmos_ring_halves ring 1: Activ is not closed, its right side is missing" in output, output
+
+
+# The ring kind follows the larger part of its Activ, so these two fail on the smaller part,
+# one each way round.
+def test_substrate_ring_without_psd_on_one_side_fails(gds):
+    code, output = run_cells(gds, "nmos_ring_psd_top_missing")
+    assert_fail(code, output)
+    assert "nmos_ring_psd_top_missing ring 1: substrate, closed" in output, output
+    assert "FAIL nmos_ring_psd_top_missing ring 1: its top side lacks pSD at x = -2 to 16.18 um" in output, output
+
+
+def test_well_ring_with_psd_on_one_side_fails(gds):
+    code, output = run_cells(gds, "pmos_ring_psd_top")
+    assert_fail(code, output)
+    assert "pmos_ring_psd_top ring 1: n-well, closed" in output, output
+    assert "FAIL pmos_ring_psd_top ring 1: its top side has pSD at x = -2 to 16.18 um" in output, output
+
+
+def test_ring_around_one_device_is_judged(gds):
+    code, output = run_cells(gds, "nmos_single_ring")
+    assert_pass(code, output)
+    assert "PASS nmos_single_ring: 1 ring closed and contacted on every side, 4 NMOS and 0 PMOS channels inside" \
+        in output, output
+
+
+def test_open_ring_around_one_device_fails(gds):
+    code, output = run_cells(gds, "nmos_single_ring_gap")
+    assert_fail(code, output)
+    assert "FAIL nmos_single_ring_gap ring 1: Activ is not closed, a gap of 0.005 um crosses its right side" \
+        in output, output
+    assert "FAIL nmos_single_ring_gap: 4 NMOS channels lie outside a closed substrate ring" in output, output
 
 
 def test_row_placed_from_its_own_cell_passes(gds):
     code, output = run_cells(gds, "nmos_placed")
     assert_pass(code, output)
-    assert "nmos_placed ring 1: substrate, closed, 120 contacts, holds 10 NMOS channels" in output, output
-    assert "nmos_placed row 1: 10 fingers, gates on 2 nets, dummy at both ends" in output, output
+    assert "nmos_placed ring 1: substrate, closed, 120 contacts (bottom 45, top 45, left 15, right 15), " \
+        "holds 10 NMOS channels" in output, output
+    assert "nmos_placed row 1: 10 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends" in output, output
 
 
 # End dummies
 
-@pytest.mark.parametrize("cell, end", [("nmos_no_right_dummy", "right"), ("nmos_no_left_dummy", "left")])
-def test_missing_end_dummy_fails(gds, cell, end):
+@pytest.mark.parametrize("cell, end, finger", [("nmos_no_right_dummy", "right", 8), ("nmos_no_left_dummy", "left", 0)])
+def test_missing_end_dummy_fails(gds, cell, end, finger):
     code, output = run_cells(gds, cell)
     assert_fail(code, output)
     assert f"dummy at its {'left' if end == 'right' else 'right'} end only" in output, output
-    assert f"FAIL {cell} row 1: no dummy at its {end} end" in output, output
+    assert f"FAIL {cell} row 1: no dummy {end} of finger {finger}, the {end} end device" in output, output
     assert f"{cell} ring 1: substrate, closed" in output, output
     assert "outside a closed" not in output, output
+
+
+def test_dummy_one_grid_step_off_the_pitch_fails(gds):
+    code, output = run_cells(gds, "nmos_dummy_off_pitch")
+    assert_fail(code, output)
+    assert ("FAIL nmos_dummy_off_pitch row 1: no dummy at the device pitch of 1.38 um right of finger 8, "
+            "the right end device, whose next finger out (9) is 1.385 um away") in output, output
+    assert "left of finger" not in output, output
 
 
 def test_dummy_shorted_to_its_own_diffusions_passes(gds):
     code, output = run_cells(gds, "nmos_source_dummy")
     assert_pass(code, output)
-    assert ("nmos_source_dummy row 1: 10 fingers, gates on 2 nets, dummy at both ends, "
+    assert ("nmos_source_dummy row 1: 10 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends, "
             "gate area 16 um2 and 4 um2 of dummies") in output, output
 
 
@@ -125,15 +196,16 @@ def test_dummy_shorted_to_its_own_diffusions_passes(gds):
 def test_diode_connected_end_finger_is_no_dummy(gds):
     code, output = run_cells(gds, "nmos_diode_end")
     assert code == 1, output
-    assert "nmos_diode_end row 1: 10 fingers, gates on 3 nets, dummy at its left end only" in output, output
-    assert "FAIL nmos_diode_end row 1: no dummy at its right end" in output, output
+    assert "nmos_diode_end row 1: 10 fingers, device pitch 1.38 um, gates on 3 nets, dummy at its left end only" \
+        in output, output
+    assert "FAIL nmos_diode_end row 1: no dummy right of finger 9, the right end device" in output, output
 
 
 def test_single_device_is_not_judged(gds):
     code, output = run_cells(gds, "nmos_single")
     assert_pass(code, output)
-    assert "nmos_single row 1: 4 fingers, gates on 1 net, no dummy at either end" in output, output
-    assert "nmos_single: no matched group, not judged" in output, output
+    assert "nmos_single row 1: 4 fingers, device pitch 1.38 um, gates on 1 net, no dummy at either end" in output, output
+    assert "nmos_single: no guard ring and no matched row, not judged" in output, output
 
 
 def test_channel_under_stray_psd_fails(gds):
@@ -146,8 +218,8 @@ def test_row_turned_upwards_has_its_left_end_at_the_bottom(gds):
     code, output = run_cells(gds, "nmos_turned")
     assert_fail(code, output)
     assert "nmos_turned ring 1: substrate, closed" in output, output
-    assert "FAIL nmos_turned row 1: no dummy at its left end" in output, output
-    assert "no dummy at its right end" not in output, output
+    assert "FAIL nmos_turned row 1: no dummy below finger 0, the bottom end device" in output, output
+    assert "above finger" not in output, output
 
 
 def write_inline(folder, text):
@@ -160,7 +232,7 @@ def test_activ_that_is_no_tie_fails(tmp_path):
     write_inline(tmp_path, "cell diffusion\nbox 1/0 0 0 1000 1000\nbox 6/0 420 420 580 580\n")
     code, output = run_cells(tmp_path, "diffusion")
     assert_fail(code, output)
-    assert "FAIL diffusion ring 1: Activ without a gate at (0.5, 0.5) um is neither a substrate nor an n-well tie" \
+    assert "FAIL diffusion: Activ without a gate at (0.5, 0.5) um is neither a substrate nor an n-well tie" \
         in output, output
 
 
@@ -196,14 +268,16 @@ def test_other_database_unit_fails(tmp_path):
 def test_pmos_row_in_closed_nwell_ring_passes(gds):
     code, output = run_cells(gds, "pmos_matched")
     assert_pass(code, output)
-    assert "pmos_matched ring 1: n-well, closed, 120 contacts, holds 10 PMOS channels" in output, output
-    assert "pmos_matched row 1: 10 fingers, gates on 2 nets, dummy at both ends" in output, output
+    assert "pmos_matched ring 1: n-well, closed, 120 contacts (bottom 45, top 45, left 15, right 15), " \
+        "holds 10 PMOS channels" in output, output
+    assert "pmos_matched row 1: 10 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends" in output, output
 
 
 def test_pmos_row_in_open_nwell_ring_fails(gds):
     code, output = run_cells(gds, "pmos_ring_gap")
     assert_fail(code, output)
-    assert "pmos_ring_gap ring 1: n-well, open (Activ has no hole)" in output, output
+    assert "pmos_ring_gap ring 1: n-well, open on Activ" in output, output
+    assert "FAIL pmos_ring_gap ring 1: Activ is not closed, a gap of 0.005 um crosses its right side" in output, output
     assert "FAIL pmos_ring_gap: 10 PMOS channels lie outside a closed n-well ring" in output, output
 
 
@@ -214,7 +288,7 @@ def test_one_failing_cell_fails_the_run(gds, cells):
     code, output = run_cells(gds, *cells)
     assert_fail(code, output)
     assert "nmos_matched ring 1: substrate, closed, 120 contacts" in output, output
-    assert "PASS nmos_matched: 1 matched row" in output, output
+    assert "PASS nmos_matched: 1 ring closed" in output, output
     assert "FAIL nmos_ring_gap: 10 NMOS channels lie outside a closed substrate ring" in output, output
 
 
@@ -254,8 +328,8 @@ def test_config_names_the_cells(gds, tmp_path):
     config.write_text(f'[library]\ncells = ["nmos_matched", "pmos_matched"]\nlayout = "{gds}/{{cell}}.gds"\n')
     code, output = run("--config", config)
     assert_pass(code, output)
-    assert "PASS nmos_matched: 1 matched row" in output, output
-    assert "PASS pmos_matched: 1 matched row" in output, output
+    assert "PASS nmos_matched: 1 ring closed" in output, output
+    assert "PASS pmos_matched: 1 ring closed" in output, output
 
 
 def test_config_layout_is_relative_to_the_current_folder(gds, tmp_path):
@@ -263,7 +337,7 @@ def test_config_layout_is_relative_to_the_current_folder(gds, tmp_path):
     config.write_text('[library]\ncells = ["nmos_single"]\nlayout = "{cell}.gds"\n')
     code, output = run("--config", config, cwd=gds)
     assert_pass(code, output)
-    assert "nmos_single: no matched group, not judged" in output, output
+    assert "nmos_single: no guard ring and no matched row, not judged" in output, output
 
 
 @pytest.mark.parametrize("text", ['[library]\nlayout = "{cell}.gds"\n', 'cells = ["nmos_matched"]\n',
@@ -354,10 +428,58 @@ def test_built_pair_matches_a_hand_count():
     assert width == 500 and per_side(width, 70) == 1
     # Here the outer width is 27.22 um and the hole 7.66 um high, so 2 * 80 + 2 * 22.
     assert (outer.width(), hole.height()) == (27220, 7660)
-    contacts = 2 * per_side(outer.width(), 70) + 2 * per_side(hole.height(), 110)
-    assert contacts == 204
-    assert f"{PAIR} ring 1: substrate, closed, {contacts} contacts, holds 18 NMOS channels" in output, output
+    long_side, short_side = per_side(outer.width(), 70), per_side(hole.height(), 110)
+    assert (long_side, short_side) == (80, 22)
+    assert (f"{PAIR} ring 1: substrate, closed, 204 contacts (bottom 80, top 80, left 22, right 22), "
+            "holds 18 NMOS channels") in output, output
 
-    # Each device has 8 fingers of 5 um by 1 um, 40 um2, and each end one dummy of 5 um2.
-    assert (f"{PAIR} row 1: 18 fingers, gates on 2 nets, dummy at both ends, "
+    # Each device has 8 fingers of 5 um by 1 um, 40 um2, and each end one dummy of 5 um2. The
+    # fingers repeat at a 0.16 um contact, 0.11 um to the gate on both sides and the 1 um gate.
+    assert (f"{PAIR} row 1: 18 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends, "
             "gate area 80 um2 and 10 um2 of dummies") in output, output
+
+
+# Mutated copies of built cells
+
+MUTATIONS = read_cases(CASES / "mutations.toml")
+
+
+@pytest.mark.parametrize("case", MUTATIONS, ids=[case["name"] for case in MUTATIONS])
+def test_mutated_built_cell(case, tmp_path):
+    source = BUILT / f"{case['cell']}.gds"
+    assert source.is_file(), f"{source} is missing; make views builds it"
+    mutate(case, source, tmp_path / f"{case['cell']}.gds")
+    code, output = run_cells(tmp_path, case["cell"])
+    if case["passes"]:
+        assert_pass(code, output)
+    else:
+        assert_fail(code, output)
+    assert case["says"] in output.splitlines(), output
+
+
+def test_every_survivor_of_the_draw_has_a_case():
+    names = {case["name"] for case in MUTATIONS}
+    assert len(names) == len(MUTATIONS)
+    survivors = {("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "side_deleted", "bottom"),
+                 ("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "side_deleted", "top"),
+                 ("ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1", "side_deleted", "left"),
+                 ("ringsub_r0p5u_hvn_w2u_l1u_ng2_x2", "activ_gap", "top"),
+                 ("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "activ_gap", "right"),
+                 ("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "activ_gap", "top"),
+                 ("ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2", "activ_gap", "left"),
+                 ("ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1", "activ_gap", "right")}
+    drawn = {(case["cell"], case["mutation"], case.get("side")) for case in MUTATIONS}
+    assert survivors <= drawn
+    for kind in ("hvn", "hvp"):
+        cell = f"ipair_{kind}_w1000u_l10u_ng100_abba_d2_r1p655u"
+        assert (cell, "finger_deleted", None) in drawn and (cell, "finger_moved", None) in drawn
+    assert all(not case["passes"] for case in MUTATIONS if case["name"].find("inner") >= 0)
+    assert any(case["passes"] for case in MUTATIONS if case["name"].find("outer") >= 0)
+
+
+def test_mutation_file_refuses_a_missing_key(tmp_path):
+    path = tmp_path / "mutations.toml"
+    path.write_text('[[case]]\nname = "x"\ncell = "c"\nmutation = "activ_gap"\nside = "top"\n'
+                    'passes = false\nsays = "FAIL"\n')
+    with pytest.raises(MutationError, match="expected"):
+        read_cases(path)

@@ -33,6 +33,7 @@ PSD_ENCLOSURE = 150
 NWELL_ENCLOSURE = 1000
 ROW_PSD_ENCLOSURE = 300
 GAP = 5
+SIDES = ("bottom", "top", "left", "right")
 
 
 class Drawing:
@@ -56,16 +57,16 @@ def row_extent(pattern, x, y):
     return x, y - BAR_OFFSET - BAR_WIDTH, x + len(pattern) * PITCH + SD_WIDTH, y + WIDTH + BAR_OFFSET + BAR_WIDTH
 
 
-def ring_boxes(outer, inner, gap=None):
-    """The four sides of a rectangular ring, the right side cut at gap when one is given."""
+def ring_boxes(outer, inner, gap=None, sides=SIDES):
+    """The named sides of a rectangular ring, the right side cut at gap when one is given."""
     ox0, oy0, ox1, oy1 = outer
     ix0, iy0, ix1, iy1 = inner
-    sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1)]
+    boxes = {"bottom": [(ox0, oy0, ox1, iy0)], "top": [(ox0, iy1, ox1, oy1)], "left": [(ox0, iy0, ix0, iy1)]}
     if gap is None:
-        sides.append((ix1, iy0, ox1, iy1))
+        boxes["right"] = [(ix1, iy0, ox1, iy1)]
     else:
-        sides += [(ix1, iy0, ox1, gap), (ix1, gap + GAP, ox1, iy1)]
-    return sides
+        boxes["right"] = [(ix1, iy0, ox1, gap), (ix1, gap + GAP, ox1, iy1)]
+    return [box for side in sides for box in boxes[side]]
 
 
 def grown(box, amount):
@@ -73,12 +74,13 @@ def grown(box, amount):
     return x0 - amount, y0 - amount, x1 + amount, y1 + amount
 
 
-def draw_row(drawing, pattern, x, y, ring_inner):
+def draw_row(drawing, pattern, x, y, ring_inner, right_dummy_shift=0):
     """Draws a row of fingers at (x, y), one letter of the pattern per finger.
 
     A and B are the two gate nets, D a dummy tied to the ring metal, T a dummy whose gate
     and both sd columns are joined, and S an end finger whose gate goes to its outer sd
-    column only, which makes it a diode. Dummies are only drawn at the row ends.
+    column only, which makes it a diode. Dummies are only drawn at the row ends, and the
+    right one moves out by right_dummy_shift.
     """
     count = len(pattern)
     drawing.comment("row")
@@ -96,6 +98,8 @@ def draw_row(drawing, pattern, x, y, ring_inner):
     bottom_bar = (y - BAR_OFFSET - BAR_WIDTH, y - BAR_OFFSET)
     for finger, net in enumerate(pattern):
         left = x + SD_WIDTH + finger * PITCH
+        if finger == count - 1 and net != "A" and net != "B":
+            left += right_dummy_shift
         right = left + GATE_LENGTH
         if net == "A":
             drawing.box(GATPOLY, left, y - ENDCAP, right, top_bar[1])
@@ -143,16 +147,25 @@ def draw_row(drawing, pattern, x, y, ring_inner):
         drawing.text(METAL1_TEXT, centre, (low + high) // 2, net)
 
 
-def draw_ring(drawing, inner, tie, gap_layers=(), gap=None, contacts=True):
-    """Draws a p+ (substrate) or n+ (n-well) ring whose hole is inner."""
+def draw_ring(drawing, inner, tie, gap_layers=(), gap=None, contacts=True, sides=SIDES, implant_sides=SIDES,
+              right_contact_pitch=CONTACT_PITCH):
+    """Draws a p+ (substrate) or n+ (n-well) ring whose hole is inner, with pSD on implant_sides.
+
+    An n+ ring gets pSD over the sides that implant_sides leaves out, a p+ ring none there.
+    """
     outer = grown(inner, RING_WIDTH)
     drawing.comment("p+ ring" if tie == "substrate" else "n+ ring")
     for layer in (ACTIV, METAL1):
-        for side in ring_boxes(outer, inner, gap if layer in gap_layers else None):
+        for side in ring_boxes(outer, inner, gap if layer in gap_layers else None, sides):
             drawing.box(layer, *side)
+    implant_outer, implant_inner = grown(outer, PSD_ENCLOSURE), grown(inner, -PSD_ENCLOSURE)
     if tie == "substrate":
-        for side in ring_boxes(grown(outer, PSD_ENCLOSURE), grown(inner, -PSD_ENCLOSURE),
-                               gap if PSD in gap_layers else None):
+        drawn = [side for side in sides if side in implant_sides]
+        for side in ring_boxes(implant_outer, implant_inner, gap if PSD in gap_layers else None, drawn):
+            drawing.box(PSD, *side)
+    else:
+        for side in ring_boxes(outer, inner, None, [side for side in sides if side not in implant_sides]):
+            drawing.comment("stray pSD")
             drawing.box(PSD, *side)
     if not contacts:
         return
@@ -165,12 +178,19 @@ def draw_ring(drawing, inner, tie, gap_layers=(), gap=None, contacts=True):
     middle = RING_WIDTH // 2
     for step in range((ox1 - ox0 - 340 - CONTACT) // CONTACT_PITCH + 1):
         x = ox0 + 170 + CONTACT // 2 + step * CONTACT_PITCH
-        drawing.contact(x, oy0 + middle)
-        drawing.contact(x, iy1 + middle)
+        if "bottom" in sides:
+            drawing.contact(x, oy0 + middle)
+        if "top" in sides:
+            drawing.contact(x, iy1 + middle)
+    columns = [(column, CONTACT_PITCH) for column, side in ((ox0 + middle, "left"), (ix1 + middle, "right"))
+               if side in sides]
+    if right_contact_pitch != CONTACT_PITCH and "right" in sides:
+        columns[-1] = (ix1 + middle, right_contact_pitch)
     for step in range((iy1 - iy0 - 240 - CONTACT) // CONTACT_PITCH + 1):
-        y = iy0 + 120 + CONTACT // 2 + step * CONTACT_PITCH
-        drawing.contact(ox0 + middle, y)
-        drawing.contact(ix1 + middle, y)
+        for x, pitch in columns:
+            y = iy0 + 120 + CONTACT // 2 + step * pitch
+            if y + CONTACT // 2 <= iy1 - 120:
+                drawing.contact(x, y)
 
 
 def ring_gap(inner):
@@ -192,7 +212,8 @@ def turned(line):
     return line
 
 
-def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=None, turn=False):
+def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=None, turn=False,
+             right_dummy_shift=0, ring_options=None):
     """Gives the lines of one case: a row in a ring (closed, gap, metal_gap, no_contact or none)."""
     drawing = Drawing()
     x0, y0, x1, y1 = row_extent(pattern, 0, 0)
@@ -207,7 +228,7 @@ def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=N
         drawing.lines += [f"cell {core}"] + child.lines + ["", f"cell {name}", f"place {core} {shift} {shift}"]
     else:
         drawing.lines.append(f"cell {name}")
-        draw_row(drawing, pattern, 0, 0, inner)
+        draw_row(drawing, pattern, 0, 0, inner, right_dummy_shift)
 
     if device == "pmos":
         drawing.comment("pSD over the row")
@@ -217,7 +238,8 @@ def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=N
         drawing.box(PSD, *extra_psd)
     if ring != "none":
         gap_layers = {"closed": (), "no_contact": (), "gap": (ACTIV, PSD, METAL1), "metal_gap": (METAL1,)}[ring]
-        draw_ring(drawing, inner, tie, gap_layers, ring_gap(inner), contacts=ring != "no_contact")
+        draw_ring(drawing, inner, tie, gap_layers, ring_gap(inner), contacts=ring != "no_contact",
+                  **(ring_options or {}))
     if device == "pmos":
         drawing.comment("n-well")
         drawing.box(NWELL, *grown(grown(inner, RING_WIDTH), NWELL_ENCLOSURE))
@@ -255,6 +277,23 @@ CASES = {
                      dict(pattern="DAABBAABBD", device="pmos")),
     "pmos_ring_gap": ("The matched PMOS row in an n+ ring cut by a 5 nm gap through its Activ and Metal1.",
                       dict(pattern="DAABBAABBD", device="pmos", ring="gap")),
+    "nmos_single_ring": ("One NMOS device of four fingers in a closed p+ ring.",
+                         dict(pattern="AAAA")),
+    "nmos_single_ring_gap": ("One NMOS device of four fingers in a p+ ring cut by a 5 nm gap.",
+                             dict(pattern="AAAA", ring="gap")),
+    "nmos_ring_halves": ("The matched NMOS row between the bottom and top sides of a p+ ring alone.",
+                         dict(pattern="DAABBAABBD", ring_options=dict(sides=("bottom", "top")))),
+    "nmos_ring_psd_top_missing": ("The matched NMOS row in a p+ ring whose top side has no pSD.",
+                                  dict(pattern="DAABBAABBD", ring_options=dict(implant_sides=("bottom", "left", "right")))),
+    "pmos_ring_psd_top": ("The matched PMOS row in an n+ ring whose top side lies under pSD.",
+                          dict(pattern="DAABBAABBD", device="pmos",
+                               ring_options=dict(implant_sides=("bottom", "left", "right")))),
+    "nmos_contact_run_2000": ("The matched NMOS row in a p+ ring whose right side has 2 um between its contacts.",
+                              dict(pattern="DAABBAABBD", ring_options=dict(right_contact_pitch=2160))),
+    "nmos_contact_run_2005": ("The matched NMOS row in a p+ ring whose right side has 2.005 um between its contacts.",
+                              dict(pattern="DAABBAABBD", ring_options=dict(right_contact_pitch=2165))),
+    "nmos_dummy_off_pitch": ("A matched NMOS row whose right dummy sits 5 nm beyond the finger pitch.",
+                             dict(pattern="DAABBAABBD", right_dummy_shift=5)),
 }
 
 

@@ -1,0 +1,125 @@
+# Mutations of built cells for the ring and dummy check, applied by tests/ring_mutations.py to a
+# flat copy of build/gds/<cell>.gds. Fingers count from 0 at the left end of the row. An
+# activ_gap is cut across the whole ring width, centred on the side, and `width` is its length
+# along the side. A deleted or moved finger takes its gate poly and the contacts on it along.
+# `says` is a line that the check must print, and `passes` whether the cell must still pass.
+
+[[case]]
+name = "ringwell_bottom_side_deleted"
+cell = "ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2"
+mutation = "side_deleted"
+side = "bottom"
+passes = false
+says = "FAIL ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2 ring 1: Activ is not closed, its bottom side is missing"
+
+[[case]]
+name = "ringwell_top_side_deleted"
+cell = "ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2"
+mutation = "side_deleted"
+side = "top"
+passes = false
+says = "FAIL ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2 ring 1: Activ is not closed, its top side is missing"
+
+[[case]]
+name = "ringsub_widest_left_side_deleted"
+cell = "ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1"
+mutation = "side_deleted"
+side = "left"
+passes = false
+says = "FAIL ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1 ring 1: Activ is not closed, its left side is missing"
+
+[[case]]
+name = "ringsub_top_gap"
+cell = "ringsub_r0p5u_hvn_w2u_l1u_ng2_x2"
+mutation = "activ_gap"
+side = "top"
+width = 1.86
+passes = false
+says = "FAIL ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 ring 1: Activ is not closed, a gap of 1.86 um crosses its top side at x = 4.275 to 6.135 um"
+
+[[case]]
+name = "ringwell_right_gap"
+cell = "ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2"
+mutation = "activ_gap"
+side = "right"
+width = 1.92
+passes = false
+says = "FAIL ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2 ring 1: Activ is not closed, a gap of 1.92 um crosses its right side at y = 0.735 to 2.655 um"
+
+[[case]]
+name = "ringwell_top_gap"
+cell = "ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2"
+mutation = "activ_gap"
+side = "top"
+width = 0.64
+passes = false
+says = "FAIL ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2 ring 1: Activ is not closed, a gap of 0.64 um crosses its top side at x = 3.31 to 3.95 um"
+
+[[case]]
+name = "ringsub_narrowest_left_gap"
+cell = "ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2"
+mutation = "activ_gap"
+side = "left"
+width = 1.70
+passes = false
+says = "FAIL ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2 ring 1: Activ is not closed, a gap of 1.7 um crosses its left side at y = 0.63 to 2.33 um"
+
+[[case]]
+name = "ringsub_widest_right_gap"
+cell = "ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1"
+mutation = "activ_gap"
+side = "right"
+width = 0.875
+passes = false
+says = "FAIL ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1 ring 1: Activ is not closed, a gap of 0.875 um crosses its right side at y = 7.285 to 8.16 um"
+
+[[case]]
+name = "ipair_hvn_widest_inner_right_dummy_deleted"
+cell = "ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_deleted"
+finger = 202
+passes = false
+says = "FAIL ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u row 1: no dummy at the device pitch of 10.38 um right of finger 201, the right end device, whose next finger out (202) is 20.76 um away"
+
+[[case]]
+name = "ipair_hvp_widest_inner_right_dummy_deleted"
+cell = "ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_deleted"
+finger = 202
+passes = false
+says = "FAIL ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u row 1: no dummy at the device pitch of 10.38 um right of finger 201, the right end device, whose next finger out (202) is 20.76 um away"
+
+[[case]]
+name = "ipair_hvn_widest_inner_left_dummy_moved"
+cell = "ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_moved"
+finger = 1
+dx = -25.7
+passes = false
+says = "FAIL ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u row 1: no dummy at the device pitch of 10.38 um left of finger 1, the left end device, whose next finger out (0) is 20.76 um away"
+
+[[case]]
+name = "ipair_hvp_widest_inner_left_dummy_moved"
+cell = "ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_moved"
+finger = 1
+dx = -25.7
+passes = false
+says = "FAIL ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u row 1: no dummy at the device pitch of 10.38 um left of finger 1, the left end device, whose next finger out (0) is 20.76 um away"
+
+# With the outer of two dummies gone, the inner one still faces the end device at the pitch.
+[[case]]
+name = "ipair_hvn_widest_outer_left_dummy_deleted"
+cell = "ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_deleted"
+finger = 0
+passes = true
+says = "PASS ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u: 1 ring closed and contacted on every side, 203 NMOS and 0 PMOS channels inside, dummies at the device pitch beside every end device of 1 matched row"
+
+[[case]]
+name = "ipair_hvp_widest_outer_right_dummy_deleted"
+cell = "ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u"
+mutation = "finger_deleted"
+finger = 203
+passes = true
+says = "PASS ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u: 1 ring closed and contacted on every side, 0 NMOS and 203 PMOS channels inside, dummies at the device pitch beside every end device of 1 matched row"

@@ -1,0 +1,147 @@
+# Applies the mutations of tests/cases/rings/mutations.toml to flat copies of built cells.
+
+import tomllib
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+
+GRID = 5
+PSD_OVER_RING = 30
+KEYS = {"side_deleted": {"side"}, "activ_gap": {"side", "width"}, "finger_deleted": {"finger"},
+        "finger_moved": {"finger", "dx"}}
+
+
+class MutationError(Exception):
+    pass
+
+
+def read_cases(path):
+    with open(path, "rb") as handle:
+        cases = tomllib.load(handle)["case"]
+    for case in cases:
+        expected = {"name", "cell", "mutation", "passes", "says"} | KEYS.get(case.get("mutation"), set())
+        if set(case) != expected:
+            raise MutationError(f"case {case.get('name')} has keys {sorted(case)}, expected {sorted(expected)}")
+    return cases
+
+
+def nm(microns):
+    return round(microns * 1000)
+
+
+def grid_floor(value):
+    return value // GRID * GRID
+
+
+class FlatCell:
+    def __init__(self, path, name):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.cell(name)
+        if self.cell is None:
+            raise MutationError(f"no cell {name} in {path}")
+        self.cell.flatten(True)
+
+    def region(self, key):
+        return db.Region(self.cell.shapes(self.layout.layer(*key))).merged()
+
+    def replace(self, key, region):
+        shapes = self.cell.shapes(self.layout.layer(*key))
+        shapes.clear()
+        shapes.insert(region)
+
+    def ring(self):
+        """The outer box and the hole box of the one Activ ring."""
+        rings = [polygon for polygon in self.region(ACTIV).each() if polygon.holes() > 0]
+        if len(rings) != 1:
+            raise MutationError(f"{self.cell.name} has {len(rings)} Activ rings, expected one")
+        return rings[0].bbox(), db.Polygon(list(rings[0].each_point_hole(0))).bbox()
+
+    def fingers(self):
+        """Channels of the one row, left to right."""
+        activ = self.region(ACTIV)
+        rows = [polygon for polygon in activ.each() if polygon.holes() == 0
+                and not db.Region(polygon).interacting(self.region(GATPOLY)).is_empty()]
+        if len(rows) != 1:
+            raise MutationError(f"{self.cell.name} has {len(rows)} rows, expected one")
+        channels = (self.region(GATPOLY) & db.Region(rows[0])).merged()
+        return sorted(channels.each(), key=lambda channel: channel.bbox().center().x)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def side_box(outer, hole, side):
+    return {"bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+            "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+            "right": db.Box(hole.right, hole.bottom, outer.right, hole.top)}[side]
+
+
+def delete_side(flat, side):
+    outer, hole = flat.ring()
+    box = side_box(outer, hole, side)
+    for key in (ACTIV, CONT, METAL1):
+        flat.replace(key, flat.region(key) - db.Region(box))
+    # The pSD of a substrate ring reaches past its Activ on both edges.
+    if side in ("bottom", "top"):
+        implant = db.Box(box.left - PSD_OVER_RING, box.bottom - PSD_OVER_RING, box.right + PSD_OVER_RING, box.top + PSD_OVER_RING)
+    else:
+        implant = db.Box(box.left - PSD_OVER_RING, box.bottom, box.right + PSD_OVER_RING, box.top)
+    flat.replace(PSD, flat.region(PSD) - db.Region(implant))
+
+
+def cut_gap(flat, side, width):
+    outer, hole = flat.ring()
+    box = side_box(outer, hole, side)
+    if side in ("bottom", "top"):
+        low = grid_floor((box.left + box.right - width) // 2)
+        gap = db.Box(low, box.bottom, low + width, box.top)
+    else:
+        low = grid_floor((box.bottom + box.top - width) // 2)
+        gap = db.Box(box.left, low, box.right, low + width)
+    flat.replace(ACTIV, flat.region(ACTIV) - db.Region(gap))
+
+
+def finger_gate(flat, finger):
+    fingers = flat.fingers()
+    if not 0 <= finger < len(fingers):
+        raise MutationError(f"{flat.cell.name} has no finger {finger}")
+    gates = flat.region(GATPOLY).interacting(db.Region(fingers[finger]))
+    contacts = flat.region(CONT).inside(gates)
+    return gates, contacts
+
+
+def delete_finger(flat, finger):
+    gates, contacts = finger_gate(flat, finger)
+    flat.replace(GATPOLY, flat.region(GATPOLY) - gates)
+    flat.replace(CONT, flat.region(CONT) - contacts)
+
+
+def move_finger(flat, finger, dx):
+    gates, contacts = finger_gate(flat, finger)
+    shift = db.Trans(dx, 0)
+    flat.replace(GATPOLY, (flat.region(GATPOLY) - gates) + gates.transformed(shift))
+    flat.replace(CONT, (flat.region(CONT) - contacts) + contacts.transformed(shift))
+
+
+def mutate(case, source, target):
+    """Writes the mutated flat copy of the case's cell from the GDS source to the GDS target."""
+    flat = FlatCell(source, case["cell"])
+    mutation = case["mutation"]
+    if mutation == "side_deleted":
+        delete_side(flat, case["side"])
+    elif mutation == "activ_gap":
+        cut_gap(flat, case["side"], nm(case["width"]))
+    elif mutation == "finger_deleted":
+        delete_finger(flat, case["finger"])
+    elif mutation == "finger_moved":
+        move_finger(flat, case["finger"], nm(case["dx"]))
+    else:
+        raise MutationError(f"unknown mutation {mutation}")
+    flat.write(target)

@@ -292,37 +292,64 @@ it takes its expectation from the layout alone. It flattens each cell and finds:
 - channels (GatPoly over Activ), NMOS outside NWell and pSD and PMOS inside both,
 - ties (Activ without a gate), p+ outside NWell for the substrate and n+ inside
   NWell for a well,
-- closed rings, each a tie with a hole that holds at least one contact and lies
-  under Metal1 whose outline closes around the same channels,
+- rings, each a tie with a hole or a tie whose outline holds a channel, and
+  tie pieces of one kind that together surround a channel (a ring broken apart),
 - rows, each an Activ with channels, with its fingers ordered along it.
+
+A ring's kind is the tie kind of the larger part of its Activ. Its sides are
+the bottom and top across the whole width and the left and right between them.
+A ring passes when:
+
+- its Activ is closed, so no stretch of its inside reaches its outline,
+- every side carries the ring's own implant (pSD and no NWell for a substrate
+  ring, NWell and no pSD for an n-well ring),
+- every side holds a contact, with no run longer than 2 µm without one (the
+  drawn rings leave at most about 0.3 µm, at the corners),
+- the Metal1 over it closes around the same channels.
 
 Nets come from KLayout's netlist extraction of the same cell, with the substrate
 ties on one global net. A finger is a dummy when its gate is on the body net, or
 when its gate and both its diffusions are on one net. A gate on one of its own
 diffusions alone is a diode, such as the reference device of a mirror, so it is
 not a dummy. A row is matched when its other fingers have gates on two or more
-nets.
+nets, and its device pitch is the least spacing of neighbouring fingers between
+its first and last device finger.
 
-In a cell that holds a matched row, every NMOS channel must lie inside a closed
-substrate ring, every PMOS channel inside a closed n-well ring, and every matched
-row must have a dummy at both ends. A cell without a matched row is printed as not
-judged. Each ring and each row gets a line, and the last line is
-`rings_dummies: PASS` or `rings_dummies: FAIL`. For the 40/1 µm NMOS pair it
-prints:
+Every cell that holds a ring or a matched row is judged. Every NMOS channel must
+lie inside a closed substrate ring and every PMOS channel inside a closed n-well
+ring. Beside each end device of a matched row, the next finger out must be a
+dummy at exactly the device pitch. So a pair whose inner dummy of two is deleted
+or moved away fails, because its end device then faces bare diffusion. A pair
+whose outer dummy of two is deleted passes, because the inner one still sits at
+the pitch. A cell with neither a ring nor a matched row, such as a device cell
+with its tie strip, is printed as not judged. Each ring and each row gets a
+line, each fault a line that names the side or the finger (counted from 0 at the
+left or bottom end), and the last line is `rings_dummies: PASS` or
+`rings_dummies: FAIL`. For the 40/1 µm NMOS pair it prints:
 
 ```
-ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u ring 1: substrate, closed, 204 contacts, holds 18 NMOS channels
-ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u row 1: 18 fingers, gates on 2 nets, dummy at both ends, gate area 80 um2 and 10 um2 of dummies
+ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u ring 1: substrate, closed, 204 contacts (bottom 80, top 80, left 22, right 22), holds 18 NMOS channels
+ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u row 1: 18 fingers, device pitch 1.38 um, gates on 2 nets, dummy at both ends, gate area 80 um2 and 10 um2 of dummies
 ```
 
-A test holds both figures against a hand count. The ring measures 27.22 µm by
+A test holds these figures against a hand count. The ring measures 27.22 µm by
 8.66 µm outside with a hole 7.66 µm high and takes one row of contacts, 80 on
 each long side and 22 on each short one. Sixteen fingers of 5 µm by 1 µm give
-80 µm², and the two dummies 10 µm². The other tests draw their layouts from text
-files in tests/cases/rings/, which make_cases.py there writes. A ring cut by one
-5 nm gap, a Metal1 ring cut alone, a ring without contacts, a row without its
-left or its right dummy and an end finger wired as a diode must fail, and so must
-a missing, garbled or truncated GDS and a cell that is not in its file.
+80 µm², the two dummies 10 µm², and the pitch is a 0.16 µm contact, 0.11 µm to
+the gate on each side and the 1 µm gate.
+
+The other tests draw their layouts from text files in tests/cases/rings/, which
+make_cases.py there writes, or mutate flat copies of built cells as
+tests/cases/rings/mutations.toml lists. A ring cut by one 5 nm gap, a ring of
+two opposite sides alone, a side without pSD or with pSD on an n-well ring, a
+Metal1 ring cut alone, a ring without contacts, a contact run of 2.005 µm, a row
+without its left or its right dummy, a dummy 5 nm off the pitch and an end
+finger wired as a diode must fail, and so must a missing, garbled or truncated
+GDS and a cell that is not in its file. A contact run of exactly 2 µm and a
+ring around one device pass. The mutations of built cells delete a whole ring
+side, cut a gap across a side on Activ alone, delete the inner dummy of two or
+move it 25.7 µm out of the row, and each must fail with a line that names the
+side or the finger. Deleting the outer dummy of two must pass.
 
 ## LEF
 
@@ -393,7 +420,7 @@ In the `signoff run signoff/primitives.toml` of the `make check` above (26 cells
 LEF checks and the comparison of the rebuilt files 3 s or less each. The seven
 planted faults took 95 s, most of it the cargo build in each copy.
 
-Seven planted faults under tests/faults/ are applied to a copy by their
+Eight planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -404,6 +431,7 @@ Seven planted faults under tests/faults/ are applied to a copy by their
 | per_device_sigma.patch | the fit takes the pair difference over √2, a per-device spread | `make constants-check`, on the comparison of AVT with the kit |
 | ring_deleted.patch | the 40/1 µm NMOS pair is drawn without its substrate ring | `make rings`, on its channels outside a closed substrate ring |
 | dummy_deleted.patch | every pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
+| ring_side_deleted.patch | the smallest n-well ring cell is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
 ## Tools
