@@ -91,7 +91,8 @@ pub fn area_um2(w_um: f64, l_um: f64) -> f64 {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Table {
     /// Header keys: `deck`, `device`, `analysis` (`pairs` or `noise`), `w_um` and `l_um` in µm,
-    /// and `seed` for a mismatch deck.
+    /// `seed` for a mismatch deck, and `id_A` for a noise deck (the drain current in A that
+    /// the device carried).
     pub meta: BTreeMap<String, String>,
     /// Column names with their unit, such as `vt_a_V`, `id_a_A`, `r_a_ohm`, `c_a_F`, `f_Hz`
     /// or `svg_V2_per_Hz`.
@@ -276,19 +277,54 @@ fn cmim_pairs(raw: &Raw, deck: &Deck) -> Result<Option<Table>, String> {
     Ok(Some(table(deck, "cap_cmim", "pairs", &["pair", "c_a_F", "c_b_F"], rows)))
 }
 
-fn noise(raw: &Raw, deck: &Deck, device: &str) -> Result<Table, String> {
+/// Drain current of a noise deck's device per W/L, in A.
+pub const NOISE_ID_A: f64 = 10e-9;
+/// Largest relative difference between the drain current of a noise deck's device and
+/// [`NOISE_ID_A`]·W/L that a noise table may hold.
+pub const NOISE_ID_TOLERANCE: f64 = 0.02;
+
+/// The drain current in A of a noise table's device (its `id_A` key), checked against
+/// [`NOISE_ID_A`]·W/L.
+///
+/// Fails when the key or the geometry is missing or no number, or the current is not
+/// finite or is more than [`NOISE_ID_TOLERANCE`] off the target.
+pub fn noise_current(table: &Table) -> Result<f64, String> {
+    let current = table.number("id_A")?;
+    if !current.is_finite() {
+        return Err(format!("the drain current id_A = {} is not finite", current));
+    }
+    let target = NOISE_ID_A * table.number("w_um")? / table.number("l_um")?;
+    let offset = current / target - 1.0;
+    if !offset.is_finite() || offset.abs() > NOISE_ID_TOLERANCE {
+        return Err(format!(
+            "the drain current of {:.4} nA is {:+.2} % off the target of {:.4} nA, the limit is {} %",
+            current * 1e9,
+            offset * 100.0,
+            target * 1e9,
+            NOISE_ID_TOLERANCE * 100.0
+        ));
+    }
+    Ok(current)
+}
+
+fn noise(raw: &Raw, bias: &Raw, branch: &str, deck: &Deck, device: &str) -> Result<Table, String> {
     let frequency = raw.vector("frequency")?;
     let density = raw.vector("inoise_spectrum")?;
     let rows = frequency.iter().zip(&density).map(|(f, v)| vec![f.0, v.0 * v.0]).collect();
-    Ok(table(deck, device, "noise", &["f_Hz", "svg_V2_per_Hz"], rows))
+    let mut table = table(deck, device, "noise", &["f_Hz", "svg_V2_per_Hz"], rows);
+    table.meta.insert("id_A".to_string(), format!("{:.9e}", bias.scalar(branch)?));
+    noise_current(&table).map_err(|error| format!("{} {}: {}", deck.path, device, error))?;
+    Ok(table)
 }
 
 /// The tables of one run folder: pairs.raw for the mismatch decks, and hvn_noise.raw
-/// and hvp_noise.raw for the noise decks. The deck gives the geometry and seed.
+/// and hvp_noise.raw for the noise decks, each with the drain current of its device from
+/// the operating point in bias.raw. The deck gives the geometry and seed.
 ///
 /// Fails when the folder holds none of these files, pairs.raw holds no pairs that ibaprim
-/// knows, a raw file does not read or lacks a vector that its table needs, or a cap_cmim
-/// run is not one frequency at a drive of 1 V.
+/// knows, a raw file does not read or lacks a vector that its table needs, a cap_cmim
+/// run is not one frequency at a drive of 1 V, or a noise deck lacks bias.raw or its
+/// device carried a current that [`noise_current`] refuses.
 pub fn from_run(deck: &Deck, folder: &Path) -> Result<Vec<Table>, String> {
     let mut tables = Vec::new();
     let pairs = folder.join("pairs.raw");
@@ -309,10 +345,14 @@ pub fn from_run(deck: &Deck, folder: &Path) -> Result<Vec<Table>, String> {
             return Err(format!("{} holds no pairs that ibaprim knows", pairs.display()));
         }
     }
-    for (file, device) in [("hvn_noise.raw", "sg13_hv_nmos"), ("hvp_noise.raw", "sg13_hv_pmos")] {
-        let path = folder.join(file);
-        if path.exists() {
-            tables.push(noise(&raw::read(&path)?, deck, device)?);
+    let spectra = [("hvn_noise.raw", "i(vdn)", "sg13_hv_nmos"), ("hvp_noise.raw", "i(vdp)", "sg13_hv_pmos")];
+    if spectra.iter().any(|(file, _, _)| folder.join(file).exists()) {
+        let bias = raw::read(&folder.join("bias.raw"))?;
+        for (file, branch, device) in spectra {
+            let path = folder.join(file);
+            if path.exists() {
+                tables.push(noise(&raw::read(&path)?, &bias, branch, deck, device)?);
+            }
         }
     }
     if tables.is_empty() {
@@ -413,6 +453,75 @@ mod tests {
         assert!((c - 40e-15).abs() < 1e-22, "c = {}", c);
         let undriven = text.replace("\t1,0\n", "\t0.5,0\n");
         assert!(cmim_pairs(&raw::parse(&undriven).unwrap(), &deck).is_err());
+    }
+
+    const NOISE_DECK: &str = "* hv MOS gate-referred noise\n.param w_um=2 l_um=1\n.include mos_noise.inc\n.end\n";
+
+    const SPECTRUM: &str = "Plotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tinoise_spectrum\tvoltage-density\nValues:\n 0\t1\n\t2e-5\n 1\t10\n\t6e-6\n";
+
+    // W/L = 2, so the target is 20 nA
+    fn noise_table(current: f64) -> Result<Table, String> {
+        let deck = Deck::parse("characterisation/noise_w2000_l1000.cir", NOISE_DECK).unwrap();
+        let bias = op(&[("v(gn)", 0.49), ("i(vdn)", current)]);
+        noise(&raw::parse(SPECTRUM).unwrap(), &bias, "i(vdn)", &deck, "sg13_hv_nmos")
+    }
+
+    fn with_current(text: &str) -> Table {
+        let mut table = noise_table(20e-9).unwrap();
+        table.meta.insert("id_A".to_string(), text.to_string());
+        table
+    }
+
+    #[test]
+    fn noise_tables_carry_the_drain_current() {
+        let table = noise_table(20.1e-9).unwrap();
+        assert_eq!(table.key("id_A").unwrap(), "2.010000000e-8");
+        let density = table.column("svg_V2_per_Hz").unwrap();
+        assert!((density[0] / 4e-10 - 1.0).abs() < 1e-12 && (density[1] / 3.6e-11 - 1.0).abs() < 1e-12, "{:?}", density);
+        assert_eq!(file_name(&table).unwrap(), "noise_w2000_l1000.sg13_hv_nmos.noise.tsv");
+        let again = Table::parse(&table.to_text()).unwrap();
+        assert_eq!(noise_current(&again).unwrap(), 20.1e-9);
+    }
+
+    #[test]
+    fn noise_current_limit_in_both_directions() {
+        for (factor, accepted) in [(1.0201, false), (1.0199, true), (0.9799, false), (0.9801, true)] {
+            let current = 20e-9 * factor;
+            assert_eq!(noise_current(&with_current(&format!("{:e}", current))).is_ok(), accepted, "factor {}", factor);
+            assert_eq!(noise_table(current).is_ok(), accepted, "factor {}", factor);
+        }
+        let error = noise_table(20.5e-9).unwrap_err();
+        assert!(error.contains("noise_w2000_l1000.cir sg13_hv_nmos") && error.contains("+2.50 %"), "{}", error);
+        assert!(noise_current(&with_current("-2e-8")).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_garbled_current_fails() {
+        let mut table = noise_table(20e-9).unwrap();
+        table.meta.remove("id_A");
+        assert!(noise_current(&table).unwrap_err().contains("no key id_A"));
+        for (text, expected) in [("2.0e-8x", "not a number"), ("", "not a number"), ("NaN", "not finite"), ("inf", "not finite")] {
+            let error = noise_current(&with_current(text)).unwrap_err();
+            assert!(error.contains(expected), "'{}' lacks '{}'", error, expected);
+        }
+        let deck = Deck::parse("deck.cir", NOISE_DECK).unwrap();
+        let bias = op(&[("i(vdn)", 20e-9)]);
+        let error = noise(&raw::parse(SPECTRUM).unwrap(), &bias, "i(vdp)", &deck, "sg13_hv_pmos").unwrap_err();
+        assert!(error.contains("no vector i(vdp)"), "{}", error);
+    }
+
+    #[test]
+    fn a_noise_run_without_its_bias_fails() {
+        let folder = std::env::temp_dir().join(format!("ibaprim-noise-run-{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        fs::write(folder.join("hvn_noise.raw"), SPECTRUM).unwrap();
+        let deck = Deck::parse("characterisation/noise_w2000_l1000.cir", NOISE_DECK).unwrap();
+        let error = from_run(&deck, &folder).unwrap_err();
+        fs::write(folder.join("bias.raw"), "Plotname: Operating Point\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ti(vdn)\tcurrent\nValues:\n 0\t2e-8\n").unwrap();
+        let tables = from_run(&deck, &folder);
+        fs::remove_dir_all(&folder).unwrap();
+        assert!(error.contains("bias.raw"), "{}", error);
+        assert_eq!(tables.unwrap()[0].key("id_A").unwrap(), "2.000000000e-8");
     }
 
     #[test]

@@ -97,17 +97,26 @@ of a pair, so AVT is σ(ΔVT)·√(WL) of the difference of two devices.
 | AID | sg13_hv_pmos | 5.88 %·µm | 1 to 31.4 µm², W = L | as for NMOS, magnitudes |
 | AR | rhigh | 7.26 %·µm | 1.25 to 39.2 µm², L = 5·W | ΔR/R at 0.5 V |
 | AC | cap_cmim | 1.39 %·µm | 9 to 289 µm², square | ΔC/C from the admittance at 1 MHz |
-| K, α | sg13_hv_nmos | 4.35e-10 V²·µm²/Hz, 1.00 | 1, 4, 16 µm² | S_vg(f) = K/(WL·f^α) from 1 Hz to 1 kHz |
+| K, α | sg13_hv_nmos | 4.37e-10 V²·µm²/Hz, 1.00 | 1, 4, 16 µm² | S_vg(f) = K/(WL·f^α) from 1 Hz to 1 kHz at 10 nA·W/L |
 | K, α | sg13_hv_pmos | 4.37e-10 V²·µm²/Hz, 1.15 | 1, 4, 16 µm² | as for NMOS |
 
 Each mismatch deck holds 200 pairs of one geometry in a hierarchy of
 subcircuits, and every instance draws its own mismatch from the kit's
 `mos_tt_mismatch`, `res_typ_mismatch` or `cap_typ_mismatch` library. One run
-gives all samples of a geometry, with the seed fixed in the deck. The noise
-decks bias one device of each type at 10 nA·W/L and |VDS| = 1.65 V, near the
-current density of the stage-1 inputs, and take off the white floor read at
-1 MHz before the fit. The decks of one kind differ only in size and seed, and
-`characterisation/make_decks.sh` writes them.
+gives all samples of a geometry, with the seed fixed in the deck. The decks of
+one kind differ only in size and seed, and `characterisation/make_decks.sh`
+writes them.
+
+Each noise deck holds one device of each type at |VDS| = 1.65 V and finds the
+gate voltage at which it carries 10 nA·W/L, near the current density of the
+stage-1 inputs, by bisection over 40 operating points. Gate and drain sit on
+ideal sources, so the device under test is the only noise source in the
+gate-referred spectrum. The deck saves its operating point (`bias.raw`) and
+exits with an error when a device is more than 2 % off the target, and
+`ibaprim samples` refuses such a run as well. The constants file lists the
+current of every deck (`currents_na`), and in the run of 2026-12-25 each
+device carried 10.00 nA. The white floor read at 1 MHz is taken off before the
+fit.
 
 The fit weights the spread of each area by 1/σ², so that every area counts
 with the same relative error. It refuses fewer than three areas (two for the
@@ -122,7 +131,7 @@ the result against sources that do not share our fit:
 | AVT of both MOS types against a scipy fit of the same samples | within 10 % |
 | AVT, AR and AC against √2 times the per-device constant in the kit's mismatch files, read at test time | within 20 % |
 | AID against AVT·gm/ID, with gm/ID of a nominal 2 µm × 2 µm device at the same bias (`characterisation/check_gm_id.cir`) | within 20 % |
-| S_vg at 10 Hz of a 2 µm × 2 µm device against a common-source stage with a noiseless load (`characterisation/check_flicker.cir`) | within 20 % |
+| S_vg at 10 Hz of a 2 µm × 2 µm device against a common-source stage with a noiseless 10 MΩ load, its gate found in the same way for 10 nA and 1.65 V (`characterisation/check_flicker.cir`) | within 20 % |
 
 A factor of √2 or 2 falls outside each of these. The kit's values are 9.90 and
 6.36 mV·µm for AVT, 7.07 %·µm for AR and 1.41 %·µm for AC. The sign-off run
