@@ -483,3 +483,42 @@ def test_mutation_file_refuses_a_missing_key(tmp_path):
                     'passes = false\nsays = "FAIL"\n')
     with pytest.raises(MutationError, match="expected"):
         read_cases(path)
+
+
+# Picks of the greatest and the least, each way round
+
+def contacts_along_x(module, spans, length=6000):
+    import klayout.db as db
+
+    ring = type("FakeRing", (), {})()
+    ring.contacts = db.Region([db.Box(low, 170, high, 330) for low, high in spans])
+    return module.longest_uncontacted(ring, "bottom", db.Box(0, 0, length, 500))
+
+
+# Runs of 3 um and 1 um, then of 1 um and 3 um, with 1.36 um before the far end.
+@pytest.mark.parametrize("spans, longest", [([(0, 160), (3160, 3320), (4320, 4480), (5840, 6000)], (3000, 160, 3160)),
+                                            ([(0, 160), (1160, 1320), (4320, 4480), (5840, 6000)], (3000, 1320, 4320))])
+def test_longest_contact_run_is_found_first_or_later(spans, longest):
+    module = load_script(SCRIPT)
+    assert contacts_along_x(module, spans) == (longest, 4)
+
+
+def test_runs_at_the_side_ends_count():
+    module = load_script(SCRIPT)
+    assert contacts_along_x(module, [(2500, 2660)], 10000) == ((7340, 2660, 10000), 1)
+    assert contacts_along_x(module, [(7500, 7660)], 10000) == ((7500, 0, 7500), 1)
+    assert contacts_along_x(module, [], 10000) == ((10000, 0, 10000), 0)
+
+
+@pytest.mark.parametrize("places, pitch", [([0, 500, 1500, 2500], 500), ([0, 1000, 1500, 2500], 500),
+                                           ([0, 1000, 2000, 2700], 700)])
+def test_device_pitch_is_the_least_spacing(places, pitch):
+    module = load_script(SCRIPT)
+    row = type("FakeRow", (), {})()
+    row.places = places
+    row.dummies = [False] * len(places)
+    assert module.Row.pitch(row) == pitch
+    # An end dummy farther out does not set it.
+    row.places = [-5000] + places
+    row.dummies = [True] + [False] * len(places)
+    assert module.Row.pitch(row) == pitch
