@@ -38,18 +38,14 @@ MACRO ipair_hvn_w0p6u_l0p45u_ng2_ab_d1_r0p3u
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.94 1.485 1.1 2.05 ; 
-                RECT 0.915 1.625 1.125 1.915 ; 
                 RECT 1.77 1.485 1.93 2.05 ; 
                 RECT 1.745 1.625 1.955 1.915 ; 
                 RECT 3.43 1.485 3.59 2.05 ; 
                 RECT 3.405 1.625 3.615 1.915 ; 
                 RECT 5.09 1.485 5.25 2.05 ; 
                 RECT 5.065 1.625 5.275 1.915 ; 
-                RECT 5.92 1.485 6.08 2.05 ; 
-                RECT 5.895 1.625 6.105 1.915 ; 
             LAYER Metal2 ;
-                RECT 0.875 1.67 6.145 1.87 ; 
+                RECT 1.705 1.67 5.315 1.87 ; 
         END 
     END S 
     PIN B 
@@ -62,6 +58,8 @@ MACRO ipair_hvn_w0p6u_l0p45u_ng2_ab_d1_r0p3u
                 RECT 6.69 0.33 6.99 3.21 ; 
                 RECT 1.355 0.03 1.515 1.53 ; 
                 RECT 5.505 2.01 5.665 3.51 ; 
+                RECT 0.94 1.62 1.1 3.51 ; 
+                RECT 5.92 0.03 6.08 1.92 ; 
         END 
     END B 
 END ipair_hvn_w0p6u_l0p45u_ng2_ab_d1_r0p3u 

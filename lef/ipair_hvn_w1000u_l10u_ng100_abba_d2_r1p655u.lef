@@ -138,8 +138,6 @@ MACRO ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u
             LAYER Metal1 ;
                 RECT 2.295 3.015 2.455 13.015 ; 
                 RECT 2.27 7.87 2.48 8.16 ; 
-                RECT 12.675 3.015 12.835 13.015 ; 
-                RECT 12.65 7.87 12.86 8.16 ; 
                 RECT 23.055 3.015 23.215 13.015 ; 
                 RECT 23.03 7.87 23.24 8.16 ; 
                 RECT 43.815 3.015 43.975 13.015 ; 
@@ -342,8 +340,6 @@ MACRO ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u
                 RECT 2078.27 7.87 2078.48 8.16 ; 
                 RECT 2099.055 3.015 2099.215 13.015 ; 
                 RECT 2099.03 7.87 2099.24 8.16 ; 
-                RECT 2109.435 3.015 2109.595 13.015 ; 
-                RECT 2109.41 7.87 2109.62 8.16 ; 
                 RECT 2119.815 3.015 2119.975 13.015 ; 
                 RECT 2119.79 7.87 2120 8.16 ; 
             LAYER Metal2 ;
@@ -362,6 +358,8 @@ MACRO ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u
                 RECT 17.865 0.03 18.025 2.925 ; 
                 RECT 2104.245 13.105 2104.405 16 ; 
                 RECT 2114.625 13.105 2114.785 16 ; 
+                RECT 12.675 3.015 12.835 16 ; 
+                RECT 2109.435 0.03 2109.595 13.015 ; 
         END 
     END B 
 END ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u 

@@ -44,8 +44,6 @@ MACRO ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.14 1.86 1.3 6.86 ; 
-                RECT 1.115 4.215 1.325 4.505 ; 
                 RECT 2.52 1.86 2.68 6.86 ; 
                 RECT 2.495 4.215 2.705 4.505 ; 
                 RECT 5.28 1.86 5.44 6.86 ; 
@@ -64,10 +62,8 @@ MACRO ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u
                 RECT 21.815 4.215 22.025 4.505 ; 
                 RECT 24.6 1.86 24.76 6.86 ; 
                 RECT 24.575 4.215 24.785 4.505 ; 
-                RECT 25.98 1.86 26.14 6.86 ; 
-                RECT 25.955 4.215 26.165 4.505 ; 
             LAYER Metal2 ;
-                RECT 1.075 4.26 26.205 4.46 ; 
+                RECT 2.455 4.26 24.825 4.46 ; 
         END 
     END S 
     PIN B 
@@ -80,6 +76,8 @@ MACRO ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u
                 RECT 26.75 0.53 27.25 8.19 ; 
                 RECT 1.83 0.03 1.99 1.77 ; 
                 RECT 25.29 6.95 25.45 8.69 ; 
+                RECT 1.14 1.86 1.3 8.69 ; 
+                RECT 25.98 0.03 26.14 6.86 ; 
         END 
     END B 
 END ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u 

@@ -38,18 +38,14 @@ MACRO ipair_hvp_w0p6u_l0p4u_ng2_ab_d1_r0p3u
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.15 1.695 1.31 2.26 ; 
-                RECT 1.125 1.835 1.335 2.125 ; 
                 RECT 1.93 1.695 2.09 2.26 ; 
                 RECT 1.905 1.835 2.115 2.125 ; 
                 RECT 3.49 1.695 3.65 2.26 ; 
                 RECT 3.465 1.835 3.675 2.125 ; 
                 RECT 5.05 1.695 5.21 2.26 ; 
                 RECT 5.025 1.835 5.235 2.125 ; 
-                RECT 5.83 1.695 5.99 2.26 ; 
-                RECT 5.805 1.835 6.015 2.125 ; 
             LAYER Metal2 ;
-                RECT 1.085 1.88 6.055 2.08 ; 
+                RECT 1.865 1.88 5.275 2.08 ; 
         END 
     END S 
     PIN B 
@@ -62,6 +58,8 @@ MACRO ipair_hvp_w0p6u_l0p4u_ng2_ab_d1_r0p3u
                 RECT 6.6 0.54 6.9 3.42 ; 
                 RECT 1.54 0.24 1.7 1.74 ; 
                 RECT 5.44 2.22 5.6 3.72 ; 
+                RECT 1.15 1.83 1.31 3.72 ; 
+                RECT 5.83 0.24 5.99 2.13 ; 
         END 
     END B 
 END ipair_hvp_w0p6u_l0p4u_ng2_ab_d1_r0p3u 

@@ -138,8 +138,6 @@ MACRO ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u
             LAYER Metal1 ;
                 RECT 2.505 3.225 2.665 13.225 ; 
                 RECT 2.48 8.08 2.69 8.37 ; 
-                RECT 12.885 3.225 13.045 13.225 ; 
-                RECT 12.86 8.08 13.07 8.37 ; 
                 RECT 23.265 3.225 23.425 13.225 ; 
                 RECT 23.24 8.08 23.45 8.37 ; 
                 RECT 44.025 3.225 44.185 13.225 ; 
@@ -342,8 +340,6 @@ MACRO ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u
                 RECT 2078.48 8.08 2078.69 8.37 ; 
                 RECT 2099.265 3.225 2099.425 13.225 ; 
                 RECT 2099.24 8.08 2099.45 8.37 ; 
-                RECT 2109.645 3.225 2109.805 13.225 ; 
-                RECT 2109.62 8.08 2109.83 8.37 ; 
                 RECT 2120.025 3.225 2120.185 13.225 ; 
                 RECT 2120 8.08 2120.21 8.37 ; 
             LAYER Metal2 ;
@@ -362,6 +358,8 @@ MACRO ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u
                 RECT 18.075 0.24 18.235 3.135 ; 
                 RECT 2104.455 13.315 2104.615 16.21 ; 
                 RECT 2114.835 13.315 2114.995 16.21 ; 
+                RECT 12.885 3.225 13.045 16.21 ; 
+                RECT 2109.645 0.24 2109.805 13.225 ; 
         END 
     END B 
 END ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u 

@@ -52,8 +52,6 @@ MACRO ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.35 2.07 1.51 7.07 ; 
-                RECT 1.325 4.425 1.535 4.715 ; 
                 RECT 2.73 2.07 2.89 7.07 ; 
                 RECT 2.705 4.425 2.915 4.715 ; 
                 RECT 5.49 2.07 5.65 7.07 ; 
@@ -88,10 +86,8 @@ MACRO ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u
                 RECT 44.105 4.425 44.315 4.715 ; 
                 RECT 46.89 2.07 47.05 7.07 ; 
                 RECT 46.865 4.425 47.075 4.715 ; 
-                RECT 48.27 2.07 48.43 7.07 ; 
-                RECT 48.245 4.425 48.455 4.715 ; 
             LAYER Metal2 ;
-                RECT 1.285 4.47 48.495 4.67 ; 
+                RECT 2.665 4.47 47.115 4.67 ; 
         END 
     END S 
     PIN B 
@@ -104,6 +100,8 @@ MACRO ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u
                 RECT 49.04 0.74 49.54 8.4 ; 
                 RECT 2.04 0.24 2.2 1.98 ; 
                 RECT 47.58 7.16 47.74 8.9 ; 
+                RECT 1.35 2.07 1.51 8.9 ; 
+                RECT 48.27 0.24 48.43 7.07 ; 
         END 
     END B 
 END ipair_hvp_w80u_l1u_ng16_abba_d1_r0p5u 

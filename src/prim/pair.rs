@@ -38,6 +38,18 @@ pub enum Finger {
 enum Net {
     Source,
     Drain(Side),
+    Body,
+}
+
+impl Net {
+    fn name(self) -> &'static str {
+        match self {
+            Net::Source => "S",
+            Net::Drain(Side::A) => "DA",
+            Net::Drain(Side::B) => "DB",
+            Net::Body => "B",
+        }
+    }
 }
 
 /// Two equal hv devices A and B with a common source, interdigitated along one Activ row
@@ -190,7 +202,8 @@ const GATE_PAD_END: i64 = 80;
 const STRAP_HEIGHT: i64 = 260;
 
 /// Draws the pair: the row of fingers with its gate bars, drain straps and source strap, and
-/// the least ring of the pair's width around it, which the dummy gates are tied to.
+/// the least ring of the pair's width around it, which the dummy gates and the dummy columns
+/// on B are tied to.
 ///
 /// It fails only when the ring cannot hold the row within latch-up reach (LU.b or LU.a), which
 /// no accepted size reaches, because the row is at most 10 µm high.
@@ -200,14 +213,20 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let (width, length) = (device.finger_width(), device.length());
     let row = params.row();
 
-    // Nets of the columns. Every unit starts on a source column, so its first finger ends on the drain.
-    let mut nets = vec![Net::Source];
+    // Nets of the columns. Every unit starts on a source column, so its first finger ends on the
+    // drain. The dummy columns alternate between B and S outwards from the devices' outer source
+    // columns, because Magic reads a dummy whose two diffusions are one net as a device with a
+    // missing terminal.
+    let left_dummies = row.iter().take_while(|finger| **finger == Finger::LeftDummy).count();
+    let mut nets = vec![if left_dummies % 2 == 1 { Net::Body } else { Net::Source }];
     for (index, finger) in row.iter().enumerate() {
-        nets.push(match finger {
-            Finger::Device(side) if nets[index] == Net::Source => Net::Drain(*side),
-            _ => Net::Source,
+        nets.push(match (finger, nets[index]) {
+            (Finger::Device(side), Net::Source) => Net::Drain(*side),
+            (Finger::Device(_), _) | (_, Net::Body) => Net::Source,
+            _ => Net::Body,
         });
     }
+
     let (columns, polys, activ_end) = finger_positions(length, row.len());
     let (metal_bottom, metal_top) = column_metal(device.kind(), width);
 
@@ -270,6 +289,7 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let mut drain_a = Vec::new();
     let mut drain_b = Vec::new();
     let mut source = Vec::new();
+    let mut body_columns = Vec::new();
     let mut vias = Vec::new();
     let via_y = grid_floor(width - VIA1_SIZE, 2);
 
@@ -277,8 +297,9 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
     let source_height = (source_height + GRID - 1) / GRID * GRID;
     let source_bottom = grid_floor(width - source_height, 2);
-    for (&x, net) in columns.iter().zip(&nets) {
+    for (index, (&x, net)) in columns.iter().zip(&nets).enumerate() {
         match net {
+            Net::Body => body_columns.push((index < left_dummies, x)),
             Net::Drain(Side::A) => drain_a.push((M1, Rect::new(x, metal_bottom, x + CONT_SIZE, strap_a.y1))),
             Net::Drain(Side::B) => drain_b.push((M1, Rect::new(x, strap_b.y0, x + CONT_SIZE, metal_top))),
             Net::Source => {
@@ -331,7 +352,7 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
         drawing.shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
     }
 
-    // Ring, and the dummy gates tied to it
+    // Ring, and the dummy gates and body columns tied to it
     let ring = RingParams::around(RingKind::for_mos(device.kind()), &drawing.flat(), params.ring_width)?;
     drawing.shapes.extend(ring.shapes());
     let outer = ring.outer();
@@ -342,6 +363,13 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
             _ => Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, outer.y1),
         });
     }
+    for (left, x) in body_columns {
+        body.push(if left {
+            Rect::new(x, metal_bottom, x + CONT_SIZE, outer.y1)
+        } else {
+            Rect::new(x, outer.y0, x + CONT_SIZE, metal_top)
+        });
+    }
     let label = ring.sides()[0].centre();
     drawing.ports.push(Port::on("B", M1, body, label));
 
@@ -350,9 +378,12 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     subckt.add("XA", &["DA", "GA", "S", "B"], device.kind().model(), &sizes);
     subckt.add("XB", &["DB", "GB", "S", "B"], device.kind().model(), &sizes);
     let dummy = [("w", microns(width)), ("l", microns(length)), ("ng", "1".to_string())];
-    for (index, (finger, _)) in dummy_contacts.iter().enumerate() {
+    let dummy_fingers = row.iter().enumerate().filter(|(_, finger)| !matches!(finger, Finger::Device(_)));
+    for (number, (index, finger)) in dummy_fingers.enumerate() {
         let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
-        subckt.add(&format!("XD{}{}", end, index + 1), &["S", "B", "S", "B"], device.kind().model(), &dummy);
+        let (drain, source) =
+            if nets[index] == Net::Body { (nets[index], nets[index + 1]) } else { (nets[index + 1], nets[index]) };
+        subckt.add(&format!("XD{}{}", end, number + 1), &[drain.name(), "B", source.name(), "B"], device.kind().model(), &dummy);
     }
     Ok(drawing.finish(&name, subckt))
 }
@@ -523,7 +554,8 @@ mod tests {
         assert_eq!(gate_area, 90_000_000);
         assert_eq!(cell.subckt().instances.len(), 4);
         assert!(cell.subckt().to_spice().contains("XA DA GA S B sg13_hv_nmos w=40u l=1u ng=8\n"));
-        assert!(cell.subckt().to_spice().contains("XDR2 S B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
+        assert!(cell.subckt().to_spice().contains("XDL1 B B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
+        assert!(cell.subckt().to_spice().contains("XDR2 B B S B sg13_hv_nmos w=5u l=1u ng=1\n"));
         assert!(!cell.subckt().to_spice().contains(" m="));
     }
 
@@ -555,6 +587,18 @@ mod tests {
         let params = PairParams { device, pattern: vec![Side::A, Side::B], dummies: 1, ring_width: 100 };
         let text = params.pattern_text();
         assert!(PairParams::new(params.device(), params.device(), &text, params.dummies(), params.ring_width()).is_err());
+    }
+
+    #[test]
+    fn every_dummy_has_distinct_drain_and_source() {
+        for cell in catalogue() {
+            let dummies: Vec<_> = cell.subckt().instances.iter().filter(|instance| instance.name.starts_with("XD")).collect();
+            assert!(dummies.len() == 2 || dummies.len() == 4, "{}", cell.name());
+            for instance in dummies {
+                assert_ne!(instance.nodes[0], instance.nodes[2], "{} {}", cell.name(), instance.name);
+                assert_eq!(instance.nodes[1], "B", "{} {}", cell.name(), instance.name);
+            }
+        }
     }
 
     #[test]

@@ -242,27 +242,35 @@ pair needs. Each letter of the pattern is a unit of two fingers around a drain,
 with a source column on both sides, and the pattern is repeated until each device
 has all its fingers. ABBA with 8 fingers per device gives the row
 AABBBBAAAABBBBAA. One or two dummy fingers of the same size sit at each end of
-the row, with both their diffusions on S and their gates tied to the ring, which
-is the body net B.
+the row, with their gates tied to the ring, which is the body net B. Going
+outwards from the devices' outer source column, the dummy columns alternate
+between B and S. With one dummy the outer column is on B, and with two the column
+between them is on B and the outermost on S. Every diffusion is contacted, and
+every dummy has one diffusion on B and one on S. We keep the two apart because
+Magic reports a device whose two diffusions are one node as missing a terminal
+and connects the remainder to a node of its own choosing.
 
 The A gates are joined by a poly bar above the row and contacted at its left end
 (GA), the B gates by a bar below the row and contacted at its right end (GB). The
 drains of A go up to a Metal1 strap (DA) and those of B down to another (DB),
-and the source columns are joined by a Metal2 strap over the middle of the row
+and the columns on S are joined by a Metal2 strap over the middle of the row
 (S). The left dummies are contacted below the row and the right dummies above
-it, each with a Metal1 line out to the ring. The row lies in ThickGateOx that
-reaches 0.27 µm past its Activ and bars, and a PMOS row also in pSD as the PCell
-draws it. The ring is then sized around all of it.
+it, each with a Metal1 line out to the ring. A dummy column on B has no Via1 and
+runs on Metal1 straight to the ring on the side away from its dummy's gate
+contact, up at the left end and down at the right. The row lies in ThickGateOx
+that reaches 0.27 µm past its Activ and bars, and a PMOS row also in pSD as the
+PCell draws it. The ring is then sized around all of it.
 
 | Port | Net |
 |---|---|
 | DA, DB | drains of A and B |
 | GA, GB | gates of A and B |
 | S | common source, on Metal2 |
-| B | body, the guard ring and the dummy gates |
+| B | body, the guard ring, the dummy gates and the dummy columns on B |
 
 The subcircuit lists A, B and every dummy as its own instance, for example
-`XDL1 S B S B sg13_hv_nmos w=5u l=1u ng=1` for the first dummy on the left.
+`XDL1 B B S B sg13_hv_nmos w=5u l=1u ng=1` for the first dummy on the left. The
+drain of a dummy is its column on B and the source its column on S.
 
 ### Refusals
 
