@@ -123,7 +123,7 @@ with the same relative error. It refuses fewer than three areas (two for the
 1/f fit), a sample that is not finite, a spread of zero and a spread that does
 not fall with area. A deck that loaded the plain models therefore fails.
 
-`make check` runs all decks again (about 9 s on 8 cores), fits them and checks
+`make check` runs all decks again (7.6 s on 8 cores for `make fit`, run of 2026-12-25), fits them and checks
 the result against sources that do not share our fit:
 
 | Check | Limit |
@@ -396,7 +396,7 @@ dummy check, the Python tests of the own checks, the characterisation decks with
 the fit and its checks, prints the open items of signoff/pending, and runs
 `signoff run signoff/primitives.toml` whole. It fails when any of these fails. CI
 runs it through `.ci/run`, which installs what it uses. A whole `make check` took
-4 min 21 s on 8 cores (run of 2026-12-25).
+5 min 49 s on 8 cores (run of 2026-12-25).
 
 Parts of it run alone, each after `make` has built the views. The times are from
 runs of 2026-12-25 on 8 cores with the crate already built:
@@ -408,12 +408,12 @@ runs of 2026-12-25 on 8 cores with the crate already built:
 | `make example` | the example program and its deck in ngspice | 3.4 s |
 | `make compare` | the comparison of every core cell with its PCell | 4.1 s |
 | `make lef-read` | the OpenROAD reading of every built and committed LEF | 1.5 s |
-| `make rings` | the ring and dummy check on every cell of the sign-off list | 3.1 s |
-| `make test-python` | the pytest cases of the own checks | 2 min 2 s |
-| `make fit` | every characterisation deck and the fit | 6.2 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 5.1 s |
+| `make test-python` | the pytest cases of the own checks | 2 min 54 s |
+| `make fit` | every characterisation deck and the fit | 7.6 s |
 
 `JOBS` sets how many characterisation decks run at once, and it defaults to the
-number of cores (`make fit JOBS=2` took 16.5 s). `CARGO_TARGET_DIR` is honoured,
+number of cores (`make fit JOBS=2` took 18.3 s). `CARGO_TARGET_DIR` is honoured,
 and the fault copies of the sign-off build in their own folders whatever it says.
 
 `make constants` rewrites `data/constants.toml` and the sample tables under
@@ -433,9 +433,9 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 yet.
 
 In the `signoff run signoff/primitives.toml` of the `make check` above (26 cells,
-8 cores, run of 2026-12-25) DRC took 30 s, LVS 29 s and extraction 29 s, and the
-LEF checks and the comparison of the rebuilt files 3 s or less each. The seven
-planted faults took 95 s, most of it the cargo build in each copy.
+8 cores, run of 2026-12-25) DRC took 38 s, LVS 32 s and extraction 32 s, and the
+LEF checks and the comparison of the rebuilt files 3 s or less each. The eight
+planted faults took 111 s, most of it the cargo build in each copy.
 
 Eight planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
