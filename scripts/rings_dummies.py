@@ -395,13 +395,14 @@ def check_ring(name, number, extraction, ring):
 
 # Rows
 
-def ends_text(first, last):
+def ends_text(first, last, along_x):
+    low, high = ("left", "right") if along_x else ("bottom", "top")
     if first and last:
         return "dummy at both ends"
     if first:
-        return "dummy at its left end only"
+        return f"dummy at its {low} end only"
     if last:
-        return "dummy at its right end only"
+        return f"dummy at its {high} end only"
     return "no dummy at either end"
 
 
@@ -456,7 +457,7 @@ def check_row(name, number, extraction, polygon):
     pitch = row.pitch()
     pitch_text = "" if pitch is None else f", device pitch {pitch * DBU:g} um"
     say(f"{name} row {number}: {counted(len(row.fingers), 'finger')}{pitch_text}, "
-        f"gates on {counted(len(row.gates), 'net')}, {ends_text(row.dummies[0], row.dummies[-1])}, "
+        f"gates on {counted(len(row.gates), 'net')}, {ends_text(row.dummies[0], row.dummies[-1], row.along_x)}, "
         f"gate area {square_microns(row.gate_area)} um2 and {square_microns(row.dummy_area)} um2 of dummies")
     return row
 

@@ -219,6 +219,8 @@ def test_row_turned_upwards_has_its_left_end_at_the_bottom(gds):
     assert_fail(code, output)
     assert "nmos_turned ring 1: substrate, closed" in output, output
     assert "FAIL nmos_turned row 1: no dummy below finger 0, the bottom end device" in output, output
+    assert "nmos_turned row 1: 9 fingers, device pitch 1.38 um, gates on 2 nets, dummy at its top end only" \
+        in output, output
     assert "above finger" not in output, output
 
 
