@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-import tomllib
 import traceback
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
@@ -12,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
     from gds_file import GdsError, named_cell, read_gds
+    from signoff_cells import ConfigError, read_cells
 except ImportError as error:
-    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db and scripts/gds_file.py")
+    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, scripts/gds_file.py and scripts/signoff_cells.py")
     print("rings_dummies: FAIL")
     sys.exit(1)
 
@@ -543,26 +543,6 @@ def check_cell(name, path_text):
     return failures
 
 
-def read_config(path):
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"cannot parse {path}: {error}")
-    library = config.get("library")
-    if not isinstance(library, dict):
-        raise CheckError(f"{path} has no [library] table")
-    cells = library.get("cells")
-    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
-        raise CheckError(f"{path} has no [library] cells list of names")
-    layout = library.get("layout")
-    if not isinstance(layout, str) or not layout:
-        raise CheckError(f"{path} has no [library] layout path")
-    return layout, cells
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Checks guard rings and end dummies of matched rows in GDS cells.")
     parser.add_argument("--layout", help="GDS path of each cell, with {cell} standing for its name")
@@ -578,8 +558,8 @@ def main(arguments=None):
 
     if options.config is not None:
         try:
-            template, cells = read_config(options.config)
-        except CheckError as error:
+            template, cells = read_cells(options.config)
+        except ConfigError as error:
             say(f"FAIL {error}")
             say("rings_dummies: FAIL")
             return 1
