@@ -39,6 +39,14 @@ pub const METAL2_TEXT: Layer = layer("Metal2.text", 10, 25);
 pub const PSD: Layer = layer("pSD", 14, 0);
 /// Via1, 19/0 drawing: vias between Metal1 and Metal2.
 pub const VIA1: Layer = layer("Via1", 19, 0);
+/// Via2, 29/0 drawing: vias between Metal2 and Metal3.
+pub const VIA2: Layer = layer("Via2", 29, 0);
+/// Metal3, 30/0 drawing.
+pub const METAL3: Layer = layer("Metal3", 30, 0);
+/// Metal3 pin, 30/2.
+pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2);
+/// Metal3 text, 30/25: net labels on Metal3 for LVS.
+pub const METAL3_TEXT: Layer = layer("Metal3.text", 30, 25);
 /// NWell, 31/0 drawing.
 pub const NWELL: Layer = layer("NWell", 31, 0);
 /// MIM, 36/0 drawing: dielectric area of a MIM capacitor.
@@ -92,6 +100,13 @@ pub const M2: Metal = Metal {
     pin: METAL2_PIN,
     text: METAL2_TEXT,
     lef_name: "Metal2",
+};
+/// Metal3 with its pin and text layers.
+pub const M3: Metal = Metal {
+    drawing: METAL3,
+    pin: METAL3_PIN,
+    text: METAL3_TEXT,
+    lef_name: "Metal3",
 };
 /// Metal5 with its pin and text layers.
 pub const M5: Metal = Metal {
@@ -186,6 +201,16 @@ pub const METAL2_OVER_VIA1: i64 = 5;
 pub const METAL2_ENDCAP_VIA1: i64 = 50;
 /// Minimum Metal2 width: 200 nm (Mn.a).
 pub const METAL2_WIDTH: i64 = 200;
+/// Minimum Metal2 to Metal5 area: 0.144 um2 (Mn.d).
+pub const METALN_MIN_AREA: i64 = 144_000;
+/// Via2 side, minimum and maximum: 190 nm (Vn.a).
+pub const VIA2_SIZE: i64 = 190;
+/// Minimum Metal2 enclosure of Via2: 5 nm (Vn.c).
+pub const METAL2_OVER_VIA2: i64 = 5;
+/// Minimum Metal3 enclosure of Via2: 5 nm (Mn.c, checked as M3.c).
+pub const METAL3_OVER_VIA2: i64 = 5;
+/// Minimum Metal3 endcap enclosure of Via2: 50 nm (Mn.c1, checked as M3.c1).
+pub const METAL3_ENDCAP_VIA2: i64 = 50;
 
 // MIM rules in nm
 

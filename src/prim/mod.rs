@@ -1,5 +1,6 @@
 //! The primitives of the amplifier, each built from a checked parameter struct.
 
+pub mod ccpair;
 pub mod pair;
 pub mod ring;
 
@@ -97,6 +98,14 @@ pub enum PrimError {
         /// Fingers per device.
         fingers: i64,
     },
+    /// A finger count that does not split into two rows of whole repeats of a common-centroid
+    /// pattern.
+    CentroidSplit {
+        /// The bottom row's pattern.
+        pattern: String,
+        /// Fingers per device.
+        fingers: i64,
+    },
     /// A pair without a dummy finger at its ends.
     NoDummies,
     /// More dummy fingers at each end than the pair draws.
@@ -161,6 +170,12 @@ impl fmt::Display for PrimError {
             PrimError::PatternRepeat { pattern, fingers } => write!(
                 f,
                 "{} fingers per device do not fill a whole number of repeats of pattern {}",
+                fingers, pattern
+            ),
+            PrimError::CentroidSplit { pattern, fingers } => write!(
+                f,
+                "{} fingers per device do not split into two rows of whole repeats of pattern {}, \
+                 where each row holds half of each device in units of two fingers",
                 fingers, pattern
             ),
             PrimError::NoDummies => write!(f, "a pair needs at least one dummy finger at each end"),
@@ -251,6 +266,7 @@ impl Drawing {
 pub fn catalogue() -> Vec<CellViews> {
     let mut cells = ring::catalogue();
     cells.extend(pair::catalogue());
+    cells.extend(ccpair::catalogue());
     cells
 }
 

@@ -34,24 +34,6 @@ pub enum Finger {
     RightDummy,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Net {
-    Source,
-    Drain(Side),
-    Body,
-}
-
-impl Net {
-    fn name(self) -> &'static str {
-        match self {
-            Net::Source => "S",
-            Net::Drain(Side::A) => "DA",
-            Net::Drain(Side::B) => "DB",
-            Net::Body => "B",
-        }
-    }
-}
-
 /// Two equal hv devices A and B with a common source, interdigitated along one Activ row
 /// between dummy fingers, inside a guard ring.
 ///
@@ -201,17 +183,93 @@ const GATE_PAD_SIDE: i64 = 70;
 const GATE_PAD_END: i64 = 80;
 const STRAP_HEIGHT: i64 = 260;
 
-/// Draws the pair: the row of fingers with its gate bars, drain straps and source strap, and
-/// the least ring of the pair's width around it, which the dummy gates and the dummy columns
-/// on B are tied to.
-///
-/// It fails only when the ring cannot hold the row within latch-up reach (LU.b or LU.a), which
-/// no accepted size reaches, because the row is at most 10 µm high.
-pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
-    let name = params.name();
-    let device = params.device;
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) enum Net {
+    Source,
+    Drain(Side),
+    Body,
+}
+
+impl Net {
+    fn name(self) -> &'static str {
+        match self {
+            Net::Source => "S",
+            Net::Drain(Side::A) => "DA",
+            Net::Drain(Side::B) => "DB",
+            Net::Body => "B",
+        }
+    }
+}
+
+/// Where a row's gate bars are contacted and how far its drain straps reach, when a cell
+/// joins several rows.
+#[derive(Clone, Copy, Debug, Default)]
+pub(crate) struct RowPlan {
+    /// Column above which bar A is contacted, at or left of the first A finger.
+    pub gate_a_column: Option<usize>,
+    /// Column below which bar B is contacted, at or right of the last B finger.
+    pub gate_b_column: Option<usize>,
+    /// Span in x that drain strap A covers at least.
+    pub strap_a: Option<(i64, i64)>,
+    /// Span in x that drain strap B covers at least.
+    pub strap_b: Option<(i64, i64)>,
+}
+
+/// One row of a pair with its bars, straps and source strap, before its ring.
+pub(crate) struct RowDrawing {
+    pub shapes: Vec<(Layer, Rect)>,
+    pub drain_a: Vec<(Metal, Rect)>,
+    pub drain_b: Vec<(Metal, Rect)>,
+    pub source: Vec<(Metal, Rect)>,
+    pub pad_a: Rect,
+    pub pad_b: Rect,
+    pub strap_a: Rect,
+    pub strap_b: Rect,
+    pub source_strap: Rect,
+    pub columns: Vec<i64>,
+    pub nets: Vec<Net>,
+    dummy_contacts: Vec<(Finger, Rect)>,
+    body_columns: Vec<(bool, i64)>,
+    metal_bottom: i64,
+    metal_top: i64,
+}
+
+impl RowDrawing {
+    /// Every shape of the row, port metal included, as the ring must clear it.
+    pub fn content(&self) -> Vec<(Layer, Rect)> {
+        let mut content = self.shapes.clone();
+        for shapes in [&self.drain_a, &self.drain_b, &self.source] {
+            content.extend(shapes.iter().map(|(metal, rect)| (metal.drawing, *rect)));
+        }
+        content.extend([(METAL1, self.pad_a), (METAL1, self.pad_b)]);
+        content
+    }
+
+    /// Metal1 from the dummy gates and the body columns out to the ring of outer edge `outer`.
+    pub fn ties(&self, outer: Rect) -> Vec<Rect> {
+        let mut body = Vec::new();
+        for (finger, contact) in &self.dummy_contacts {
+            body.push(match finger {
+                Finger::LeftDummy => Rect::new(contact.x0, outer.y0, contact.x1, contact.y1 + METAL1_ENDCAP),
+                _ => Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, outer.y1),
+            });
+        }
+        for &(left, x) in &self.body_columns {
+            body.push(if left {
+                Rect::new(x, self.metal_bottom, x + CONT_SIZE, outer.y1)
+            } else {
+                Rect::new(x, outer.y0, x + CONT_SIZE, self.metal_top)
+            });
+        }
+        body
+    }
+}
+
+/// Draws one row of fingers with its gate bars, drain straps and source strap. A's bar lies
+/// above the row and B's below, each contacted beside its outer finger unless the plan names
+/// another column, and the sources are joined on Metal2 over the row.
+pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowDrawing {
     let (width, length) = (device.finger_width(), device.length());
-    let row = params.row();
 
     // Nets of the columns. Every unit starts on a source column, so its first finger ends on the
     // drain. The dummy columns alternate between B and S outwards from the devices' outer source
@@ -230,18 +288,20 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let (columns, polys, activ_end) = finger_positions(length, row.len());
     let (metal_bottom, metal_top) = column_metal(device.kind(), width);
 
-    let mut drawing = Drawing::new();
+    let mut shapes = Vec::new();
     let activ = Rect::new(0, 0, activ_end, width);
-    drawing.shapes.push((ACTIV, activ));
+    shapes.push((ACTIV, activ));
     for &x in &columns {
-        drawing.shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
+        shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
     }
 
-    // Gate bars, A above the row and B below, each contacted beside its outer finger
+    // Gate bars, A above the row and B below
     let first = |side: Side| row.iter().position(|finger| *finger == Finger::Device(side)).unwrap();
     let last = |side: Side| row.iter().rposition(|finger| *finger == Finger::Device(side)).unwrap();
+    let gate_a_column = plan.gate_a_column.unwrap_or(first(Side::A));
+    let gate_b_column = plan.gate_b_column.unwrap_or(last(Side::B) + 1);
     let bar_a = Rect::new(
-        columns[first(Side::A)] - POLY_OVER_CONT,
+        columns[gate_a_column] - POLY_OVER_CONT,
         width + BAR_GAP,
         polys[last(Side::A)] + length,
         width + BAR_GAP + BAR_HEIGHT,
@@ -249,12 +309,12 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let bar_b = Rect::new(
         polys[first(Side::B)],
         -BAR_GAP - BAR_HEIGHT,
-        columns[last(Side::B) + 1] + CONT_SIZE + POLY_OVER_CONT,
+        columns[gate_b_column] + CONT_SIZE + POLY_OVER_CONT,
         -BAR_GAP,
     );
     let contact_a = Rect::new(bar_a.x0 + POLY_OVER_CONT, bar_a.y0 + POLY_OVER_CONT, bar_a.x0 + POLY_OVER_CONT + CONT_SIZE, bar_a.y1 - POLY_OVER_CONT);
     let contact_b = Rect::new(bar_b.x1 - POLY_OVER_CONT - CONT_SIZE, bar_b.y0 + POLY_OVER_CONT, bar_b.x1 - POLY_OVER_CONT, bar_b.y1 - POLY_OVER_CONT);
-    drawing.shapes.extend([(GATPOLY, bar_a), (GATPOLY, bar_b), (CONT, contact_a), (CONT, contact_b)]);
+    shapes.extend([(GATPOLY, bar_a), (GATPOLY, bar_b), (CONT, contact_a), (CONT, contact_b)]);
     let pad = |contact: Rect| {
         Rect::new(contact.x0 - GATE_PAD_SIDE, contact.y0 - GATE_PAD_END, contact.x1 + GATE_PAD_SIDE, contact.y1 + GATE_PAD_END)
     };
@@ -279,9 +339,9 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
                 Rect::new(x, -POLY_ENDCAP, x + length, contact.y1 + POLY_OVER_CONT)
             }
         };
-        drawing.shapes.push((GATPOLY, gate));
+        shapes.push((GATPOLY, gate));
     }
-    drawing.shapes.extend(dummy_contacts.iter().map(|(_, contact)| (CONT, *contact)));
+    shapes.extend(dummy_contacts.iter().map(|(_, contact)| (CONT, *contact)));
 
     // Drain straps outside the bars, sources joined on Metal2 over the row
     let strap_a = Rect::new(0, pad_a.y1 + METAL1_SPACE, 0, pad_a.y1 + METAL1_SPACE + STRAP_HEIGHT);
@@ -314,13 +374,14 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
             }
         }
     }
-    let span = |shapes: &[(Metal, Rect)], strap: Rect| {
+    let span = |shapes: &[(Metal, Rect)], strap: Rect, reach: Option<(i64, i64)>| {
         let x0 = shapes.iter().map(|(_, rect)| rect.x0).min().unwrap();
         let x1 = shapes.iter().map(|(_, rect)| rect.x1).max().unwrap();
+        let (x0, x1) = reach.map_or((x0, x1), |(low, high)| (x0.min(low), x1.max(high)));
         Rect::new(x0, strap.y0, x1, strap.y1)
     };
-    let strap_a = span(&drain_a, strap_a);
-    let strap_b = span(&drain_b, strap_b);
+    let strap_a = span(&drain_a, strap_a, plan.strap_a);
+    let strap_b = span(&drain_b, strap_b, plan.strap_b);
     drain_a.push((M1, strap_a));
     drain_b.push((M1, strap_b));
     let source_strap = Rect::new(
@@ -330,46 +391,80 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
         via_y + VIA1_SIZE + METAL2_OVER_VIA1,
     );
     source.push((M2, source_strap));
-    drawing.shapes.extend(vias.iter().map(|via| (VIA1, *via)));
-
-    drawing.ports = vec![
-        Port { name: "DA".into(), metal: M1, shapes: drain_a, label: strap_a.centre() },
-        Port { name: "DB".into(), metal: M1, shapes: drain_b, label: strap_b.centre() },
-        Port::on("GA", M1, vec![pad_a], pad_a.centre()),
-        Port::on("GB", M1, vec![pad_b], pad_b.centre()),
-        Port { name: "S".into(), metal: M2, shapes: source, label: source_strap.centre() },
-    ];
+    shapes.extend(vias.iter().map(|via| (VIA1, *via)));
 
     // Thick oxide over the row and its bars, pSD over a PMOS row
-    let poly_extent = drawing
-        .shapes
-        .iter()
-        .filter(|(layer, _)| *layer == GATPOLY)
-        .map(|(_, rect)| *rect)
-        .fold(activ, |a, b| a.union(&b));
-    drawing.shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
+    let poly_extent =
+        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
+    shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
     if device.kind() == MosKind::HvPmos {
-        drawing.shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
+        shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
     }
+
+    RowDrawing {
+        shapes,
+        drain_a,
+        drain_b,
+        source,
+        pad_a,
+        pad_b,
+        strap_a,
+        strap_b,
+        source_strap,
+        columns,
+        nets,
+        dummy_contacts,
+        body_columns,
+        metal_bottom,
+        metal_top,
+    }
+}
+
+/// Adds the dummies of a row to a subcircuit, each with its gate and bulk on B, numbered on
+/// from `first`, and gives the next number.
+pub(crate) fn add_dummies(subckt: &mut Subckt, device: MosParams, row: &[Finger], nets: &[Net], first: usize) -> usize {
+    let dummy = [("w", microns(device.finger_width())), ("l", microns(device.length())), ("ng", "1".to_string())];
+    let mut number = first;
+    for (index, finger) in row.iter().enumerate() {
+        if matches!(finger, Finger::Device(_)) {
+            continue;
+        }
+        let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
+        let (drain, source) =
+            if nets[index] == Net::Body { (nets[index], nets[index + 1]) } else { (nets[index + 1], nets[index]) };
+        subckt.add(&format!("XD{}{}", end, number), &[drain.name(), "B", source.name(), "B"], device.kind().model(), &dummy);
+        number += 1;
+    }
+    number
+}
+
+/// Draws the pair: the row of fingers with its gate bars, drain straps and source strap, and
+/// the least ring of the pair's width around it, which the dummy gates and the dummy columns
+/// on B are tied to.
+///
+/// It fails only when the ring cannot hold the row within latch-up reach (LU.b or LU.a), which
+/// no accepted size reaches, because the row is at most 10 µm high.
+pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
+    let name = params.name();
+    let device = params.device;
+    let row = params.row();
+    let drawn = draw_row(device, &row, RowPlan::default());
+
+    let mut drawing = Drawing::new();
+    drawing.shapes = drawn.shapes.clone();
+    drawing.ports = vec![
+        Port { name: "DA".into(), metal: M1, shapes: drawn.drain_a.clone(), label: drawn.strap_a.centre() },
+        Port { name: "DB".into(), metal: M1, shapes: drawn.drain_b.clone(), label: drawn.strap_b.centre() },
+        Port::on("GA", M1, vec![drawn.pad_a], drawn.pad_a.centre()),
+        Port::on("GB", M1, vec![drawn.pad_b], drawn.pad_b.centre()),
+        Port { name: "S".into(), metal: M2, shapes: drawn.source.clone(), label: drawn.source_strap.centre() },
+    ];
 
     // Ring, and the dummy gates and body columns tied to it
     let ring = RingParams::around(RingKind::for_mos(device.kind()), &drawing.flat(), params.ring_width)?;
     drawing.shapes.extend(ring.shapes());
-    let outer = ring.outer();
     let mut body = ring.metal();
-    for (finger, contact) in &dummy_contacts {
-        body.push(match finger {
-            Finger::LeftDummy => Rect::new(contact.x0, outer.y0, contact.x1, contact.y1 + METAL1_ENDCAP),
-            _ => Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, outer.y1),
-        });
-    }
-    for (left, x) in body_columns {
-        body.push(if left {
-            Rect::new(x, metal_bottom, x + CONT_SIZE, outer.y1)
-        } else {
-            Rect::new(x, outer.y0, x + CONT_SIZE, metal_top)
-        });
-    }
+    body.extend(drawn.ties(ring.outer()));
     let label = ring.sides()[0].centre();
     drawing.ports.push(Port::on("B", M1, body, label));
 
@@ -377,14 +472,7 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
     let sizes = device.instance_params();
     subckt.add("XA", &["DA", "GA", "S", "B"], device.kind().model(), &sizes);
     subckt.add("XB", &["DB", "GB", "S", "B"], device.kind().model(), &sizes);
-    let dummy = [("w", microns(width)), ("l", microns(length)), ("ng", "1".to_string())];
-    let dummy_fingers = row.iter().enumerate().filter(|(_, finger)| !matches!(finger, Finger::Device(_)));
-    for (number, (index, finger)) in dummy_fingers.enumerate() {
-        let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
-        let (drain, source) =
-            if nets[index] == Net::Body { (nets[index], nets[index + 1]) } else { (nets[index + 1], nets[index]) };
-        subckt.add(&format!("XD{}{}", end, number + 1), &[drain.name(), "B", source.name(), "B"], device.kind().model(), &dummy);
-    }
+    add_dummies(&mut subckt, device, &row, &drawn.nets, 1);
     Ok(drawing.finish(&name, subckt))
 }
 
