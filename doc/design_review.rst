@@ -9,11 +9,13 @@ plan answers it and the test or run that covers it.
 
 So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
-with its tie), the guard rings and the interdigitated pair exist. The cells
-have their own primitive sign-off, the device cells a layer-by-layer
-comparison with the PDK's SG13_dev PCells, and every ring and pair our ring
-and dummy check on the GDS, which judges each ring side and the dummy beside
-each end device of a matched row. None of these covers a finding below. The
+with its tie), the guard rings, the interdigitated pair and the
+common-centroid pair exist. The cells have their own primitive sign-off, the
+device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
+every ring and pair our ring and dummy check on the GDS, which judges each
+ring side and the dummy beside each end device of a matched row. Every
+common-centroid pair has our centroid check, and every cell our measurement
+of the LU.b distance. None of these covers a finding below. The
 constants and their checks cover finding 11. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:

@@ -206,7 +206,7 @@ sign-off configuration and rows of the PCell comparison, so the kit's DRC and LV
 test the bounds in every CI run. A cap_cmim's sides are tied by its area, so the
 narrowest strip at the largest area is drawn both ways round.
 
-## Guard rings and the interdigitated pair
+## Guard rings and pairs
 
 The primitives are in the `prim` module, one file each. Like a device, a
 primitive is built from a parameter struct whose constructor refuses every size
@@ -281,6 +281,36 @@ The subcircuit lists A, B and every dummy as its own instance, for example
 `XDL1 B B S B sg13_hv_nmos w=5u l=1u ng=1` for the first dummy on the left. The
 drain of a dummy is its column on B and the source its column on S.
 
+### Common-centroid pair
+
+The common-centroid pair holds the same two devices in two rows. The bottom row
+repeats the pattern until it holds half of each device's fingers, and the top row
+is the bottom row with A and B swapped, so ABBA with 8 fingers per device gives
+AABBBBAA over BBAAAABB. Because each row is balanced and the top row swaps it,
+each device has the same number of units in both rows and, over the two rows, one
+unit at every position along them. The gate-area centroids of A and B then fall
+on one point in x and in y for any balanced pattern, and AB gives the
+cross-coupled ABAB... over BABA.... Each row has its dummies at both ends, wired
+as in the interdigitated pair, and each lies in its own half of one guard ring
+whose middle side the two halves share.
+
+Each row is drawn as the interdigitated row, with two changes that let the rows
+be joined straight across. Bar A is contacted above the leftmost device column
+and bar B below the rightmost in both rows, and both drain straps of each row
+reach over the first and the last drain column. Four Metal3 lines then join the
+rows, each on a stack of Via1 and Via2 with a 0.4 µm Metal2 pad at both ends
+(Mn.d): GA over the left device column, DA over the first drain column, DB over
+the last drain column and GB over the right device column. The two source straps
+meet on Metal2 over the middle source column. The ports are those of the
+interdigitated pair, and the subcircuit numbers the dummies of the top row on
+from those of the bottom row.
+
+The plan names no size for the second-stage pair, so its cell is drawn at
+W/L = 16/2 µm (hv NMOS, 8 fingers of 2 µm, ABBA) until the sizing of step 3
+gives one. The extreme cells are 4 fingers of 0.3 µm at the least length (AB,
+one dummy, 0.3 µm ring) and 100 fingers of 10/10 µm (AB, two dummies, 1.655 µm
+ring) of each kind.
+
 ### Refusals
 
 Besides everything that the device constructor refuses for either device, the
@@ -296,6 +326,7 @@ constructors refuse:
 | devices A and B of different kind, width, length or finger count | a pair must be matched |
 | an empty pattern, a letter other than A or B, or unequal counts of A and B | the pattern must balance |
 | an odd finger count, or one that fills no whole number of repeats | each unit is two fingers |
+| in a common-centroid pair, a finger count that does not give each row whole repeats of the pattern (ABBA needs a multiple of 8, AB of 4) | each row holds half of each device |
 | no dummy at the ends, or more than two | at least one is needed, and more would only add area |
 
 ### The ring and dummy check
