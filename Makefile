@@ -18,7 +18,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read rings compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings centroid compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -40,6 +40,9 @@ lef-read: views
 # The cells come from the sign-off configuration, never from the generator.
 rings: views
 	$(PYTHON) scripts/rings_dummies.py --config signoff/primitives.toml
+
+centroid: views
+	$(PYTHON) scripts/centroid.py --config signoff/primitives.toml --groups data/centroid.toml
 
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
@@ -109,7 +112,7 @@ signoff: views fit
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust doc example compare lef-read rings test-python constants-check pending signoff
+check: test-rust doc example compare lef-read rings centroid test-python constants-check pending signoff
 
 clean:
 	rm -rf build
