@@ -346,6 +346,8 @@ it takes its expectation from the layout alone. It flattens each cell and finds:
 
 A ring's kind is the tie kind of the larger part of its Activ. Its sides are
 the bottom and top across the whole width and the left and right between them.
+The ring of the common-centroid pair has two holes, and the side that it shares
+between them is not judged on its own, only the four outer sides are.
 A ring passes when:
 
 - its Activ is closed, so no stretch of its inside reaches its outline,
@@ -398,6 +400,37 @@ ring around one device pass. The mutations of built cells delete a whole ring
 side, cut a gap across a side on Activ alone, delete the inner dummy of two or
 move it 25.7 µm out of the row, and each must fail with a line that names the
 side or the finger. Deleting the outer dummy of two must pass.
+
+### The centroid check
+
+`make centroid` runs scripts/centroid.py on every matched group that
+data/centroid.toml lists. A group names its cell, the labels of its gate nets
+and a bound in nm. The check flattens the cell and traces the nets through
+GatPoly, Cont, Metal1 to Metal4 and their vias, with the labels of the Metal1 to
+Metal4 text layers. A device is every channel (GatPoly over Activ) whose gate
+poly lies on the net of its label. For each device the area-weighted centroid of
+its channels is computed exactly from integer moments and printed in nm. The
+offset in x and in y is the largest centroid less the least one over the group,
+and the group fails when either exceeds its bound. A drawn common-centroid group
+has a bound of 0 nm, and any other bound must be on the 5 nm grid and carry a
+reason. A label on no metal, a label on two nets, two labels on one net, a net
+that reaches no channel and a malformed groups file all fail, and the last line
+is `centroid: PASS` or `centroid: FAIL`.
+
+The groups are GA against GB of the four ABBA interdigitated pairs and of the
+five common-centroid pairs. The AB interdigitated pairs have no common centroid
+(their offset is one unit, 1.66 µm and 1.56 µm), so they hold no group. In the
+`make centroid` of 2026-12-25 every group had an offset of 0 nm in both axes.
+The check judges positions only. A device that loses channels evenly about the
+centroid, or whose area differs from the other's, passes it, and LVS is what
+catches a changed finger count.
+
+The tests (tests/test_centroid.py) draw their layouts from tests/cases/centroid/,
+which make_cases.py there writes. Offsets of one grid step past a bound of 0 nm
+and of 10 nm fail in x and in y, offsets at the bound pass, two groups fail in
+both orders, and a centroid is compared with a hand calculation. Gates joined
+only through Via2 and Metal3 are one device. A single-device group, an empty
+cell, a missing or garbled GDS, a missing cell and a bad groups file fail.
 
 ## LEF
 
@@ -478,8 +511,9 @@ Eight planted faults under tests/faults/ are applied to a copy by their
 | plain_mos_models.patch | the hv MOS pair decks load mos_tt, so every pair is equal | `make fit`, on a spread of zero |
 | per_device_sigma.patch | the fit takes the pair difference over √2, a per-device spread | `make constants-check`, on the comparison of AVT with the kit |
 | ring_deleted.patch | the 40/1 µm NMOS pair is drawn without its substrate ring | `make rings`, on its channels outside a closed substrate ring |
-| dummy_deleted.patch | every pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
+| dummy_deleted.patch | every interdigitated pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
 | ring_side_deleted.patch | the smallest n-well ring cell is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
+| finger_moved.patch | the first device finger of the bottom row of every common-centroid pair is drawn 10 nm to the right | `make centroid`, on the 16/2 µm pair's offset of 1.25 nm in x (10 nm over 8 fingers) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
 ## Tools
