@@ -18,7 +18,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read rings centroid compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings centroid latchup compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -43,6 +43,9 @@ rings: views
 
 centroid: views
 	$(PYTHON) scripts/centroid.py --config signoff/primitives.toml --groups data/centroid.toml
+
+latchup: views
+	$(PYTHON) scripts/latchup_reach.py --config signoff/primitives.toml
 
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
@@ -112,7 +115,7 @@ signoff: views fit
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust doc example compare lef-read rings centroid test-python constants-check pending signoff
+check: test-rust doc example compare lef-read rings centroid latchup test-python constants-check pending signoff
 
 clean:
 	rm -rf build

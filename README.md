@@ -432,6 +432,42 @@ both orders, and a centroid is compared with a hand calculation. Gates joined
 only through Via2 and Metal3 are one device. A single-device group, an empty
 cell, a missing or garbled GDS, a missing cell and a bad groups file fail.
 
+### The LU.b measurement
+
+`make latchup` runs scripts/latchup_reach.py on every cell of the sign-off list.
+It flattens each cell and takes as N+ area the Activ outside pSD and NWell,
+gates included, and as substrate ties the Activ pieces without GatPoly that lie
+in pSD outside an NWell. The figure of a cell is the largest Euclidean distance
+from any point of its N+ area to the nearest tie, and the cell passes when it is
+at most the 20 µm of LU.b. The kit's DRC runs LU.b through `signoff` as well,
+but it only flags N+ Activ that touches no 20 µm growth of the ties and prints no
+figure, so we print the figure and the place of the worst point.
+
+The worst point often lies inside the N+ area, for example along the centre line
+of a long row in a ring, so vertices alone would miss it. The N+ area is cut
+into boxes, which are halved by branch and bound. The distance to each tie edge
+is convex, so over a box it is largest at a corner, and the least of those
+corner maxima bounds the box from above. The search stops when the upper and
+lower bounds lie within 0.5 nm. A cell whose bounds straddle 20 µm, or whose
+search reaches 200000 boxes, fails as undecided, so a cell drawn at exactly
+20 µm can fail. A cell without N+ outside an NWell passes with a line that says
+so, and one with N+ but no tie fails. Only NWell is read as a well, and a tie
+needs no contact to count.
+
+| Cell | Worst distance | Run |
+|---|---|---|
+| hvn_w1000u_l10u_ng100 (tie strip beside the device) | 11.000 µm | `make latchup`, 2026-12-25 |
+| ipair_hvn_w1000u_l10u_ng100_abba_d2_r1p655u | 6.330 µm | the same |
+| ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u | 2.330 µm | the same |
+
+The tests (tests/test_latchup_reach.py) draw their layouts from
+tests/cases/latchup/, which make_cases.py there writes. A worst point 19.995 µm
+from its tie passes and one at 20.005 µm fails, a worst point inside the N+ area
+is found, two cells and two ties at unequal distances are taken in both orders,
+and a distance of 15 µm (9 µm across and 12 µm up from a tie corner) is compared
+with the hand figure. A cell with no N+ area passes, and N+ without a tie, a
+missing or garbled GDS, a missing cell and a missing configuration fail.
+
 ## LEF
 
 Each top cell has a LEF macro of CLASS BLOCK whose pins list all metal of their
