@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
-    from gds_file import GdsError, named_cell, read_gds
+    from layout_check import CheckError, counted, flat_region, inner_point, read_cell, say
     from signoff_cells import ConfigError, read_cells
 except ImportError as error:
     print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, scripts/gds_file.py and scripts/signoff_cells.py")
@@ -34,19 +34,6 @@ GROUP_KEYS = {"cell", "devices", "bound_nm", "reason"}
 REQUIRED_KEYS = ("cell", "devices", "bound_nm")
 
 
-class CheckError(Exception):
-    pass
-
-
-def say(text):
-    print(text)
-    sys.stdout.flush()
-
-
-def counted(count, noun):
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
-
-
 def square_microns(area):
     value = (Decimal(area.numerator) / Decimal(area.denominator) * Decimal(str(DBU)) ** 2)
     text = format(value.quantize(Decimal("0.001"), rounding=ROUND_HALF_UP), "f")
@@ -62,16 +49,6 @@ def nm_text(value):
 
 def place(point):
     return f"({point.x}, {point.y}) nm"
-
-
-def inner_point(polygon):
-    # We probe at the vertex mean of the largest trapezoid, which is strictly inside the polygon
-    # even for a ring or a comb, and give it in microns so that it is not rounded to the grid.
-    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
-    points = list(piece.each_point())
-    x = sum(point.x for point in points) / len(points)
-    y = sum(point.y for point in points) / len(points)
-    return db.DPoint(x * DBU, y * DBU)
 
 
 # Groups file
@@ -159,19 +136,6 @@ def read_groups(path, cells=None, config=None):
     return groups, refusals
 
 
-# Layout reading
-
-def read_cell(path_text, name):
-    try:
-        layout = read_gds(path_text, DBU)
-        cell = named_cell(layout, name, path_text)
-    except GdsError as error:
-        raise CheckError(str(error))
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path_text} draws nothing")
-    return layout, cell
-
-
 class Nets:
     """The flattened conductors of one cell from GatPoly to Metal4, their nets, channels and labels."""
 
@@ -181,10 +145,7 @@ class Nets:
         # The netlist's own layers are cut into pieces of limited area, so the geometry is read
         # into plain flat regions and registered, as the ring check does.
         def polygons(key):
-            index = layout.find_layer(*key)
-            if index is None:
-                return db.Region()
-            return db.Region(cell.begin_shapes_rec(index)).merged()
+            return flat_region(layout, cell, key)
 
         self.layers = {name: polygons(key) for name, key in CONDUCTORS}
         for name, region in self.layers.items():

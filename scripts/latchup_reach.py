@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # Measures how far the N+ Activ outside an NWell reaches from the nearest substrate tie (LU.b).
 
-import argparse
 import os
 import sys
-import traceback
 from decimal import ROUND_HALF_DOWN, Decimal
 from pathlib import Path
 
@@ -16,11 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
     import numpy as np
-    from gds_file import GdsError, named_cell, read_gds
-    from signoff_cells import ConfigError, read_cells
+    from layout_check import CheckError, flat_region, read_cell, run_cells, say
 except ImportError as error:
-    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, numpy, "
-          "scripts/gds_file.py and scripts/signoff_cells.py")
+    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, numpy and "
+          "scripts/layout_check.py")
     print("latchup_reach: FAIL")
     sys.exit(1)
 
@@ -55,15 +52,6 @@ TOP_HALF = [MIDDLE_LEFT, MIDDLE_RIGHT, TOP_LEFT, TOP_RIGHT]
 # A halving counts as better than the other only by more than this, in nm, so that ever
 # smaller gains across a thin box cannot keep it from being cut along its length.
 SPLIT_MARGIN = 1e-3
-
-
-class CheckError(Exception):
-    pass
-
-
-def say(text):
-    print(text)
-    sys.stdout.flush()
 
 
 def microns(value):
@@ -208,24 +196,6 @@ def settle(reach, boxes, bounds, tolerance):
 
 # Layout
 
-def read_cell(path_text, name):
-    try:
-        layout = read_gds(path_text, DBU)
-        cell = named_cell(layout, name, path_text)
-    except GdsError as error:
-        raise CheckError(str(error))
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path_text} draws nothing")
-    return layout, cell
-
-
-def flat_layer(layout, cell, key):
-    index = layout.find_layer(*key)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def n_plus_boxes(n_plus):
     """Cuts the N+ area into rectangles, refusing any slanted edge."""
     boxes = []
@@ -252,10 +222,10 @@ def place_text(point):
 def check_cell(name, path_text):
     """Prints the line of one cell and tells whether it passed."""
     layout, cell = read_cell(path_text, name)
-    activ = flat_layer(layout, cell, ACTIV)
-    gatpoly = flat_layer(layout, cell, GATPOLY)
-    psd = flat_layer(layout, cell, PSD)
-    nwell = flat_layer(layout, cell, NWELL)
+    activ = flat_region(layout, cell, ACTIV)
+    gatpoly = flat_region(layout, cell, GATPOLY)
+    psd = flat_region(layout, cell, PSD)
+    nwell = flat_region(layout, cell, NWELL)
 
     n_plus = (activ - psd - nwell).merged()
     if n_plus.is_empty():
@@ -286,47 +256,8 @@ def check_cell(name, path_text):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Measures the reach of N+ Activ from substrate ties (LU.b) in GDS cells.")
-    parser.add_argument("--layout", help="GDS path of each cell, with {cell} standing for its name")
-    parser.add_argument("--config", type=Path, help="sign-off TOML whose [library] gives cells and layout")
-    parser.add_argument("cells", nargs="*", metavar="CELL")
-    options = parser.parse_args(arguments)
-    if (options.layout is None) == (options.config is None):
-        parser.error("give either --layout with cells or --config")
-    if options.config is not None and options.cells:
-        parser.error("with --config the cells come from the config")
-    if options.layout is not None and not options.cells:
-        parser.error("--layout needs at least one cell")
-
-    if options.config is not None:
-        try:
-            template, cells = read_cells(options.config)
-        except ConfigError as error:
-            say(f"FAIL {error}")
-            say("latchup_reach: FAIL")
-            return 1
-    else:
-        template, cells = options.layout, options.cells
-
-    failed = 0
-    for name in cells:
-        try:
-            passed = check_cell(name, template.replace("{cell}", name))
-        except CheckError as error:
-            say(f"FAIL {name}: {error}")
-            passed = False
-        except Exception as error:
-            traceback.print_exc(file=sys.stdout)
-            say(f"FAIL {name}: exception {type(error).__name__}: {error}")
-            passed = False
-        if not passed:
-            failed += 1
-
-    if failed:
-        say("latchup_reach: FAIL")
-        return 1
-    say("latchup_reach: PASS")
-    return 0
+    return run_cells("latchup_reach", "Measures the reach of N+ Activ from substrate ties (LU.b) in GDS cells.",
+                     check_cell, arguments)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
 # Checks the guard rings and end dummies of matched transistor rows in flattened GDS cells.
 
-import argparse
 import sys
-import traceback
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
-    from gds_file import GdsError, named_cell, read_gds
-    from signoff_cells import ConfigError, read_cells
+    from layout_check import CheckError, counted, flat_region, inner_point, read_cell, run_cells, say
 except ImportError as error:
-    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, scripts/gds_file.py and scripts/signoff_cells.py")
+    print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db and scripts/layout_check.py")
     print("rings_dummies: FAIL")
     sys.exit(1)
 
@@ -40,19 +37,6 @@ BODY_NET = "SUB"
 RING_DEVICE = {SUBSTRATE: NMOS, NWELL_TIE: PMOS}
 
 
-class CheckError(Exception):
-    pass
-
-
-def say(text):
-    print(text)
-    sys.stdout.flush()
-
-
-def counted(count, noun):
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
-
-
 def square_microns(area):
     value = (Decimal(area) * Decimal(str(DBU)) ** 2).quantize(Decimal("0.001"), rounding=ROUND_HALF_UP)
     text = format(value, "f")
@@ -64,30 +48,8 @@ def microns(box):
     return f"({centre.x * DBU:g}, {centre.y * DBU:g}) um"
 
 
-def inner_point(polygon):
-    # The vertex mean of a convex piece lies strictly inside it, and in microns it is not rounded.
-    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
-    points = list(piece.each_point())
-    x = sum(point.x for point in points) / len(points)
-    y = sum(point.y for point in points) / len(points)
-    return db.DPoint(x * DBU, y * DBU)
-
-
 def hull(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
-
-
-# Layout reading
-
-def read_cell(path_text, name):
-    try:
-        layout = read_gds(path_text, DBU)
-        cell = named_cell(layout, name, path_text)
-    except GdsError as error:
-        raise CheckError(str(error))
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path_text} draws nothing")
-    return layout, cell
 
 
 class Extraction:
@@ -100,10 +62,7 @@ class Extraction:
         # The netlist's own layers are cut into pieces of limited area, which would split
         # every ring, so the geometry is read into plain flat regions and registered.
         def polygons(key):
-            index = layout.find_layer(*key)
-            if index is None:
-                return db.Region()
-            return db.Region(cell.begin_shapes_rec(index)).merged()
+            return flat_region(layout, cell, key)
 
         self.activ = polygons(ACTIV)
         self.gatpoly = polygons(GATPOLY)
@@ -544,47 +503,8 @@ def check_cell(name, path_text):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Checks guard rings and end dummies of matched rows in GDS cells.")
-    parser.add_argument("--layout", help="GDS path of each cell, with {cell} standing for its name")
-    parser.add_argument("--config", type=Path, help="sign-off TOML whose [library] gives cells and layout")
-    parser.add_argument("cells", nargs="*", metavar="CELL")
-    options = parser.parse_args(arguments)
-    if (options.layout is None) == (options.config is None):
-        parser.error("give either --layout with cells or --config")
-    if options.config is not None and options.cells:
-        parser.error("with --config the cells come from the config")
-    if options.layout is not None and not options.cells:
-        parser.error("--layout needs at least one cell")
-
-    if options.config is not None:
-        try:
-            template, cells = read_cells(options.config)
-        except ConfigError as error:
-            say(f"FAIL {error}")
-            say("rings_dummies: FAIL")
-            return 1
-    else:
-        template, cells = options.layout, options.cells
-
-    failed = 0
-    for name in cells:
-        try:
-            failures = check_cell(name, template.replace("{cell}", name))
-        except CheckError as error:
-            say(f"FAIL {name}: {error}")
-            failures = 1
-        except Exception as error:
-            traceback.print_exc(file=sys.stdout)
-            say(f"FAIL {name}: exception {type(error).__name__}: {error}")
-            failures = 1
-        if failures:
-            failed += 1
-
-    if failed:
-        say("rings_dummies: FAIL")
-        return 1
-    say("rings_dummies: PASS")
-    return 0
+    return run_cells("rings_dummies", "Checks guard rings and end dummies of matched rows in GDS cells.",
+                     lambda name, path: check_cell(name, path) == 0, arguments)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from layout_case import write_case
-from script_module import load_script
+from script_module import last_line, load_script, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "centroid.py"
@@ -58,20 +58,7 @@ def run_groups(run, gds, folder, *groups):
     return run("--layout", f"{gds}/{{cell}}.gds", "--groups", groups_file(folder, *groups))
 
 
-def last_line(output):
-    lines = output.strip().splitlines()
-    return lines[-1] if lines else ""
-
-
-def assert_pass(code, output):
-    assert code == 0, output
-    assert last_line(output) == "centroid: PASS", output
-    assert "FAIL" not in output, output
-
-
-def assert_fail(code, output):
-    assert code == 1, output
-    assert last_line(output) == "centroid: FAIL", output
+assert_pass, assert_fail = verdicts("centroid")
 
 
 REASON = "the rows are drawn 10 nm apart on purpose"

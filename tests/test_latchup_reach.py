@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from layout_case import write_case
-from script_module import load_script
+from script_module import load_script, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "latchup_reach.py"
@@ -43,20 +43,7 @@ def run_cells(folder, *cells):
     return run("--layout", f"{folder}/{{cell}}.gds", *cells)
 
 
-def last_line(output):
-    lines = output.strip().splitlines()
-    return lines[-1] if lines else ""
-
-
-def assert_pass(code, output):
-    assert code == 0, output
-    assert last_line(output) == "latchup_reach: PASS", output
-    assert "FAIL" not in output, output
-
-
-def assert_fail(code, output):
-    assert code == 1, output
-    assert last_line(output) == "latchup_reach: FAIL", output
+assert_pass, assert_fail = verdicts("latchup_reach")
 
 
 # Limit

@@ -9,7 +9,7 @@ import pytest
 
 from layout_case import CaseError, read_case, write_case
 from ring_mutations import MutationError, mutate, read_cases
-from script_module import load_script
+from script_module import load_script, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rings_dummies.py"
@@ -36,20 +36,7 @@ def run_cells(folder, *cells):
     return run("--layout", f"{folder}/{{cell}}.gds", *cells)
 
 
-def last_line(output):
-    lines = output.strip().splitlines()
-    return lines[-1] if lines else ""
-
-
-def assert_pass(code, output):
-    assert code == 0, output
-    assert last_line(output) == "rings_dummies: PASS", output
-    assert "FAIL" not in output, output
-
-
-def assert_fail(code, output):
-    assert code == 1, output
-    assert last_line(output) == "rings_dummies: FAIL", output
+assert_pass, assert_fail = verdicts("rings_dummies")
 
 
 # Closed and open rings

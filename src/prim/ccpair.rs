@@ -5,7 +5,7 @@ use crate::device::{size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
 use crate::layout::Port;
 use crate::netlist::Subckt;
-use crate::prim::pair::{add_dummies, draw_row, Finger, RowPlan, Side, MAX_DUMMIES};
+use crate::prim::pair::{add_dummies, check_dummies, draw_row, letters, pattern_sides, Finger, RowPlan, Side, MAX_DUMMIES};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{Drawing, PrimError};
 use crate::tech::*;
@@ -56,34 +56,12 @@ impl CcPairParams {
     /// of the pattern, fewer than 1 or more than 2 dummies, and every ring width that the ring
     /// refuses.
     pub fn new(a: MosParams, b: MosParams, pattern: &str, dummies: i64, ring_width: i64) -> Result<Self, PrimError> {
-        if a != b {
-            return Err(PrimError::UnequalDevices { a: a.name(), b: b.name() });
-        }
-        if pattern.is_empty() {
-            return Err(PrimError::PatternEmpty);
-        }
-        let mut sides = Vec::new();
-        for letter in pattern.chars() {
-            match letter {
-                'A' => sides.push(Side::A),
-                'B' => sides.push(Side::B),
-                _ => return Err(PrimError::PatternLetter { pattern: pattern.to_string(), letter }),
-            }
-        }
+        let sides = pattern_sides(&a, &b, pattern)?;
         let units_a = sides.iter().filter(|&&side| side == Side::A).count();
-        let units_b = sides.len() - units_a;
-        if units_a != units_b {
-            return Err(PrimError::PatternUnbalanced { pattern: pattern.to_string(), a: units_a, b: units_b });
-        }
         if a.fingers() % 4 != 0 || (a.fingers() / 4) % units_a as i64 != 0 {
             return Err(PrimError::CentroidSplit { pattern: pattern.to_string(), fingers: a.fingers() });
         }
-        if dummies < 1 {
-            return Err(PrimError::NoDummies);
-        }
-        if dummies > MAX_DUMMIES {
-            return Err(PrimError::DummiesAboveMax { dummies });
-        }
+        check_dummies(dummies)?;
         check_width(ring_width)?;
         Ok(CcPairParams { device: a, pattern: sides, dummies, ring_width })
     }
@@ -124,7 +102,7 @@ impl CcPairParams {
 
     /// The bottom row's pattern as letters, such as ABBA.
     pub fn pattern_text(&self) -> String {
-        self.pattern.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
+        letters(&self.pattern)
     }
 
     /// Cell name such as ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u, with the size of one device.

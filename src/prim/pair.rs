@@ -76,37 +76,15 @@ impl PairParams {
     /// counts of A and B, an odd finger count or one that fills no whole number of repeats,
     /// fewer than 1 or more than 2 dummies, and every ring width that the ring refuses.
     pub fn new(a: MosParams, b: MosParams, pattern: &str, dummies: i64, ring_width: i64) -> Result<Self, PrimError> {
-        if a != b {
-            return Err(PrimError::UnequalDevices { a: a.name(), b: b.name() });
-        }
-        if pattern.is_empty() {
-            return Err(PrimError::PatternEmpty);
-        }
-        let mut sides = Vec::new();
-        for letter in pattern.chars() {
-            match letter {
-                'A' => sides.push(Side::A),
-                'B' => sides.push(Side::B),
-                _ => return Err(PrimError::PatternLetter { pattern: pattern.to_string(), letter }),
-            }
-        }
+        let sides = pattern_sides(&a, &b, pattern)?;
         let units_a = sides.iter().filter(|&&side| side == Side::A).count();
-        let units_b = sides.len() - units_a;
-        if units_a != units_b {
-            return Err(PrimError::PatternUnbalanced { pattern: pattern.to_string(), a: units_a, b: units_b });
-        }
         if a.fingers() % 2 != 0 {
             return Err(PrimError::OddFingers { fingers: a.fingers() });
         }
         if (a.fingers() / 2) % units_a as i64 != 0 {
             return Err(PrimError::PatternRepeat { pattern: pattern.to_string(), fingers: a.fingers() });
         }
-        if dummies < 1 {
-            return Err(PrimError::NoDummies);
-        }
-        if dummies > MAX_DUMMIES {
-            return Err(PrimError::DummiesAboveMax { dummies });
-        }
+        check_dummies(dummies)?;
         check_width(ring_width)?;
         Ok(PairParams { device: a, pattern: sides, dummies, ring_width })
     }
@@ -147,7 +125,7 @@ impl PairParams {
 
     /// The pattern as letters, such as ABBA.
     pub fn pattern_text(&self) -> String {
-        self.pattern.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
+        letters(&self.pattern)
     }
 
     /// Cell name such as ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u, with the size of one device.
@@ -174,6 +152,47 @@ impl PairParams {
         row.extend(vec![Finger::RightDummy; self.dummies as usize]);
         row
     }
+}
+
+/// The units of a pattern of two equal devices, refused when the devices differ or the
+/// pattern is empty, holds a letter other than A or B, or is unbalanced.
+pub(crate) fn pattern_sides(a: &MosParams, b: &MosParams, pattern: &str) -> Result<Vec<Side>, PrimError> {
+    if a != b {
+        return Err(PrimError::UnequalDevices { a: a.name(), b: b.name() });
+    }
+    if pattern.is_empty() {
+        return Err(PrimError::PatternEmpty);
+    }
+    let mut sides = Vec::new();
+    for letter in pattern.chars() {
+        match letter {
+            'A' => sides.push(Side::A),
+            'B' => sides.push(Side::B),
+            _ => return Err(PrimError::PatternLetter { pattern: pattern.to_string(), letter }),
+        }
+    }
+    let units_a = sides.iter().filter(|&&side| side == Side::A).count();
+    let units_b = sides.len() - units_a;
+    if units_a != units_b {
+        return Err(PrimError::PatternUnbalanced { pattern: pattern.to_string(), a: units_a, b: units_b });
+    }
+    Ok(sides)
+}
+
+/// Refuses fewer than one or more than [`MAX_DUMMIES`] dummies at each end of a row.
+pub(crate) fn check_dummies(dummies: i64) -> Result<(), PrimError> {
+    if dummies < 1 {
+        return Err(PrimError::NoDummies);
+    }
+    if dummies > MAX_DUMMIES {
+        return Err(PrimError::DummiesAboveMax { dummies });
+    }
+    Ok(())
+}
+
+/// A pattern as letters, such as ABBA.
+pub(crate) fn letters(sides: &[Side]) -> String {
+    sides.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
 }
 
 // Distances from the Activ row, in nm
