@@ -492,14 +492,16 @@ Nothing under build/ is committed.
 `make check` is the test command. It runs `cargo test` with the doc tests,
 `cargo doc` with warnings as errors, the example and its deck, the comparison of
 every core cell with its PCell, the OpenROAD reading of every LEF, the ring and
-dummy check, the Python tests of the own checks, the characterisation decks with
-the fit and its checks, prints the open items of signoff/pending, and runs
-`signoff run signoff/primitives.toml` whole. It fails when any of these fails. CI
-runs it through `.ci/run`, which installs what it uses. A whole `make check` took
-5 min 49 s on 8 cores (run of 2026-12-25).
+dummy check, the centroid check, the LU.b measurement, the Python tests of the
+own checks, the characterisation decks with the fit and its checks, prints the
+open items of signoff/pending, and runs `signoff run signoff/primitives.toml`
+whole. It fails when any of these fails. CI runs it through `.ci/run`, which
+installs what it uses. A whole `make check` took 5 min 49 s on 8 cores (run of
+2026-12-25).
 
-Parts of it run alone, each after `make` has built the views. The times are from
-runs of 2026-12-25 on 8 cores with the crate already built:
+Parts of it run alone, each after `make` has built the views (12 s). The times
+are from runs of 2026-12-25 on 8 cores with the crate already built, and those
+of the three layout checks are of the script alone:
 
 | Target | Runs | Time |
 |---|---|---|
@@ -508,8 +510,10 @@ runs of 2026-12-25 on 8 cores with the crate already built:
 | `make example` | the example program and its deck in ngspice | 3.4 s |
 | `make compare` | the comparison of every core cell with its PCell | 4.1 s |
 | `make lef-read` | the OpenROAD reading of every built and committed LEF | 1.5 s |
-| `make rings` | the ring and dummy check on every cell of the sign-off list | 5.1 s |
-| `make test-python` | the pytest cases of the own checks | 2 min 54 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 8.2 s |
+| `make centroid` | the centroid check on every group of data/centroid.toml | 2.7 s |
+| `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.6 s |
+| `make test-python` | the pytest cases of the own checks | 3 min 9 s |
 | `make fit` | every characterisation deck and the fit | 7.6 s |
 
 `JOBS` sets how many characterisation decks run at once, and it defaults to the
@@ -532,12 +536,12 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-In the `signoff run signoff/primitives.toml` of the `make check` above (26 cells,
-8 cores, run of 2026-12-25) DRC took 38 s, LVS 32 s and extraction 32 s, and the
-LEF checks and the comparison of the rebuilt files 3 s or less each. The eight
-planted faults took 111 s, most of it the cargo build in each copy.
+In the `signoff run signoff/primitives.toml` of a `make check` (31 cells, 8
+cores, run of 2026-12-25) DRC took 56 s, LVS 36 s and extraction 36 s, and the
+LEF checks and the comparison of the rebuilt files 4 s each. The nine planted
+faults took 125 s, most of it the cargo build in each copy.
 
-Eight planted faults under tests/faults/ are applied to a copy by their
+Nine planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -559,11 +563,11 @@ The machine must provide these, on PATH or at the paths given:
 | Tool | Used for |
 |---|---|
 | Rust and cargo | the library, its tests, its documentation, the example and the view writer |
-| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading and the ring and dummy check |
+| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading, the ring and dummy check, the centroid check and the LU.b measurement |
 | OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
 | signoff | DRC, LVS, extraction, LEF and lock checks |
 | Magic and Netgen | called by signoff for LVS and extraction |
 | ngspice 45 | the characterisation decks and the example deck (run with PDK=ihp-sg13g2) |
-| Python 3 with pytest, NumPy and scipy | the tests of both own checks and the scipy fit (`python3 -m pip install pytest scipy`) |
+| Python 3 with pytest, NumPy and scipy | the tests of the own checks, the LU.b search and the scipy fit (`python3 -m pip install pytest scipy`) |
 | GNU make and patch | the commands above and the planted faults |
