@@ -569,5 +569,5 @@ The machine must provide these, on PATH or at the paths given:
 | signoff | DRC, LVS, extraction, LEF and lock checks |
 | Magic and Netgen | called by signoff for LVS and extraction |
 | ngspice 45 | the characterisation decks and the example deck (run with PDK=ihp-sg13g2) |
-| Python 3 with pytest, NumPy and scipy | the tests of the own checks, the LU.b search and the scipy fit (`python3 -m pip install pytest scipy`) |
+| Python 3 with pytest, NumPy and scipy | the tests of the own checks, the LU.b search and the scipy fit (`python3 -m pip install pytest numpy scipy`) |
 | GNU make and patch | the commands above and the planted faults |
