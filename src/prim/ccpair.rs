@@ -1,7 +1,7 @@
 //! The common-centroid pair: two equal hv MOS with a common source in two rows, the top row
 //! the bottom row with A and B swapped, each row inside its half of one guard ring.
 
-use crate::device::{size_token, MosKind, MosParams};
+use crate::device::{finger_positions, size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
 use crate::layout::Port;
 use crate::netlist::Subckt;
@@ -182,8 +182,8 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
     let units = rows[0].iter().filter(|finger| matches!(finger, Finger::Device(_))).count() / 2;
     let last = first + 2 * units;
     let middle = first + 2 * (units / 2);
-    let probe = draw_row(device, &rows[0], RowPlan::default());
-    let column_centre = |column: usize| probe.columns[column] + CONT_SIZE / 2;
+    let (columns, _, _) = finger_positions(device.length(), rows[0].len());
+    let column_centre = |column: usize| columns[column] + CONT_SIZE / 2;
     let reach = (
         column_centre(first + 1) - VIA1_SIZE / 2 - METAL1_ENDCAP_VIA1,
         column_centre(last - 1) + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1,
