@@ -1,6 +1,8 @@
 //! The common-centroid pair: two equal hv MOS with a common source in two rows, the top row
 //! the bottom row with A and B swapped, each row inside its half of one guard ring.
 
+use std::collections::HashSet;
+
 use crate::device::{finger_positions, size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
 use crate::layout::Port;
@@ -210,18 +212,14 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
         }
         body.extend(row.ties(bottom.outer()).iter().map(shift));
     }
-    for ring in [&bottom, &top] {
-        for shape in ring.shapes() {
-            if !drawing.shapes.contains(&shape) {
-                drawing.shapes.push(shape);
-            }
-        }
-        for side in ring.metal() {
-            if !body.contains(&side) {
-                body.push(side);
-            }
-        }
-    }
+
+    // The top half repeats the shared side, which is drawn once
+    let shared: HashSet<(Layer, Rect)> = bottom.shapes().into_iter().collect();
+    drawing.shapes.extend(bottom.shapes());
+    drawing.shapes.extend(top.shapes().into_iter().filter(|shape| !shared.contains(shape)));
+    let shared: HashSet<Rect> = bottom.metal().into_iter().collect();
+    body.extend(bottom.metal());
+    body.extend(top.metal().into_iter().filter(|side| !shared.contains(side)));
 
     // Joins between the rows
     let up = |rect: Rect| rect.translate(lift);
