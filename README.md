@@ -496,16 +496,16 @@ dummy check, the centroid check, the LU.b measurement, the Python tests of the
 own checks, the characterisation decks with the fit and its checks, prints the
 open items of signoff/pending, and runs `signoff run signoff/primitives.toml`
 whole. It fails when any of these fails. CI runs it through `.ci/run`, which
-installs what it uses. A whole `make check` took 5 min 49 s on 8 cores (run of
+installs what it uses. A whole `make check` took 6 min 59 s on 8 cores (run of
 2026-12-25).
 
-Parts of it run alone, each after `make` has built the views (12 s). The times
+Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
 of the three layout checks are of the script alone:
 
 | Target | Runs | Time |
 |---|---|---|
-| `make test-rust` | `cargo test`, unit and doc tests | 2 s (15 s with a cold build) |
+| `make test-rust` | `cargo test`, unit and doc tests | 3.1 s (15 s with a cold build) |
 | `make doc` | `cargo doc --no-deps` with warnings as errors | 1.4 s |
 | `make example` | the example program and its deck in ngspice | 3.4 s |
 | `make compare` | the comparison of every core cell with its PCell | 4.1 s |
