@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 try:
     import klayout.db as db
-    from layout_check import CheckError, counted, flat_region, inner_point, read_cell, say
+    from layout_check import CheckError, counted, flat_region, guarded, inner_point, read_cell, say
     from signoff_cells import ConfigError, read_cells
 except ImportError as error:
     print(f"FAIL the check cannot import its modules ({error}); it needs klayout.db, scripts/gds_file.py and scripts/signoff_cells.py")
@@ -330,16 +330,7 @@ def check_groups(groups, template):
             say(f"FAIL {group.title()}: {nets}")
             failed += 1
             continue
-        try:
-            passed = check_group(group, nets)
-        except CheckError as error:
-            say(f"FAIL {group.title()}: {error}")
-            passed = False
-        except Exception as error:
-            traceback.print_exc(file=sys.stdout)
-            say(f"FAIL {group.title()}: exception {type(error).__name__}: {error}")
-            passed = False
-        if not passed:
+        if not guarded(group.title(), lambda: check_group(group, nets)):
             failed += 1
     return failed
 

@@ -56,6 +56,18 @@ def inner_point(polygon):
     return db.DPoint(x * DBU, y * DBU)
 
 
+def guarded(title, action):
+    """Gives the verdict of action(), or fails the title on a check error or a crash."""
+    try:
+        return action()
+    except CheckError as error:
+        say(f"FAIL {title}: {error}")
+    except Exception as error:
+        traceback.print_exc(file=sys.stdout)
+        say(f"FAIL {title}: exception {type(error).__name__}: {error}")
+    return False
+
+
 def run_cells(title, description, check_cell, arguments=None):
     """Runs check_cell(name, path) over the cells of --config or of --layout, and gives the exit code.
 
@@ -85,16 +97,7 @@ def run_cells(title, description, check_cell, arguments=None):
 
     failed = 0
     for name in cells:
-        try:
-            passed = check_cell(name, template.replace("{cell}", name))
-        except CheckError as error:
-            say(f"FAIL {name}: {error}")
-            passed = False
-        except Exception as error:
-            traceback.print_exc(file=sys.stdout)
-            say(f"FAIL {name}: exception {type(error).__name__}: {error}")
-            passed = False
-        if not passed:
+        if not guarded(name, lambda: check_cell(name, template.replace("{cell}", name))):
             failed += 1
 
     if failed:

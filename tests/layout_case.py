@@ -100,3 +100,19 @@ def write_case(path, folder):
         options.select_cell(made[name].cell_index())
         layout.write(str(folder / f"{name}.gds"), options)
     return tops
+
+
+class CaseDrawing:
+    """Collects the lines of a text layout, for the generators of tests/cases."""
+
+    def __init__(self):
+        self.lines = []
+
+    def comment(self, text):
+        self.lines.append(f"# {text}")
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.lines.append(f"box {layer} {x0} {y0} {x1} {y1}")
+
+    def text(self, layer, x, y, string):
+        self.lines.append(f"text {layer} {x} {y} {string}")
