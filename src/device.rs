@@ -388,10 +388,7 @@ pub(crate) fn contact_column(x: i64, height: i64) -> Vec<Rect> {
         1 => vec![grid_floor(height - CONT_SIZE, 2)],
         rows => (0..rows)
             .map(|j| {
-                grid_floor(
-                    ACTIV_OVER_CONT * (rows - 1) + j * (height - 2 * ACTIV_OVER_CONT - CONT_SIZE),
-                    rows - 1,
-                )
+                grid_floor(ACTIV_OVER_CONT * (rows - 1) + j * (height - 2 * ACTIV_OVER_CONT - CONT_SIZE), rows - 1)
             })
             .collect(),
     };
@@ -443,7 +440,10 @@ fn mos_core(params: &MosParams, name: &str) -> MosCore {
         for contact in contact_column(x, width) {
             cell.rect(CONT, contact);
         }
-        cell.rect(ACTIV, Rect::new(x - ACTIV_OVER_CONT, 0, x + CONT_SIZE + ACTIV_OVER_CONT, 2 * ACTIV_OVER_CONT + CONT_SIZE));
+        cell.rect(
+            ACTIV,
+            Rect::new(x - ACTIV_OVER_CONT, 0, x + CONT_SIZE + ACTIV_OVER_CONT, 2 * ACTIV_OVER_CONT + CONT_SIZE),
+        );
         if index < 2 {
             cell.rect(METAL1_PIN, metal);
         }
@@ -493,19 +493,19 @@ fn mos_core(params: &MosParams, name: &str) -> MosCore {
         MosKind::HvPmos => {
             cell.rect(
                 PSD,
-                Rect::new(
-                    -PSD_OVER_PACTIV,
-                    -PSD_OVER_HV_GATE,
-                    activ_end + PSD_OVER_PACTIV,
-                    width + PSD_OVER_HV_GATE,
-                ),
+                Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE),
             );
             let well = activ.grow(NWELL_OVER_HV_PACTIV);
             cell.rect(NWELL, well);
             let last = *columns.last().unwrap();
             cell.rect(
                 SUBSTRATE,
-                Rect::new(last - ACTIV_OVER_CONT, 0, last + CONT_SIZE + ACTIV_OVER_CONT, 2 * ACTIV_OVER_CONT + CONT_SIZE),
+                Rect::new(
+                    last - ACTIV_OVER_CONT,
+                    0,
+                    last + CONT_SIZE + ACTIV_OVER_CONT,
+                    2 * ACTIV_OVER_CONT + CONT_SIZE,
+                ),
             );
             cell.rect(THICK_GATE_OX, well);
         }
@@ -532,10 +532,7 @@ const LABEL_SIZE: i64 = 100;
 pub(crate) fn contact_row(activ: Rect) -> Vec<Rect> {
     let rotated = contact_column(0, activ.width());
     let y = activ.y0 + ACTIV_OVER_CONT;
-    rotated
-        .iter()
-        .map(|contact| Rect::new(activ.x0 + contact.y0, y, activ.x0 + contact.y1, y + CONT_SIZE))
-        .collect()
+    rotated.iter().map(|contact| Rect::new(activ.x0 + contact.y0, y, activ.x0 + contact.y1, y + CONT_SIZE)).collect()
 }
 
 pub(crate) fn label(cell: &mut Cell, port: &Port) {
@@ -596,13 +593,10 @@ pub(crate) fn mos_parts(params: &MosParams) -> MosParts {
     }
     let drains: Vec<i64> = core.columns.iter().skip(1).step_by(2).copied().collect();
     let sources: Vec<i64> = core.columns.iter().step_by(2).copied().collect();
-    let drain_strap = Rect::new(
-        drains[0],
-        width + DRAIN_STRAP_BOTTOM,
-        drains.last().unwrap() + CONT_SIZE,
-        width + DRAIN_STRAP_TOP,
-    );
-    let source_strap = Rect::new(sources[0], SOURCE_STRAP_BOTTOM, sources.last().unwrap() + CONT_SIZE, SOURCE_STRAP_TOP);
+    let drain_strap =
+        Rect::new(drains[0], width + DRAIN_STRAP_BOTTOM, drains.last().unwrap() + CONT_SIZE, width + DRAIN_STRAP_TOP);
+    let source_strap =
+        Rect::new(sources[0], SOURCE_STRAP_BOTTOM, sources.last().unwrap() + CONT_SIZE, SOURCE_STRAP_TOP);
     drain_shapes.push(drain_strap);
     source_shapes.push(source_strap);
     let drain = Port::on("D", M1, drain_shapes, drain_strap.centre());
@@ -636,7 +630,12 @@ pub fn mos(params: &MosParams) -> CellViews {
         MosKind::HvNmos => shapes.push((PSD, tie.grow(PSD_OVER_PACTIV_IN_PWELL))),
         MosKind::HvPmos => shapes.push((
             NWELL,
-            Rect::new(-NWELL_OVER_HV_PACTIV, NWELL_BOTTOM, activ_end + NWELL_OVER_HV_PACTIV, width + NWELL_OVER_HV_PACTIV),
+            Rect::new(
+                -NWELL_OVER_HV_PACTIV,
+                NWELL_BOTTOM,
+                activ_end + NWELL_OVER_HV_PACTIV,
+                width + NWELL_OVER_HV_PACTIV,
+            ),
         )),
     }
 
@@ -666,11 +665,7 @@ pub fn mos(params: &MosParams) -> CellViews {
     let mut subckt = Subckt::new(&name, &["D", "G", "S", "B"]);
     subckt.add("XM1", &["D", "G", "S", "B"], params.kind.model(), &params.instance_params());
 
-    let pcell = PcellReference::new(
-        &core.name,
-        params.kind.pcell(),
-        pcell_text(&params.instance_params()),
-    );
+    let pcell = PcellReference::new(&core.name, params.kind.pcell(), pcell_text(&params.instance_params()));
     CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 
@@ -737,7 +732,12 @@ pub fn cmim(params: &CmimParams) -> CellViews {
 
     // MINUS is labelled on the Metal5 margin, clear of the top plate.
     let plus = Port::on("PLUS", TM1, vec![top_plate], top_plate.centre());
-    let minus = Port::on("MINUS", M5, vec![bottom_plate], Point::new(half(bottom_plate.x0 + top_plate.x0), half(params.length)));
+    let minus = Port::on(
+        "MINUS",
+        M5,
+        vec![bottom_plate],
+        Point::new(half(bottom_plate.x0 + top_plate.x0), half(params.length)),
+    );
     let ports: Vec<Port> = [plus, minus].iter().map(|port| port.translated(shift)).collect();
     for port in &ports {
         label(&mut top, port);
@@ -927,7 +927,10 @@ mod tests {
     #[test]
     fn errors_name_the_pcell_limit() {
         let text = |result: Result<MosParams, ParamError>| result.unwrap_err().to_string();
-        assert_eq!(text(pmos(10_005, 1000, 1)), "finger width 10005 nm is above the PCell's maximum of 10000 nm (maxW)");
+        assert_eq!(
+            text(pmos(10_005, 1000, 1)),
+            "finger width 10005 nm is above the PCell's maximum of 10000 nm (maxW)"
+        );
         assert!(text(nmos(290, 1000, 1)).ends_with("(minW)"));
         assert!(text(nmos(1000, 445, 1)).ends_with("(minL)"));
         assert!(text(nmos(1000, 10_005, 1)).ends_with("(maxL)"));
@@ -969,7 +972,8 @@ mod tests {
     #[test]
     fn nmos_core_matches_pcell_reading() {
         let cell = mos(&nmos(1000, 1000, 2).unwrap());
-        let contacts: Vec<Rect> = cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == CONT).map(|(_, r)| *r).collect();
+        let contacts: Vec<Rect> =
+            cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == CONT).map(|(_, r)| *r).collect();
         assert_eq!(contacts.len(), 9);
         assert!(contacts.contains(&Rect::new(70, 420, 230, 580)));
         assert!(cell.cells()[0].rects.contains(&(ACTIV, Rect::new(0, 0, 3060, 1000))));
@@ -979,7 +983,8 @@ mod tests {
     #[test]
     fn cmim_core_matches_pcell_reading() {
         let cell = cmim(&CmimParams::new(5000, 5000).unwrap());
-        let vias: Vec<Rect> = cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == VMIM).map(|(_, r)| *r).collect();
+        let vias: Vec<Rect> =
+            cell.cells()[0].rects.iter().filter(|(layer, _)| *layer == VMIM).map(|(_, r)| *r).collect();
         assert_eq!(vias.len(), 16);
         assert!(vias.contains(&Rect::new(400, 400, 820, 820)));
         assert!(cell.cells()[0].rects.contains(&(TOP_METAL1, Rect::new(-20, -20, 5020, 5020))));
@@ -1001,7 +1006,11 @@ mod tests {
         for device in catalogue() {
             for port in device.ports() {
                 assert!(port.label_on_metal(), "{} port {} label off its metal", device.name(), port.name);
-                assert!(device.top().texts.iter().any(|text| text.string == port.name && text.layer == port.metal.text));
+                assert!(device
+                    .top()
+                    .texts
+                    .iter()
+                    .any(|text| text.string == port.name && text.layer == port.metal.text));
             }
         }
     }

@@ -185,11 +185,9 @@ impl fmt::Display for FitError {
             FitError::NonFinite { area_um2, index } => {
                 write!(f, "sample {} of area {} um2 is not a finite number", index + 1, area_um2)
             }
-            FitError::ZeroSpread { area_um2 } => write!(
-                f,
-                "the samples of area {} um2 have no spread, so the deck drew no mismatch",
-                area_um2
-            ),
+            FitError::ZeroSpread { area_um2 } => {
+                write!(f, "the samples of area {} um2 have no spread, so the deck drew no mismatch", area_um2)
+            }
             FitError::NotFallingWithArea { smaller_um2, larger_um2, smaller_value, larger_value } => write!(
                 f,
                 "the value does not fall with area: {:.4e} at {} um2, {:.4e} at {} um2",
@@ -201,22 +199,18 @@ impl fmt::Display for FitError {
                 index + 1,
                 area_um2
             ),
-            FitError::NonPositiveDensity { area_um2, frequency_hz } => write!(
-                f,
-                "the density of area {} um2 at {} Hz is not a positive finite number",
-                area_um2, frequency_hz
-            ),
+            FitError::NonPositiveDensity { area_um2, frequency_hz } => {
+                write!(f, "the density of area {} um2 at {} Hz is not a positive finite number", area_um2, frequency_hz)
+            }
             FitError::NoFloorPoint { area_um2, floor_hz } => {
                 write!(f, "area {} um2 has no point at the floor frequency {} Hz", area_um2, floor_hz)
             }
             FitError::TooFewBandPoints { area_um2, found } => {
                 write!(f, "area {} um2 has {} points in the band, the fit needs at least 2", area_um2, found)
             }
-            FitError::FloorNotBelow { area_um2, frequency_hz } => write!(
-                f,
-                "the white floor of area {} um2 is not below its density at {} Hz",
-                area_um2, frequency_hz
-            ),
+            FitError::FloorNotBelow { area_um2, frequency_hz } => {
+                write!(f, "the white floor of area {} um2 is not below its density at {} Hz", area_um2, frequency_hz)
+            }
             FitError::DifferentFrequencies { area_um2 } => {
                 write!(f, "area {} um2 has other frequencies in the band than the smallest area", area_um2)
             }
@@ -303,10 +297,8 @@ pub fn pelgrom(groups: &[Group]) -> Result<PelgromFit, FitError> {
         denominator += (x / sigma).powi(2);
     }
     let constant = numerator / denominator;
-    let worst_residual = measured
-        .iter()
-        .map(|&(area, sigma, _)| (sigma * area.sqrt() / constant - 1.0).abs())
-        .fold(0.0, f64::max);
+    let worst_residual =
+        measured.iter().map(|&(area, sigma, _)| (sigma * area.sqrt() / constant - 1.0).abs()).fold(0.0, f64::max);
 
     Ok(PelgromFit {
         constant,
@@ -373,7 +365,11 @@ pub fn flicker(spectra: &[Spectrum], band: Band) -> Result<FlickerFit, FitError>
         }
         for pair in points.windows(2) {
             if pair[1].1 >= pair[0].1 {
-                return Err(FitError::NotFallingWithFrequency { area_um2: area, lower_hz: pair[0].0, higher_hz: pair[1].0 });
+                return Err(FitError::NotFallingWithFrequency {
+                    area_um2: area,
+                    lower_hz: pair[0].0,
+                    higher_hz: pair[1].0,
+                });
             }
         }
         floors.push(floor);
@@ -568,7 +564,11 @@ mod tests {
 
     #[test]
     fn flicker_is_the_same_in_both_orders() {
-        let mut spectra = vec![spectrum(1.0, 4.0e-10, 1.0, 4e-14), spectrum(4.0, 4.6e-10, 1.05, 2e-14), spectrum(16.0, 4.2e-10, 1.0, 1e-14)];
+        let mut spectra = vec![
+            spectrum(1.0, 4.0e-10, 1.0, 4e-14),
+            spectrum(4.0, 4.6e-10, 1.05, 2e-14),
+            spectrum(16.0, 4.2e-10, 1.0, 1e-14),
+        ];
         let forward = flicker(&spectra, BAND).unwrap();
         spectra.reverse();
         let backward = flicker(&spectra, BAND).unwrap();
@@ -618,7 +618,10 @@ mod tests {
             flicker(&[no_floor, good.clone()], BAND),
             Err(FitError::NoFloorPoint { area_um2: 1.0, floor_hz: 1e6 })
         );
-        assert_eq!(flicker(&[good.clone()], Band { low_hz: 10.0, high_hz: 1.0, floor_hz: 1e6 }), Err(FitError::BadBand));
+        assert_eq!(
+            flicker(&[good.clone()], Band { low_hz: 10.0, high_hz: 1.0, floor_hz: 1e6 }),
+            Err(FitError::BadBand)
+        );
     }
 
     #[test]

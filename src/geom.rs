@@ -35,12 +35,7 @@ pub struct Rect {
 impl Rect {
     /// Rectangle between two opposite corners in nm, given in any order.
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Self {
-        Rect {
-            x0: x0.min(x1),
-            y0: y0.min(y1),
-            x1: x0.max(x1),
-            y1: y0.max(y1),
-        }
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
     /// Extent in x, in nm.
@@ -70,12 +65,7 @@ impl Rect {
 
     /// Smallest rectangle that covers both.
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(
-            self.x0.min(other.x0),
-            self.y0.min(other.y0),
-            self.x1.max(other.x1),
-            self.y1.max(other.y1),
-        )
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
     /// Grows the rectangle by `by` nm on every side; a negative `by` shrinks it.

@@ -3,8 +3,8 @@
 use std::path::Path;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsPresentation, GdsStrans,
-    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsPresentation, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
@@ -216,7 +216,12 @@ fn lef_rects(metal: Metal, rects: &[&Rect]) -> LefLayerGeometries {
         layer_name: metal.lef_name.to_string(),
         geometries: rects
             .iter()
-            .map(|rect| LefGeometry::Shape(LefShape::Rect(lef_point(Point::new(rect.x0, rect.y0)), lef_point(Point::new(rect.x1, rect.y1)))))
+            .map(|rect| {
+                LefGeometry::Shape(LefShape::Rect(
+                    lef_point(Point::new(rect.x0, rect.y0)),
+                    lef_point(Point::new(rect.x1, rect.y1)),
+                ))
+            })
             .collect(),
         ..Default::default()
     }
@@ -242,7 +247,8 @@ pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
         let layers = metals
             .iter()
             .map(|metal| {
-                let rects: Vec<&Rect> = port.shapes.iter().filter(|(on, _)| on == metal).map(|(_, rect)| rect).collect();
+                let rects: Vec<&Rect> =
+                    port.shapes.iter().filter(|(on, _)| on == metal).map(|(_, rect)| rect).collect();
                 lef_rects(*metal, &rects)
             })
             .collect();
@@ -264,7 +270,8 @@ pub fn write_lef(macros: Vec<LefMacro>, path: &Path) -> Result<(), String> {
     library.version = Some(LefDecimal::new(58, 1));
     library.macros = macros;
     let text = library.to_string().map_err(|error| format!("cannot write {}: {:?}", path.display(), error))?;
-    std::fs::write(path, standard_macro_lines(&text)).map_err(|error| format!("cannot write {}: {}", path.display(), error))
+    std::fs::write(path, standard_macro_lines(&text))
+        .map_err(|error| format!("cannot write {}: {}", path.display(), error))
 }
 
 /// Drops the semicolon that lef21 3.0.0-pre.2 writes after a macro name.
@@ -325,7 +332,10 @@ mod tests {
     #[test]
     fn macro_line_loses_only_its_semicolon() {
         let text = "VERSION 5.8 ; \nMACRO cell_a ; \n    PIN MACRO \n    END MACRO \nEND cell_a \n";
-        assert_eq!(standard_macro_lines(text), "VERSION 5.8 ; \nMACRO cell_a\n    PIN MACRO \n    END MACRO \nEND cell_a \n");
+        assert_eq!(
+            standard_macro_lines(text),
+            "VERSION 5.8 ; \nMACRO cell_a\n    PIN MACRO \n    END MACRO \nEND cell_a \n"
+        );
     }
 
     // Fails once lef21 writes standard macro lines, and then standard_macro_lines can go.

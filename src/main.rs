@@ -17,7 +17,13 @@ fn write_catalogue(folder: &Path) -> Result<(), String> {
     for cell in device::catalogue().iter().chain(prim::catalogue().iter()) {
         let paths = write_views(cell, folder)?;
         if let Some(pcell) = cell.pcell() {
-            list.push_str(&format!("{}\t{}\t{}\t{}\n", paths.gds.display(), pcell.core(), pcell.pcell(), pcell.params()));
+            list.push_str(&format!(
+                "{}\t{}\t{}\t{}\n",
+                paths.gds.display(),
+                pcell.core(),
+                pcell.pcell(),
+                pcell.params()
+            ));
         }
     }
     let tsv = folder.join("pcell_compare.tsv");

@@ -82,7 +82,13 @@ pub fn parse(text: &str) -> Result<Raw, String> {
 
     let tokens: Vec<&str> = lines[values_at + 1..].iter().flat_map(|line| line.split_whitespace()).collect();
     if tokens.len() != points * (count + 1) {
-        return Err(format!("{} values found, {} points of {} variables need {}", tokens.len(), points, count, points * (count + 1)));
+        return Err(format!(
+            "{} values found, {} points of {} variables need {}",
+            tokens.len(),
+            points,
+            count,
+            points * (count + 1)
+        ));
     }
     let mut values = Vec::with_capacity(points);
     for (point, chunk) in tokens.chunks(count + 1).enumerate() {

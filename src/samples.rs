@@ -41,7 +41,8 @@ impl Deck {
                         if slot.is_some() {
                             return Err(format!("{}: {} is set twice", path, key));
                         }
-                        let number: f64 = value.parse().map_err(|_| format!("{}: {} = '{}' is not a number", path, key, value))?;
+                        let number: f64 =
+                            value.parse().map_err(|_| format!("{}: {} = '{}' is not a number", path, key, value))?;
                         if !(number.is_finite() && number > 0.0) {
                             return Err(format!("{}: {} = {} is not a positive size", path, key, value));
                         }
@@ -53,7 +54,8 @@ impl Deck {
                     if seed.is_some() {
                         return Err(format!("{}: the seed is set twice", path));
                     }
-                    seed = Some(value.parse().map_err(|_| format!("{}: seed '{}' is not a whole number", path, value))?);
+                    seed =
+                        Some(value.parse().map_err(|_| format!("{}: seed '{}' is not a whole number", path, value))?);
                 }
             }
         }
@@ -138,7 +140,9 @@ impl Table {
             let number = index + 2;
             if columns.is_none() {
                 if let Some(comment) = line.strip_prefix("# ") {
-                    let (key, value) = comment.split_once(" = ").ok_or_else(|| format!("line {}: not a 'key = value' comment", number))?;
+                    let (key, value) = comment
+                        .split_once(" = ")
+                        .ok_or_else(|| format!("line {}: not a 'key = value' comment", number))?;
                     if meta.insert(key.to_string(), value.to_string()).is_some() {
                         return Err(format!("line {}: key {} is given twice", number, key));
                     }
@@ -177,7 +181,8 @@ impl Table {
 
     /// The values of a column, one per row; fails for an unknown name.
     pub fn column(&self, name: &str) -> Result<Vec<f64>, String> {
-        let index = self.columns.iter().position(|column| column == name).ok_or_else(|| format!("no column {}", name))?;
+        let index =
+            self.columns.iter().position(|column| column == name).ok_or_else(|| format!("no column {}", name))?;
         Ok(self.rows.iter().map(|row| row[index]).collect())
     }
 
@@ -375,7 +380,10 @@ mod tests {
     const DECK: &str = "* hv MOS pairs\n.param w_um=1.4 l_um=1.4\n.option seed=1102\n.include mos_pairs.inc\n.end\n";
 
     fn op(names: &[(&str, f64)]) -> Raw {
-        let mut text = format!("Plotname: Operating Point\nFlags: real\nNo. Variables: {}\nNo. Points: 1\nVariables:\n", names.len());
+        let mut text = format!(
+            "Plotname: Operating Point\nFlags: real\nNo. Variables: {}\nNo. Points: 1\nVariables:\n",
+            names.len()
+        );
         for (index, (name, _)) in names.iter().enumerate() {
             text.push_str(&format!("\t{}\t{}\tvoltage\n", index, name));
         }
@@ -477,7 +485,11 @@ mod tests {
         let table = noise_table(20.1e-9).unwrap();
         assert_eq!(table.key("id_A").unwrap(), "2.010000000e-8");
         let density = table.column("svg_V2_per_Hz").unwrap();
-        assert!((density[0] / 4e-10 - 1.0).abs() < 1e-12 && (density[1] / 3.6e-11 - 1.0).abs() < 1e-12, "{:?}", density);
+        assert!(
+            (density[0] / 4e-10 - 1.0).abs() < 1e-12 && (density[1] / 3.6e-11 - 1.0).abs() < 1e-12,
+            "{:?}",
+            density
+        );
         assert_eq!(file_name(&table).unwrap(), "noise_w2000_l1000.sg13_hv_nmos.noise.tsv");
         let again = Table::parse(&table.to_text()).unwrap();
         assert_eq!(noise_current(&again).unwrap(), 20.1e-9);
@@ -500,7 +512,9 @@ mod tests {
         let mut table = noise_table(20e-9).unwrap();
         table.meta.remove("id_A");
         assert!(noise_current(&table).unwrap_err().contains("no key id_A"));
-        for (text, expected) in [("2.0e-8x", "not a number"), ("", "not a number"), ("NaN", "not finite"), ("inf", "not finite")] {
+        for (text, expected) in
+            [("2.0e-8x", "not a number"), ("", "not a number"), ("NaN", "not finite"), ("inf", "not finite")]
+        {
             let error = noise_current(&with_current(text)).unwrap_err();
             assert!(error.contains(expected), "'{}' lacks '{}'", error, expected);
         }
@@ -527,7 +541,8 @@ mod tests {
     #[test]
     fn table_text_reads_back() {
         let deck = Deck::parse("characterisation/mos_w1400_l1400.cir", DECK).unwrap();
-        let table = super::table(&deck, "rhigh", "pairs", &["pair", "r_a_ohm", "r_b_ohm"], vec![vec![1.0, 7576.125, 7012.5]]);
+        let table =
+            super::table(&deck, "rhigh", "pairs", &["pair", "r_a_ohm", "r_b_ohm"], vec![vec![1.0, 7576.125, 7012.5]]);
         let again = Table::parse(&table.to_text()).unwrap();
         assert_eq!(again, table);
         assert_eq!(again.number("w_um").unwrap(), 1.4);
@@ -536,7 +551,9 @@ mod tests {
     #[test]
     fn garbled_tables_fail() {
         let deck = Deck::parse("deck.cir", DECK).unwrap();
-        let text = super::table(&deck, "rhigh", "pairs", &["pair", "r_a_ohm", "r_b_ohm"], vec![vec![1.0, 7576.0, 7012.5]]).to_text();
+        let text =
+            super::table(&deck, "rhigh", "pairs", &["pair", "r_a_ohm", "r_b_ohm"], vec![vec![1.0, 7576.0, 7012.5]])
+                .to_text();
         let cases = [
             (text.replacen(TITLE, "# samples", 1), "title"),
             (text.replace("7.576000000e3", "7.5x"), "not a number"),

@@ -88,40 +88,15 @@ pub struct Metal {
 }
 
 /// Metal1 with its pin and text layers.
-pub const M1: Metal = Metal {
-    drawing: METAL1,
-    pin: METAL1_PIN,
-    text: METAL1_TEXT,
-    lef_name: "Metal1",
-};
+pub const M1: Metal = Metal { drawing: METAL1, pin: METAL1_PIN, text: METAL1_TEXT, lef_name: "Metal1" };
 /// Metal2 with its pin and text layers.
-pub const M2: Metal = Metal {
-    drawing: METAL2,
-    pin: METAL2_PIN,
-    text: METAL2_TEXT,
-    lef_name: "Metal2",
-};
+pub const M2: Metal = Metal { drawing: METAL2, pin: METAL2_PIN, text: METAL2_TEXT, lef_name: "Metal2" };
 /// Metal3 with its pin and text layers.
-pub const M3: Metal = Metal {
-    drawing: METAL3,
-    pin: METAL3_PIN,
-    text: METAL3_TEXT,
-    lef_name: "Metal3",
-};
+pub const M3: Metal = Metal { drawing: METAL3, pin: METAL3_PIN, text: METAL3_TEXT, lef_name: "Metal3" };
 /// Metal5 with its pin and text layers.
-pub const M5: Metal = Metal {
-    drawing: METAL5,
-    pin: METAL5_PIN,
-    text: METAL5_TEXT,
-    lef_name: "Metal5",
-};
+pub const M5: Metal = Metal { drawing: METAL5, pin: METAL5_PIN, text: METAL5_TEXT, lef_name: "Metal5" };
 /// TopMetal1 with its pin and text layers.
-pub const TM1: Metal = Metal {
-    drawing: TOP_METAL1,
-    pin: TOP_METAL1_PIN,
-    text: TOP_METAL1_TEXT,
-    lef_name: "TopMetal1",
-};
+pub const TM1: Metal = Metal { drawing: TOP_METAL1, pin: TOP_METAL1_PIN, text: TOP_METAL1_TEXT, lef_name: "TopMetal1" };
 
 // Front-end rules in nm
 

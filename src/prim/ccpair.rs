@@ -7,7 +7,9 @@ use crate::device::{finger_positions, size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
 use crate::layout::Port;
 use crate::netlist::Subckt;
-use crate::prim::pair::{add_dummies, check_dummies, draw_row, letters, pattern_sides, Finger, RowPlan, Side, MAX_DUMMIES};
+use crate::prim::pair::{
+    add_dummies, check_dummies, draw_row, letters, pattern_sides, Finger, RowPlan, Side, MAX_DUMMIES,
+};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{Drawing, PrimError};
 use crate::tech::*;
@@ -190,19 +192,30 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
         column_centre(first + 1) - VIA1_SIZE / 2 - METAL1_ENDCAP_VIA1,
         column_centre(last - 1) + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1,
     );
-    let plan = RowPlan { gate_a_column: Some(first), gate_b_column: Some(last), strap_a: Some(reach), strap_b: Some(reach) };
+    let plan =
+        RowPlan { gate_a_column: Some(first), gate_b_column: Some(last), strap_a: Some(reach), strap_b: Some(reach) };
     let drawn = [draw_row(device, &rows[0], plan), draw_row(device, &rows[1], plan)];
 
     // Both halves of the ring hold a row of the same extent, and the top half sits on the
     // bottom half's top side.
     let bottom = RingParams::around(kind, &drawn[0].content(), params.ring_width)?;
     let lift = Point::new(0, bottom.outer().height() - params.ring_width);
-    let top = RingParams::holding(kind, bottom.inner().translate(lift), params.ring_width, &shifted_content(&drawn[1].content(), lift))?;
+    let top = RingParams::holding(
+        kind,
+        bottom.inner().translate(lift),
+        params.ring_width,
+        &shifted_content(&drawn[1].content(), lift),
+    )?;
 
     let mut drawing = Drawing::new();
     let mut body = Vec::new();
-    let mut ports: [(&str, Metal, Vec<(Metal, Rect)>); 5] =
-        [("DA", M1, Vec::new()), ("DB", M1, Vec::new()), ("GA", M1, Vec::new()), ("GB", M1, Vec::new()), ("S", M2, Vec::new())];
+    let mut ports: [(&str, Metal, Vec<(Metal, Rect)>); 5] = [
+        ("DA", M1, Vec::new()),
+        ("DB", M1, Vec::new()),
+        ("GA", M1, Vec::new()),
+        ("GB", M1, Vec::new()),
+        ("S", M2, Vec::new()),
+    ];
     for (row, at) in drawn.iter().zip([Point::new(0, 0), lift]) {
         let shift = |rect: &Rect| rect.translate(at);
         drawing.shapes.extend(row.shapes.iter().map(|(layer, rect)| (*layer, shift(rect))));
@@ -242,7 +255,13 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
         Rect::new(source_x - half, drawn[0].source_strap.y0, source_x + half, up(drawn[1].source_strap).y1),
     ));
 
-    let labels = [drawn[0].strap_a.centre(), drawn[0].strap_b.centre(), drawn[0].pad_a.centre(), drawn[0].pad_b.centre(), drawn[0].source_strap.centre()];
+    let labels = [
+        drawn[0].strap_a.centre(),
+        drawn[0].strap_b.centre(),
+        drawn[0].pad_a.centre(),
+        drawn[0].pad_b.centre(),
+        drawn[0].source_strap.centre(),
+    ];
     for ((port, metal, shapes), label) in ports.into_iter().zip(labels) {
         drawing.ports.push(Port { name: port.into(), metal, shapes, label });
     }
@@ -337,7 +356,10 @@ mod tests {
         let p = MosParams::new(MosKind::HvPmos, 2000, 2000, 8).unwrap();
         assert!(matches!(CcPairParams::new(a, p, "ABBA", 1, 500), Err(PrimError::UnequalDevices { .. })));
         assert_eq!(CcPairParams::new(a, a, "", 1, 500), Err(PrimError::PatternEmpty));
-        assert_eq!(CcPairParams::new(a, a, "AC", 1, 500), Err(PrimError::PatternLetter { pattern: "AC".into(), letter: 'C' }));
+        assert_eq!(
+            CcPairParams::new(a, a, "AC", 1, 500),
+            Err(PrimError::PatternLetter { pattern: "AC".into(), letter: 'C' })
+        );
         assert_eq!(
             CcPairParams::new(a, a, "AAB", 1, 500),
             Err(PrimError::PatternUnbalanced { pattern: "AAB".into(), a: 2, b: 1 })
@@ -351,7 +373,9 @@ mod tests {
 
     #[test]
     fn refuses_what_the_device_refuses() {
-        let device = |finger_width, length, fingers| CcPairParams::from_sizes(MosKind::HvNmos, finger_width, length, fingers, "AB", 1, 500);
+        let device = |finger_width, length, fingers| {
+            CcPairParams::from_sizes(MosKind::HvNmos, finger_width, length, fingers, "AB", 1, 500)
+        };
         assert_eq!(device(290, 1000, 4), Err(PrimError::Device(ParamError::FingerWidthBelowMin { width: 290 })));
         assert_eq!(device(10_005, 1000, 4), Err(PrimError::Device(ParamError::FingerWidthAboveMax { width: 10_005 })));
         assert_eq!(
@@ -371,7 +395,14 @@ mod tests {
     fn doc_literal_names_the_real_fields() {
         let device = nmos(2000, 2000, 8);
         let params = CcPairParams { device, pattern: vec![Side::A, Side::B], dummies: 1, ring_width: 100 };
-        assert!(CcPairParams::new(params.device(), params.device(), &params.pattern_text(), params.dummies(), params.ring_width()).is_err());
+        assert!(CcPairParams::new(
+            params.device(),
+            params.device(),
+            &params.pattern_text(),
+            params.dummies(),
+            params.ring_width()
+        )
+        .is_err());
     }
 
     // The 16/2 um pair drawn by hand: 8 fingers of 2 um by 2 um per device, in two rows of 8
@@ -380,7 +411,11 @@ mod tests {
     fn gate_area_and_netlist_by_hand() {
         let cell = ccpair(&CcPairParams::from_sizes(MosKind::HvNmos, 2000, 2000, 8, "ABBA", 1, 500).unwrap()).unwrap();
         let rects = cell.top().flat_rects(&cell.library());
-        let rows: Vec<Rect> = rects.iter().filter(|(layer, rect)| *layer == ACTIV && rect.height() == 2000).map(|(_, rect)| *rect).collect();
+        let rows: Vec<Rect> = rects
+            .iter()
+            .filter(|(layer, rect)| *layer == ACTIV && rect.height() == 2000)
+            .map(|(_, rect)| *rect)
+            .collect();
         assert_eq!(rows.len(), 2);
         let gate_area: i64 = rects
             .iter()

@@ -244,7 +244,8 @@ impl Drawing {
         let shift = Point::new(-bbox.x0, -bbox.y0);
         let mut top = Cell::new(name);
         for (child, at) in &self.placements {
-            top.placements.push(crate::layout::Placement { cell: child.clone(), at: Point::new(at.x + shift.x, at.y + shift.y) });
+            top.placements
+                .push(crate::layout::Placement { cell: child.clone(), at: Point::new(at.x + shift.x, at.y + shift.y) });
         }
         for (layer, rect) in &self.shapes {
             top.rect(*layer, rect.translate(shift));

@@ -330,11 +330,26 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
         columns[gate_b_column] + CONT_SIZE + POLY_OVER_CONT,
         -BAR_GAP,
     );
-    let contact_a = Rect::new(bar_a.x0 + POLY_OVER_CONT, bar_a.y0 + POLY_OVER_CONT, bar_a.x0 + POLY_OVER_CONT + CONT_SIZE, bar_a.y1 - POLY_OVER_CONT);
-    let contact_b = Rect::new(bar_b.x1 - POLY_OVER_CONT - CONT_SIZE, bar_b.y0 + POLY_OVER_CONT, bar_b.x1 - POLY_OVER_CONT, bar_b.y1 - POLY_OVER_CONT);
+    let contact_a = Rect::new(
+        bar_a.x0 + POLY_OVER_CONT,
+        bar_a.y0 + POLY_OVER_CONT,
+        bar_a.x0 + POLY_OVER_CONT + CONT_SIZE,
+        bar_a.y1 - POLY_OVER_CONT,
+    );
+    let contact_b = Rect::new(
+        bar_b.x1 - POLY_OVER_CONT - CONT_SIZE,
+        bar_b.y0 + POLY_OVER_CONT,
+        bar_b.x1 - POLY_OVER_CONT,
+        bar_b.y1 - POLY_OVER_CONT,
+    );
     shapes.extend([(GATPOLY, bar_a), (GATPOLY, bar_b), (CONT, contact_a), (CONT, contact_b)]);
     let pad = |contact: Rect| {
-        Rect::new(contact.x0 - GATE_PAD_SIDE, contact.y0 - GATE_PAD_END, contact.x1 + GATE_PAD_SIDE, contact.y1 + GATE_PAD_END)
+        Rect::new(
+            contact.x0 - GATE_PAD_SIDE,
+            contact.y0 - GATE_PAD_END,
+            contact.x1 + GATE_PAD_SIDE,
+            contact.y1 + GATE_PAD_END,
+        )
     };
     let (pad_a, pad_b) = (pad(contact_a), pad(contact_b));
 
@@ -346,13 +361,18 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
             Finger::Device(Side::A) => Rect::new(x, -POLY_ENDCAP, x + length, bar_a.y1),
             Finger::Device(Side::B) => Rect::new(x, bar_b.y0, x + length, width + POLY_ENDCAP),
             Finger::LeftDummy => {
-                let contact = Rect::new(contact_x, -POLY_CONT_TO_ACTIV - CONT_SIZE, contact_x + CONT_SIZE, -POLY_CONT_TO_ACTIV);
+                let contact =
+                    Rect::new(contact_x, -POLY_CONT_TO_ACTIV - CONT_SIZE, contact_x + CONT_SIZE, -POLY_CONT_TO_ACTIV);
                 dummy_contacts.push((*finger, contact));
                 Rect::new(x, contact.y0 - POLY_OVER_CONT, x + length, width + POLY_ENDCAP)
             }
             Finger::RightDummy => {
-                let contact =
-                    Rect::new(contact_x, width + POLY_CONT_TO_ACTIV, contact_x + CONT_SIZE, width + POLY_CONT_TO_ACTIV + CONT_SIZE);
+                let contact = Rect::new(
+                    contact_x,
+                    width + POLY_CONT_TO_ACTIV,
+                    contact_x + CONT_SIZE,
+                    width + POLY_CONT_TO_ACTIV + CONT_SIZE,
+                );
                 dummy_contacts.push((*finger, contact));
                 Rect::new(x, -POLY_ENDCAP, x + length, contact.y1 + POLY_OVER_CONT)
             }
@@ -384,10 +404,23 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
                 let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
                 let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
                 vias.push(via);
-                source.push((M1, Rect::new(x, metal_bottom.min(source_bottom), x + CONT_SIZE, metal_top.max(source_bottom + source_height))));
                 source.push((
                     M1,
-                    Rect::new(via.x0 - METAL1_OVER_VIA1, via.y0 - METAL1_ENDCAP_VIA1, via.x1 + METAL1_OVER_VIA1, via.y1 + METAL1_ENDCAP_VIA1),
+                    Rect::new(
+                        x,
+                        metal_bottom.min(source_bottom),
+                        x + CONT_SIZE,
+                        metal_top.max(source_bottom + source_height),
+                    ),
+                ));
+                source.push((
+                    M1,
+                    Rect::new(
+                        via.x0 - METAL1_OVER_VIA1,
+                        via.y0 - METAL1_ENDCAP_VIA1,
+                        via.x1 + METAL1_OVER_VIA1,
+                        via.y1 + METAL1_ENDCAP_VIA1,
+                    ),
                 ));
             }
         }
@@ -416,7 +449,10 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
         shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
     shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
     if device.kind() == MosKind::HvPmos {
-        shapes.push((PSD, Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE)));
+        shapes.push((
+            PSD,
+            Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE),
+        ));
     }
 
     RowDrawing {
@@ -449,7 +485,12 @@ pub(crate) fn add_dummies(subckt: &mut Subckt, device: MosParams, row: &[Finger]
         let end = if *finger == Finger::LeftDummy { "L" } else { "R" };
         let (drain, source) =
             if nets[index] == Net::Body { (nets[index], nets[index + 1]) } else { (nets[index + 1], nets[index]) };
-        subckt.add(&format!("XD{}{}", end, number), &[drain.name(), "B", source.name(), "B"], device.kind().model(), &dummy);
+        subckt.add(
+            &format!("XD{}{}", end, number),
+            &[drain.name(), "B", source.name(), "B"],
+            device.kind().model(),
+            &dummy,
+        );
         number += 1;
     }
     number
@@ -496,10 +537,8 @@ pub fn pair(params: &PairParams) -> Result<CellViews, PrimError> {
 /// The first-stage pairs of the plan, and the smallest and largest pair that the constructor
 /// accepts for each kind.
 pub fn catalogue() -> Vec<CellViews> {
-    let mut sizes = vec![
-        (MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500),
-        (MosKind::HvPmos, 5_000, 1_000, 16, "ABBA", 1, 500),
-    ];
+    let mut sizes =
+        vec![(MosKind::HvNmos, 5_000, 1_000, 8, "ABBA", 1, 500), (MosKind::HvPmos, 5_000, 1_000, 16, "ABBA", 1, 500)];
     for kind in [MosKind::HvNmos, MosKind::HvPmos] {
         sizes.push((kind, MIN_FINGER_WIDTH, kind.min_length(), 2, "AB", 1, RING_MIN_WIDTH));
         sizes.push((kind, MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS, "ABBA", MAX_DUMMIES, RING_MAX_WIDTH));
@@ -562,7 +601,10 @@ mod tests {
             Err(PrimError::OddFingers { fingers: 7 })
         );
         let six = nmos(5000, 1000, 6);
-        assert_eq!(PairParams::new(six, six, "ABBA", 1, 500), Err(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 }));
+        assert_eq!(
+            PairParams::new(six, six, "ABBA", 1, 500),
+            Err(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 })
+        );
         assert!(PairParams::new(six, six, "AB", 1, 500).is_ok());
         let two = nmos(5000, 1000, 2);
         assert!(PairParams::new(two, two, "AB", 1, 500).is_ok());
@@ -594,7 +636,10 @@ mod tests {
         assert_eq!(device(1000, 10_005, 2), Err(PrimError::Device(ParamError::LengthAboveMax { length: 10_005 })));
         assert_eq!(device(1000, 1000, 0), Err(PrimError::Device(ParamError::NoFingers)));
         assert_eq!(device(1000, 1000, 102), Err(PrimError::Device(ParamError::FingersAboveMax { fingers: 102 })));
-        assert_eq!(device(1003, 1000, 2), Err(PrimError::Device(ParamError::OffGrid { what: "finger width", value: 1003 })));
+        assert_eq!(
+            device(1003, 1000, 2),
+            Err(PrimError::Device(ParamError::OffGrid { what: "finger width", value: 1003 }))
+        );
         assert_eq!(device(295, 1000, 2), Err(PrimError::Device(ParamError::NarrowFingerOffStep { width: 295 })));
         assert!(device(300, 450, 2).is_ok());
         assert!(device(10_000, 10_000, 100).is_ok());
@@ -612,13 +657,12 @@ mod tests {
             "pattern ABB is unbalanced, with 1 A and 2 B"
         );
         assert!(text(PrimError::OddFingers { fingers: 7 }).contains("two fingers around a drain"));
-        assert!(text(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 }).contains("whole number of repeats"));
+        assert!(
+            text(PrimError::PatternRepeat { pattern: "ABBA".into(), fingers: 6 }).contains("whole number of repeats")
+        );
         assert_eq!(text(PrimError::NoDummies), "a pair needs at least one dummy finger at each end");
         assert!(text(PrimError::DummiesAboveMax { dummies: 3 }).contains("more than the 2"));
-        assert_eq!(
-            text(PrimError::Device(ParamError::NoFingers)),
-            "a transistor needs at least one finger"
-        );
+        assert_eq!(text(PrimError::Device(ParamError::NoFingers)), "a transistor needs at least one finger");
     }
 
     #[test]
@@ -671,12 +715,14 @@ mod tests {
         let device = nmos(5000, 1000, 8);
         assert_eq!(PairParams::new(device, device, "ABBA", 1, 100), Err(PrimError::RingNarrow { width: 100 }));
         for kind in [MosKind::HvNmos, MosKind::HvPmos] {
-            let sizes = [(MIN_FINGER_WIDTH, kind.min_length(), 2, "AB"), (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS, "ABBA")];
+            let sizes =
+                [(MIN_FINGER_WIDTH, kind.min_length(), 2, "AB"), (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS, "ABBA")];
             for (finger_width, length, fingers, pattern) in sizes {
                 for dummies in [1, MAX_DUMMIES] {
                     for ring_width in [RING_MIN_WIDTH, RING_MAX_WIDTH] {
                         let params =
-                            PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width).unwrap();
+                            PairParams::from_sizes(kind, finger_width, length, fingers, pattern, dummies, ring_width)
+                                .unwrap();
                         assert!(pair(&params).is_ok(), "{}", params.name());
                     }
                 }
@@ -691,13 +737,16 @@ mod tests {
         let device = MosParams::new(MosKind::HvNmos, 5_000, 1_000, 8).unwrap();
         let params = PairParams { device, pattern: vec![Side::A, Side::B], dummies: 1, ring_width: 100 };
         let text = params.pattern_text();
-        assert!(PairParams::new(params.device(), params.device(), &text, params.dummies(), params.ring_width()).is_err());
+        assert!(
+            PairParams::new(params.device(), params.device(), &text, params.dummies(), params.ring_width()).is_err()
+        );
     }
 
     #[test]
     fn every_dummy_has_distinct_drain_and_source() {
         for cell in catalogue() {
-            let dummies: Vec<_> = cell.subckt().instances.iter().filter(|instance| instance.name.starts_with("XD")).collect();
+            let dummies: Vec<_> =
+                cell.subckt().instances.iter().filter(|instance| instance.name.starts_with("XD")).collect();
             assert!(dummies.len() == 2 || dummies.len() == 4, "{}", cell.name());
             for instance in dummies {
                 assert_ne!(instance.nodes[0], instance.nodes[2], "{} {}", cell.name(), instance.name);
@@ -722,5 +771,4 @@ mod tests {
         );
         assert_eq!((RING_MIN_WIDTH, RING_MAX_WIDTH), (300, 1655));
     }
-
 }

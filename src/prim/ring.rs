@@ -396,12 +396,7 @@ pub fn ring_group(params: &RingGroupParams) -> Result<CellViews, PrimError> {
     for index in 1..=params.count {
         let nodes = [format!("D{}", index), format!("G{}", index), format!("S{}", index), "B".to_string()];
         let nodes: Vec<&str> = nodes.iter().map(String::as_str).collect();
-        subckt.add(
-            &format!("XM{}", index),
-            &nodes,
-            device.kind().model(),
-            &device.instance_params(),
-        );
+        subckt.add(&format!("XM{}", index), &nodes, device.kind().model(), &device.instance_params());
     }
     Ok(drawing.finish(&name, subckt))
 }
@@ -486,11 +481,21 @@ mod tests {
         assert_eq!(ring.inner, activ.grow(430));
         let inner = ring.inner;
         assert_eq!(
-            RingParams::holding(RingKind::Substrate, Rect::new(inner.x0 + 5, inner.y0, inner.x1, inner.y1), 500, &content),
+            RingParams::holding(
+                RingKind::Substrate,
+                Rect::new(inner.x0 + 5, inner.y0, inner.x1, inner.y1),
+                500,
+                &content
+            ),
             Err(PrimError::RingContent { rule: "pSD.j1", layer: "Activ", clearance: 430, short: 5 })
         );
         assert_eq!(
-            RingParams::holding(RingKind::Substrate, Rect::new(inner.x0, inner.y0, inner.x1, inner.y1 - 5), 500, &content),
+            RingParams::holding(
+                RingKind::Substrate,
+                Rect::new(inner.x0, inner.y0, inner.x1, inner.y1 - 5),
+                500,
+                &content
+            ),
             Err(PrimError::RingContent { rule: "pSD.j1", layer: "Activ", clearance: 430, short: 5 })
         );
         assert!(RingParams::holding(RingKind::Substrate, inner, 500, &content).is_ok());
@@ -553,7 +558,10 @@ mod tests {
         assert!(PrimError::RingNarrow { width: 295 }.to_string().contains("Cnt.a"));
         assert!(PrimError::RingWide { width: 1660 }.to_string().contains("Cnt.b1"));
         let content = PrimError::RingContent { rule: "pSD.j1", layer: "Activ", clearance: 430, short: 5 };
-        assert_eq!(content.to_string(), "the ring's inner extent is 5 nm short of clearing Activ by the 430 nm of pSD.j1");
+        assert_eq!(
+            content.to_string(),
+            "the ring's inner extent is 5 nm short of clearing Activ by the 430 nm of pSD.j1"
+        );
         assert!(PrimError::RingLatchUp { rule: "LU.a", reach: 20_005 }.to_string().contains("LU.a"));
     }
 
@@ -577,7 +585,10 @@ mod tests {
                 assert!(a.on_grid());
                 assert_eq!(covered.union(&outer), outer, "{:?} leaves the ring", a);
                 assert!(
-                    covered.x1 <= inner.x0 || covered.x0 >= inner.x1 || covered.y1 <= inner.y0 || covered.y0 >= inner.y1,
+                    covered.x1 <= inner.x0
+                        || covered.x0 >= inner.x1
+                        || covered.y1 <= inner.y0
+                        || covered.y0 >= inner.y1,
                     "{:?} reaches into the hole",
                     a
                 );
