@@ -18,7 +18,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read rings centroid latchup compare test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings centroid latchup compare fmt-check clippy test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -49,6 +49,12 @@ latchup: views
 
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
+
+fmt-check:
+	$(CARGO) fmt --check
+
+clippy:
+	$(CARGO) clippy --all-targets --locked -- -D warnings
 
 test-rust:
 	$(CARGO) test --locked
@@ -115,7 +121,7 @@ signoff: views fit
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: test-rust doc example compare lef-read rings centroid latchup test-python constants-check pending signoff
+check: fmt-check clippy test-rust doc example compare lef-read rings centroid latchup test-python constants-check pending signoff
 
 clean:
 	rm -rf build

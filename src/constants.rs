@@ -260,7 +260,7 @@ fn flicker_table(text: &mut String, device: &str, constant: &Flicker) {
     writeln!(text, "\n[{}.flicker]", device).unwrap();
     writeln!(text, "k = {}", significant(fit.k)).unwrap();
     writeln!(text, "k_unit = \"V2*um2/Hz at 1 Hz\"").unwrap();
-    writeln!(text, "alpha = {}", format!("{:.4}", fit.alpha)).unwrap();
+    writeln!(text, "alpha = {:.4}", fit.alpha).unwrap();
     writeln!(text, "form = \"S_vg(f) = K/(W*L*f^alpha), gate-referred\"").unwrap();
     writeln!(text, "bias = \"{}\"", NOISE_BIAS).unwrap();
     writeln!(text, "band_hz = [{}, {}]", FLICKER_BAND.low_hz, FLICKER_BAND.high_hz).unwrap();

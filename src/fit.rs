@@ -619,7 +619,7 @@ mod tests {
             Err(FitError::NoFloorPoint { area_um2: 1.0, floor_hz: 1e6 })
         );
         assert_eq!(
-            flicker(&[good.clone()], Band { low_hz: 10.0, high_hz: 1.0, floor_hz: 1e6 }),
+            flicker(std::slice::from_ref(&good), Band { low_hz: 10.0, high_hz: 1.0, floor_hz: 1e6 }),
             Err(FitError::BadBand)
         );
     }

@@ -140,6 +140,8 @@ impl CcPairParams {
     }
 }
 
+type Shapes<L> = Vec<(L, Rect)>;
+
 // A Via1 and Via2 stack needs Mn.d's area of Metal2 around it
 const STACK_PAD: i64 = 400;
 
@@ -149,7 +151,7 @@ fn centred(point: Point, side: i64) -> Rect {
 
 /// A Metal3 line between two Via1 and Via2 stacks on the same x, with the Metal2 pads and the
 /// Metal3 of the net, and the cuts.
-fn riser(low: Point, high: Point) -> (Vec<(Metal, Rect)>, Vec<(Layer, Rect)>) {
+fn riser(low: Point, high: Point) -> (Shapes<Metal>, Shapes<Layer>) {
     let mut metal = Vec::new();
     let mut cuts = Vec::new();
     for point in [low, high] {
@@ -209,7 +211,7 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
 
     let mut drawing = Drawing::new();
     let mut body = Vec::new();
-    let mut ports: [(&str, Metal, Vec<(Metal, Rect)>); 5] = [
+    let mut ports = [
         ("DA", M1, Vec::new()),
         ("DB", M1, Vec::new()),
         ("GA", M1, Vec::new()),

@@ -541,7 +541,7 @@ mod tests {
 
         let inner = Rect::new(0, 0, 100_000, 100_000);
         assert_eq!(reach(inner, Rect::new(10_000, 10_000, 20_000, 30_000)), 20_000);
-        assert_eq!(reach(inner, Rect::new(80_000, 70_000, 90_000, 95_000)), 20_000.min(30_000));
+        assert_eq!(reach(inner, Rect::new(80_000, 70_000, 90_000, 95_000)), 20_000);
         assert_eq!(reach(inner, Rect::new(40_000, 45_000, 60_000, 55_000)), 50_000);
     }
 
