@@ -1,11 +1,13 @@
 Design review
 =============
 
-These tables hold the faults that three reviews found by reading the plan before
-any of the amplifier was built. The first review gave findings 1 to 11, a second
+These tables hold the faults that the reviews found in the plan before any of
+the amplifier was built. The first review gave findings 1 to 11, a second
 reading of the plan against the specification gave 12 to 17, and a review of the
-plan's answers to those gave 18 to 22. Each row names the failing case, how the
-plan answers it and the test or run that covers it.
+plan's answers to those gave 18 to 22. A reading with the work orders of the
+sizing step gave 23 to 28, and a simulation run made for the verification
+budget gave 29. Each row names the failing case, how the plan answers it and the
+test or run that covers it.
 
 So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
@@ -13,7 +15,8 @@ with its tie), the guard rings, the interdigitated pair and the
 common-centroid pair exist. The cells have their own primitive sign-off, the
 device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
 every ring and pair our ring and dummy check on the GDS, which judges each
-ring side and the dummy beside each end device of a matched row. Every
+ring side, the side shared by two holes included, and the dummy beside each end
+device of a matched row. Every
 common-centroid pair has our centroid check, and every cell our measurement
 of the LU.b distance. None of these covers a finding below. The
 constants and their checks cover finding 11. For every other finding the
@@ -218,9 +221,9 @@ yet, so the last column names the step that will add the test.
      - Covered by
      - Status
    * - 23
-     - Tables that stop at |VDS| = 1.65 V refuse the NMOS cascode of the bias branch (1.69 to 1.88 V), an uncascoded mirror output (3.0 V) and a weak-inversion cascode bottom (0.10 to 0.15 V), so no corner can be sized.
+     - Tables that stop at \|VDS\| = 1.65 V refuse the NMOS cascode of the bias branch (1.69 to 1.88 V), an uncascoded mirror output (3.0 V) and a weak-inversion cascode bottom (0.10 to 0.15 V), so no corner can be sized.
      - major
-     - The tables sweep |VDS| from 0.05 V to 3.6 V and flag points above 3.3 V, the model card's stated maximum.
+     - The tables sweep \|VDS\| from 0.05 V to 3.6 V and flag points above 3.3 V, the model card's stated maximum.
      - The gm/ID tables and the refusal tests of their reader (step 3).
      - not built yet, listed under `ibaprim:sizing`
    * - 24
@@ -253,3 +256,27 @@ yet, so the last column names the step that will add the test.
      - Every bench gives tmax. The clock bench runs the cell with its real load and a bias branch like the amplifier's for at least 20 periods at every corner, records the cost per period and fails if the run cannot finish. The budget is recomputed from the first extracted netlist, as finding 8 asks.
      - The clock bench (step 2) and the cost per period recorded with the benches (step 4).
      - not built yet, listed under `primitives:spec:clock_gap`
+
+Convergence at clock edges
+--------------------------
+
+A run made for the verification budget, not a reading of the plan, gave one
+more fault. It decides whether the clock cell and every transient bench can run
+at all. The review gives it no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 29
+     - With the kit's PSP 103.6 models, ngspice stops with "timestep too small" a few ns after a clk edge: a C2MOS divider of hv devices at ff_cold, a static master-slave divider with 10 ns clk edges at tt and ff_cold, and the proxy block at its 100 nA reference at tt and ff_cold. A copy of the model card without impact ionization runs every case, so that term is the cause. The copy is only used to locate the fault.
+     - not graded
+     - The clock cell uses static latches and no dynamic node, and its bench drives clk with 1 ns edges. The first netlist of the OTA with its clock cell and bias runs 20 periods at all three corners before any bench is written on it. A stop is traced by bisection and mended in the circuit, never with a model switch, an element that the layout does not hold or fewer corners. If no acceptable circuit runs, its rows stay open with the failing deck as a fixture.
+     - The clock bench (step 2e) and the convergence run of the first amplifier netlist (step 3c).
+     - not built yet, listed under `primitives:spec:clock_gap` and the `ccia:spec` rows

@@ -183,6 +183,14 @@ def along(side):
     return "x" if side in ("bottom", "top") else "y"
 
 
+def phrase(side):
+    return f"{side} side" if side in SIDES else side
+
+
+def projection(box, axis):
+    return (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+
+
 class Ring:
     """Tie Activ that holds channels in its outline: one piece with a hole, or pieces around them."""
 
@@ -195,6 +203,7 @@ class Ring:
             self.inside = db.Region([db.Polygon(list(polygon.each_point_hole(hole)))
                                      for polygon in self.activ.each() for hole in range(polygon.holes())])
         self.hole = self.inside.bbox()
+        self.holes = list(self.inside.each())
         self.enclosed = extraction.channels_inside(self.inside)
         self.kind = implant_kind(extraction, self.activ)
         self.contacts = extraction.cont.inside(self.activ)
@@ -217,13 +226,81 @@ class Ring:
                     gaps.append((side, extent.bottom, extent.top))
         return gaps
 
-    def sides(self):
-        """Bottom and top across the whole width, left and right between them."""
+    def sides(self, rows):
+        """Gives (name, axis, box) of every side: bottom and top across the whole width, left and
+        right between them, then each side shared by two neighbouring holes."""
         outer, hole = self.outer, self.hole
-        return {"bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
-                "top": db.Box(outer.left, hole.top, outer.right, outer.top),
-                "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
-                "right": db.Box(hole.right, hole.bottom, outer.right, hole.top)}
+        sides = [("bottom", "x", db.Box(outer.left, outer.bottom, outer.right, hole.bottom)),
+                 ("top", "x", db.Box(outer.left, hole.top, outer.right, outer.top)),
+                 ("left", "y", db.Box(outer.left, hole.bottom, hole.left, hole.top)),
+                 ("right", "y", db.Box(hole.right, hole.bottom, outer.right, hole.top))]
+        boxes = [polygon.bbox() for polygon in self.holes]
+        for first, second in ((first, second) for first in boxes for second in boxes if first != second):
+            if first.top <= second.bottom and first.left < second.right and second.left < first.right:
+                axis, box = "x", db.Box(hole.left, first.top, hole.right, second.bottom)
+            elif first.right <= second.left and first.bottom < second.top and second.bottom < first.top:
+                axis, box = "y", db.Box(first.right, hole.bottom, second.left, hole.top)
+            else:
+                continue
+            if any(other.overlaps(box) for other in boxes if other not in (first, second)):
+                continue
+            nearest = shared_side_rows(rows, first, second, axis)
+            sides.append((f"shared side between rows {nearest[0]} and {nearest[1]}", axis, box))
+        return sides
+
+
+def rows_inside(rows, box):
+    return [number for number, row in enumerate(rows, start=1) if box.contains(row.box.p1) and box.contains(row.box.p2)]
+
+
+def shared_side_rows(rows, low, high, axis):
+    """The numbers of the row nearest the side in the lower or left hole and in the other one."""
+    below = rows_inside(rows, low)
+    above = rows_inside(rows, high)
+    if not below or not above:
+        raise CheckError(f"a ring hole at {microns(low if not below else high)} holds no row")
+    if axis == "x":
+        return max(below, key=lambda number: rows[number - 1].box.top), \
+            min(above, key=lambda number: rows[number - 1].box.bottom)
+    return max(below, key=lambda number: rows[number - 1].box.right), \
+        min(above, key=lambda number: rows[number - 1].box.left)
+
+
+def shared_side_gaps(ring, rows):
+    """Gives the faults of two matched rows in one hole, where the ring has no closed side between them.
+
+    Each matched row must sit alone in a hole, so that the ring ties the substrate or the well
+    on every side of it. The Activ of the ring found between the two rows is projected onto
+    the line along the missing side, and every stretch that it leaves bare is a gap.
+    """
+    faults = []
+    for hole in ring.holes:
+        area = hole.bbox()
+        matched = [number for number in rows_inside(rows, area) if rows[number - 1].matched]
+        for first, second in zip(matched, matched[1:]):
+            low, high = rows[first - 1].box, rows[second - 1].box
+            name = f"shared side between rows {first} and {second}"
+            if high.bottom >= low.top and high.bottom - low.top >= max(high.left - low.right, low.left - high.right):
+                axis, band = "x", db.Box(area.left, low.top, area.right, high.bottom)
+            elif high.left >= low.right:
+                axis, band = "y", db.Box(low.right, area.bottom, high.left, area.top)
+            elif low.left >= high.right:
+                axis, band = "y", db.Box(high.right, area.bottom, low.left, area.top)
+            else:
+                faults.append(f"its {name} is missing")
+                continue
+            covered = sorted(projection(piece.bbox(), axis) for piece in (ring.activ & db.Region(band)).each())
+            start, end = projection(band, axis)
+            if not covered:
+                faults.append(f"its {name} is missing")
+                continue
+            reached = start
+            for piece_low, piece_high in covered + [(end, end)]:
+                if piece_low > reached:
+                    faults.append(f"a gap of {(piece_low - reached) * DBU:g} um crosses its {name} "
+                                  f"at {span_text(axis, reached, piece_low)}")
+                reached = max(reached, piece_high)
+    return faults
 
 
 def implant_kind(extraction, region):
@@ -273,7 +350,7 @@ def gap_text(ring, side, low, high):
     return f"a gap of {(high - low) * DBU:g} um crosses its {side} side at {span_text(along(side), low, high)}"
 
 
-def implant_faults(extraction, ring, side, box):
+def implant_faults(extraction, ring, side, axis, box):
     """Gives what is wrong with the implant of one side."""
     activ = ring.activ & db.Region(box)
     if ring.kind == SUBSTRATE:
@@ -284,14 +361,14 @@ def implant_faults(extraction, ring, side, box):
     for text, region in wrong:
         if not region.is_empty():
             extent = region.bbox()
-            low, high = (extent.left, extent.right) if along(side) == "x" else (extent.bottom, extent.top)
-            faults.append(f"its {side} side {text} at {span_text(along(side), low, high)}")
+            low, high = projection(extent, axis)
+            faults.append(f"its {phrase(side)} {text} at {span_text(axis, low, high)}")
     return faults
 
 
-def longest_uncontacted(ring, side, box):
-    """Gives the longest run of the side without a contact, as (length, low, high) in dbu."""
-    if along(side) == "x":
+def longest_uncontacted(ring, axis, box):
+    """Gives the longest run of a side along the axis without a contact, as (length, low, high) in dbu."""
+    if axis == "x":
         start, end = box.left, box.right
         spans = sorted((contact.bbox().left, contact.bbox().right) for contact in ring.contacts.each()
                        if box.contains(contact.bbox().center()))
@@ -317,30 +394,33 @@ def metal_closed(extraction, ring):
     return False
 
 
-def check_ring(name, number, extraction, ring):
+def check_ring(name, number, extraction, ring, rows):
     """Prints the ring and its faults, and gives the failure count."""
     label = f"{name} ring {number}"
     if ring.kind is None:
         say(f"FAIL {label}: Activ without a gate around channels at {microns(ring.outer)} "
             "is neither a substrate nor an n-well tie")
         return 1
-    if ring.gaps:
+    open_sides = [gap_text(ring, side, low, high) for side, low, high in ring.gaps]
+    if not ring.gaps:
+        open_sides += shared_side_gaps(ring, rows)
+    if open_sides:
         say(f"{label}: {ring.kind}, open on Activ")
-        for side, low, high in ring.gaps:
-            say(f"FAIL {label}: Activ is not closed, {gap_text(ring, side, low, high)}")
-        return len(ring.gaps)
+        for text in open_sides:
+            say(f"FAIL {label}: Activ is not closed, {text}")
+        return len(open_sides)
 
     faults = []
     counts = []
-    for side, box in ring.sides().items():
-        faults += implant_faults(extraction, ring, side, box)
-        (length, low, high), count = longest_uncontacted(ring, side, box)
-        counts.append(f"{side} {count}")
+    for side, axis, box in ring.sides(rows):
+        faults += implant_faults(extraction, ring, side, axis, box)
+        (length, low, high), count = longest_uncontacted(ring, axis, box)
+        counts.append(f"{side if side in SIDES else 'shared'} {count}")
         if count == 0:
-            faults.append(f"its {side} side has no contact")
+            faults.append(f"its {phrase(side)} has no contact")
         elif length > MAX_UNCONTACTED:
-            faults.append(f"its {side} side has no contact for {length * DBU:g} um, "
-                          f"at {span_text(along(side), low, high)}")
+            faults.append(f"its {phrase(side)} has no contact for {length * DBU:g} um, "
+                          f"at {span_text(axis, low, high)}")
     if not metal_closed(extraction, ring):
         faults.append("its Metal1 does not close around its channels")
 
@@ -367,6 +447,7 @@ def ends_text(first, last, along_x):
 
 class Row:
     def __init__(self, extraction, polygon):
+        self.box = polygon.bbox()
         fingers = sorted(extraction.channels_inside(db.Region(polygon)))
         centres = {finger: extraction.channels[finger].bbox().center() for finger in fingers}
         x_spread = max(centre.x for centre in centres.values()) - min(centre.x for centre in centres.values())
@@ -410,15 +491,12 @@ class Row:
         return min(self.places[index + 1] - self.places[index] for index in range(devices[0], devices[-1]))
 
 
-def check_row(name, number, extraction, polygon):
-    """Prints the row and gives it."""
-    row = Row(extraction, polygon)
+def say_row(name, number, row):
     pitch = row.pitch()
     pitch_text = "" if pitch is None else f", device pitch {pitch * DBU:g} um"
     say(f"{name} row {number}: {counted(len(row.fingers), 'finger')}{pitch_text}, "
         f"gates on {counted(len(row.gates), 'net')}, {ends_text(row.dummies[0], row.dummies[-1], row.along_x)}, "
         f"gate area {square_microns(row.gate_area)} um2 and {square_microns(row.dummy_area)} um2 of dummies")
-    return row
 
 
 def check_ends(name, number, row):
@@ -449,6 +527,7 @@ def check_cell(name, path_text):
     layout, cell = read_cell(path_text, name)
     extraction = Extraction(layout, cell)
     rings, ties = find_rings(extraction)
+    rows = [Row(extraction, polygon) for polygon in extraction.rows]
 
     failures = 0
     for polygon, kind in ties:
@@ -458,13 +537,13 @@ def check_cell(name, path_text):
             failures += 1
     held = {SUBSTRATE: set(), NWELL_TIE: set()}
     for number, ring in enumerate(rings, start=1):
-        failures += check_ring(name, number, extraction, ring)
+        failures += check_ring(name, number, extraction, ring, rows)
         if ring.kind is not None and not ring.gaps:
             held[ring.kind] |= ring.enclosed
 
     matched = []
-    for number, polygon in enumerate(extraction.rows, start=1):
-        row = check_row(name, number, extraction, polygon)
+    for number, row in enumerate(rows, start=1):
+        say_row(name, number, row)
         if row.matched:
             matched.append((number, row))
 

@@ -56,11 +56,12 @@ class FlatCell:
         shapes.insert(region)
 
     def ring(self):
-        """The outer box and the hole box of the one Activ ring."""
+        """The outer box and the hole boxes of the one Activ ring, lowest hole first."""
         rings = [polygon for polygon in self.region(ACTIV).each() if polygon.holes() > 0]
         if len(rings) != 1:
             raise MutationError(f"{self.cell.name} has {len(rings)} Activ rings, expected one")
-        return rings[0].bbox(), db.Polygon(list(rings[0].each_point_hole(0))).bbox()
+        holes = [db.Polygon(list(rings[0].each_point_hole(hole))).bbox() for hole in range(rings[0].holes())]
+        return rings[0].bbox(), sorted(holes, key=lambda box: (box.bottom, box.left))
 
     def fingers(self):
         """Channels of the one row, left to right."""
@@ -76,7 +77,15 @@ class FlatCell:
         self.layout.write(str(path))
 
 
-def side_box(outer, hole, side):
+def side_box(outer, holes, side):
+    """A side of a ring with one hole, or the shared side between the two holes of a ring with two."""
+    if side == "shared":
+        if len(holes) != 2:
+            raise MutationError(f"a ring with {len(holes)} holes has no shared side")
+        return db.Box(holes[0].left, holes[0].top, holes[0].right, holes[1].bottom)
+    if len(holes) != 1:
+        raise MutationError(f"a ring with {len(holes)} holes has no plain {side} side")
+    hole = holes[0]
     return {"bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
             "top": db.Box(outer.left, hole.top, outer.right, outer.top),
             "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
@@ -84,8 +93,12 @@ def side_box(outer, hole, side):
 
 
 def delete_side(flat, side):
-    outer, hole = flat.ring()
-    box = side_box(outer, hole, side)
+    outer, holes = flat.ring()
+    box = side_box(outer, holes, side)
+    if side == "shared":
+        for key in (ACTIV, CONT):
+            flat.replace(key, flat.region(key) - db.Region(box))
+        return
     for key in (ACTIV, CONT, METAL1):
         flat.replace(key, flat.region(key) - db.Region(box))
     # The pSD of a substrate ring reaches past its Activ on both edges.
@@ -97,9 +110,9 @@ def delete_side(flat, side):
 
 
 def cut_gap(flat, side, width):
-    outer, hole = flat.ring()
-    box = side_box(outer, hole, side)
-    if side in ("bottom", "top"):
+    outer, holes = flat.ring()
+    box = side_box(outer, holes, side)
+    if side in ("bottom", "top", "shared"):
         low = grid_floor((box.left + box.right - width) // 2)
         gap = db.Box(low, box.bottom, low + width, box.top)
     else:

@@ -143,6 +143,116 @@ def test_open_ring_around_one_device_fails(gds):
     assert "FAIL nmos_single_ring_gap: 4 NMOS channels lie outside a closed substrate ring" in output, output
 
 
+# Rings with two holes
+
+def test_two_rows_with_a_shared_side_pass(gds):
+    code, output = run_cells(gds, "nmos_two_rows")
+    assert_pass(code, output)
+    # Each hole is 6 um high. The bottom, top and shared sides run the 18.18 um outer width
+    # with 45 contacts each, but the first and last contact of the shared side sit in the left
+    # and right sides, which then hold 15 + 1 + 15 = 31 each.
+    assert ("nmos_two_rows ring 1: substrate, closed, 195 contacts (bottom 45, top 45, left 31, right 31, shared 43), "
+            "holds 20 NMOS channels") in output, output
+    assert "dummies at the device pitch beside every end device of 2 matched rows" in output, output
+
+
+def test_upright_shared_side_is_judged(gds):
+    code, output = run_cells(gds, "nmos_two_rows_turned")
+    assert_pass(code, output)
+    assert ("nmos_two_rows_turned ring 1: substrate, closed, 195 contacts (bottom 33, top 33, left 43, right 43, "
+            "shared 43), holds 20 NMOS channels") in output, output
+
+
+@pytest.mark.parametrize("cell", ["nmos_two_rows_one_hole", "nmos_two_rows_one_hole_turned"])
+def test_two_matched_rows_in_one_hole_fail(gds, cell):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert f"FAIL {cell} ring 1: Activ is not closed, its shared side between rows 1 and 2 is missing" \
+        in output, output
+    assert "outside a closed" not in output, output
+
+
+def test_two_plain_devices_in_one_hole_pass(gds):
+    code, output = run_cells(gds, "nmos_two_devices_one_hole")
+    assert_pass(code, output)
+
+
+def test_gap_in_shared_side_fails(gds):
+    code, output = run_cells(gds, "nmos_two_rows_shared_gap")
+    assert_fail(code, output)
+    # The 1 um cut is centred on the outer width, -2 to 16.18 um.
+    assert ("FAIL nmos_two_rows_shared_gap ring 1: Activ is not closed, a gap of 1 um crosses its shared side "
+            "between rows 1 and 2 at x = 6.59 to 7.59 um") in output, output
+
+
+def test_shared_side_without_psd_fails(gds):
+    code, output = run_cells(gds, "nmos_two_rows_shared_no_psd")
+    assert_fail(code, output)
+    assert "FAIL nmos_two_rows_shared_no_psd ring 1: its shared side between rows 1 and 2 lacks pSD at x = -1.5 to " \
+        "15.68 um" in output, output
+
+
+def test_shared_side_contact_run_at_the_limit_passes(gds):
+    code, output = run_cells(gds, "nmos_two_rows_shared_run_2000")
+    assert_pass(code, output)
+
+
+def test_shared_side_contact_run_past_the_limit_fails(gds):
+    code, output = run_cells(gds, "nmos_two_rows_shared_run_2005")
+    assert_fail(code, output)
+    assert ("FAIL nmos_two_rows_shared_run_2005 ring 1: its shared side between rows 1 and 2 has no contact for "
+            "2.005 um, at x = 0.495 to 2.5 um") in output, output
+
+
+def fake_row(box, matched=True):
+    row = type("FakeRow", (), {})()
+    row.box = box
+    row.matched = matched
+    return row
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shared_side_names_the_rows_nearest_it(reverse):
+    import klayout.db as db
+
+    module = load_script(SCRIPT)
+    low, high = db.Box(0, 0, 10000, 10000), db.Box(0, 10500, 10000, 20500)
+    rows = [fake_row(db.Box(1000, 1000, 9000, 3000)), fake_row(db.Box(1000, 5000, 9000, 9000)),
+            fake_row(db.Box(1000, 11000, 9000, 13000)), fake_row(db.Box(1000, 16000, 9000, 19000))]
+    if reverse:
+        rows.reverse()
+    first, second = module.shared_side_rows(rows, low, high, "x")
+    assert (rows[first - 1].box.top, rows[second - 1].box.bottom) == (9000, 11000)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_every_gap_of_a_broken_shared_side_is_named(order):
+    import klayout.db as db
+
+    module = load_script(SCRIPT)
+    stubs = [db.Box(0, 10000, 3000, 10500), db.Box(4000, 10000, 6000, 10500), db.Box(8000, 10000, 10000, 10500)]
+    ring = type("FakeRing", (), {})()
+    ring.activ = db.Region([stubs[index] for index in order])
+    ring.holes = [db.Polygon(db.Box(0, 0, 10000, 20500))]
+    rows = [fake_row(db.Box(1000, 1000, 9000, 9000)), fake_row(db.Box(1000, 11000, 9000, 19000))]
+    assert module.shared_side_gaps(ring, rows) == [
+        "a gap of 1 um crosses its shared side between rows 1 and 2 at x = 3 to 4 um",
+        "a gap of 2 um crosses its shared side between rows 1 and 2 at x = 6 to 8 um"]
+
+
+def test_unmatched_row_needs_no_shared_side():
+    import klayout.db as db
+
+    module = load_script(SCRIPT)
+    ring = type("FakeRing", (), {})()
+    ring.activ = db.Region()
+    ring.holes = [db.Polygon(db.Box(0, 0, 10000, 20500))]
+    for matched in [(True, False), (False, True)]:
+        rows = [fake_row(db.Box(1000, 1000, 9000, 9000), matched[0]),
+                fake_row(db.Box(1000, 11000, 9000, 19000), matched[1])]
+        assert module.shared_side_gaps(ring, rows) == []
+
+
 def test_row_placed_from_its_own_cell_passes(gds):
     code, output = run_cells(gds, "nmos_placed")
     assert_pass(code, output)
@@ -365,8 +475,9 @@ def test_areas_are_printed_in_um2_to_three_decimals():
 def test_case_files_match_their_generator():
     generator = load_script(CASES / "make_cases.py")
     committed = sorted(path.stem for path in CASES.glob("*.txt"))
-    assert committed == sorted(generator.CASES)
-    for name in generator.CASES:
+    names = list(generator.CASES) + list(generator.TWO_ROW_CASES)
+    assert committed == sorted(names)
+    for name in names:
         assert (CASES / f"{name}.txt").read_text() == generator.case_text(name), name
 
 
@@ -481,7 +592,7 @@ def contacts_along_x(module, spans, length=6000):
 
     ring = type("FakeRing", (), {})()
     ring.contacts = db.Region([db.Box(low, 170, high, 330) for low, high in spans])
-    return module.longest_uncontacted(ring, "bottom", db.Box(0, 0, length, 500))
+    return module.longest_uncontacted(ring, "x", db.Box(0, 0, length, 500))
 
 
 # Runs of 3 um and 1 um, then of 1 um and 3 um, with 1.36 um before the far end.

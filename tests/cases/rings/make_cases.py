@@ -240,6 +240,56 @@ def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=N
     return drawing.lines
 
 
+def draw_shared_side(drawing, outer, y, gap=None, implant=True, contact_pitch=CONTACT_PITCH):
+    """Draws the p+ side shared by two holes at height y across the outer width, cut at x = gap."""
+    x0, x1 = outer[0], outer[2]
+    pieces = [(x0, x1)] if gap is None else [(x0, gap[0]), (gap[1], x1)]
+    drawing.comment("shared side")
+    for low, high in pieces:
+        drawing.box(ACTIV, low, y, high, y + RING_WIDTH)
+        drawing.box(METAL1, low, y, high, y + RING_WIDTH)
+        if implant:
+            drawing.box(PSD, low, y - PSD_ENCLOSURE, high, y + RING_WIDTH + PSD_ENCLOSURE)
+    for step in range((x1 - x0 - 340 - CONTACT) // contact_pitch + 1):
+        x = x0 + 170 + CONTACT // 2 + step * contact_pitch
+        if gap is not None and x + CONTACT // 2 > gap[0] and x - CONTACT // 2 < gap[1]:
+            continue
+        drawing.contact(x, y + RING_WIDTH // 2)
+
+
+def two_row_cell(name, patterns, shared="closed", turn=False, shared_options=None):
+    """Gives the lines of two NMOS rows, one above the other, in a p+ ring.
+
+    With shared "closed" each row has a hole of its own and the holes share a side, with
+    "none" both rows sit in one hole.
+    """
+    drawing = Drawing()
+    drawing.lines.append(f"cell {name}")
+    x0, y0, x1, y1 = row_extent(patterns[0], 0, 0)
+    low = (x0 - RING_MARGIN_X, y0 - RING_MARGIN_Y, x1 + RING_MARGIN_X, y1 + RING_MARGIN_Y)
+    lift = low[3] - low[1] + RING_WIDTH
+    high = (low[0], low[1] + lift, low[2], low[3] + lift)
+    for pattern, inner, y in ((patterns[0], low, 0), (patterns[1], high, lift)):
+        draw_row(drawing, pattern, 0, y, inner)
+
+    if shared == "none":
+        draw_ring(drawing, (low[0], low[1], low[2], high[3]), "substrate")
+    else:
+        draw_ring(drawing, low, "substrate", sides=("bottom", "left", "right"))
+        draw_ring(drawing, high, "substrate", sides=("top", "left", "right"))
+        draw_shared_side(drawing, grown(low, RING_WIDTH), low[3], **(shared_options or {}))
+    if turn:
+        return [turned(line) for line in drawing.lines]
+    return drawing.lines
+
+
+def shared_gap(width):
+    """A cut of the shared side centred between its ends."""
+    x0, _, x1, _ = grown(row_extent("DAABBAABBD", 0, 0), RING_MARGIN_X + RING_WIDTH)
+    low = (x0 + x1 - width) // 2
+    return low, low + width
+
+
 CASES = {
     "nmos_matched": ("A matched NMOS row with a dummy at each end, in a closed p+ ring.",
                      dict(pattern="DAABBAABBD")),
@@ -288,15 +338,47 @@ CASES = {
                              dict(pattern="DAABBAABBD", right_dummy_shift=5)),
 }
 
+TWO_ROW_CASES = {
+    "nmos_two_rows": ("Two matched NMOS rows, each in its own hole of a p+ ring, with a side between them.",
+                      dict(patterns=("DAABBAABBD", "DBBAABBAAD"))),
+    "nmos_two_rows_turned": ("The two matched rows turned to run upwards, so the shared side stands upright.",
+                             dict(patterns=("DAABBAABBD", "DBBAABBAAD"), turn=True)),
+    "nmos_two_rows_one_hole": ("Two matched NMOS rows in one hole of a p+ ring.",
+                               dict(patterns=("DAABBAABBD", "DBBAABBAAD"), shared="none")),
+    "nmos_two_rows_one_hole_turned": ("The two matched rows in one hole, turned to run upwards.",
+                                      dict(patterns=("DAABBAABBD", "DBBAABBAAD"), shared="none", turn=True)),
+    "nmos_two_devices_one_hole": ("Two NMOS devices of four fingers each in one hole of a p+ ring.",
+                                  dict(patterns=("AAAA", "BBBB"), shared="none")),
+    "nmos_two_rows_shared_gap": ("The two matched rows with a 1 um gap through the Activ, Metal1 and pSD of "
+                                 "their shared side.",
+                                 dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
+                                      shared_options=dict(gap=shared_gap(1000)))),
+    "nmos_two_rows_shared_no_psd": ("The two matched rows with no pSD over their shared side.",
+                                    dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
+                                         shared_options=dict(implant=False))),
+    "nmos_two_rows_shared_run_2000": ("The two matched rows with 2 um between the contacts of their shared side.",
+                                      dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
+                                           shared_options=dict(contact_pitch=2160))),
+    "nmos_two_rows_shared_run_2005": ("The two matched rows with 2.005 um between the contacts of their shared "
+                                      "side.",
+                                      dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
+                                           shared_options=dict(contact_pitch=2165))),
+}
+
 
 def case_text(name):
-    description, options = CASES[name]
-    return "\n".join([HEADER, f"# {description}", ""] + mos_cell(name, **options)) + "\n"
+    if name in TWO_ROW_CASES:
+        description, options = TWO_ROW_CASES[name]
+        lines = two_row_cell(name, **options)
+    else:
+        description, options = CASES[name]
+        lines = mos_cell(name, **options)
+    return "\n".join([HEADER, f"# {description}", ""] + lines) + "\n"
 
 
 def main():
     folder = Path(__file__).resolve().parent
-    for name in CASES:
+    for name in list(CASES) + list(TWO_ROW_CASES):
         (folder / f"{name}.txt").write_text(case_text(name))
     return 0
 

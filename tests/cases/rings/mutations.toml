@@ -3,6 +3,8 @@
 # activ_gap is cut across the whole ring width, centred on the side, and `width` is its length
 # along the side. A deleted or moved finger takes its gate poly and the contacts on it along.
 # `says` is a line that the check must print, and `passes` whether the cell must still pass.
+# The shared side of a ring with two holes runs across the width of the holes between them, and
+# deleting it takes its Activ and contacts only.
 
 [[case]]
 name = "ringwell_bottom_side_deleted"
@@ -72,6 +74,23 @@ side = "right"
 width = 0.875
 passes = false
 says = "FAIL ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1 ring 1: Activ is not closed, a gap of 0.875 um crosses its right side at y = 7.285 to 8.16 um"
+
+[[case]]
+name = "ccpair_shared_side_deleted"
+cell = "ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u"
+mutation = "side_deleted"
+side = "shared"
+passes = false
+says = "FAIL ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u ring 1: Activ is not closed, its shared side between rows 1 and 2 is missing"
+
+[[case]]
+name = "ccpair_shared_gap"
+cell = "ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u"
+mutation = "activ_gap"
+side = "shared"
+width = 1.0
+passes = false
+says = "FAIL ccpair_hvn_w16u_l2u_ng8_abba_d1_r0p5u ring 1: Activ is not closed, a gap of 1 um crosses its shared side between rows 1 and 2 at x = 12.62 to 13.62 um"
 
 [[case]]
 name = "ipair_hvn_widest_inner_right_dummy_deleted"

@@ -344,14 +344,17 @@ it takes its expectation from the layout alone. It flattens each cell and finds:
   tie pieces of one kind that together surround a channel (a ring broken apart),
 - rows, each an Activ with channels, with its fingers ordered along it.
 
-A ring's kind is the tie kind of the larger part of its Activ. Its sides are
-the bottom and top across the whole width and the left and right between them.
-The ring of the common-centroid pair has two holes, and the side that it shares
-between them is not judged on its own, only the four outer sides are.
+A ring's kind is the tie kind of the larger part of its Activ. Its outer sides
+are the bottom and top across the whole width and the left and right between
+them. A ring with more than one hole, such as that of the common-centroid pair,
+also has a shared side between each two neighbouring holes. It runs across the
+width of the holes and is named by the two rows nearest it, one in each hole.
 A ring passes when:
 
 - its Activ is closed, so no stretch of its inside reaches its outline,
-- every side carries the ring's own implant (pSD and no NWell for a substrate
+- no two matched rows lie in one hole, so a ring that holds two matched rows
+  has a closed side between them,
+- every side, a shared one too, carries the ring's own implant (pSD and no NWell for a substrate
   ring, NWell and no pSD for an n-well ring),
 - every side holds a contact, with no run longer than 2 µm without one (the
   drawn rings leave at most about 0.3 µm, at the corners),
@@ -375,7 +378,11 @@ the pitch. A cell with neither a ring nor a matched row, such as a device cell
 with its tie strip, is printed as not judged. Each ring and each row gets a
 line, each fault a line that names the side or the finger (counted from 0 at the
 left or bottom end), and the last line is `rings_dummies: PASS` or
-`rings_dummies: FAIL`. For the 40/1 µm NMOS pair it prints:
+`rings_dummies: FAIL`. The row nearest a missing shared side is found in each hole, and the Activ of
+the ring between the two rows is laid on the line along that side, so every bare
+stretch of it is reported as a gap. A matched row beside plain devices in one
+hole, or two plain devices, such as the two devices of a ring group, need no
+side between them. For the 40/1 µm NMOS pair it prints:
 
 ```
 ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u ring 1: substrate, closed, 204 contacts (bottom 80, top 80, left 22, right 22), holds 18 NMOS channels
@@ -396,10 +403,15 @@ Metal1 ring cut alone, a ring without contacts, a contact run of 2.005 µm, a ro
 without its left or its right dummy, a dummy 5 nm off the pitch and an end
 finger wired as a diode must fail, and so must a missing, garbled or truncated
 GDS and a cell that is not in its file. A contact run of exactly 2 µm and a
-ring around one device pass. The mutations of built cells delete a whole ring
+ring around one device pass. Of two matched rows in a ring with two holes, rows
+in one hole (along x and along y), a 1 µm gap across the shared side, a shared
+side without pSD and a run of 2.005 µm between its contacts must fail, while the
+closed ring, a run of exactly 2 µm and two plain devices in one hole pass. The mutations of built cells delete a whole ring
 side, cut a gap across a side on Activ alone, delete the inner dummy of two or
 move it 25.7 µm out of the row, and each must fail with a line that names the
-side or the finger. Deleting the outer dummy of two must pass.
+side or the finger. On the 16/2 µm common-centroid pair they delete the Activ
+and contacts of the shared side between the two holes, or cut a 1 µm gap on
+Activ centred in it. Deleting the outer dummy of two must pass.
 
 ### The centroid check
 
@@ -489,15 +501,16 @@ of a LEF with the semicolon put back (tests/cases/lef_read/semicolon/).
 `make` builds every view into build/ (gds/, spice/, lef/ and the comparison list).
 Nothing under build/ is committed.
 
-`make check` is the test command. It runs `cargo test` with the doc tests,
-`cargo doc` with warnings as errors, the example and its deck, the comparison of
-every core cell with its PCell, the OpenROAD reading of every LEF, the ring and
-dummy check, the centroid check, the LU.b measurement, the Python tests of the
-own checks, the characterisation decks with the fit and its checks, prints the
-open items of signoff/pending, and runs `signoff run signoff/primitives.toml`
-whole. It fails when any of these fails. CI runs it through `.ci/run`, which
-installs what it uses. A whole `make check` took 6 min 59 s on 8 cores (run of
-2026-12-25).
+`make check` is the test command. It runs `cargo fmt --check` (120 columns, set
+in rustfmt.toml), `cargo clippy --all-targets` with warnings as errors, `cargo
+test` with the doc tests, `cargo doc` with warnings as errors, the example and
+its deck, the comparison of every core cell with its PCell, the OpenROAD reading
+of every LEF, the ring and dummy check, the centroid check, the LU.b
+measurement, the Python tests of the own checks, the characterisation decks with
+the fit and its checks, prints the open items of signoff/pending, and runs
+`signoff run signoff/primitives.toml` whole. It fails when any of these fails.
+CI runs it through `.ci/run`, which installs what it uses. A whole `make check`
+took 6 min 59 s on 8 cores (run of 2026-12-25).
 
 Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
@@ -541,7 +554,7 @@ cores, run of 2026-12-25) DRC took 56 s, LVS 36 s and extraction 36 s, and the
 LEF checks and the comparison of the rebuilt files 4 s each. The nine planted
 faults took 125 s, most of it the cargo build in each copy.
 
-Nine planted faults under tests/faults/ are applied to a copy by their
+Ten planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -553,6 +566,7 @@ Nine planted faults under tests/faults/ are applied to a copy by their
 | ring_deleted.patch | the 40/1 µm NMOS pair is drawn without its substrate ring | `make rings`, on its channels outside a closed substrate ring |
 | dummy_deleted.patch | every interdigitated pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
 | ring_side_deleted.patch | the smallest n-well ring cell is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
+| ccpair_shared_side_deleted.patch | every common-centroid pair is drawn with one ring around both rows, without the shared side | `make rings`, on the 16/2 µm pair's shared side missing between rows 1 and 2 |
 | finger_moved.patch | the first device finger of the bottom row of every common-centroid pair is drawn 10 nm to the right | `make centroid`, on the 16/2 µm pair's offset of 1.25 nm in x (10 nm over 8 fingers) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
@@ -562,7 +576,7 @@ The machine must provide these, on PATH or at the paths given:
 
 | Tool | Used for |
 |---|---|
-| Rust and cargo | the library, its tests, its documentation, the example and the view writer |
+| Rust and cargo, with rustfmt and clippy | the library, its tests, its documentation, the example and the view writer |
 | KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading, the ring and dummy check, the centroid check and the LU.b measurement |
 | OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
