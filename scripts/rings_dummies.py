@@ -269,9 +269,9 @@ def shared_side_rows(rows, low, high, axis):
 def shared_side_gaps(ring, rows):
     """Gives the faults of two matched rows in one hole, where the ring has no closed side between them.
 
-    Each matched row must sit alone in a hole, so that the ring ties the substrate or the well
-    on every side of it. The Activ of the ring found between the two rows is projected onto
-    the line along the missing side, and every stretch that it leaves bare is a gap.
+    No two matched rows may share a hole, so that the ring ties the substrate or the well on
+    every side of each. The Activ of the ring found between the two rows is projected onto the
+    line along the missing side, and every stretch that it leaves bare is a gap.
     """
     faults = []
     for hole in ring.holes:
@@ -289,17 +289,13 @@ def shared_side_gaps(ring, rows):
             else:
                 faults.append(f"its {name} is missing")
                 continue
-            covered = sorted(projection(piece.bbox(), axis) for piece in (ring.activ & db.Region(band)).each())
-            start, end = projection(band, axis)
-            if not covered:
+            stretches = bare_stretches(ring.activ, band, axis)
+            if stretches == [projection(band, axis)]:
                 faults.append(f"its {name} is missing")
                 continue
-            reached = start
-            for piece_low, piece_high in covered + [(end, end)]:
-                if piece_low > reached:
-                    faults.append(f"a gap of {(piece_low - reached) * DBU:g} um crosses its {name} "
-                                  f"at {span_text(axis, reached, piece_low)}")
-                reached = max(reached, piece_high)
+            for low_end, high_end in stretches:
+                faults.append(f"a gap of {(high_end - low_end) * DBU:g} um crosses its {name} "
+                              f"at {span_text(axis, low_end, high_end)}")
     return faults
 
 
@@ -385,6 +381,19 @@ def longest_uncontacted(ring, axis, box):
     return longest, len(spans)
 
 
+def bare_stretches(covering, box, axis):
+    """Gives (low, high) of every stretch along the box that no piece of the region reaches across."""
+    covered = sorted(projection(piece.bbox(), axis) for piece in (covering & db.Region(box)).each())
+    start, end = projection(box, axis)
+    stretches = []
+    reached = start
+    for low, high in covered + [(end, end)]:
+        if low > reached:
+            stretches.append((reached, low))
+        reached = max(reached, high)
+    return stretches
+
+
 def metal_closed(extraction, ring):
     # A Metal1 strap out to a dummy gate can split the ring's hole in two, so we test
     # against the filled outline of the Metal1 polygon instead of against one hole.
@@ -416,6 +425,11 @@ def check_ring(name, number, extraction, ring, rows):
         faults += implant_faults(extraction, ring, side, axis, box)
         (length, low, high), count = longest_uncontacted(ring, axis, box)
         counts.append(f"{side if side in SIDES else 'shared'} {count}")
+        # A cut in the Metal1 of a shared side leaves the outer Metal1 closed, so it is found here.
+        if side not in SIDES:
+            for low_end, high_end in bare_stretches(extraction.metal1, box, axis):
+                faults.append(f"its {phrase(side)} has a gap of {(high_end - low_end) * DBU:g} um in its Metal1 "
+                              f"at {span_text(axis, low_end, high_end)}")
         if count == 0:
             faults.append(f"its {phrase(side)} has no contact")
         elif length > MAX_UNCONTACTED:

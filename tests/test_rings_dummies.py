@@ -185,6 +185,14 @@ def test_gap_in_shared_side_fails(gds):
             "between rows 1 and 2 at x = 6.59 to 7.59 um") in output, output
 
 
+def test_metal_gap_in_shared_side_fails(gds):
+    code, output = run_cells(gds, "nmos_two_rows_shared_metal_gap")
+    assert_fail(code, output)
+    assert "nmos_two_rows_shared_metal_gap ring 1: substrate, closed" in output, output
+    assert ("FAIL nmos_two_rows_shared_metal_gap ring 1: its shared side between rows 1 and 2 has a gap of 0.005 um "
+            "in its Metal1 at x = 7.085 to 7.09 um") in output, output
+
+
 def test_shared_side_without_psd_fails(gds):
     code, output = run_cells(gds, "nmos_two_rows_shared_no_psd")
     assert_fail(code, output)

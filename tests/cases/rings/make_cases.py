@@ -36,6 +36,7 @@ PSD_ENCLOSURE = 150
 NWELL_ENCLOSURE = 1000
 ROW_PSD_ENCLOSURE = 300
 GAP = 5
+GRID = 5
 SIDES = ("bottom", "top", "left", "right")
 
 
@@ -240,19 +241,21 @@ def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=N
     return drawing.lines
 
 
-def draw_shared_side(drawing, outer, y, gap=None, implant=True, contact_pitch=CONTACT_PITCH):
-    """Draws the p+ side shared by two holes at height y across the outer width, cut at x = gap."""
+def draw_shared_side(drawing, outer, y, gap=None, gap_layers=(ACTIV, METAL1, PSD), implant=True,
+                     contact_pitch=CONTACT_PITCH):
+    """Draws the p+ side shared by two holes at height y across the outer width, its gap_layers cut at x = gap."""
     x0, x1 = outer[0], outer[2]
-    pieces = [(x0, x1)] if gap is None else [(x0, gap[0]), (gap[1], x1)]
     drawing.comment("shared side")
-    for low, high in pieces:
-        drawing.box(ACTIV, low, y, high, y + RING_WIDTH)
-        drawing.box(METAL1, low, y, high, y + RING_WIDTH)
-        if implant:
-            drawing.box(PSD, low, y - PSD_ENCLOSURE, high, y + RING_WIDTH + PSD_ENCLOSURE)
+    for layer in (ACTIV, METAL1, PSD):
+        pieces = [(x0, gap[0]), (gap[1], x1)] if gap is not None and layer in gap_layers else [(x0, x1)]
+        for low, high in pieces:
+            if layer != PSD:
+                drawing.box(layer, low, y, high, y + RING_WIDTH)
+            elif implant:
+                drawing.box(PSD, low, y - PSD_ENCLOSURE, high, y + RING_WIDTH + PSD_ENCLOSURE)
     for step in range((x1 - x0 - 340 - CONTACT) // contact_pitch + 1):
         x = x0 + 170 + CONTACT // 2 + step * contact_pitch
-        if gap is not None and x + CONTACT // 2 > gap[0] and x - CONTACT // 2 < gap[1]:
+        if gap is not None and ACTIV in gap_layers and x + CONTACT // 2 > gap[0] and x - CONTACT // 2 < gap[1]:
             continue
         drawing.contact(x, y + RING_WIDTH // 2)
 
@@ -284,9 +287,9 @@ def two_row_cell(name, patterns, shared="closed", turn=False, shared_options=Non
 
 
 def shared_gap(width):
-    """A cut of the shared side centred between its ends."""
+    """A cut of the shared side centred between its ends, on the 5 nm grid."""
     x0, _, x1, _ = grown(row_extent("DAABBAABBD", 0, 0), RING_MARGIN_X + RING_WIDTH)
-    low = (x0 + x1 - width) // 2
+    low = (x0 + x1 - width) // 2 // GRID * GRID
     return low, low + width
 
 
@@ -353,6 +356,10 @@ TWO_ROW_CASES = {
                                  "their shared side.",
                                  dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
                                       shared_options=dict(gap=shared_gap(1000)))),
+    "nmos_two_rows_shared_metal_gap": ("The two matched rows with a 5 nm gap through the Metal1 of their shared side "
+                                       "alone.",
+                                       dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
+                                            shared_options=dict(gap=shared_gap(5), gap_layers=(METAL1,)))),
     "nmos_two_rows_shared_no_psd": ("The two matched rows with no pSD over their shared side.",
                                     dict(patterns=("DAABBAABBD", "DBBAABBAAD"),
                                          shared_options=dict(implant=False))),

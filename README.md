@@ -354,11 +354,12 @@ A ring passes when:
 - its Activ is closed, so no stretch of its inside reaches its outline,
 - no two matched rows lie in one hole, so a ring that holds two matched rows
   has a closed side between them,
-- every side, a shared one too, carries the ring's own implant (pSD and no NWell for a substrate
-  ring, NWell and no pSD for an n-well ring),
+- every side, a shared one too, carries the ring's own implant (pSD and no
+  NWell for a substrate ring, NWell and no pSD for an n-well ring),
 - every side holds a contact, with no run longer than 2 µm without one (the
   drawn rings leave at most about 0.3 µm, at the corners),
-- the Metal1 over it closes around the same channels.
+- the Metal1 over it closes around the same channels and runs unbroken along
+  every shared side, where a cut would leave the outer Metal1 closed.
 
 Nets come from KLayout's netlist extraction of the same cell, with the substrate
 ties on one global net. A finger is a dummy when its gate is on the body net, or
@@ -378,11 +379,14 @@ the pitch. A cell with neither a ring nor a matched row, such as a device cell
 with its tie strip, is printed as not judged. Each ring and each row gets a
 line, each fault a line that names the side or the finger (counted from 0 at the
 left or bottom end), and the last line is `rings_dummies: PASS` or
-`rings_dummies: FAIL`. The row nearest a missing shared side is found in each hole, and the Activ of
-the ring between the two rows is laid on the line along that side, so every bare
-stretch of it is reported as a gap. A matched row beside plain devices in one
-hole, or two plain devices, such as the two devices of a ring group, need no
-side between them. For the 40/1 µm NMOS pair it prints:
+`rings_dummies: FAIL`.
+
+When two matched rows share a hole, the Activ of the ring that lies between them
+is laid on the line along the missing side. With no Activ there the side is
+reported as missing, and every bare stretch of a broken side as a gap. A matched
+row beside plain devices in one hole, or two plain devices such as those of a
+ring group, need no side between them. For the 40/1 µm NMOS pair the check
+prints:
 
 ```
 ipair_hvn_w40u_l1u_ng8_abba_d1_r0p5u ring 1: substrate, closed, 204 contacts (bottom 80, top 80, left 22, right 22), holds 18 NMOS channels
@@ -404,8 +408,9 @@ without its left or its right dummy, a dummy 5 nm off the pitch and an end
 finger wired as a diode must fail, and so must a missing, garbled or truncated
 GDS and a cell that is not in its file. A contact run of exactly 2 µm and a
 ring around one device pass. Of two matched rows in a ring with two holes, rows
-in one hole (along x and along y), a 1 µm gap across the shared side, a shared
-side without pSD and a run of 2.005 µm between its contacts must fail, while the
+in one hole (along x and along y), a 1 µm gap across the shared side, a 5 nm
+cut in its Metal1 alone, a shared side without pSD and a run of 2.005 µm between
+its contacts must fail, while the
 closed ring, a run of exactly 2 µm and two plain devices in one hole pass. The mutations of built cells delete a whole ring
 side, cut a gap across a side on Activ alone, delete the inner dummy of two or
 move it 25.7 µm out of the row, and each must fail with a line that names the
