@@ -514,8 +514,9 @@ of every LEF, the ring and dummy check, the centroid check, the LU.b
 measurement, the Python tests of the own checks, the characterisation decks with
 the fit and its checks, prints the open items of signoff/pending, and runs
 `signoff run signoff/primitives.toml` whole. It fails when any of these fails.
-CI runs it through `.ci/run`, which installs what it uses. A whole `make check`
-took 6 min 59 s on 8 cores (run of 2026-12-25).
+CI runs it through `.ci/run`, which installs what it uses. A whole `.ci/run` on
+a clean clone, the package installs included, took 7 min 54 s on 8 cores (run of
+2026-12-25).
 
 Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
@@ -523,15 +524,17 @@ of the three layout checks are of the script alone:
 
 | Target | Runs | Time |
 |---|---|---|
+| `make fmt-check` | `cargo fmt --check` | 0.2 s |
+| `make clippy` | `cargo clippy --all-targets` with warnings as errors | 1.5 s after a change to one file |
 | `make test-rust` | `cargo test`, unit and doc tests | 3.1 s (15 s with a cold build) |
 | `make doc` | `cargo doc --no-deps` with warnings as errors | 1.4 s |
 | `make example` | the example program and its deck in ngspice | 3.4 s |
 | `make compare` | the comparison of every core cell with its PCell | 4.1 s |
 | `make lef-read` | the OpenROAD reading of every built and committed LEF | 1.5 s |
-| `make rings` | the ring and dummy check on every cell of the sign-off list | 8.2 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 13.4 s |
 | `make centroid` | the centroid check on every group of data/centroid.toml | 2.7 s |
 | `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.6 s |
-| `make test-python` | the pytest cases of the own checks | 3 min 9 s |
+| `make test-python` | the pytest cases of the own checks | 3 min 14 s |
 | `make fit` | every characterisation deck and the fit | 7.6 s |
 
 `JOBS` sets how many characterisation decks run at once, and it defaults to the
@@ -554,10 +557,10 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-In the `signoff run signoff/primitives.toml` of a `make check` (31 cells, 8
-cores, run of 2026-12-25) DRC took 56 s, LVS 36 s and extraction 36 s, and the
-LEF checks and the comparison of the rebuilt files 4 s each. The nine planted
-faults took 125 s, most of it the cargo build in each copy.
+In the `signoff run signoff/primitives.toml` of that run (31 cells, 8 cores) DRC
+took 65 s, LVS 58 s and extraction 57 s, and the LEF checks and the comparison
+of the rebuilt files 3 s and 4 s. The ten planted faults took 116 s, most of it the
+cargo build in each copy.
 
 Ten planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
