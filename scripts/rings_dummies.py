@@ -362,36 +362,30 @@ def implant_faults(extraction, ring, side, axis, box):
     return faults
 
 
-def longest_uncontacted(ring, axis, box):
-    """Gives the longest run of a side along the axis without a contact, as (length, low, high) in dbu."""
-    if axis == "x":
-        start, end = box.left, box.right
-        spans = sorted((contact.bbox().left, contact.bbox().right) for contact in ring.contacts.each()
-                       if box.contains(contact.bbox().center()))
-    else:
-        start, end = box.bottom, box.top
-        spans = sorted((contact.bbox().bottom, contact.bbox().top) for contact in ring.contacts.each()
-                       if box.contains(contact.bbox().center()))
-    longest = (0, start, start)
-    reached = start
-    for low, high in spans + [(end, end)]:
-        if low - reached > longest[0]:
-            longest = (low - reached, reached, low)
-        reached = max(reached, high)
-    return longest, len(spans)
-
-
-def bare_stretches(covering, box, axis):
-    """Gives (low, high) of every stretch along the box that no piece of the region reaches across."""
-    covered = sorted(projection(piece.bbox(), axis) for piece in (covering & db.Region(box)).each())
-    start, end = projection(box, axis)
+def uncovered(spans, start, end):
+    """Gives (low, high) of every stretch from start to end that no span covers."""
     stretches = []
     reached = start
-    for low, high in covered + [(end, end)]:
+    for low, high in sorted(spans) + [(end, end)]:
         if low > reached:
             stretches.append((reached, low))
         reached = max(reached, high)
     return stretches
+
+
+def longest_uncontacted(ring, axis, box):
+    """Gives the longest run of a side along the axis without a contact, as (length, low, high) in dbu."""
+    spans = [projection(contact.bbox(), axis) for contact in ring.contacts.each()
+             if box.contains(contact.bbox().center())]
+    start, _ = projection(box, axis)
+    runs = [(high - low, low, high) for low, high in uncovered(spans, *projection(box, axis))]
+    return max(runs, key=lambda run: run[0], default=(0, start, start)), len(spans)
+
+
+def bare_stretches(covering, box, axis):
+    """Gives (low, high) of every stretch along the box that no piece of the region reaches across."""
+    pieces = (covering & db.Region(box)).each()
+    return uncovered([projection(piece.bbox(), axis) for piece in pieces], *projection(box, axis))
 
 
 def metal_closed(extraction, ring):
