@@ -18,7 +18,7 @@ CHECK_RUNS := build/characterisation/check_gm_id/ngspice.log build/characterisat
 
 .SECONDARY:
 
-.PHONY: all views lef lef-read rings centroid latchup compare fmt-check clippy test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
+.PHONY: all views lef lef-read rings centroid latchup wide-metal compare fmt-check clippy test-rust test-python doc example bin samples sample-runs fit constants constants-check pending signoff check clean
 
 all: views
 
@@ -46,6 +46,9 @@ centroid: views
 
 latchup: views
 	$(PYTHON) scripts/latchup_reach.py --config signoff/primitives.toml
+
+wide-metal: views
+	$(PYTHON) scripts/wide_metal.py --config signoff/primitives.toml
 
 compare: views
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
@@ -121,7 +124,7 @@ signoff: views fit
 	@leftovers="$$(find . \( -path ./target -o -path ./build -o -path ./.git \) -prune -o \( -name '*.orig' -o -name '*.rej' \) -print)"; \
 	if [ -n "$$leftovers" ]; then echo "patch leftovers in the tree: $$leftovers"; exit 1; fi
 
-check: fmt-check clippy test-rust doc example compare lef-read rings centroid latchup test-python constants-check pending signoff
+check: fmt-check clippy test-rust doc example compare lef-read rings centroid latchup wide-metal test-python constants-check pending signoff
 
 clean:
 	rm -rf build

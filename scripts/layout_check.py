@@ -68,10 +68,11 @@ def guarded(title, action):
     return False
 
 
-def run_cells(title, description, check_cell, arguments=None):
+def run_cells(title, description, check_cell, arguments=None, summary=None):
     """Runs check_cell(name, path) over the cells of --config or of --layout, and gives the exit code.
 
-    check_cell gives True when the cell passes. The last line is TITLE: PASS or TITLE: FAIL.
+    check_cell gives True when the cell passes. summary(), when given, prints its lines after the
+    last cell. The last line is TITLE: PASS or TITLE: FAIL.
     """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--layout", help="GDS path of each cell, with {cell} standing for its name")
@@ -99,6 +100,8 @@ def run_cells(title, description, check_cell, arguments=None):
     for name in cells:
         if not guarded(name, lambda: check_cell(name, template.replace("{cell}", name))):
             failed += 1
+    if summary is not None:
+        summary()
 
     if failed:
         say(f"{title}: FAIL")
