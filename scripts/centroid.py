@@ -24,14 +24,31 @@ DBU = 0.001
 GRID = 5
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
 
-# Conductors of the gate nets from the bottom up, each joined to the next
-CONDUCTORS = [("GatPoly", (5, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
-              ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0))]
-LABELS = [("Metal1", (8, 25)), ("Metal2", (10, 25)), ("Metal3", (30, 25)), ("Metal4", (50, 25))]
+# Conductors above GatPoly and the diffusion, each joined to the next
+METALS = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
+          ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)), ("Metal5", (67, 0)),
+          ("TopVia1", (125, 0)), ("TopMetal1", (126, 0)), ("TopVia2", (133, 0)), ("TopMetal2", (134, 0))]
+LABELS = [("Metal1", (8, 25)), ("Metal2", (10, 25)), ("Metal3", (30, 25)), ("Metal4", (50, 25)),
+          ("Metal5", (67, 25)), ("TopMetal1", (126, 25)), ("TopMetal2", (134, 25))]
 
-GROUP_KEYS = {"cell", "devices", "bound_nm", "reason"}
+# Kinds of device
+GATE = "gate"
+PLATE = "plate"
+STACK = "stack"
+KINDS = (GATE, PLATE, STACK)
+UNITS = {GATE: "channel", PLATE: "unit", STACK: "channel"}
+
+# Gate nets are labelled on Metal1 to Metal4 in our cells, and plates and stacks may be
+# labelled up to TopMetal2.
+LABEL_TOP = {GATE: "Metal4", PLATE: "TopMetal2", STACK: "TopMetal2"}
+
+GROUP_KEYS = {"cell", "devices", "bound_nm", "reason", "by", "gate", "through"}
 REQUIRED_KEYS = ("cell", "devices", "bound_nm")
+STACK_KEYS = ("gate", "through")
 
 
 def square_microns(area):
@@ -54,10 +71,13 @@ def place(point):
 # Groups file
 
 class Group:
-    def __init__(self, cell, devices, bound):
+    def __init__(self, cell, devices, bound, by=GATE, gate=None, through=None):
         self.cell = cell
         self.devices = devices
         self.bound = bound
+        self.by = by
+        self.gate = gate
+        self.through = through
 
     def title(self):
         return f"{self.cell} group {' '.join(self.devices)}"
@@ -96,6 +116,20 @@ def group_problems(entry):
             problems.append(f"bound_nm of {bound} is off the {GRID} nm grid")
         elif bound and "reason" not in entry:
             problems.append(f"bound_nm of {bound} is not 0 and has no reason")
+
+    by = entry.get("by", GATE)
+    if by not in KINDS:
+        problems.append(f"by of {by!r} is not {', '.join(KINDS[:-1])} or {KINDS[-1]}")
+    elif by == STACK:
+        problems += [f"has no {key}, which a stack group needs" for key in STACK_KEYS if key not in entry]
+    else:
+        problems += [f"has {key}, which only a stack group takes" for key in STACK_KEYS if key in entry]
+    for key in STACK_KEYS:
+        value = entry.get(key)
+        if key in entry and (not isinstance(value, str) or not value.strip()):
+            problems.append(f"{key} must be a label text")
+    if by == STACK and "gate" in entry and entry.get("gate") == entry.get("through"):
+        problems.append(f"gate and through are both {entry['gate']}")
     return problems
 
 
@@ -132,12 +166,13 @@ def read_groups(path, cells=None, config=None):
             seen.setdefault(key, number)
         refusals += [f"{where}: {problem}" for problem in problems]
         if not problems:
-            groups.append(Group(cell, list(entry["devices"]), entry["bound_nm"]))
+            groups.append(Group(cell, list(entry["devices"]), entry["bound_nm"], entry.get("by", GATE),
+                                entry.get("gate"), entry.get("through")))
     return groups, refusals
 
 
 class Nets:
-    """The flattened conductors of one cell from GatPoly to Metal4, their nets, channels and labels."""
+    """The flattened conductors of one cell from the diffusion to TopMetal2, their nets and labels."""
 
     def __init__(self, layout, cell):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -147,11 +182,22 @@ class Nets:
         def polygons(key):
             return flat_region(layout, cell, key)
 
-        self.layers = {name: polygons(key) for name, key in CONDUCTORS}
+        gatpoly = polygons(GATPOLY)
+        activ = polygons(ACTIV)
+        self.layers = {"GatPoly": gatpoly, "Diffusion": activ - gatpoly}
+        self.layers.update((name, polygons(key)) for name, key in METALS)
+        self.layers["MIM"] = polygons(MIM)
+        self.layers["Vmim"] = polygons(VMIM)
         for name, region in self.layers.items():
             self.l2n.register(region, name)
             self.l2n.connect(region)
-        for (lower, _), (upper, _) in zip(CONDUCTORS, CONDUCTORS[1:]):
+        names = [name for name, _ in METALS]
+        joins = [("GatPoly", "Cont"), ("Diffusion", "Cont")] + list(zip(names, names[1:]))
+
+        # The MIM is the top plate and is joined to TopMetal1 through Vmim only. The Metal5
+        # under it is the bottom plate across the dielectric, so the two are never joined.
+        joins += [("MIM", "Vmim"), ("Vmim", "TopMetal1")]
+        for lower, upper in joins:
             self.l2n.connect(self.layers[lower], self.layers[upper])
         self.l2n.extract_netlist()
         errors = [entry.message for entry in self.l2n.each_log_entry() if entry.severity == db.Severity.Error]
@@ -159,9 +205,11 @@ class Nets:
             raise CheckError(f"net extraction failed: {errors[0]}")
 
         # Gate channels and the nets of their gate poly
-        gatpoly = self.layers["GatPoly"]
-        self.channels = list((gatpoly & polygons(ACTIV)).merged().each())
+        self.channels = list((gatpoly & activ).merged().each())
         self.channel_nets = [self.net(gatpoly, channel) for channel in self.channels]
+        self.diffusions = {}
+        self.units = None
+        self.unit_nets = None
 
         # Labels are read flat and each is put on the metal polygon under it.
         self.labels = []
@@ -181,55 +229,145 @@ class Nets:
             raise CheckError(f"no net found on the polygon at {place(polygon.bbox().center())}")
         return net.cluster_id
 
+    def diffusion_nets(self, number):
+        """The nets of the source and drain diffusion beside one channel."""
+        if number not in self.diffusions:
+            diffusion = self.layers["Diffusion"]
+            beside = diffusion.interacting(db.Region(self.channels[number]))
+            self.diffusions[number] = {self.net(diffusion, polygon) for polygon in beside.each()}
+        return self.diffusions[number]
 
-def find_devices(nets, names):
+    def plates(self):
+        """Gives the MIM units and the nets of the two plates of each."""
+        if self.units is None:
+            mim = self.layers["MIM"]
+            metal5 = self.layers["Metal5"]
+            self.units = list(mim.each())
+            self.unit_nets = []
+            for unit in self.units:
+                bottom = metal5.overlapping(db.Region(unit))
+                self.unit_nets.append({self.net(mim, unit)} | {self.net(metal5, plate) for plate in bottom.each()})
+        return self.units, self.unit_nets
+
+
+def label_net(name, labels, texts_on_net, metals, faults):
+    """Gives the net that the labels of name lie on, or None, and adds what is wrong to faults."""
+    found_labels = [label for label in labels if label[0] == name]
+    if not found_labels:
+        faults.append(f"no label {name} on {metals}")
+        return None
+    found = set()
+    for _, metal, position, label_nets in found_labels:
+        if not label_nets:
+            faults.append(f"label {name} at {place(position)} lies on no {metal}, so it names no net")
+        found |= label_nets
+    if len(found) > 1:
+        faults.append(f"labels {name} lie on {len(found)} nets that are not joined")
+        return None
+    if not found:
+        return None
+    net = found.pop()
+    others = sorted(texts_on_net[net] - {name})
+    if others:
+        faults.append(f"the net of {name} also carries the {'label' if len(others) == 1 else 'labels'} "
+                      f"{', '.join(others)}")
+    return net
+
+
+def stack_links(nets, gate_net, through_net, gate, through, faults):
+    """Gives {net: mirror channels} for the nets that a cascode joins to a mirror channel, or None on a fault.
+
+    A mirror channel is gated by the net of gate and a cascode channel by the net of through.
+    A cascode that shares one diffusion net with a mirror channel links that channel to the
+    net of its other diffusion.
+    """
+    mirrors = [number for number, net in enumerate(nets.channel_nets) if net == gate_net]
+    cascodes = [number for number, net in enumerate(nets.channel_nets) if net == through_net]
+    for name, channels in ((gate, mirrors), (through, cascodes)):
+        if not channels:
+            faults.append(f"the net of {name} gates no channel")
+    if not mirrors or not cascodes:
+        return None
+
+    links = {}
+    for cascode in cascodes:
+        ends = nets.diffusion_nets(cascode)
+        for mirror in mirrors:
+            for shared in ends & nets.diffusion_nets(mirror):
+                for other in ends - {shared}:
+                    links.setdefault(other, set()).add(mirror)
+    if not links:
+        faults.append(f"no channel gated by {through} shares a diffusion net with a channel gated by {gate}")
+        return None
+    return links
+
+
+def find_devices(nets, names, by=GATE, gate=None, through=None):
     """Gives the area polygons of each named device and the faults found on the way.
 
-    A device is every gate channel on the net of its label.
+    A gate device is every channel gated by the net of its label, and a plate device every MIM
+    unit with a plate on that net. A stack device is every channel gated by the net of gate
+    that a channel gated by the net of through joins to the net of its label.
     """
     faults = []
+    top = LABEL_TOP[by]
+    metals = [metal for metal, _ in LABELS]
+    metals = metals[:metals.index(top) + 1]
+    labels = [label for label in nets.labels if label[1] in metals]
     texts_on_net = {}
-    for text, _, _, label_nets in nets.labels:
+    for text, _, _, label_nets in labels:
         for net in label_nets:
             texts_on_net.setdefault(net, set()).add(text)
 
+    resolved = {}
+
+    def resolve(name):
+        if name not in resolved:
+            resolved[name] = label_net(name, labels, texts_on_net, f"Metal1 to {top}", faults)
+        return resolved[name]
+
+    shapes = nets.channels
+    links = None
+    if by == STACK:
+        gate_net = resolve(gate)
+        through_net = resolve(through)
+        if gate_net is not None and through_net is not None:
+            links = stack_links(nets, gate_net, through_net, gate, through, faults)
+    elif by == PLATE:
+        shapes, unit_nets = nets.plates()
+
     devices = {}
     for name in names:
-        labels = [label for label in nets.labels if label[0] == name]
-        if not labels:
-            faults.append(f"no label {name} on Metal1 to Metal4")
+        net = resolve(name)
+        if net is None:
             continue
-        found = set()
-        for _, metal, position, label_nets in labels:
-            if not label_nets:
-                faults.append(f"label {name} at {place(position)} lies on no {metal}, so it names no net")
-            found |= label_nets
-        if len(found) > 1:
-            faults.append(f"labels {name} lie on {len(found)} nets that are not joined")
-            continue
-        if not found:
-            continue
-        net = found.pop()
-        others = sorted(texts_on_net[net] - {name})
-        if others:
-            faults.append(f"the net of {name} also carries the {'label' if len(others) == 1 else 'labels'} "
-                          f"{', '.join(others)}")
-        channels = [number for number, channel_net in enumerate(nets.channel_nets) if channel_net == net]
-        if not channels:
-            faults.append(f"the net of {name} reaches no channel")
-            continue
-        devices[name] = channels
+        if by == GATE:
+            members = [number for number, channel_net in enumerate(nets.channel_nets) if channel_net == net]
+            if not members:
+                faults.append(f"the net of {name} reaches no channel")
+        elif by == PLATE:
+            members = [number for number, plate_nets in enumerate(unit_nets) if net in plate_nets]
+            if not members:
+                faults.append(f"the net of {name} reaches no MIM")
+        else:
+            if links is None:
+                continue
+            members = sorted(links.get(net, ()))
+            if not members:
+                faults.append(f"no channel gated by {through} joins the net of {name} to a channel gated by {gate}")
+        if members:
+            devices[name] = members
 
     owners = {}
-    for name, channels in devices.items():
-        for number in channels:
+    for name, members in devices.items():
+        for number in members:
             owners.setdefault(number, []).append(name)
     shared = sorted(number for number, names_found in owners.items() if len(names_found) > 1)
     if shared:
-        first = nets.channels[shared[0]]
-        faults.append(f"{counted(len(shared), 'channel')} found for {' and '.join(owners[shared[0]])}, "
+        first = shapes[shared[0]]
+        faults.append(f"{counted(len(shared), UNITS[by])} found for {' and '.join(owners[shared[0]])}, "
                       f"the first at {place(first.bbox().center())}")
-    polygons = {name: [nets.channels[number] for number in channels] for name, channels in devices.items()}
+    polygons = {name: [shapes[number] for number in members] for name, members in devices.items()}
     return polygons, faults
 
 
@@ -286,7 +424,7 @@ def offset_text(value, axis):
 def check_group(group, nets):
     """Prints the lines of one group and gives True when it passes."""
     title = group.title()
-    devices, faults = find_devices(nets, group.devices)
+    devices, faults = find_devices(nets, group.devices, group.by, group.gate, group.through)
     for fault in faults:
         say(f"FAIL {title}: {fault}")
     if faults:
@@ -297,7 +435,7 @@ def check_group(group, nets):
     for name in group.devices:
         x, y, area = centroid(devices[name])
         centres[name] = (x, y)
-        parts.append(f"{name} at ({nm_text(x)}, {nm_text(y)}) nm, {counted(len(devices[name]), 'channel')}, "
+        parts.append(f"{name} at ({nm_text(x)}, {nm_text(y)}) nm, {counted(len(devices[name]), UNITS[group.by])}, "
                      f"{square_microns(area)} um2")
     say(f"{title}: {'; '.join(parts)}")
 

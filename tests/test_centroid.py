@@ -40,12 +40,23 @@ def run(module, capsys):
     return call
 
 
-def group_text(cell, devices, bound=0, reason=None):
+def group_text(cell, devices, bound=0, reason=None, by=None, gate=None, through=None):
     lines = ["[[group]]", f'cell = "{cell}"', f"devices = [{', '.join(f'{name!r}' for name in devices)}]",
              f"bound_nm = {bound}"]
     if reason is not None:
         lines.append(f'reason = "{reason}"')
+    for key, value in (("by", by), ("gate", gate), ("through", through)):
+        if value is not None:
+            lines.append(f'{key} = "{value}"')
     return "\n".join(lines) + "\n\n"
+
+
+def plate(cell, devices, bound=0, reason=None):
+    return (cell, devices, bound, reason, "plate")
+
+
+def stack(cell, devices=("IN", "OUT1"), bound=0, reason=None, gate="IN", through="VCAS"):
+    return (cell, list(devices), bound, reason, "stack", gate, through)
 
 
 def groups_file(folder, *groups):
@@ -62,6 +73,7 @@ assert_pass, assert_fail = verdicts("centroid")
 
 
 REASON = "the rows are drawn 10 nm apart on purpose"
+UNIT_REASON = "the units are drawn off their places on purpose"
 
 
 # Bounds, one grid step each side
@@ -194,6 +206,160 @@ def test_unlabelled_device_fails(run, gds, tmp_path):
     assert "FAIL abba_dx0 group GA GC: no label GC on Metal1 to Metal4" in output, output
 
 
+# Capacitor units
+
+def test_plate_units_together_pass_at_bound_0(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, plate("caps_dx0", ["CA", "CB"]))
+    assert_pass(code, output)
+    # The dummy units at both ends have their bottom plates on VSS and are left out.
+    assert ("caps_dx0 group CA CB: CA at (11300.00, 1300.00) nm, 2 units, 8 um2; "
+            "CB at (11300.00, 1300.00) nm, 2 units, 8 um2") in output, output
+    assert "PASS caps_dx0 group CA CB: offset 0.00 nm in x and 0.00 nm in y, bound 0 nm" in output, output
+
+
+# Moving one of the two units of CA moves its centroid by half as much.
+@pytest.mark.parametrize("cell, bound, offset, passes", [
+    ("caps_dx5", 0, "2.50", False),
+    ("caps_dx5", 5, "2.50", True),
+    ("caps_dx10", 5, "5.00", True),
+    ("caps_dx15", 5, "7.50", False),
+])
+def test_plate_unit_moved_by_grid_steps(run, gds, tmp_path, cell, bound, offset, passes):
+    code, output = run_groups(run, gds, tmp_path, plate(cell, ["CA", "CB"], bound, UNIT_REASON if bound else None))
+    result = f"{cell} group CA CB: offset {offset} nm in x and 0.00 nm in y, bound {bound} nm"
+    if passes:
+        assert_pass(code, output)
+        assert f"PASS {result}" in output, output
+    else:
+        assert_fail(code, output)
+        assert f"FAIL {result}, exceeded in x" in output, output
+
+
+# CINP, CFBP and CINN sit 5 nm right, 5 nm up and 5 nm left of (15300, 1300) nm.
+@pytest.mark.parametrize("devices", [["CINP", "CFBP", "CINN"], ["CINN", "CFBP", "CINP"], ["CFBP", "CINN", "CINP"]])
+def test_plate_offset_is_the_greatest_less_the_least_in_any_order(run, gds, tmp_path, devices):
+    code, output = run_groups(run, gds, tmp_path, plate("caps_three", devices, 5, UNIT_REASON))
+    assert_fail(code, output)
+    assert "CINP at (15305.00, 1300.00) nm, 2 units, 8 um2" in output, output
+    assert "CFBP at (15300.00, 1305.00) nm, 2 units, 8 um2" in output, output
+    assert "CINN at (15295.00, 1300.00) nm, 2 units, 8 um2" in output, output
+    assert (f"FAIL caps_three group {' '.join(devices)}: offset 10.00 nm in x and 5.00 nm in y, bound 5 nm, "
+            "exceeded in x") in output, output
+
+
+def test_top_plates_are_reached_through_vmim(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, plate("caps_three", ["XP", "XN", "VSS"], 10, UNIT_REASON))
+    assert_pass(code, output)
+    # XP holds the units of CINP and CFBP, and its label sits on TopMetal2.
+    centres = ("caps_three group XP XN VSS: XP at (15302.50, 1302.50) nm, 4 units, 16 um2; "
+               "XN at (15295.00, 1300.00) nm, 2 units, 8 um2; VSS at (15300.00, 1300.00) nm, 2 units, 8 um2")
+    assert centres in output, output
+    assert "PASS caps_three group XP XN VSS: offset 7.50 nm in x and 2.50 nm in y, bound 10 nm" in output, output
+
+
+def test_plate_label_off_its_bus_fails(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, plate("caps_label_off", ["CA", "CB"]))
+    assert_fail(code, output)
+    assert ("FAIL caps_label_off group CA CB: label CB at (-2200, -3400) nm lies on no Metal3, so it names no net"
+            in output), output
+
+
+@pytest.mark.parametrize("cell, devices, says", [
+    ("caps_label_off", ["CA", "CZ"], "the net of CZ reaches no MIM"),
+    ("abba_dx0", ["GA", "GB"], "the net of GA reaches no MIM"),
+    ("caps_dx0", ["CA", "CC"], "no label CC on Metal1 to TopMetal2"),
+], ids=["lone_metal", "no_mim", "no_label"])
+def test_plate_device_without_units_fails(run, gds, tmp_path, cell, devices, says):
+    code, output = run_groups(run, gds, tmp_path, plate(cell, devices))
+    assert_fail(code, output)
+    assert f"FAIL {cell} group {' '.join(devices)}: {says}" in output, output
+
+
+@pytest.mark.parametrize("cell, devices, says", [
+    ("caps_shared", ["CA", "CB"], "1 unit found for CA and CB, the first at (5300, 1300) nm"),
+    ("caps_dx0", ["CA", "X"], "2 units found for CA and X, the first at (5300, 1300) nm"),
+], ids=["tied_top_plate", "top_plate_net"])
+def test_unit_of_two_devices_fails(run, gds, tmp_path, cell, devices, says):
+    code, output = run_groups(run, gds, tmp_path, plate(cell, devices))
+    assert_fail(code, output)
+    assert f"FAIL {cell} group {' '.join(devices)}: {says}" in output, output
+
+
+# Cascoded mirrors
+
+def test_stack_in_common_centroid_passes_at_bound_0(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_dx0"))
+    assert_pass(code, output)
+    assert ("mirror_dx0 group IN OUT1: IN at (3250.00, 500.00) nm, 2 channels, 1 um2; "
+            "OUT1 at (3250.00, 500.00) nm, 2 channels, 1 um2") in output, output
+    assert "PASS mirror_dx0 group IN OUT1: offset 0.00 nm in x and 0.00 nm in y, bound 0 nm" in output, output
+
+
+def test_dummies_gated_by_b_are_left_out(run, gds, tmp_path):
+    # The mirror row holds 4 channels gated by IN, and B gates 2 dummies in each row. The
+    # mirror dummies share X1 with the IN fingers, and the cascode dummies lie between IN and OUT1.
+    code, output = run_groups(run, gds, tmp_path, ("mirror_dx0", ["IN", "B"]))
+    assert_fail(code, output)
+    assert ("mirror_dx0 group IN B: IN at (3250.00, 500.00) nm, 4 channels, 2 um2; "
+            "B at (3250.00, 2000.00) nm, 4 channels, 2 um2") in output, output
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_dx0"))
+    assert_pass(code, output)
+    assert "IN at (3250.00, 500.00) nm, 2 channels, 1 um2" in output, output
+
+
+@pytest.mark.parametrize("devices", [["IN", "OUT1"], ["OUT1", "IN"]])
+def test_stack_finger_moved_5_nm_fails(run, gds, tmp_path, devices):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_dx5", devices))
+    assert_fail(code, output)
+    assert "IN at (3252.50, 500.00) nm, 2 channels, 1 um2" in output, output
+    assert "OUT1 at (3250.00, 500.00) nm, 2 channels, 1 um2" in output, output
+    assert (f"FAIL mirror_dx5 group {' '.join(devices)}: offset 2.50 nm in x and 0.00 nm in y, bound 0 nm, "
+            "exceeded in x") in output, output
+
+
+def test_branch_whose_cascode_reaches_no_mirror_channel_fails(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_x2_open"))
+    assert_fail(code, output)
+    assert ("FAIL mirror_x2_open group IN OUT1: no channel gated by VCAS joins the net of OUT1 to a channel gated "
+            "by IN") in output, output
+    assert "the net of IN" not in output, output
+
+
+def test_cascode_with_one_net_on_both_sides_joins_no_branch(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_bypassed"))
+    assert_fail(code, output)
+    assert ("FAIL mirror_bypassed group IN OUT1: no channel gated by VCAS joins the net of OUT1 to a channel gated "
+            "by IN") in output, output
+
+
+def test_cascodes_reaching_no_mirror_channel_fail(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_open"))
+    assert_fail(code, output)
+    assert output.splitlines() == ["FAIL mirror_open group IN OUT1: no channel gated by VCAS shares a diffusion net "
+                                   "with a channel gated by IN", "centroid: FAIL"], output
+
+
+def test_stack_branches_joined_fail(run, gds, tmp_path):
+    code, output = run_groups(run, gds, tmp_path, stack("mirror_shorted"))
+    assert_fail(code, output)
+    assert "FAIL mirror_shorted group IN OUT1: the net of OUT1 also carries the label IN" in output, output
+    assert ("FAIL mirror_shorted group IN OUT1: 4 channels found for IN and OUT1, the first at (1750, 500) nm"
+            in output), output
+
+
+@pytest.mark.parametrize("group, says", [
+    (stack("mirror_dx0", through="VBIAS"), "no label VBIAS on Metal1 to TopMetal2"),
+    (stack("mirror_dx0", gate="S"), "the net of S gates no channel"),
+    # The mirror dummies gated by B share X1 with the IN fingers but join it to no branch.
+    (stack("mirror_dx0", through="B"), "no channel gated by B joins the net of IN to a channel gated by IN"),
+    (stack("mirror_dx0", ["IN", "OUT2"]), "no label OUT2 on Metal1 to TopMetal2"),
+], ids=["no_through_label", "gate_on_diffusion", "through_of_dummies", "no_branch_label"])
+def test_stack_without_its_nets_fails(run, gds, tmp_path, group, says):
+    code, output = run_groups(run, gds, tmp_path, group)
+    assert_fail(code, output)
+    assert f"FAIL mirror_dx0 group {' '.join(group[1])}: {says}" in output, output
+
+
 # Layouts that cannot be read
 
 def test_empty_cell_fails(run, tmp_path):
@@ -257,8 +423,21 @@ def test_one_bad_cell_fails_the_run_in_either_order(run, gds, tmp_path):
     ('bound = 0\n' + group_text("abba_dx0", ["GA", "GB"]), ": unknown key bound"),
     ("# no groups yet\n", " holds no [[group]] table"),
     ('[[group]\ncell = "abba_dx0"\n', "cannot parse "),
+    (group_text("abba_dx0", ["GA", "GB"], by="diode"), "group 1 (abba_dx0): by of 'diode' is not gate, plate or stack"),
+    (group_text("mirror_dx0", ["IN", "OUT1"], by="stack", gate="IN"),
+     "group 1 (mirror_dx0): has no through, which a stack group needs"),
+    (group_text("mirror_dx0", ["IN", "OUT1"], by="stack"), "group 1 (mirror_dx0): has no gate, which a stack"),
+    (group_text("abba_dx0", ["GA", "GB"], gate="GA"), "group 1 (abba_dx0): has gate, which only a stack group takes"),
+    (group_text("caps_dx0", ["CA", "CB"], by="plate", through="X"),
+     "group 1 (caps_dx0): has through, which only a stack group takes"),
+    (group_text("mirror_dx0", ["IN", "OUT1"], by="stack", gate="IN", through="IN"),
+     "group 1 (mirror_dx0): gate and through are both IN"),
+    (group_text("mirror_dx0", ["IN", "OUT1"], by="stack", gate="IN") + "through = 3\n",
+     "group 1 (mirror_dx0): through must be a label text"),
 ], ids=["single", "repeated", "negative", "off_grid", "no_reason", "empty_reason", "float", "bool", "unknown_key",
-        "no_bound", "no_cell", "devices_text", "repeated_group", "unknown_top_key", "no_group", "garbled"])
+        "no_bound", "no_cell", "devices_text", "repeated_group", "unknown_top_key", "no_group", "garbled",
+        "unknown_by", "stack_no_through", "stack_no_gate", "gate_on_gate_group", "through_on_plate_group",
+        "gate_is_through", "through_number"])
 def test_bad_groups_file_fails(run, gds, tmp_path, text, says):
     path = tmp_path / "groups.toml"
     path.write_text(text)

@@ -23,6 +23,17 @@ METAL3_TEXT = "30/25"
 VIA3 = "49/0"
 METAL4 = "50/0"
 METAL4_TEXT = "50/25"
+VIA4 = "66/0"
+METAL5 = "67/0"
+METAL5_TEXT = "67/25"
+TOPVIA1 = "125/0"
+TOPMETAL1 = "126/0"
+TOPMETAL1_TEXT = "126/25"
+TOPVIA2 = "133/0"
+TOPMETAL2 = "134/0"
+TOPMETAL2_TEXT = "134/25"
+MIM = "36/0"
+VMIM = "129/0"
 
 # Fingers of 500 nm gates over 1 um of Activ repeat at 1 um, so each channel is 0.5 um2.
 GATE_LENGTH = 500
@@ -36,6 +47,22 @@ CUT = 160
 PAD = 400
 
 STACK = [(METAL1, None), (METAL2, VIA1), (METAL3, VIA2), (METAL4, VIA3)]
+UPPER = [METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2]
+UPPER_CUTS = {VIA3, VIA4, TOPVIA1, TOPVIA2}
+TEXT_LAYERS = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+               METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT, TOPMETAL2: TOPMETAL2_TEXT}
+
+# MIM units of 2 um by 2 um (4 um2) repeat at 4 um, each on a Metal5 bottom plate 300 nm
+# larger all round. Their buses run on Metal3 below the row, 1 um apart.
+UNIT = 2000
+UNIT_PITCH = 4000
+PLATE_MARGIN = 300
+PLATE = UNIT + 2 * PLATE_MARGIN
+TAB = 400
+BUS_LEFT = -1200
+FIRST_BUS = -1400
+BUS_PITCH = 1000
+TOP_STRAPS = [(3400, 3800), (-700, -300)]
 
 
 class Drawing(CaseDrawing):
@@ -54,19 +81,29 @@ class Drawing(CaseDrawing):
             if metal == top:
                 return
 
+    def column(self, x, y, bottom, top):
+        """Square pads joined by vias at (x, y), from the metal bottom up to the metal top (Metal3 to TopMetal2)."""
+        for layer in UPPER[UPPER.index(bottom):UPPER.index(top) + 1]:
+            if layer in UPPER_CUTS:
+                self.cut(layer, x, y)
+            else:
+                self.box(layer, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+
 
 def on_grid(value):
     return value // 5 * 5
 
 
-def draw_row(drawing, pattern, x, y, shifts=None, top=None):
+def draw_row(drawing, pattern, x, y, shifts=None, top=None, moves=None):
     """Draws a row of fingers at (x, y), one letter of the pattern per finger, and gives the bar pads.
 
     The gates of the top letter (the first one unless given) reach up to a bar above the row
     and the other letter's down to one below it. shifts moves the fingers of a letter along
-    the row, in nm. The pad positions in the middle of each bar are given by letter.
+    the row and moves single fingers by their index, in nm. The pad positions in the middle
+    of each bar are given by letter.
     """
     shifts = shifts or {}
+    moves = moves or {}
     letters = list(dict.fromkeys(pattern))
     if len(letters) > 2:
         raise ValueError(f"a row takes two gate nets, not {pattern}")
@@ -79,7 +116,7 @@ def draw_row(drawing, pattern, x, y, shifts=None, top=None):
     bottom_bar = (y - BAR_OFFSET - BAR_WIDTH, y - BAR_OFFSET)
     spans = {}
     for finger, letter in enumerate(pattern):
-        left = x + SD_WIDTH + finger * PITCH + shifts.get(letter, 0)
+        left = x + SD_WIDTH + finger * PITCH + shifts.get(letter, 0) + moves.get(finger, 0)
         right = left + GATE_LENGTH
         if letter == letters[0]:
             drawing.box(GATPOLY, left, y - ENDCAP, right, top_bar[1])
@@ -224,6 +261,189 @@ def abba_faults(name, fault):
     return drawing.lines
 
 
+def caps(name, pattern, bottoms, tops, moves=None, texts=None, tied=None, astray=(), lone=None):
+    """A row of MIM units, one letter of the pattern per unit.
+
+    bottoms gives the net of the bottom plate of each letter and tops that of its top plate,
+    or None for a floating one. The first top net is strapped above the row and the second
+    below it. moves shifts single units by (dx, dy) in nm, texts puts the label of a net on
+    a higher metal than its bus or strap, tied joins the top plate of a unit to the bus of a
+    net, astray puts the labels of nets 1 um left of their buses, and lone draws a labelled
+    Metal3 box that no unit reaches.
+    """
+    moves = moves or {}
+    texts = texts or {}
+    tied = tied or {}
+    drawing = Drawing()
+    drawing.lines.append(f"cell {name}")
+    buses = {net: FIRST_BUS - number * BUS_PITCH for number, net in enumerate(dict.fromkeys(bottoms.values()))}
+    straps = dict(zip(dict.fromkeys(net for net in tops.values() if net), TOP_STRAPS))
+    tabs = {}
+
+    def label(net, x, y, metal):
+        layer = texts.get(net, metal)
+        if layer != metal:
+            drawing.column(x, y, metal, layer)
+        drawing.text(TEXT_LAYERS[layer], x, y, net)
+
+    for slot, letter in enumerate(pattern):
+        dx, dy = moves.get(slot, (0, 0))
+        x, y = slot * UNIT_PITCH + dx, dy
+        bottom = bottoms[letter]
+        top = tied.get(slot, tops[letter])
+        drawing.comment(f"unit {slot}, {bottom} below and {top or 'floating'} above")
+        drawing.box(METAL5, x, y, x + PLATE, y + PLATE)
+        drawing.box(MIM, x + PLATE_MARGIN, y + PLATE_MARGIN, x + PLATE_MARGIN + UNIT, y + PLATE_MARGIN + UNIT)
+        drawing.box(VMIM, x + 800, y + 800, x + 1800, y + 1800)
+        drawing.box(TOPMETAL1, x + 500, y + 500, x + 2100, y + 2100)
+        bus = buses[bottom]
+        drawing.box(METAL5, x + 1100, bus - TAB // 2, x + 1500, y + PLATE_MARGIN)
+        drawing.column(x + 1300, bus, METAL3, METAL5)
+        if slot in tied:
+            bus = buses[top]
+            drawing.box(TOPMETAL1, x + 1700, bus - TAB // 2, x + 2100, y + 600)
+            drawing.column(x + 1900, bus, METAL3, TOPMETAL1)
+        elif top:
+            low, high = straps[top]
+            if low > 0:
+                drawing.box(TOPMETAL1, x + 1100, y + 2000, x + 1500, high)
+                tabs.setdefault(top, []).append((x + 1100, x + 1500))
+            else:
+                drawing.box(TOPMETAL1, x + 1700, low, x + 2100, y + 600)
+                tabs.setdefault(top, []).append((x + 1700, x + 2100))
+
+    right = (len(pattern) - 1) * UNIT_PITCH + PLATE + 200
+    for net, bus in buses.items():
+        drawing.comment(f"{net} bus")
+        drawing.box(METAL3, BUS_LEFT, bus - TAB // 2, right, bus + TAB // 2)
+        if net in astray:
+            drawing.comment(f"{net} label 1 um left of its bus")
+            drawing.text(METAL3_TEXT, BUS_LEFT - 1000, bus, net)
+        else:
+            label(net, BUS_LEFT + PAD // 2, bus, METAL3)
+    for net, (low, high) in straps.items():
+        left = min(span[0] for span in tabs[net])
+        drawing.comment(f"{net} strap")
+        drawing.box(TOPMETAL1, left, low, max(span[1] for span in tabs[net]), high)
+        label(net, left + TAB // 2, (low + high) // 2, TOPMETAL1)
+    if lone:
+        drawing.comment(f"{lone} on a Metal3 box that no unit reaches")
+        drawing.box(METAL3, -3400, FIRST_BUS - TAB // 2, -2600, FIRST_BUS + TAB // 2)
+        drawing.text(METAL3_TEXT, -3000, FIRST_BUS, lone)
+    return drawing.lines
+
+
+TWO_CAPS = dict(pattern="DABBAD", bottoms={"D": "VSS", "A": "CA", "B": "CB"}, tops={"D": None, "A": "X", "B": "X"})
+THREE_CAPS = dict(pattern="DPFNNFPD", bottoms={"D": "VSS", "P": "CINP", "F": "CFBP", "N": "CINN"},
+                  tops={"D": None, "P": "XP", "F": "XP", "N": "XN"},
+                  texts={"CINN": METAL5, "CFBP": TOPMETAL1, "XP": TOPMETAL2})
+
+CASCODE_Y = 3000
+STRIP = 300
+
+
+def mirror(name, moves=None, links=("X1", "X2"), shorted=False, bypassed=False):
+    """A cascoded mirror of an input branch IN and an output branch OUT1 in two rows.
+
+    The mirror row holds the fingers of IN (1 and 4) and of OUT1 (2 and 3), gated by IN,
+    between dummies gated by B. The cascode row above holds their cascodes, gated by VCAS,
+    and dummies gated by B between IN and OUT1. The diffusions by column are
+
+        column        0   1   2     3   4     5   6
+        mirror row    -   X1  S     X2  S     X1  -
+        cascode row   X1  IN  OUT1  X2  OUT1  IN  X1
+
+    moves shifts single mirror fingers along the row, links names the drain nodes that are
+    wired from the mirror row up to the cascode row, shorted joins OUT1 to IN on Metal2 and
+    bypassed joins X2 to OUT1 on Metal1, across the OUT1 cascodes.
+    """
+    drawing = Drawing()
+    drawing.lines.append(f"cell {name}")
+    draw_row(drawing, "DMMMMD", 0, 0, top="M", moves=moves)
+    draw_row(drawing, "CDCCDC", 0, CASCODE_Y, top="C")
+
+    def strip(column, low, high, layer=METAL1):
+        x = column * PITCH + SD_WIDTH // 2
+        drawing.box(layer, x - STRIP // 2, low, x + STRIP // 2, high)
+        return x
+
+    def contact(column, row):
+        drawing.cut(CONT, column * PITCH + SD_WIDTH // 2, row + WIDTH // 2)
+
+    drawing.comment("S on Metal1 below the mirror row")
+    for column in (2, 4):
+        contact(column, 0)
+        strip(column, -1500, 900)
+    drawing.box(METAL1, 2100, -1500, 4400, -1200)
+    drawing.text(METAL1_TEXT, 3250, -1350, "S")
+
+    drawing.comment("X1 on Metal1 below the mirror row and on Metal2 round to the cascode row")
+    for column in (1, 5):
+        contact(column, 0)
+        strip(column, -2400, 900)
+    drawing.box(METAL1, -2200, -2400, 5400, -2100)
+    if "X1" in links:
+        drawing.cut(VIA1, -2050, -2250)
+    drawing.box(METAL2, -2200, -2400, -1900, 6300)
+    drawing.box(METAL2, -2200, 6000, 6400, 6300)
+    for column in (0, 6):
+        contact(column, CASCODE_Y)
+        x = strip(column, 3100, 6300)
+        drawing.cut(VIA1, x, 6150)
+
+    drawing.comment("X2 on Metal1 between the rows")
+    contact(3, 0)
+    contact(3, CASCODE_Y)
+    if "X2" in links:
+        strip(3, 100, 3900)
+    else:
+        strip(3, 100, 900)
+        strip(3, 3100, 3900)
+
+    drawing.comment("IN on Metal1 above the cascode row and on Metal3 down to the mirror gates")
+    for column in (1, 5):
+        contact(column, CASCODE_Y)
+        strip(column, 3100, 4950)
+    drawing.box(METAL1, 1100, 4650, 5400, 4950)
+    drawing.box(GATPOLY, -1200, 1300, 1600, 1600)
+    drawing.pad(-1000, 1450, top=METAL3)
+    drawing.text(METAL1_TEXT, -1000, 1450, "IN")
+    drawing.box(METAL3, -1150, 1300, -850, 4950)
+    drawing.box(METAL3, -1150, 4650, 1400, 4950)
+    drawing.cut(VIA2, 1250, 4800)
+    drawing.box(METAL2, 1100, 4650, 1400, 4950)
+    drawing.cut(VIA1, 1250, 4800)
+
+    drawing.comment("OUT1 on Metal2 above the cascode row")
+    for column in (2, 4):
+        contact(column, CASCODE_Y)
+        x = strip(column, 3100, 3900)
+        drawing.cut(VIA1, x, 3750)
+        strip(column, 3600, 5700, METAL2)
+    drawing.box(METAL2, 2100, 5400, 4400, 5700)
+    drawing.text(METAL2_TEXT, 3250, 5550, "OUT1")
+    if shorted:
+        drawing.comment("Metal2 strap from OUT1 to IN")
+        drawing.box(METAL2, 1100, 4700, 2400, 4900)
+    if bypassed:
+        drawing.comment("Metal1 strap from X2 to OUT1")
+        drawing.box(METAL1, 2250, 3650, 3250, 3850)
+
+    drawing.comment("VCAS pad left of the cascode gates")
+    drawing.box(GATPOLY, -1200, 4300, 600, 4600)
+    drawing.pad(-1000, 4450)
+    drawing.text(METAL1_TEXT, -1000, 4450, "VCAS")
+
+    drawing.comment("B pads right of the dummy gates")
+    drawing.box(GATPOLY, 5900, -600, 7200, -300)
+    drawing.box(GATPOLY, 4900, CASCODE_Y - 600, 7200, CASCODE_Y - 300)
+    drawing.pad(7000, -450)
+    drawing.pad(7000, CASCODE_Y - 450)
+    drawing.box(METAL1, 6850, -600, 7150, CASCODE_Y - 300)
+    drawing.text(METAL1_TEXT, 7000, -450, "B")
+    return drawing.lines
+
+
 CASES = {
     "abba_dx0": ("An ABBA row with its device centroids together.", abba, dict()),
     "abba_dx5": ("An ABBA row whose A fingers sit 5 nm right of their places.", abba, dict(shift=5)),
@@ -242,6 +462,27 @@ CASES = {
     "label_no_channel": ("The ABBA row and a GX label on metal that no gate reaches.",
                          abba_faults, dict(fault="label_no_channel")),
     "shorted": ("The ABBA row with its A and B pads joined on Metal1.", abba_faults, dict(fault="shorted")),
+    "caps_dx0": ("MIM units CA and CB in a DABBAD row with their centroids together.", caps, TWO_CAPS),
+    "caps_dx5": ("The DABBAD row of MIM units with its second A unit 5 nm right of its place.",
+                 caps, dict(TWO_CAPS, moves={4: (5, 0)})),
+    "caps_dx10": ("The DABBAD row of MIM units with its second A unit 10 nm right of its place.",
+                  caps, dict(TWO_CAPS, moves={4: (10, 0)})),
+    "caps_dx15": ("The DABBAD row of MIM units with its second A unit 15 nm right of its place.",
+                  caps, dict(TWO_CAPS, moves={4: (15, 0)})),
+    "caps_label_off": ("The DABBAD row of MIM units with its CB label beside the bus, and a CZ label on metal "
+                       "that no unit reaches.", caps, dict(TWO_CAPS, astray=("CB",), lone="CZ")),
+    "caps_shared": ("The DABBAD row of MIM units with the top plate of its first A unit tied to the CB bus.",
+                    caps, dict(TWO_CAPS, tied={1: "CB"})),
+    "caps_three": ("MIM units CINP, CFBP and CINN in a DPFNNFPD row, whose centroids lie 5 nm right, 5 nm up "
+                   "and 5 nm left of the middle.", caps, dict(THREE_CAPS, moves={6: (10, 0), 3: (-10, 0), 5: (0, 10)})),
+    "mirror_dx0": ("A cascoded mirror of IN and OUT1 with their centroids together.", mirror, dict()),
+    "mirror_dx5": ("The cascoded mirror with its first IN finger 5 nm right of its place.",
+                   mirror, dict(moves={1: 5})),
+    "mirror_x2_open": ("The cascoded mirror without the X2 wire between its rows.", mirror, dict(links=("X1",))),
+    "mirror_open": ("The cascoded mirror without the X1 and X2 wires between its rows.", mirror, dict(links=())),
+    "mirror_shorted": ("The cascoded mirror with OUT1 joined to IN on Metal2.", mirror, dict(shorted=True)),
+    "mirror_bypassed": ("The cascoded mirror with X2 joined to OUT1, so the OUT1 cascodes have one net on both sides.",
+                        mirror, dict(bypassed=True)),
 }
 
 
