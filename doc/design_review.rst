@@ -11,14 +11,15 @@ test or run that covers it.
 
 So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
-with its tie), the guard rings, the interdigitated pair and the
-common-centroid pair exist. The cells have their own primitive sign-off, the
+with its tie), the guard rings, the interdigitated pair, the
+common-centroid pair, the cascoded mirror and the cap_cmim unit array exist. The cells have their own primitive sign-off, the
 device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
 every ring and pair our ring and dummy check on the GDS, which judges each
 ring side, the side shared by two holes included, and the dummy beside each end
 device of a matched row. Every
-common-centroid pair has our centroid check, and every cell our measurement
-of the LU.b distance. None of these covers a finding below. The
+common-centroid pair, mirror and capacitor array has our centroid check, and
+every cell our measurement of the LU.b distance and of the space beside wide
+metal. None of these covers a finding below. The
 constants and their checks cover finding 11. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
@@ -65,7 +66,7 @@ fixes are now part of the plan.
      - With one 38 fF Cfb unit, every fF between X and the feedback plate costs 2.6 % of gain, and 10 µm of route over X gives 0.7 fF and a gain of 98.2.
      - major
      - Cfb is two units and Cin 200. The feedback plate is routed under a grounded shield and its coupling to X is held below 0.15 fF.
-     - Not yet. The feedback coupling check on the extracted netlist (step 5), listed as `ibaprim:miss:feedback_coupling`, and `ccia:spec:gain` and `ccia:spec:gain_mismatch` after extraction (step 4).
+     - Not yet. The feedback coupling check on the extracted netlist (step 5), listed as `ibaprim:miss:feedback_coupling`, and `ccia:spec:gain` and `ccia:spec:gain_mismatch` after extraction (step 4). The capacitor array of step 2 takes every bottom-plate net to a Metal3 bus under a grounded Metal5 shield, so that the feedback plates can be routed on under it. No check measures that coupling yet.
    * - 5
      - A loop gain of 90 dB with β = 1/109 gives 0.345 % of gain error by itself, and with Cfb mismatch the 1 % budget is spent.
      - major

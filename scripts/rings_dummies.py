@@ -453,6 +453,35 @@ def ends_text(first, last, along_x):
     return "no dummy at either end"
 
 
+def several_devices(terminals):
+    """Tells whether fingers of one gate net, given by the nets of their diffusions, are more than one device.
+
+    The mirror row's devices share their source and differ in their drains, and the cascode row's
+    devices share no diffusion at all. The fingers of one device in series, with no strap between
+    their diffusions, share no net with every finger either, but they stay one chain.
+    """
+    terminals = [nets for nets in terminals if nets]
+    if not terminals:
+        return False
+    common = set.intersection(*(set(nets) for nets in terminals))
+    if any(len(set().union(*terminals) - {net}) >= 2 for net in common):
+        return True
+
+    # Chains of fingers that share a diffusion net
+    owner = {}
+
+    def root(net):
+        while owner.setdefault(net, net) != net:
+            net = owner[net]
+        return net
+
+    for nets in terminals:
+        first, *others = sorted(nets)
+        for net in others:
+            owner[root(net)] = root(first)
+    return len({root(min(nets)) for nets in terminals}) >= 2
+
+
 class Row:
     def __init__(self, extraction, polygon):
         self.box = polygon.bbox()
@@ -471,6 +500,7 @@ class Row:
 
         sd = (db.Region(polygon) - extraction.gatpoly).merged()
         self.gates = set()
+        terminals = []
         self.dummies = []
         self.gate_area = 0
         self.dummy_area = 0
@@ -488,8 +518,9 @@ class Row:
                 self.dummy_area += channel.area()
             else:
                 self.gates.add(gate)
+                terminals.append(neighbours)
                 self.gate_area += channel.area()
-        self.matched = len(self.gates) >= 2
+        self.matched = len(self.gates) >= 2 or several_devices(terminals)
 
     def pitch(self):
         """The least spacing of neighbouring fingers from the first device finger to the last."""

@@ -684,7 +684,7 @@ fn top_plate_width(side: i64) -> i64 {
     vmim_count(side) * VMIM_PITCH - VMIM_SPACE + 2 * TOP_METAL1_OVER_VMIM
 }
 
-fn cmim_core(params: &CmimParams, name: &str) -> (Cell, Rect, Rect) {
+pub(crate) fn cmim_core(params: &CmimParams, name: &str) -> (Cell, Rect, Rect) {
     let mut cell = Cell::new(name);
     let pitch = VMIM_PITCH;
     let spread = |side: i64| {

@@ -68,6 +68,11 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
+    /// A square of side `side` centred on `centre`, for a via and its pads.
+    pub fn square(centre: Point, side: i64) -> Self {
+        Rect::new(centre.x - side / 2, centre.y - side / 2, centre.x + side / 2, centre.y + side / 2)
+    }
+
     /// Grows the rectangle by `by` nm on every side; a negative `by` shrinks it.
     pub fn grow(&self, by: i64) -> Rect {
         Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)

@@ -229,8 +229,9 @@ fn lef_rects(metal: Metal, rects: &[&Rect]) -> LefLayerGeometries {
 
 /// The LEF abstract of a top cell whose lower-left corner is at the origin.
 ///
-/// Each port lists all metal of its net, so the device cells need no OBS.
-pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
+/// Each port lists all metal of its net, and `obstructions` the metal of the nets that are no
+/// port, so that every metal shape lies under a PIN or an OBS.
+pub fn lef_macro(name: &str, size: Rect, ports: &[Port], obstructions: &[(Metal, Rect)]) -> LefMacro {
     assert!(size.x0 == 0 && size.y0 == 0, "cell {} must start at the origin", name);
     let mut lef = LefMacro::new(name);
     lef.class = Some(LefMacroClass::Block { tp: None });
@@ -258,6 +259,16 @@ pub fn lef_macro(name: &str, size: Rect, ports: &[Port]) -> LefMacro {
             direction: Some(LefPinDirection::Inout),
             ..Default::default()
         });
+    }
+    let mut metals: Vec<Metal> = Vec::new();
+    for (metal, _) in obstructions {
+        if !metals.contains(metal) {
+            metals.push(*metal);
+        }
+    }
+    for metal in metals {
+        let rects: Vec<&Rect> = obstructions.iter().filter(|(on, _)| *on == metal).map(|(_, rect)| rect).collect();
+        lef.obs.push(lef_rects(metal, &rects));
     }
     lef
 }
@@ -320,7 +331,7 @@ mod tests {
         assert_eq!(read.structs[0].elems.len(), 1);
 
         let port = Port::on("A", M1, vec![Rect::new(0, 0, 400, 300)], Point::new(200, 150));
-        let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port]);
+        let lef = lef_macro("top", Rect::new(0, 0, 400, 300), &[port], &[]);
         write_lef(vec![lef], &folder.join("top.lef")).unwrap();
         let text = std::fs::read_to_string(folder.join("top.lef")).unwrap();
         assert!(text.contains("SIZE 0.4 BY 0.3"), "{}", text);

@@ -47,6 +47,16 @@ pub const METAL3: Layer = layer("Metal3", 30, 0);
 pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2);
 /// Metal3 text, 30/25: net labels on Metal3 for LVS.
 pub const METAL3_TEXT: Layer = layer("Metal3.text", 30, 25);
+/// Via3, 49/0 drawing: vias from Metal3 to Metal4.
+pub const VIA3: Layer = layer("Via3", 49, 0);
+/// Metal4, 50/0 drawing.
+pub const METAL4: Layer = layer("Metal4", 50, 0);
+/// Metal4 pin, 50/2.
+pub const METAL4_PIN: Layer = layer("Metal4.pin", 50, 2);
+/// Metal4 text, 50/25: net labels on Metal4.
+pub const METAL4_TEXT: Layer = layer("Metal4.text", 50, 25);
+/// Via4, 66/0 drawing: vias from Metal4 to Metal5.
+pub const VIA4: Layer = layer("Via4", 66, 0);
 /// NWell, 31/0 drawing.
 pub const NWELL: Layer = layer("NWell", 31, 0);
 /// MIM, 36/0 drawing: dielectric area of a MIM capacitor.
@@ -71,6 +81,14 @@ pub const TOP_METAL1: Layer = layer("TopMetal1", 126, 0);
 pub const TOP_METAL1_PIN: Layer = layer("TopMetal1.pin", 126, 2);
 /// TopMetal1 text, 126/25: net labels on TopMetal1 for LVS.
 pub const TOP_METAL1_TEXT: Layer = layer("TopMetal1.text", 126, 25);
+/// TopVia2, 133/0 drawing: vias from TopMetal1 to TopMetal2.
+pub const TOP_VIA2: Layer = layer("TopVia2", 133, 0);
+/// TopMetal2, 134/0 drawing.
+pub const TOP_METAL2: Layer = layer("TopMetal2", 134, 0);
+/// TopMetal2 pin, 134/2.
+pub const TOP_METAL2_PIN: Layer = layer("TopMetal2.pin", 134, 2);
+/// TopMetal2 text, 134/25: net labels on TopMetal2.
+pub const TOP_METAL2_TEXT: Layer = layer("TopMetal2.text", 134, 25);
 /// Vmim, 129/0 drawing: vias from the MIM top plate to TopMetal1, drawn in place of TopVia1.
 pub const VMIM: Layer = layer("Vmim", 129, 0);
 
@@ -93,10 +111,14 @@ pub const M1: Metal = Metal { drawing: METAL1, pin: METAL1_PIN, text: METAL1_TEX
 pub const M2: Metal = Metal { drawing: METAL2, pin: METAL2_PIN, text: METAL2_TEXT, lef_name: "Metal2" };
 /// Metal3 with its pin and text layers.
 pub const M3: Metal = Metal { drawing: METAL3, pin: METAL3_PIN, text: METAL3_TEXT, lef_name: "Metal3" };
+/// Metal4 with its pin and text layers.
+pub const M4: Metal = Metal { drawing: METAL4, pin: METAL4_PIN, text: METAL4_TEXT, lef_name: "Metal4" };
 /// Metal5 with its pin and text layers.
 pub const M5: Metal = Metal { drawing: METAL5, pin: METAL5_PIN, text: METAL5_TEXT, lef_name: "Metal5" };
 /// TopMetal1 with its pin and text layers.
 pub const TM1: Metal = Metal { drawing: TOP_METAL1, pin: TOP_METAL1_PIN, text: TOP_METAL1_TEXT, lef_name: "TopMetal1" };
+/// TopMetal2 with its pin and text layers.
+pub const TM2: Metal = Metal { drawing: TOP_METAL2, pin: TOP_METAL2_PIN, text: TOP_METAL2_TEXT, lef_name: "TopMetal2" };
 
 // Front-end rules in nm
 
@@ -187,6 +209,39 @@ pub const METAL3_OVER_VIA2: i64 = 5;
 /// Minimum Metal3 endcap enclosure of Via2: 50 nm (Mn.c1, checked as M3.c1).
 pub const METAL3_ENDCAP_VIA2: i64 = 50;
 
+// Via3, Via4 and the top metal rules in nm
+
+/// Via3 and Via4 side, minimum and maximum: 190 nm (Vn.a).
+pub const VIAN_SIZE: i64 = 190;
+/// Minimum Via3 and Via4 space: 220 nm (Vn.b).
+pub const VIAN_SPACE: i64 = 220;
+/// Minimum Metal3 to Metal5 endcap enclosure of a via above or below: 50 nm (Mn.c1, V4.c1).
+pub const METALN_ENDCAP_VIA: i64 = 50;
+/// Minimum Metal2 to Metal5 space or notch: 210 nm (Mn.b).
+pub const METALN_SPACE: i64 = 210;
+/// Minimum Metal2 to Metal5 space beside a line wider than 390 nm over a parallel run of more than
+/// 1 µm: 240 nm (Mn.e).
+pub const METALN_WIDE_SPACE: i64 = 240;
+/// Metal2 to Metal5 width above which the space of Mn.e applies: 390 nm.
+pub const METALN_WIDE_LINE: i64 = 390;
+/// Minimum Metal1 to Metal5 space where a line wider than 10 µm runs more than 10 µm beside
+/// another: 600 nm (M1.f, Mn.f).
+pub const METAL_HUGE_SPACE: i64 = 600;
+/// Width and parallel run above which [`METAL_HUGE_SPACE`] applies: 10 000 nm.
+pub const METAL_HUGE_LINE: i64 = 10_000;
+/// Minimum TopMetal1 space or notch: 1640 nm (TM1.b).
+pub const TOP_METAL1_SPACE: i64 = 1_640;
+/// TopVia2 side, minimum and maximum: 900 nm (TV2.a).
+pub const TOP_VIA2_SIZE: i64 = 900;
+/// Minimum TopVia2 space: 1060 nm (TV2.b).
+pub const TOP_VIA2_SPACE: i64 = 1_060;
+/// Minimum TopMetal1 and TopMetal2 enclosure of TopVia2: 500 nm (TV2.c, TV2.d).
+pub const TOP_METAL_OVER_TOP_VIA2: i64 = 500;
+/// Minimum TopMetal2 width: 2000 nm (TM2.a).
+pub const TOP_METAL2_MIN_WIDTH: i64 = 2_000;
+/// Minimum TopMetal2 space or notch: 2000 nm (TM2.b).
+pub const TOP_METAL2_SPACE: i64 = 2_000;
+
 // MIM rules in nm
 
 /// Vmim side in cap_cmim: 420 nm, the TopVia1 size of TV1.a that the cmim PCell uses for Vmim.
@@ -204,6 +259,10 @@ pub const TOP_METAL1_OVER_VMIM: i64 = 420;
 pub const METAL5_OVER_MIM: i64 = 600;
 /// Minimum TopMetal1 width: 1640 nm (TM1.a).
 pub const TOP_METAL1_MIN_WIDTH: i64 = 1_640;
+/// Minimum MIM space: 600 nm (MIM.b).
+pub const MIM_SPACE: i64 = 600;
+/// Minimum TopMetal1 space to MIM: 600 nm (MIM.e).
+pub const TOP_METAL1_TO_MIM: i64 = 600;
 /// Minimum MIM area per device: 1 300 000 nm², 1.3 µm² (MIM.f).
 pub const MIM_MIN_AREA_NM2: i64 = 1_300_000;
 /// Maximum MIM area per device: 5 625 000 000 nm², 5625 µm² (MIM.g).

@@ -8,6 +8,7 @@ use lef21::LefMacro;
 use crate::geom::Rect;
 use crate::layout::{lef_macro, write_gds, write_lef, Cell, Port};
 use crate::netlist::Subckt;
+use crate::tech::Metal;
 
 /// The SG13_dev PCell that the core cell of a device must equal, for the layer comparison.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -49,12 +50,19 @@ pub struct CellViews {
     ports: Vec<Port>,
     subckt: Subckt,
     pcell: Option<PcellReference>,
+    obstructions: Vec<(Metal, Rect)>,
 }
 
 impl CellViews {
     pub(crate) fn new(cells: Vec<Cell>, ports: Vec<Port>, subckt: Subckt, pcell: Option<PcellReference>) -> Self {
         assert!(!cells.is_empty(), "a generated cell has a top cell");
-        CellViews { cells, ports, subckt, pcell }
+        CellViews { cells, ports, subckt, pcell, obstructions: Vec::new() }
+    }
+
+    /// The same views with the metal of inner nets, which the LEF lists as obstructions.
+    pub(crate) fn with_obstructions(mut self, obstructions: Vec<(Metal, Rect)>) -> Self {
+        self.obstructions = obstructions;
+        self
     }
 
     /// The top cell, whose name is the name of every view.
@@ -97,9 +105,15 @@ impl CellViews {
         self.top().bbox(&self.library()).expect("a generated cell draws something")
     }
 
-    /// The LEF abstract: CLASS BLOCK, the size of the bounding box and one pin for each port.
+    /// Metal of the nets that are no port, in nm.
+    pub fn obstructions(&self) -> &[(Metal, Rect)] {
+        &self.obstructions
+    }
+
+    /// The LEF abstract: CLASS BLOCK, the size of the bounding box, one pin for each port and
+    /// the metal of the inner nets as obstructions.
     pub fn lef(&self) -> LefMacro {
-        lef_macro(self.name(), self.bbox(), &self.ports)
+        lef_macro(self.name(), self.bbox(), &self.ports, &self.obstructions)
     }
 }
 

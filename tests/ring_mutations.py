@@ -15,6 +15,9 @@ PSD_OVER_RING = 30
 KEYS = {"side_deleted": {"side"}, "activ_gap": {"side", "width"}, "finger_deleted": {"finger"},
         "finger_moved": {"finger", "dx"}}
 
+# A finger mutation of a cell with more than one row names the row, counted from 1 at the bottom.
+OPTIONAL = {"finger_deleted": {"row"}, "finger_moved": {"row"}}
+
 
 class MutationError(Exception):
     pass
@@ -25,7 +28,7 @@ def read_cases(path):
         cases = tomllib.load(handle)["case"]
     for case in cases:
         expected = {"name", "cell", "mutation", "passes", "says"} | KEYS.get(case.get("mutation"), set())
-        if set(case) != expected:
+        if not expected <= set(case) <= expected | OPTIONAL.get(case.get("mutation"), set()):
             raise MutationError(f"case {case.get('name')} has keys {sorted(case)}, expected {sorted(expected)}")
     return cases
 
@@ -63,14 +66,19 @@ class FlatCell:
         holes = [db.Polygon(list(rings[0].each_point_hole(hole))).bbox() for hole in range(rings[0].holes())]
         return rings[0].bbox(), sorted(holes, key=lambda box: (box.bottom, box.left))
 
-    def fingers(self):
-        """Channels of the one row, left to right."""
+    def fingers(self, row=None):
+        """Channels of the one row, or of row `row` counted from 1 at the bottom, left to right."""
         activ = self.region(ACTIV)
         rows = [polygon for polygon in activ.each() if polygon.holes() == 0
                 and not db.Region(polygon).interacting(self.region(GATPOLY)).is_empty()]
-        if len(rows) != 1:
-            raise MutationError(f"{self.cell.name} has {len(rows)} rows, expected one")
-        channels = (self.region(GATPOLY) & db.Region(rows[0])).merged()
+        rows.sort(key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        if row is None:
+            if len(rows) != 1:
+                raise MutationError(f"{self.cell.name} has {len(rows)} rows, expected one")
+            row = 1
+        if not 1 <= row <= len(rows):
+            raise MutationError(f"{self.cell.name} has {len(rows)} rows, no row {row}")
+        channels = (self.region(GATPOLY) & db.Region(rows[row - 1])).merged()
         return sorted(channels.each(), key=lambda channel: channel.bbox().center().x)
 
     def write(self, path):
@@ -121,8 +129,8 @@ def cut_gap(flat, side, width):
     flat.replace(ACTIV, flat.region(ACTIV) - db.Region(gap))
 
 
-def finger_gate(flat, finger):
-    fingers = flat.fingers()
+def finger_gate(flat, finger, row=None):
+    fingers = flat.fingers(row)
     if not 0 <= finger < len(fingers):
         raise MutationError(f"{flat.cell.name} has no finger {finger}")
     gates = flat.region(GATPOLY).interacting(db.Region(fingers[finger]))
@@ -130,14 +138,14 @@ def finger_gate(flat, finger):
     return gates, contacts
 
 
-def delete_finger(flat, finger):
-    gates, contacts = finger_gate(flat, finger)
+def delete_finger(flat, finger, row=None):
+    gates, contacts = finger_gate(flat, finger, row)
     flat.replace(GATPOLY, flat.region(GATPOLY) - gates)
     flat.replace(CONT, flat.region(CONT) - contacts)
 
 
-def move_finger(flat, finger, dx):
-    gates, contacts = finger_gate(flat, finger)
+def move_finger(flat, finger, dx, row=None):
+    gates, contacts = finger_gate(flat, finger, row)
     shift = db.Trans(dx, 0)
     flat.replace(GATPOLY, (flat.region(GATPOLY) - gates) + gates.transformed(shift))
     flat.replace(CONT, (flat.region(CONT) - contacts) + contacts.transformed(shift))
@@ -152,9 +160,9 @@ def mutate(case, source, target):
     elif mutation == "activ_gap":
         cut_gap(flat, case["side"], nm(case["width"]))
     elif mutation == "finger_deleted":
-        delete_finger(flat, case["finger"])
+        delete_finger(flat, case["finger"], case.get("row"))
     elif mutation == "finger_moved":
-        move_finger(flat, case["finger"], nm(case["dx"]))
+        move_finger(flat, case["finger"], nm(case["dx"]), case.get("row"))
     else:
         raise MutationError(f"unknown mutation {mutation}")
     flat.write(target)

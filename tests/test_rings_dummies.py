@@ -306,6 +306,23 @@ def test_diode_connected_end_finger_is_no_dummy(gds):
     assert "FAIL nmos_diode_end row 1: no dummy right of finger 9, the right end device" in output, output
 
 
+# The diffusion nets of each device finger of one gate net, as the row gives them to several_devices
+
+@pytest.mark.parametrize("terminals, several", [
+    ([{"S", "N1"}, {"N1", "S"}, {"S", "N0"}, {"N0", "S"}], True),
+    ([{"S", "N0"}, {"N0", "S"}, {"S", "N0"}, {"N0", "S"}], False),
+    ([{"N0", "IN"}, {"IN", "N0"}, {"N1", "OUT1"}, {"OUT1", "N1"}], True),
+    ([{"N1", "OUT1"}, {"OUT1", "N1"}, {"N0", "IN"}, {"IN", "N0"}], True),
+    ([{"a", "b"}, {"b", "c"}, {"c", "d"}, {"d", "e"}], False),
+    ([{"S", "D"}], False),
+    ([set(), {"S", "D"}], False),
+    ([], False),
+])
+def test_several_devices_on_one_gate(terminals, several):
+    module = load_script(SCRIPT)
+    assert module.several_devices(terminals) is several
+
+
 def test_single_device_is_not_judged(gds):
     code, output = run_cells(gds, "nmos_single")
     assert_pass(code, output)

@@ -145,19 +145,15 @@ type Shapes<L> = Vec<(L, Rect)>;
 // A Via1 and Via2 stack needs Mn.d's area of Metal2 around it
 const STACK_PAD: i64 = 400;
 
-fn centred(point: Point, side: i64) -> Rect {
-    Rect::new(point.x - side / 2, point.y - side / 2, point.x + side / 2, point.y + side / 2)
-}
-
 /// A Metal3 line between two Via1 and Via2 stacks on the same x, with the Metal2 pads and the
 /// Metal3 of the net, and the cuts.
-fn riser(low: Point, high: Point) -> (Shapes<Metal>, Shapes<Layer>) {
+pub(crate) fn riser(low: Point, high: Point) -> (Shapes<Metal>, Shapes<Layer>) {
     let mut metal = Vec::new();
     let mut cuts = Vec::new();
     for point in [low, high] {
-        metal.push((M2, centred(point, STACK_PAD)));
-        cuts.push((VIA1, centred(point, VIA1_SIZE)));
-        cuts.push((VIA2, centred(point, VIA2_SIZE)));
+        metal.push((M2, Rect::square(point, STACK_PAD)));
+        cuts.push((VIA1, Rect::square(point, VIA1_SIZE)));
+        cuts.push((VIA2, Rect::square(point, VIA2_SIZE)));
     }
     let half = VIA2_SIZE / 2 + METAL3_OVER_VIA2;
     let line = Rect::new(
@@ -412,24 +408,7 @@ mod tests {
     #[test]
     fn gate_area_and_netlist_by_hand() {
         let cell = ccpair(&CcPairParams::from_sizes(MosKind::HvNmos, 2000, 2000, 8, "ABBA", 1, 500).unwrap()).unwrap();
-        let rects = cell.top().flat_rects(&cell.library());
-        let rows: Vec<Rect> = rects
-            .iter()
-            .filter(|(layer, rect)| *layer == ACTIV && rect.height() == 2000)
-            .map(|(_, rect)| *rect)
-            .collect();
-        assert_eq!(rows.len(), 2);
-        let gate_area: i64 = rects
-            .iter()
-            .filter(|(layer, _)| *layer == GATPOLY)
-            .flat_map(|(_, poly)| rows.iter().map(move |row| (poly, row)))
-            .filter_map(|(poly, row)| {
-                let (x0, x1) = (poly.x0.max(row.x0), poly.x1.min(row.x1));
-                let (y0, y1) = (poly.y0.max(row.y0), poly.y1.min(row.y1));
-                (x0 < x1 && y0 < y1).then(|| (x1 - x0) * (y1 - y0))
-            })
-            .sum();
-        assert_eq!(gate_area, 80_000_000);
+        assert_eq!(crate::prim::gate_area(&cell, 2000), (2, 80_000_000));
         let spice = cell.subckt().to_spice();
         assert!(spice.contains("XA DA GA S B sg13_hv_nmos w=16u l=2u ng=8\n"), "{}", spice);
         assert!(spice.contains("XB DB GB S B sg13_hv_nmos w=16u l=2u ng=8\n"), "{}", spice);

@@ -1,6 +1,8 @@
 //! The primitives of the amplifier, each built from a checked parameter struct.
 
+pub mod caparray;
 pub mod ccpair;
+pub mod mirror;
 pub mod pair;
 pub mod ring;
 
@@ -113,6 +115,64 @@ pub enum PrimError {
         /// Dummies asked for at each end.
         dummies: i64,
     },
+    /// A mirror whose cascode is of the other device type.
+    MixedKinds {
+        /// Cell name of the mirror device.
+        mirror: String,
+        /// Cell name of the cascode.
+        cascode: String,
+    },
+    /// A mirror output branch with a ratio below 1.
+    RatioZero {
+        /// Output branch, counted from 1.
+        branch: usize,
+        /// The ratio asked for.
+        ratio: i64,
+    },
+    /// More output branches than a mirror routes.
+    BranchesAboveMax {
+        /// Output branches asked for.
+        branches: usize,
+    },
+    /// A common-centroid row in which more than one branch has an odd unit count, so that no
+    /// symmetric placement exists.
+    CentroidPlace {
+        /// Two-finger units of each branch.
+        units: Vec<i64>,
+    },
+    /// A port name that is not capital letters and digits starting with a letter, that names the
+    /// shield, or that two nets of an array share.
+    PortName {
+        /// The name.
+        name: String,
+    },
+    /// More groups than an array routes.
+    GroupsAboveMax {
+        /// Groups asked for.
+        groups: usize,
+    },
+    /// More than two top nets in one array.
+    TopsAboveMax {
+        /// Top nets asked for.
+        tops: usize,
+    },
+    /// A group of more MIM than MIM.g allows one device, once LVS merges its units.
+    GroupArea {
+        /// The group.
+        group: String,
+        /// Its MIM area in nm².
+        area_nm2: i64,
+    },
+    /// More units than an array holds.
+    UnitsAboveMax {
+        /// Units of all groups together.
+        units: i64,
+    },
+    /// A group that cannot share the array's centroid.
+    CentroidGroup {
+        /// The group.
+        group: String,
+    },
 }
 
 impl From<ParamError> for PrimError {
@@ -185,6 +245,52 @@ impl fmt::Display for PrimError {
                 dummies,
                 pair::MAX_DUMMIES
             ),
+            PrimError::MixedKinds { mirror, cascode } => {
+                write!(f, "the cascode {} must be of the mirror device's type, as {} is", cascode, mirror)
+            }
+            PrimError::RatioZero { branch, ratio } => {
+                write!(f, "output branch {} has a ratio of {}, and each ratio must be at least 1", branch, ratio)
+            }
+            PrimError::BranchesAboveMax { branches } => write!(
+                f,
+                "{} output branches are more than the {} that a mirror routes",
+                branches,
+                mirror::MAX_OUTPUTS
+            ),
+            PrimError::PortName { name } => write!(
+                f,
+                "port name {} must be capital letters and digits starting with a letter, other than {} and \
+                 other than every other net of the array",
+                name,
+                caparray::SHIELD
+            ),
+            PrimError::GroupsAboveMax { groups } => {
+                write!(f, "{} groups are more than the {} that an array routes", groups, caparray::MAX_GROUPS)
+            }
+            PrimError::TopsAboveMax { tops } => {
+                write!(f, "{} top nets are more than the two that the ABBA columns of an array take", tops)
+            }
+            PrimError::GroupArea { group, area_nm2 } => write!(
+                f,
+                "group {} holds {} um2 of MIM, more than the {} um2 that MIM.g allows one device",
+                group,
+                *area_nm2 as f64 / 1e6,
+                MIM_MAX_AREA_NM2 / 1_000_000
+            ),
+            PrimError::UnitsAboveMax { units } => {
+                write!(f, "{} units are more than the {} that an array holds", units, caparray::MAX_UNITS)
+            }
+            PrimError::CentroidGroup { group } => write!(
+                f,
+                "group {} has an odd unit count, and only one group of an array with one top net may, \
+                 because its odd unit takes the centre",
+                group
+            ),
+            PrimError::CentroidPlace { units } => write!(
+                f,
+                "branches of {:?} units have more than one odd count, so they cannot share one centroid in a row",
+                units
+            ),
         }
     }
 }
@@ -201,17 +307,43 @@ pub(crate) fn check_size(what: &'static str, value: i64) -> Result<(), PrimError
     Ok(())
 }
 
+/// Spreads units of each group evenly over a sequence of places: each place goes to the group
+/// that lags most behind its share, the lower group on a tie.
+pub(crate) fn spread(counts: &[i64]) -> Vec<usize> {
+    let total: i64 = counts.iter().sum();
+    let mut placed = vec![0; counts.len()];
+    let mut row = Vec::new();
+    for place in 0..total {
+        // Lag behind the share at the middle of this place, times 2 * total
+        let branch = (0..counts.len())
+            .filter(|&branch| placed[branch] < counts[branch])
+            .max_by_key(|&branch| (counts[branch] * (2 * place + 1) - 2 * total * placed[branch], -(branch as i64)))
+            .unwrap();
+        placed[branch] += 1;
+        row.push(branch);
+    }
+    row
+}
+
 /// Shapes, placements and ports of a cell under construction, moved to the origin at the end.
 pub(crate) struct Drawing {
     pub children: Vec<Cell>,
     pub placements: Vec<(String, Point)>,
     pub shapes: Vec<(Layer, Rect)>,
     pub ports: Vec<Port>,
+    /// Metal of the nets that are no port, drawn and listed in the LEF as obstructions.
+    pub inner: Vec<(Metal, Rect)>,
 }
 
 impl Drawing {
     pub fn new() -> Self {
-        Drawing { children: Vec::new(), placements: Vec::new(), shapes: Vec::new(), ports: Vec::new() }
+        Drawing {
+            children: Vec::new(),
+            placements: Vec::new(),
+            shapes: Vec::new(),
+            ports: Vec::new(),
+            inner: Vec::new(),
+        }
     }
 
     pub fn place(&mut self, child: &Cell, at: Point) {
@@ -232,6 +364,7 @@ impl Drawing {
         for port in &self.ports {
             rects.extend(port.shapes.iter().map(|(metal, rect)| (metal.drawing, *rect)));
         }
+        rects.extend(self.inner.iter().map(|(metal, rect)| (metal.drawing, *rect)));
         rects
     }
 
@@ -250,6 +383,11 @@ impl Drawing {
         for (layer, rect) in &self.shapes {
             top.rect(*layer, rect.translate(shift));
         }
+        let inner: Vec<(Metal, Rect)> =
+            self.inner.iter().map(|(metal, rect)| (*metal, rect.translate(shift))).collect();
+        for (metal, rect) in &inner {
+            top.rect(metal.drawing, *rect);
+        }
         let ports: Vec<Port> = self.ports.iter().map(|port| port.translated(shift)).collect();
         for port in &ports {
             for (metal, rect) in &port.shapes {
@@ -259,7 +397,7 @@ impl Drawing {
         }
         let mut cells = self.children;
         cells.push(top);
-        CellViews::new(cells, ports, subckt, None)
+        CellViews::new(cells, ports, subckt, None).with_obstructions(inner)
     }
 }
 
@@ -268,7 +406,32 @@ pub fn catalogue() -> Vec<CellViews> {
     let mut cells = ring::catalogue();
     cells.extend(pair::catalogue());
     cells.extend(ccpair::catalogue());
+    cells.extend(mirror::catalogue());
+    cells.extend(caparray::catalogue());
     cells
+}
+
+/// Rows of Activ `height` nm high in a cell, and the gate area of GatPoly over them in nm², for the
+/// hand counts of the tests.
+#[cfg(test)]
+pub(crate) fn gate_area(cell: &CellViews, height: i64) -> (usize, i64) {
+    let rects = cell.top().flat_rects(&cell.library());
+    let rows: Vec<Rect> = rects
+        .iter()
+        .filter(|(layer, rect)| *layer == ACTIV && rect.height() == height)
+        .map(|(_, rect)| *rect)
+        .collect();
+    let area = rects
+        .iter()
+        .filter(|(layer, _)| *layer == GATPOLY)
+        .flat_map(|(_, poly)| rows.iter().map(move |row| (poly, row)))
+        .filter_map(|(poly, row)| {
+            let (x0, x1) = (poly.x0.max(row.x0), poly.x1.min(row.x1));
+            let (y0, y1) = (poly.y0.max(row.y0), poly.y1.min(row.y1));
+            (x0 < x1 && y0 < y1).then(|| (x1 - x0) * (y1 - y0))
+        })
+        .sum();
+    (rows.len(), area)
 }
 
 #[cfg(test)]

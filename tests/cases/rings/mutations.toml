@@ -142,3 +142,32 @@ mutation = "finger_deleted"
 finger = 203
 passes = true
 says = "PASS ipair_hvp_w1000u_l10u_ng100_abba_d2_r1p655u: 1 ring closed and contacted on every side, 0 NMOS and 203 PMOS channels inside, dummies at the device pitch beside every end device of 1 matched row"
+
+# The mirror rows share one gate net and differ in their drains, so they are matched rows too.
+[[case]]
+name = "mirror_hvn_least_mirror_left_dummy_deleted"
+cell = "mirror_hvn_w0p6u_l0p45u_ng2_cas_w0p6u_l0p45u_ng2_n1_id_d1_r0p3u"
+mutation = "finger_deleted"
+row = 1
+finger = 0
+passes = false
+says = "FAIL mirror_hvn_w0p6u_l0p45u_ng2_cas_w0p6u_l0p45u_ng2_n1_id_d1_r0p3u row 1: no dummy left of finger 0, the left end device"
+
+[[case]]
+name = "mirror_hvp_plan_cascode_right_dummy_deleted"
+cell = "mirror_hvp_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u"
+mutation = "finger_deleted"
+row = 2
+finger = 25
+passes = false
+says = "FAIL mirror_hvp_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u row 2: no dummy right of finger 24, the right end device"
+
+[[case]]
+name = "mirror_hvn_plan_mirror_right_dummy_moved"
+cell = "mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u"
+mutation = "finger_moved"
+row = 1
+finger = 45
+dx = 0.005
+passes = false
+says = "FAIL mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u row 1: no dummy at the device pitch of 4.38 um right of finger 44, the right end device, whose next finger out (45) is 4.385 um away"

@@ -1,0 +1,930 @@
+//! The cascoded current mirror: a row of mirror devices under a row of their cascodes, each row
+//! in its half of one guard ring.
+
+use crate::device::{column_metal, contact_column, finger_positions, size_token, MosKind, MosParams};
+use crate::geom::{grid_floor, Point, Rect, GRID};
+use crate::layout::Port;
+use crate::netlist::{microns, Subckt};
+use crate::prim::ccpair::riser;
+use crate::prim::pair::{check_dummies, MAX_DUMMIES};
+use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
+use crate::prim::{spread, Drawing, PrimError};
+use crate::tech::*;
+use crate::views::CellViews;
+
+/// Most output branches of one mirror. Each branch takes a Metal2 track over the mirror row, so
+/// a bias network with more outputs uses a second cell.
+pub const MAX_OUTPUTS: usize = 4;
+
+/// How the mirror devices share their row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Arrangement {
+    /// The units of every branch spread evenly along the row.
+    Interdigitated,
+    /// The units of every branch placed symmetrically about the row's centre, so that all
+    /// branches share one centroid.
+    CommonCentroid,
+}
+
+impl Arrangement {
+    fn token(&self) -> &'static str {
+        match self {
+            Arrangement::Interdigitated => "id",
+            Arrangement::CommonCentroid => "cc",
+        }
+    }
+}
+
+/// A cascoded current mirror of hv devices with an input branch and 1 to 4 output branches.
+///
+/// The input branch is the mirror device `mirror` under its cascode `cascode`. Output branch k
+/// has `ratios[k - 1]` times the fingers of both, so it carries that multiple of the input
+/// current. The mirror gates take IN, the drain of the input cascode, so the input branch is
+/// diode-connected through its cascode and every mirror device sits at the same drain voltage.
+/// The cascode gates take VCAS. Each unit of the mirror row is two fingers around a drain, laid
+/// out as `arrangement` says, and the cascodes of each branch sit together in the row above,
+/// a dummy finger between branches. Both rows have `dummies` fingers at each end, and one ring
+/// of `ring_width` nm holds them with a shared side between the rows. The constructors are
+/// the only way to build one:
+///
+/// ```
+/// use ibaprim::device::MosKind;
+/// use ibaprim::prim::mirror::{Arrangement, MirrorParams};
+///
+/// let params = MirrorParams::from_sizes(
+///     MosKind::HvNmos, (1_000, 4_000, 4), (1_000, 1_000, 2), &[5, 5], Arrangement::CommonCentroid, 1, 500,
+/// ).unwrap();
+/// assert_eq!(params.name(), "mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u");
+/// assert!(MirrorParams::from_sizes(
+///     MosKind::HvNmos, (1_000, 4_000, 2), (1_000, 1_000, 2), &[5, 5], Arrangement::CommonCentroid, 1, 500,
+/// ).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::{MosKind, MosParams};
+/// use ibaprim::prim::mirror::{Arrangement, MirrorParams};
+///
+/// let mirror = MosParams::new(MosKind::HvNmos, 1_000, 4_000, 4).unwrap();
+/// let params = MirrorParams {
+///     mirror, cascode: mirror, ratios: vec![0], arrangement: Arrangement::Interdigitated, dummies: 1, ring_width: 500,
+/// };
+/// ```
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MirrorParams {
+    mirror: MosParams,
+    cascode: MosParams,
+    ratios: Vec<i64>,
+    arrangement: Arrangement,
+    dummies: i64,
+    ring_width: i64,
+}
+
+impl MirrorParams {
+    /// Checks the input branch's mirror device and cascode, the ratio of each output branch,
+    /// the arrangement, the dummy fingers at each end of each row and the ring width in nm.
+    ///
+    /// It refuses a cascode of the other type, no output branch or more than 4, a ratio of
+    /// zero, an odd finger count of either device, an output device that the device constructor
+    /// refuses (more than 100 fingers), a common centroid with more than one branch of an odd
+    /// unit count, fewer than 1 or more than 2 dummies, and every ring width that the ring refuses.
+    pub fn new(
+        mirror: MosParams,
+        cascode: MosParams,
+        ratios: &[i64],
+        arrangement: Arrangement,
+        dummies: i64,
+        ring_width: i64,
+    ) -> Result<Self, PrimError> {
+        if mirror.kind() != cascode.kind() {
+            return Err(PrimError::MixedKinds { mirror: mirror.name(), cascode: cascode.name() });
+        }
+        if ratios.is_empty() {
+            return Err(PrimError::Zero { what: "output branch count" });
+        }
+        if ratios.len() > MAX_OUTPUTS {
+            return Err(PrimError::BranchesAboveMax { branches: ratios.len() });
+        }
+        if let Some(branch) = ratios.iter().position(|&ratio| ratio < 1) {
+            return Err(PrimError::RatioZero { branch: branch + 1, ratio: ratios[branch] });
+        }
+        for device in [mirror, cascode] {
+            if device.fingers() % 2 != 0 {
+                return Err(PrimError::OddFingers { fingers: device.fingers() });
+            }
+            for &ratio in ratios {
+                scaled(device, ratio)?;
+            }
+        }
+        let params = MirrorParams { mirror, cascode, ratios: ratios.to_vec(), arrangement, dummies, ring_width };
+        if arrangement == Arrangement::CommonCentroid {
+            let units = params.units();
+            if units.iter().filter(|&&count| count % 2 == 1).count() > 1 {
+                return Err(PrimError::CentroidPlace { units });
+            }
+        }
+        check_dummies(dummies)?;
+        check_width(ring_width)?;
+        Ok(params)
+    }
+
+    /// Checks the mirror and cascode sizes (finger width, length, fingers) with the device
+    /// constructor first.
+    pub fn from_sizes(
+        kind: MosKind,
+        mirror: (i64, i64, i64),
+        cascode: (i64, i64, i64),
+        ratios: &[i64],
+        arrangement: Arrangement,
+        dummies: i64,
+        ring_width: i64,
+    ) -> Result<Self, PrimError> {
+        let mirror = MosParams::new(kind, mirror.0, mirror.1, mirror.2)?;
+        let cascode = MosParams::new(kind, cascode.0, cascode.1, cascode.2)?;
+        MirrorParams::new(mirror, cascode, ratios, arrangement, dummies, ring_width)
+    }
+
+    /// The input branch's mirror device.
+    pub fn mirror(&self) -> MosParams {
+        self.mirror
+    }
+
+    /// The input branch's cascode.
+    pub fn cascode(&self) -> MosParams {
+        self.cascode
+    }
+
+    /// Ratio of each output branch to the input branch.
+    pub fn ratios(&self) -> &[i64] {
+        &self.ratios
+    }
+
+    /// How the mirror devices share their row.
+    pub fn arrangement(&self) -> Arrangement {
+        self.arrangement
+    }
+
+    /// Dummy fingers at each end of each row.
+    pub fn dummies(&self) -> i64 {
+        self.dummies
+    }
+
+    /// Width of each side of the ring in nm.
+    pub fn ring_width(&self) -> i64 {
+        self.ring_width
+    }
+
+    /// Port names: IN, OUT1 to OUTk, VCAS, S and B.
+    pub fn port_names(&self) -> Vec<String> {
+        let mut names = vec!["IN".to_string()];
+        names.extend((1..=self.ratios.len()).map(|branch| format!("OUT{}", branch)));
+        names.extend(["VCAS".to_string(), "S".to_string(), "B".to_string()]);
+        names
+    }
+
+    /// Cell name such as mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u, with the input
+    /// branch's devices.
+    pub fn name(&self) -> String {
+        let ratios: Vec<String> = self.ratios.iter().map(|ratio| ratio.to_string()).collect();
+        format!(
+            "mirror_{}_cas_w{}_l{}_ng{}_n{}_{}_d{}_r{}",
+            self.mirror.name(),
+            size_token(self.cascode.total_width()),
+            size_token(self.cascode.length()),
+            self.cascode.fingers(),
+            ratios.join("x"),
+            self.arrangement.token(),
+            self.dummies,
+            size_token(self.ring_width)
+        )
+    }
+
+    /// Two-finger units of the mirror device of each branch, the input branch first.
+    pub fn units(&self) -> Vec<i64> {
+        let unit = self.mirror.fingers() / 2;
+        std::iter::once(unit).chain(self.ratios.iter().map(|ratio| ratio * unit)).collect()
+    }
+
+    /// The branch of each unit of the mirror row, left to right, 0 for the input branch.
+    pub fn pattern(&self) -> Vec<usize> {
+        let units = self.units();
+        match self.arrangement {
+            Arrangement::Interdigitated => spread(&units),
+            Arrangement::CommonCentroid => {
+                let halves: Vec<i64> = units.iter().map(|count| count / 2).collect();
+                let left = spread(&halves);
+                let mut pattern = left.clone();
+                pattern.extend(units.iter().position(|count| count % 2 == 1));
+                pattern.extend(left.iter().rev());
+                pattern
+            }
+        }
+    }
+
+    /// Every finger of the mirror row, left to right, dummies included.
+    pub fn mirror_row(&self) -> Vec<Slot> {
+        let mut row = vec![Slot::Dummy; self.dummies as usize];
+        for branch in self.pattern() {
+            row.extend([Slot::Device(branch), Slot::Device(branch)]);
+        }
+        row.extend(vec![Slot::Dummy; self.dummies as usize]);
+        row
+    }
+
+    /// Every finger of the cascode row, left to right: the branches in order, a dummy finger
+    /// between each two, and the end dummies.
+    pub fn cascode_row(&self) -> Vec<Slot> {
+        let mut row = vec![Slot::Dummy; self.dummies as usize];
+        for branch in 0..=self.ratios.len() {
+            if branch > 0 {
+                row.push(Slot::Dummy);
+            }
+            let fingers = self.cascode.fingers() * if branch == 0 { 1 } else { self.ratios[branch - 1] };
+            row.extend(vec![Slot::Device(branch); fingers as usize]);
+        }
+        row.extend(vec![Slot::Dummy; self.dummies as usize]);
+        row
+    }
+}
+
+fn scaled(device: MosParams, ratio: i64) -> Result<MosParams, PrimError> {
+    Ok(MosParams::new(device.kind(), device.finger_width(), device.length(), device.fingers() * ratio)?)
+}
+
+/// A finger of a mirror or cascode row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Slot {
+    /// A finger of the device of a branch, 0 for the input branch.
+    Device(usize),
+    /// A dummy finger, its gate on B.
+    Dummy,
+}
+
+/// The net of a diffusion column of a row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Column {
+    Source(usize),
+    Drain(usize),
+    Body,
+}
+
+/// Nets of the columns of a row. Each unit of two fingers of a branch has its drain in the
+/// middle. The end dummies' columns alternate between B and the outer source, because Magic
+/// reads a dummy whose two diffusions are one net as a device with a missing terminal.
+fn row_columns(row: &[Slot]) -> Vec<Column> {
+    let mut columns = vec![Column::Body; row.len() + 1];
+    let mut index = 0;
+    while index < row.len() {
+        match row[index] {
+            Slot::Device(branch) => {
+                columns[index] = Column::Source(branch);
+                columns[index + 1] = Column::Drain(branch);
+                columns[index + 2] = Column::Source(branch);
+                index += 2;
+            }
+            Slot::Dummy => index += 1,
+        }
+    }
+    let first = row.iter().position(|slot| *slot != Slot::Dummy).unwrap();
+    let last = row.iter().rposition(|slot| *slot != Slot::Dummy).unwrap() + 1;
+    for column in 0..first {
+        if (first - column) % 2 == 0 {
+            columns[column] = columns[first];
+        }
+    }
+    for column in last + 1..columns.len() {
+        if (column - last) % 2 == 0 {
+            columns[column] = columns[last];
+        }
+    }
+    columns
+}
+
+// Distances from the Activ row, in nm
+const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
+const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
+const GATE_PAD_SIDE: i64 = 70;
+const GATE_PAD_END: i64 = 80;
+const STRAP_HEIGHT: i64 = 260;
+const TRACK_HEIGHT: i64 = 300;
+const TRACK_SPACE: i64 = 250;
+const TRACK_START: i64 = 400;
+
+/// One row of fingers with its gate bar, before its straps and ring.
+struct Row {
+    shapes: Vec<(Layer, Rect)>,
+    columns: Vec<Column>,
+    column_x: Vec<i64>,
+    column_metal: Vec<Rect>,
+    via_pads: Vec<(usize, Rect, Rect)>,
+    pad: Rect,
+    dummy_contacts: Vec<Rect>,
+    via_y: i64,
+    width: i64,
+}
+
+impl Row {
+    fn centre(&self, column: usize) -> i64 {
+        self.column_x[column] + CONT_SIZE / 2
+    }
+
+    fn first(&self, wanted: Column) -> usize {
+        self.columns.iter().position(|column| *column == wanted).unwrap()
+    }
+
+    fn where_net(&self, wanted: Column) -> Vec<usize> {
+        (0..self.columns.len()).filter(|&column| self.columns[column] == wanted).collect()
+    }
+
+    /// Metal1 of the row that the ring must clear: the columns, the via pads and the gate pad.
+    fn content(&self) -> Vec<(Layer, Rect)> {
+        let mut content = self.shapes.clone();
+        content.extend(self.column_metal.iter().map(|rect| (METAL1, *rect)));
+        content.extend(self.via_pads.iter().map(|(_, pad, _)| (METAL1, *pad)));
+        content.push((METAL1, self.pad));
+        content
+    }
+}
+
+/// Draws a row whose device fingers share one gate. The gate bar lies above the row when
+/// `bar_above` holds and below it otherwise, contacted at `contact_x`, and the dummies are
+/// contacted on the other side. Every source column gets a Via1 at the middle of the row.
+fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) -> Row {
+    let (width, length) = (device.finger_width(), device.length());
+    let columns = row_columns(row);
+    let (column_x, polys, activ_end) = finger_positions(length, row.len());
+    let (metal_bottom, metal_top) = column_metal(device.kind(), width);
+
+    let mut shapes = Vec::new();
+    let activ = Rect::new(0, 0, activ_end, width);
+    shapes.push((ACTIV, activ));
+    for &x in &column_x {
+        shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
+    }
+
+    // Gate bar over or under every device finger and the contact
+    let devices: Vec<usize> = (0..row.len()).filter(|&index| row[index] != Slot::Dummy).collect();
+    let x0 = polys[devices[0]].min(contact_x - POLY_OVER_CONT);
+    let x1 = (polys[*devices.last().unwrap()] + length).max(contact_x + CONT_SIZE + POLY_OVER_CONT);
+    let bar = if bar_above {
+        Rect::new(x0, width + BAR_GAP, x1, width + BAR_GAP + BAR_HEIGHT)
+    } else {
+        Rect::new(x0, -BAR_GAP - BAR_HEIGHT, x1, -BAR_GAP)
+    };
+    let contact = Rect::new(contact_x, bar.y0 + POLY_OVER_CONT, contact_x + CONT_SIZE, bar.y1 - POLY_OVER_CONT);
+    shapes.extend([(GATPOLY, bar), (CONT, contact)]);
+    let pad = Rect::new(
+        contact.x0 - GATE_PAD_SIDE,
+        contact.y0 - GATE_PAD_END,
+        contact.x1 + GATE_PAD_SIDE,
+        contact.y1 + GATE_PAD_END,
+    );
+
+    // Fingers, the dummies contacted away from the bar
+    let mut dummy_contacts = Vec::new();
+    for (slot, &x) in row.iter().zip(&polys) {
+        let gate = match (slot, bar_above) {
+            (Slot::Device(_), true) => Rect::new(x, -POLY_ENDCAP, x + length, bar.y1),
+            (Slot::Device(_), false) => Rect::new(x, bar.y0, x + length, width + POLY_ENDCAP),
+            (Slot::Dummy, _) => {
+                let contact_x = x + grid_floor(length - CONT_SIZE, 2);
+                let (y0, y1) = if bar_above {
+                    (-POLY_CONT_TO_ACTIV - CONT_SIZE, -POLY_CONT_TO_ACTIV)
+                } else {
+                    (width + POLY_CONT_TO_ACTIV, width + POLY_CONT_TO_ACTIV + CONT_SIZE)
+                };
+                let contact = Rect::new(contact_x, y0, contact_x + CONT_SIZE, y1);
+                dummy_contacts.push(contact);
+                if bar_above {
+                    Rect::new(x, y0 - POLY_OVER_CONT, x + length, width + POLY_ENDCAP)
+                } else {
+                    Rect::new(x, -POLY_ENDCAP, x + length, y1 + POLY_OVER_CONT)
+                }
+            }
+        };
+        shapes.push((GATPOLY, gate));
+    }
+    shapes.extend(dummy_contacts.iter().map(|contact| (CONT, *contact)));
+
+    // Column metal, with a Via1 in the middle of every source column. A source column of a
+    // narrow row reaches M1.d's area only when lengthened about its centre.
+    let via_y = grid_floor(width - VIA1_SIZE, 2);
+    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
+    let source_height = (source_height + GRID - 1) / GRID * GRID;
+    let source_bottom = grid_floor(width - source_height, 2);
+    let mut column_metal = Vec::new();
+    let mut via_pads = Vec::new();
+    for (index, (&x, column)) in column_x.iter().zip(&columns).enumerate() {
+        if let Column::Source(_) = column {
+            column_metal.push(Rect::new(
+                x,
+                metal_bottom.min(source_bottom),
+                x + CONT_SIZE,
+                metal_top.max(source_bottom + source_height),
+            ));
+            let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
+            let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
+            let pad = Rect::new(
+                via.x0 - METAL1_OVER_VIA1,
+                via.y0 - METAL1_ENDCAP_VIA1,
+                via.x1 + METAL1_OVER_VIA1,
+                via.y1 + METAL1_ENDCAP_VIA1,
+            );
+            via_pads.push((index, pad, via));
+            shapes.push((VIA1, via));
+        } else {
+            column_metal.push(Rect::new(x, metal_bottom, x + CONT_SIZE, metal_top));
+        }
+    }
+
+    // Thick oxide over the row and its bar, pSD over a PMOS row
+    let poly_extent =
+        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
+    shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
+    if device.kind() == MosKind::HvPmos {
+        shapes.push((
+            PSD,
+            Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE),
+        ));
+    }
+
+    Row { shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, via_y, width }
+}
+
+fn shifted(shapes: &[(Layer, Rect)], by: Point) -> Vec<(Layer, Rect)> {
+    shapes.iter().map(|(layer, rect)| (*layer, rect.translate(by))).collect()
+}
+
+/// Draws the mirror: the mirror row in the lower half of the ring and the cascode row in the
+/// upper half.
+///
+/// The mirror drains rise on Metal1 to one Metal2 track per branch over the mirror row, and a
+/// Metal3 riser takes each track up to the Metal2 source strap of its branch's cascodes. The
+/// cascode drains meet on a Metal1 strap per branch over the cascode row, and IN comes down from
+/// its strap on Metal3 to the mirror gate bar under the mirror row.
+///
+/// It fails only when a half of the ring cannot hold its row within latch-up reach, which no
+/// accepted size reaches, because each row is at most 10 µm high.
+pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
+    let name = params.name();
+    let kind = RingKind::for_mos(params.mirror.kind());
+    let branches = params.ratios.len() + 1;
+    let mirror_slots = params.mirror_row();
+    let cascode_slots = params.cascode_row();
+
+    // Cascode row, its gate bar above and contacted over the first source column
+    let (cascode_x, _, cascode_end) = finger_positions(params.cascode.length(), cascode_slots.len());
+    let first_device = cascode_slots.iter().position(|slot| *slot != Slot::Dummy).unwrap();
+    let cascode = draw_row(params.cascode, &cascode_slots, true, cascode_x[first_device]);
+
+    // Both rows share one centre line, and IN comes down at the input cascode's first drain.
+    // Until the ring is known the cascode row sits at the height of the mirror row.
+    let (_, _, mirror_end) = finger_positions(params.mirror.length(), mirror_slots.len());
+    let offset = grid_floor(mirror_end - cascode_end, 2);
+    let in_x = cascode.centre(cascode.first(Column::Drain(0))) + offset;
+    let mirror = draw_row(params.mirror, &mirror_slots, false, in_x - CONT_SIZE / 2);
+
+    let mut shapes = mirror.shapes.clone();
+    let mut inner: Vec<(Metal, Rect)> = Vec::new();
+
+    // Mirror sources on one Metal2 strap over the row
+    let mut source = Vec::new();
+    for (index, pad, _) in &mirror.via_pads {
+        source.push((M1, mirror.column_metal[*index]));
+        source.push((M1, *pad));
+    }
+    let vias: Vec<Rect> = mirror.via_pads.iter().map(|(_, _, via)| *via).collect();
+    let source_strap = Rect::new(
+        vias[0].x0 - METAL2_ENDCAP_VIA1,
+        mirror.via_y - METAL2_OVER_VIA1,
+        vias.last().unwrap().x1 + METAL2_ENDCAP_VIA1,
+        mirror.via_y + VIA1_SIZE + METAL2_OVER_VIA1,
+    );
+    source.push((M2, source_strap));
+
+    // Mirror drains on one Metal2 track per branch, each reaching the x of its riser
+    let riser_x: Vec<i64> =
+        (0..branches).map(|branch| cascode.centre(cascode.first(Column::Source(branch))) + offset).collect();
+    let mut tracks = Vec::new();
+    for (branch, &x) in riser_x.iter().enumerate() {
+        let y0 = mirror.width + TRACK_START + branch as i64 * (TRACK_HEIGHT + TRACK_SPACE);
+        let centre_y = y0 + TRACK_HEIGHT / 2;
+        let mut x0 = x - VIA2_SIZE / 2 - METAL2_ENDCAP_VIA1;
+        let mut x1 = x + VIA2_SIZE / 2 + METAL2_ENDCAP_VIA1;
+        for column in mirror.where_net(Column::Drain(branch)) {
+            let metal = mirror.column_metal[column];
+            inner.push((M1, Rect::new(metal.x0, metal.y0, metal.x1, centre_y + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1)));
+            let via = Rect::square(Point::new(mirror.centre(column), centre_y), VIA1_SIZE);
+            shapes.push((VIA1, via));
+            inner.push((
+                M1,
+                Rect::new(
+                    via.x0 - METAL1_OVER_VIA1,
+                    via.y0 - METAL1_ENDCAP_VIA1,
+                    via.x1 + METAL1_OVER_VIA1,
+                    via.y1 + METAL1_ENDCAP_VIA1,
+                ),
+            ));
+            x0 = x0.min(via.x0 - METAL2_ENDCAP_VIA1);
+            x1 = x1.max(via.x1 + METAL2_ENDCAP_VIA1);
+        }
+        let track = Rect::new(x0, y0, x1, y0 + TRACK_HEIGHT);
+        inner.push((M2, track));
+        tracks.push(track);
+    }
+
+    // Cascode sources on a Metal2 strap per branch over the row, drains on a Metal1 strap per
+    // branch over the gate bar, all in the cascode row's own coordinates
+    let mut cascode_inner: Vec<(Metal, Rect)> = Vec::new();
+    let mut cascode_straps = Vec::new();
+    let mut drains: Vec<Vec<(Metal, Rect)>> = vec![Vec::new(); branches];
+    let mut drain_straps = Vec::new();
+    let strap_y0 = cascode.pad.y1 + METAL1_SPACE;
+    for (branch, drain) in drains.iter_mut().enumerate() {
+        let sources: Vec<&(usize, Rect, Rect)> =
+            cascode.via_pads.iter().filter(|(index, _, _)| cascode.columns[*index] == Column::Source(branch)).collect();
+        for (index, pad, _) in &sources {
+            cascode_inner.push((M1, cascode.column_metal[*index]));
+            cascode_inner.push((M1, *pad));
+        }
+        let strap = Rect::new(
+            sources[0].2.x0 - METAL2_ENDCAP_VIA1,
+            cascode.via_y - METAL2_OVER_VIA1,
+            sources.last().unwrap().2.x1 + METAL2_ENDCAP_VIA1,
+            cascode.via_y + VIA1_SIZE + METAL2_OVER_VIA1,
+        );
+        cascode_inner.push((M2, strap));
+        cascode_straps.push(strap);
+
+        let columns = cascode.where_net(Column::Drain(branch));
+        for &column in &columns {
+            let metal = cascode.column_metal[column];
+            drain.push((M1, Rect::new(metal.x0, metal.y0, metal.x1, strap_y0 + STRAP_HEIGHT)));
+        }
+        // The strap reaches past its end columns far enough for the endcap of a Via1 on them
+        let reach = (VIA1_SIZE - CONT_SIZE) / 2 + METAL1_ENDCAP_VIA1;
+        let strap = Rect::new(
+            cascode.column_x[columns[0]] - reach,
+            strap_y0,
+            cascode.column_x[*columns.last().unwrap()] + CONT_SIZE + reach,
+            strap_y0 + STRAP_HEIGHT,
+        );
+        drain.push((M1, strap));
+        drain_straps.push(strap);
+    }
+
+    // The two halves of the ring, the cascode half on the mirror half's top side
+    let metal1 = |metal: &[(Metal, Rect)]| -> Vec<(Layer, Rect)> {
+        metal.iter().filter(|(on, _)| *on == M1).map(|(_, rect)| (METAL1, *rect)).collect()
+    };
+    let mut mirror_content = mirror.content();
+    mirror_content.extend(metal1(&inner));
+    let mut cascode_content = cascode.content();
+    cascode_content.extend(metal1(&cascode_inner));
+    for metal in &drains {
+        cascode_content.extend(metal1(metal));
+    }
+    let beside = Point::new(offset, 0);
+    let lower = RingParams::around(kind, &mirror_content, params.ring_width)?;
+    let upper = RingParams::around(kind, &shifted(&cascode_content, beside), params.ring_width)?;
+    let lift = lower.inner().y1 + params.ring_width - upper.inner().y0;
+    let (x0, x1) = (lower.inner().x0.min(upper.inner().x0), lower.inner().x1.max(upper.inner().x1));
+    let at = Point::new(offset, lift);
+    let lower = RingParams::holding(
+        kind,
+        Rect::new(x0, lower.inner().y0, x1, lower.inner().y1),
+        params.ring_width,
+        &mirror_content,
+    )?;
+    let upper = RingParams::holding(
+        kind,
+        Rect::new(x0, upper.inner().y0 + lift, x1, upper.inner().y1 + lift),
+        params.ring_width,
+        &shifted(&cascode_content, at),
+    )?;
+    let up = |rect: &Rect| rect.translate(at);
+    shapes.extend(shifted(&cascode.shapes, at));
+    inner.extend(cascode_inner.iter().map(|(metal, rect)| (*metal, up(rect))));
+
+    // Risers from the mirror tracks to the cascode source straps
+    for branch in 0..branches {
+        let low = Point::new(riser_x[branch], tracks[branch].centre().y);
+        let high = Point::new(riser_x[branch], up(&cascode_straps[branch]).centre().y);
+        shapes.push((VIA2, Rect::square(low, VIA2_SIZE)));
+        shapes.push((VIA2, Rect::square(high, VIA2_SIZE)));
+        let half = VIA2_SIZE / 2 + METAL3_OVER_VIA2;
+        inner.push((
+            M3,
+            Rect::new(
+                low.x - half,
+                low.y - VIA2_SIZE / 2 - METAL3_ENDCAP_VIA2,
+                low.x + half,
+                high.y + VIA2_SIZE / 2 + METAL3_ENDCAP_VIA2,
+            ),
+        ));
+    }
+
+    // IN from its drain strap down to the mirror gate pad
+    let mut input: Vec<(Metal, Rect)> = drains[0].iter().map(|(metal, rect)| (*metal, up(rect))).collect();
+    let (metal, cuts) = riser(mirror.pad.centre(), Point::new(in_x, up(&drain_straps[0]).centre().y));
+    input.extend(metal);
+    input.push((M1, mirror.pad));
+    shapes.extend(cuts);
+
+    // Ring, with the dummy gates and the body columns of both rows tied to the shared side
+    let shared: std::collections::HashSet<(Layer, Rect)> = lower.shapes().into_iter().collect();
+    shapes.extend(lower.shapes());
+    shapes.extend(upper.shapes().into_iter().filter(|shape| !shared.contains(shape)));
+    let shared: std::collections::HashSet<Rect> = lower.metal().into_iter().collect();
+    let mut body = lower.metal();
+    body.extend(upper.metal().into_iter().filter(|side| !shared.contains(side)));
+    let middle = lower.inner().y1 + params.ring_width;
+    for contact in &mirror.dummy_contacts {
+        body.push(Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, middle));
+    }
+    for column in mirror.where_net(Column::Body) {
+        let metal = mirror.column_metal[column];
+        body.push(Rect::new(metal.x0, metal.y0, metal.x1, middle));
+    }
+    let middle = lower.inner().y1;
+    for contact in &cascode.dummy_contacts {
+        let contact = up(contact);
+        body.push(Rect::new(contact.x0, middle, contact.x1, contact.y1 + METAL1_ENDCAP));
+    }
+    for column in cascode.where_net(Column::Body) {
+        let metal = up(&cascode.column_metal[column]);
+        body.push(Rect::new(metal.x0, middle, metal.x1, metal.y1));
+    }
+
+    let mut drawing = Drawing::new();
+    drawing.shapes = shapes;
+    drawing.inner = inner;
+    drawing.ports.push(Port { name: "IN".into(), metal: M1, shapes: input, label: up(&drain_straps[0]).centre() });
+    for branch in 1..branches {
+        drawing.ports.push(Port {
+            name: format!("OUT{}", branch),
+            metal: M1,
+            shapes: drains[branch].iter().map(|(metal, rect)| (*metal, up(rect))).collect(),
+            label: up(&drain_straps[branch]).centre(),
+        });
+    }
+    let pad = up(&cascode.pad);
+    drawing.ports.push(Port::on("VCAS", M1, vec![pad], pad.centre()));
+    drawing.ports.push(Port { name: "S".into(), metal: M2, shapes: source, label: source_strap.centre() });
+    drawing.ports.push(Port::on("B", M1, body, lower.sides()[0].centre()));
+
+    let names = params.port_names();
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    let mut subckt = Subckt::new(&name, &names);
+    let model = params.mirror.kind().model();
+    for (branch, output) in names.iter().take(branches).enumerate() {
+        let ratio = if branch == 0 { 1 } else { params.ratios[branch - 1] };
+        let node = format!("N{}", branch);
+        let mirror_device = scaled(params.mirror, ratio)?;
+        let cascode_device = scaled(params.cascode, ratio)?;
+        subckt.add(&format!("XM{}", branch), &[&node, "IN", "S", "B"], model, &mirror_device.instance_params());
+        subckt.add(&format!("XC{}", branch), &[output, "VCAS", &node, "B"], model, &cascode_device.instance_params());
+    }
+    let net = |row: usize, column: Column| -> String {
+        match (row, column) {
+            (_, Column::Body) => "B".to_string(),
+            (0, Column::Source(_)) => "S".to_string(),
+            (0, Column::Drain(branch)) | (_, Column::Source(branch)) => format!("N{}", branch),
+            (_, Column::Drain(branch)) => names[branch].to_string(),
+        }
+    };
+    let mut number = 1;
+    for (row, (slots, drawn, device)) in
+        [(&mirror_slots, &mirror, params.mirror), (&cascode_slots, &cascode, params.cascode)].into_iter().enumerate()
+    {
+        let dummy = [("w", microns(device.finger_width())), ("l", microns(device.length())), ("ng", "1".to_string())];
+        for (index, slot) in slots.iter().enumerate() {
+            if *slot != Slot::Dummy {
+                continue;
+            }
+            let (left, right) = (net(row, drawn.columns[index]), net(row, drawn.columns[index + 1]));
+            subckt.add(&format!("XD{}", number), &[&left, "B", &right, "B"], model, &dummy);
+            number += 1;
+        }
+    }
+    Ok(drawing.finish(&name, subckt))
+}
+
+/// The plan's bias mirrors, 100 nA in and 500 nA out on each of two branches, in both types,
+/// and the smallest and largest mirror that the constructor accepts for each type.
+pub fn catalogue() -> Vec<CellViews> {
+    let mut sizes = Vec::new();
+    for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+        sizes.push((kind, (1_000, 4_000, 4), (1_000, 1_000, 2), vec![5, 5], Arrangement::CommonCentroid, 1, 500));
+    }
+    for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+        let least = (MIN_FINGER_WIDTH, kind.min_length(), 2);
+        sizes.push((kind, least, least, vec![1], Arrangement::Interdigitated, 1, RING_MIN_WIDTH));
+        let most = (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS);
+        sizes.push((kind, most, most, vec![1; MAX_OUTPUTS], Arrangement::CommonCentroid, MAX_DUMMIES, RING_MAX_WIDTH));
+    }
+    sizes
+        .into_iter()
+        .map(|(kind, mirror_size, cascode_size, ratios, arrangement, dummies, ring_width)| {
+            let params =
+                MirrorParams::from_sizes(kind, mirror_size, cascode_size, &ratios, arrangement, dummies, ring_width)
+                    .expect("catalogue mirror is legal");
+            mirror(&params).expect("catalogue mirror is legal")
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::ParamError;
+
+    fn nmos(finger_width: i64, length: i64, fingers: i64) -> MosParams {
+        MosParams::new(MosKind::HvNmos, finger_width, length, fingers).unwrap()
+    }
+
+    fn plan(ratios: &[i64], arrangement: Arrangement, fingers: i64) -> Result<MirrorParams, PrimError> {
+        MirrorParams::new(nmos(1000, 4000, fingers), nmos(1000, 1000, 2), ratios, arrangement, 1, 500)
+    }
+
+    #[test]
+    fn common_centroid_rows_are_symmetric() {
+        let params = plan(&[5, 5], Arrangement::CommonCentroid, 4).unwrap();
+        let pattern = params.pattern();
+        assert_eq!(pattern.len(), 22);
+        let reversed: Vec<usize> = pattern.iter().rev().copied().collect();
+        assert_eq!(pattern, reversed);
+        for (branch, count) in [(0, 2), (1, 10), (2, 10)] {
+            assert_eq!(pattern.iter().filter(|&&unit| unit == branch).count(), count);
+        }
+        // One odd branch takes the centre
+        let params = plan(&[2], Arrangement::CommonCentroid, 2).unwrap();
+        assert_eq!(params.pattern(), vec![1, 0, 1]);
+    }
+
+    #[test]
+    fn interdigitated_rows_spread_each_branch() {
+        assert_eq!(spread(&[1, 1]), vec![0, 1]);
+        assert_eq!(spread(&[1, 3]), vec![1, 0, 1, 1]);
+        assert_eq!(spread(&[3, 1]), vec![0, 1, 0, 0]);
+        assert_eq!(spread(&[2, 2, 2]), vec![0, 1, 2, 0, 1, 2]);
+        let params = plan(&[5, 5], Arrangement::Interdigitated, 2).unwrap();
+        assert_eq!(params.units(), vec![1, 5, 5]);
+    }
+
+    #[test]
+    fn cascode_row_holds_each_branch_together() {
+        let params = plan(&[2, 1], Arrangement::Interdigitated, 2).unwrap();
+        let row: String = params
+            .cascode_row()
+            .iter()
+            .map(|slot| match slot {
+                Slot::Device(branch) => char::from(b'0' + *branch as u8),
+                Slot::Dummy => 'd',
+            })
+            .collect();
+        assert_eq!(row, "d00d1111d22d");
+    }
+
+    #[test]
+    fn refuses_what_cannot_be_placed() {
+        assert_eq!(
+            plan(&[5, 5], Arrangement::CommonCentroid, 2),
+            Err(PrimError::CentroidPlace { units: vec![1, 5, 5] })
+        );
+        assert!(plan(&[5, 5], Arrangement::Interdigitated, 2).is_ok());
+        assert!(plan(&[5, 5], Arrangement::CommonCentroid, 4).is_ok());
+        assert_eq!(plan(&[], Arrangement::Interdigitated, 2), Err(PrimError::Zero { what: "output branch count" }));
+        assert_eq!(plan(&[1; 5], Arrangement::Interdigitated, 2), Err(PrimError::BranchesAboveMax { branches: 5 }));
+        assert!(plan(&[1; 4], Arrangement::Interdigitated, 2).is_ok());
+        assert_eq!(plan(&[2, 0], Arrangement::Interdigitated, 2), Err(PrimError::RatioZero { branch: 2, ratio: 0 }));
+        assert_eq!(plan(&[-1], Arrangement::Interdigitated, 2), Err(PrimError::RatioZero { branch: 1, ratio: -1 }));
+        assert_eq!(plan(&[1], Arrangement::Interdigitated, 3), Err(PrimError::OddFingers { fingers: 3 }));
+        assert_eq!(
+            MirrorParams::new(nmos(1000, 4000, 2), nmos(1000, 1000, 3), &[1], Arrangement::Interdigitated, 1, 500),
+            Err(PrimError::OddFingers { fingers: 3 })
+        );
+        // An output of 52 * 2 fingers is more than the device takes; 50 * 2 is the most
+        assert_eq!(
+            plan(&[2], Arrangement::Interdigitated, 52),
+            Err(PrimError::Device(ParamError::FingersAboveMax { fingers: 104 }))
+        );
+        assert!(plan(&[2], Arrangement::Interdigitated, 50).is_ok());
+        assert!(plan(&[50], Arrangement::Interdigitated, 2).is_ok());
+    }
+
+    #[test]
+    fn refuses_mixed_types_dummies_rings_and_devices() {
+        let pmos = MosParams::new(MosKind::HvPmos, 1000, 1000, 2).unwrap();
+        let mixed = MirrorParams::new(nmos(1000, 4000, 2), pmos, &[1], Arrangement::Interdigitated, 1, 500);
+        assert!(matches!(mixed, Err(PrimError::MixedKinds { .. })));
+        let mixed = MirrorParams::new(pmos, nmos(1000, 4000, 2), &[1], Arrangement::Interdigitated, 1, 500);
+        assert!(matches!(mixed, Err(PrimError::MixedKinds { .. })));
+        let with = |dummies, ring_width| {
+            MirrorParams::new(
+                nmos(1000, 4000, 2),
+                nmos(1000, 1000, 2),
+                &[1],
+                Arrangement::Interdigitated,
+                dummies,
+                ring_width,
+            )
+        };
+        assert_eq!(with(0, 500), Err(PrimError::NoDummies));
+        assert_eq!(with(3, 500), Err(PrimError::DummiesAboveMax { dummies: 3 }));
+        assert!(with(MAX_DUMMIES, 500).is_ok());
+        assert_eq!(with(1, 295), Err(PrimError::RingNarrow { width: 295 }));
+        assert_eq!(with(1, 1660), Err(PrimError::RingWide { width: 1660 }));
+        let sizes = |mirror, cascode| {
+            MirrorParams::from_sizes(MosKind::HvNmos, mirror, cascode, &[1], Arrangement::Interdigitated, 1, 500)
+        };
+        assert_eq!(
+            sizes((290, 1000, 2), (1000, 1000, 2)),
+            Err(PrimError::Device(ParamError::FingerWidthBelowMin { width: 290 }))
+        );
+        assert_eq!(
+            sizes((1000, 1000, 2), (1000, 445, 2)),
+            Err(PrimError::Device(ParamError::LengthBelowMin { model: "sg13_hv_nmos", length: 445, min: 450 }))
+        );
+        assert_eq!(
+            sizes((1000, 10_005, 2), (1000, 1000, 2)),
+            Err(PrimError::Device(ParamError::LengthAboveMax { length: 10_005 }))
+        );
+        assert!(sizes((300, 450, 2), (300, 450, 2)).is_ok());
+        assert!(sizes((10_000, 10_000, 100), (10_000, 10_000, 100)).is_ok());
+    }
+
+    // The literal of the compile_fail example builds inside this module, so outside the crate
+    // it fails only on the private fields.
+    #[test]
+    fn doc_literal_names_the_real_fields() {
+        let mirror = nmos(1000, 4000, 4);
+        let params = MirrorParams {
+            mirror,
+            cascode: mirror,
+            ratios: vec![0],
+            arrangement: Arrangement::Interdigitated,
+            dummies: 1,
+            ring_width: 500,
+        };
+        assert!(MirrorParams::new(
+            params.mirror(),
+            params.cascode(),
+            params.ratios(),
+            params.arrangement(),
+            params.dummies(),
+            params.ring_width()
+        )
+        .is_err());
+    }
+
+    // The plan's mirror drawn by hand: 44 mirror fingers of 1 um by 4 um and 2 end dummies, then
+    // 22 cascode fingers of 1 um by 1 um with 2 end dummies and 2 between the branches, so
+    // 46 * 4 + 26 * 1 = 210 um2 of gate.
+    #[test]
+    fn gate_area_and_netlist_by_hand() {
+        let params = plan(&[5, 5], Arrangement::CommonCentroid, 4).unwrap();
+        let cell = mirror(&params).unwrap();
+        assert_eq!(crate::prim::gate_area(&cell, 1000), (2, 210_000_000));
+        let spice = cell.subckt().to_spice();
+        for line in [
+            "XM0 N0 IN S B sg13_hv_nmos w=4u l=4u ng=4\n",
+            "XC0 IN VCAS N0 B sg13_hv_nmos w=2u l=1u ng=2\n",
+            "XM1 N1 IN S B sg13_hv_nmos w=20u l=4u ng=20\n",
+            "XC2 OUT2 VCAS N2 B sg13_hv_nmos w=10u l=1u ng=10\n",
+        ] {
+            assert!(spice.contains(line), "{} missing from\n{}", line, spice);
+        }
+        assert_eq!(cell.subckt().ports, ["IN", "OUT1", "OUT2", "VCAS", "S", "B"]);
+        assert_eq!(cell.subckt().instances.iter().filter(|instance| instance.name.starts_with("XD")).count(), 6);
+        assert!(!spice.contains(" m="));
+    }
+
+    #[test]
+    fn every_dummy_has_its_gate_on_b_and_distinct_diffusions() {
+        for cell in catalogue() {
+            for instance in cell.subckt().instances.iter().filter(|instance| instance.name.starts_with("XD")) {
+                assert_ne!(instance.nodes[0], instance.nodes[2], "{} {}", cell.name(), instance.name);
+                assert_eq!(instance.nodes[1], "B", "{} {}", cell.name(), instance.name);
+            }
+            assert!(!cell.obstructions().is_empty(), "{} lists no inner metal", cell.name());
+        }
+    }
+
+    #[test]
+    fn catalogue_holds_the_bias_mirrors_and_the_extremes() {
+        let names: Vec<String> = catalogue().iter().map(|cell| cell.name().to_string()).collect();
+        assert_eq!(
+            names,
+            [
+                "mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u",
+                "mirror_hvp_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u",
+                "mirror_hvn_w0p6u_l0p45u_ng2_cas_w0p6u_l0p45u_ng2_n1_id_d1_r0p3u",
+                "mirror_hvn_w1000u_l10u_ng100_cas_w1000u_l10u_ng100_n1x1x1x1_cc_d2_r1p655u",
+                "mirror_hvp_w0p6u_l0p4u_ng2_cas_w0p6u_l0p4u_ng2_n1_id_d1_r0p3u",
+                "mirror_hvp_w1000u_l10u_ng100_cas_w1000u_l10u_ng100_n1x1x1x1_cc_d2_r1p655u",
+            ]
+        );
+    }
+}

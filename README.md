@@ -54,6 +54,9 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
 | `device::CmimParams` | `new(width, length)` | `device::cmim` | cap_cmim |
 | `prim::ring::RingGroupParams` | `new(device, count, ring_width)` | `prim::ring::ring_group` | a row of devices in a guard ring |
 | `prim::pair::PairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::pair::pair` | interdigitated pair in its ring |
+| `prim::ccpair::CcPairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::ccpair::ccpair` | common-centroid pair in its ring |
+| `prim::mirror::MirrorParams` | `new(mirror, cascode, ratios, arrangement, dummies, ring_width)` or `from_sizes` | `prim::mirror::mirror` | cascoded mirror in its ring |
+| `prim::caparray::CapArrayParams` | `new(unit, groups)` or `from_sizes(width, length, groups)` | `prim::caparray::caparray` | cap_cmim units in common centroid |
 
 `cargo doc --no-deps --open` gives the reference of every public item.
 
@@ -206,7 +209,7 @@ sign-off configuration and rows of the PCell comparison, so the kit's DRC and LV
 test the bounds in every CI run. A cap_cmim's sides are tied by its area, so the
 narrowest strip at the largest area is drawn both ways round.
 
-## Guard rings and pairs
+## Guard rings, pairs, mirrors and the capacitor array
 
 The primitives are in the `prim` module, one file each. Like a device, a
 primitive is built from a parameter struct whose constructor refuses every size
@@ -311,6 +314,96 @@ gives one. The extreme cells are 4 fingers of 0.3 µm at the least length (AB,
 one dummy, 0.3 µm ring) and 100 fingers of 10/10 µm (AB, two dummies, 1.655 µm
 ring) of each kind.
 
+### Cascoded mirror
+
+The mirror (`prim::mirror`) holds an input branch and one to four output
+branches, each a mirror device under its cascode. Output branch k has `ratios[k]`
+times the fingers of the input branch's devices, so it carries that multiple of
+the input current. The mirror gates take IN, the drain of the input cascode, so
+the input branch is diode-connected through its cascode and every mirror device
+sits at the same drain voltage. The cascode gates take VCAS, which the circuit
+around the mirror sets.
+
+The mirror devices share one row. Each unit is two fingers around a drain with a
+source on both sides, so neighbouring units of different branches share their
+source. In common centroid the row is symmetric about its middle, so that every
+branch has its centroid there, and a branch with an odd unit count (at most one)
+takes the middle unit. Each half, or the whole row when interdigitated, is
+filled place by place, each place going to the branch that lags most behind its
+share. The plan's bias mirror has 2 units in the input branch (0) and 10 in each
+output (1 and 2), and its row of units reads 12012121212 21212121021.
+The cascodes of each branch sit together in a second row, a dummy finger between
+two branches. Both rows have one or two dummies at each end, wired as in the
+pair, and each row lies in its own half of one guard ring.
+
+The mirror drains rise on Metal1 to one Metal2 track per branch over the mirror
+row. A Metal3 line takes each track up across the shared ring side to a Metal2
+strap over its branch's cascode sources. The cascode drains of each branch meet
+on a Metal1 strap over the cascode row, and IN comes down from its strap on
+Metal3 to the gate bar under the mirror row. The mirror sources are joined on
+Metal2 over the mirror row.
+
+| Port | Net |
+|---|---|
+| IN | input current, the input cascode's drain and every mirror gate |
+| OUT1 to OUTk | output currents, the drains of the output cascodes |
+| VCAS | cascode gates |
+| S | mirror sources, on Metal2 |
+| B | body, the guard ring and the dummies |
+
+The subcircuit has XM0 and XC0 for the input branch and XMk and XCk for output k,
+with the inner nodes N0 to Nk between each mirror device and its cascode, for
+example `XM1 N1 IN S B sg13_hv_nmos w=20u l=4u ng=20`. The plan gives the bias
+mirror's currents (100 nA in, 0.5 µA out to each stage-1 side, so ratios 5 and
+5) but no sizes, so its cells are drawn in both types at 4 fingers of 1/4 µm for
+the mirror devices and 2 fingers of 1/1 µm for the cascodes, in common centroid,
+until the sizing of step 3 gives them. The extreme cells of each type are one
+output of ratio 1 with 2 fingers of 0.3 µm at the least length (interdigitated,
+one dummy, 0.3 µm ring) and four outputs of ratio 1 with 100 fingers of 10/10 µm
+(common centroid, two dummies, 1.655 µm ring), 5.3 mm long.
+
+### Capacitor array
+
+The array (`prim::caparray`) holds equal cap_cmim units in groups, each group a
+capacitor whose bottom plates (Metal5) are its port and whose top plates
+(TopMetal1) join one of one or two top nets. The plan's input array has the
+groups CINP (200 units) and CFBP (2) on the top net XP, and CINN and CFBN on XN,
+so that X is on the top plates, which have the least capacitance to the
+substrate. Every group is placed point-symmetric about the middle of the array,
+so all groups share one centroid. With two top nets the columns alternate as
+ABBA between them. The pairs of places nearest the middle are handed out first,
+each to the group that lags most behind its share, so that a small group such as
+CFBP lands at a middle distance from the centre rather than at it. Places left
+over are dummies, and a ring of dummy units goes around the array. A dummy's
+bottom plate is on VSS and its top plate floats.
+
+The unit pitch keeps the Metal5 plates 0.24 µm apart (Mn.e, 0.6 µm over 10 µm by
+Mn.f), the TopMetal1 plates 1.64 µm (TM1.b) and leaves room for a TopMetal2 line
+per column (TM2.a and TM2.b). For the 5 µm unit both pitches are 6.68 µm.
+
+Each column has a Metal4 track for every group in it and one for VSS, running
+under the units, and each unit has a Via4 from its plate margin down to its
+group's track. The tracks run down past the dummy ring to a Metal3 bus per group
+under the array, and the buses lie under a Metal5 shield on VSS. The feedback
+plates of Cfb can so be routed on from the array without passing under X, whose
+every femtofarad to them costs about 1.3 % of gain (design review, finding 4).
+Each unit of a group has a TopVia2 on its top plate to a TopMetal2 line over its
+column. The lines of the first top net rise to a TopMetal2 bus over the array and
+those of the second come down to one under it.
+
+| Port | Net |
+|---|---|
+| top nets, XP and XN in the input array | top plates, on TopMetal2 |
+| groups, CINP to CFBN in the input array | bottom plates, on Metal3 |
+| VSS | the dummies' bottom plates and the shield, on Metal5 |
+
+The subcircuit has one `cap_cmim` instance per unit, top plate first (for example
+`XC1 XP CINP cap_cmim w=5u l=5u`), and XD1 onwards for the dummies with their top
+plates on DT1 onwards. The cells are the small array (CA and CB of 4 units each
+on TA and TB), the input array (20 by 21 units inside a ring, 146 by 166 µm),
+one unit of 2.4 µm and one of 75 µm, each in its ring, and the most units that
+the constructor takes, four groups of 128 units of 2.4 µm.
+
 ### Refusals
 
 Besides everything that the device constructor refuses for either device, the
@@ -328,6 +421,17 @@ constructors refuse:
 | an odd finger count, or one that fills no whole number of repeats | each unit is two fingers |
 | in a common-centroid pair, a finger count that does not give each row whole repeats of the pattern (ABBA needs a multiple of 8, AB of 4) | each row holds half of each device |
 | no dummy at the ends, or more than two | at least one is needed, and more would only add area |
+| a mirror whose cascode is of the other type | one ring and one body for both rows |
+| no output branch, or more than four | each branch takes a Metal2 track over the mirror row |
+| an output ratio below 1 | a branch carries a whole multiple of the input current |
+| an output device of more than 100 fingers | the PCell's maxNG |
+| in a common-centroid mirror, more than one branch of an odd unit count | only one unit fits in the middle |
+| an array with no group or more than four, or a group of no unit | five tracks fit under the least unit |
+| a port name other than capital letters and digits, VSS, or one used twice | the ports must be distinct |
+| more than two top nets | the ABBA columns take two |
+| a group of more than 5625 µm² of MIM | MIM.g, because LVS merges a group's units into one device |
+| more than 512 units in all | the largest array that the sign-off extracts in about a minute |
+| with two top nets an odd unit count, and with one more than one | each group must be point-symmetric, and only one unit fits in the middle |
 
 ### The ring and dummy check
 
@@ -366,8 +470,13 @@ ties on one global net. A finger is a dummy when its gate is on the body net, or
 when its gate and both its diffusions are on one net. A gate on one of its own
 diffusions alone is a diode, such as the reference device of a mirror, so it is
 not a dummy. A row is matched when its other fingers have gates on two or more
-nets, and its device pitch is the least spacing of neighbouring fingers between
-its first and last device finger.
+nets, or when fingers of one gate net form more than one device. That is the
+case when they share one diffusion net and their other diffusions lie on two or
+more nets, as in the mirror row, or when they fall into chains that share no
+diffusion net, as the branches of the cascode row. The fingers of one device in
+series, whose diffusions are not strapped, stay one chain. The device pitch of a
+row is the least spacing of neighbouring fingers between its first and last
+device finger.
 
 Every cell that holds a ring or a matched row is judged. Every NMOS channel must
 lie inside a closed substrate ring and every PMOS channel inside a closed n-well
@@ -416,16 +525,27 @@ side, cut a gap across a side on Activ alone, delete the inner dummy of two or
 move it 25.7 µm out of the row, and each must fail with a line that names the
 side or the finger. On the 16/2 µm common-centroid pair they delete the Activ
 and contacts of the shared side between the two holes, or cut a 1 µm gap on
-Activ centred in it. Deleting the outer dummy of two must pass.
+Activ centred in it. On the mirrors they delete the left end dummy of the least
+mirror's mirror row and the right end dummy of the plan mirror's cascode row, or
+move the right end dummy of its mirror row 5 nm off the pitch. Deleting the
+outer dummy of two must pass. A unit test gives the rule for several devices on
+one gate net its mirror and cascode rows in both orders, one device with its
+diffusions strapped and one in series without straps.
 
 ### The centroid check
 
 `make centroid` runs scripts/centroid.py on every matched group that
-data/centroid.toml lists. A group names its cell, the labels of its gate nets
-and a bound in nm. The check flattens the cell and traces the nets through
-GatPoly, Cont, Metal1 to Metal4 and their vias, with the labels of the Metal1 to
-Metal4 text layers. A device is every channel (GatPoly over Activ) whose gate
-poly lies on the net of its label. For each device the area-weighted centroid of
+data/centroid.toml lists. A group names its cell, a label for each device and a
+bound in nm. The check flattens the cell and traces the nets through GatPoly,
+the source and drain diffusions, Cont, Metal1 to TopMetal2 and their vias, with
+the labels of the text layers. In a pair a device is every channel (GatPoly over
+Activ) whose gate poly lies on the net of its label. The devices of a mirror
+share their gate, so a group with `by = "stack"` names the mirror gate (`gate =
+"IN"`) and the cascode gate (`through = "VCAS"`), and the device of OUT1 is every
+channel on the mirror gate that shares a diffusion with a cascode channel whose
+other diffusion is on OUT1. In a group with `by = "plate"` a device is every MIM
+unit with its bottom plate (Metal5) or its top plate (TopMetal1 through Vmim) on
+the net of its label. For each device the area-weighted centroid of
 its channels is computed exactly from integer moments and printed in nm. The
 offset in x and in y is the largest centroid less the least one over the group,
 and the group fails when either exceeds its bound. A drawn common-centroid group
@@ -435,9 +555,11 @@ that reaches no channel and a malformed groups file all fail, and the last line
 is `centroid: PASS` or `centroid: FAIL`.
 
 The groups are GA against GB of the four ABBA interdigitated pairs and of the
-five common-centroid pairs. The AB interdigitated pairs have no common centroid
-(their offset is one unit, 1.66 µm and 1.56 µm), so they hold no group. In the
-`make centroid` of 2026-12-25 every group had an offset of 0 nm in both axes.
+five common-centroid pairs, the branches of the four common-centroid mirrors and
+the groups of the three capacitor arrays of more than one group. The AB
+interdigitated pairs and the interdigitated mirrors of one output have no common
+centroid (their offset is one unit), so they hold no group. In the `make
+centroid` of 2026-12-25 every group had an offset of 0 nm in both axes.
 The check judges positions only. A device that loses channels evenly about the
 centroid, or whose area differs from the other's, passes it, and LVS is what
 catches a changed finger count.
@@ -447,7 +569,16 @@ which make_cases.py there writes. Offsets of one grid step past a bound of 0 nm
 and of 10 nm fail in x and in y, offsets at the bound pass, two groups fail in
 both orders, and a centroid is compared with a hand calculation. Gates joined
 only through Via2 and Metal3 are one device. A single-device group, an empty
-cell, a missing or garbled GDS, a missing cell and a bad groups file fail.
+cell, a missing or garbled GDS, a missing cell and a bad groups file fail. For
+plates and stacks there are small arrays and mirrors at an offset of 0 nm and one
+grid step past the bound, a unit on two labels, a cascode that reaches no mirror
+device and one that is shorted across, and three devices whose worst pair is
+picked in both orders.
+
+The check weighs the mirror devices only. The cascodes of a branch sit together,
+so their own centroid is not judged, and a stray cascode finger that reaches no
+mirror device passes as long as every branch has one that does. Two MIM units
+that touch are read as one.
 
 ### The LU.b measurement
 
@@ -485,10 +616,79 @@ and a distance of 15 µm (9 µm across and 12 µm up from a tie corner) is compa
 with the hand figure. A cell with no N+ area passes, and N+ without a tie, a
 missing or garbled GDS, a missing cell and a missing configuration fail.
 
+### The wide-metal spacing check
+
+Beside a wide metal line the SG13G2 layout rules ask for more than the least
+space of the layer. `make wide-metal` runs scripts/wide_metal.py on every cell of
+the sign-off list and measures that space on the merged flat metal of each cell.
+The rules are those of the kit's DRC deck, with its names and values:
+
+| Rule | Layer | Line wider than | Parallel run longer than | Space |
+|---|---|---|---|---|
+| M1.e | Metal1 (8/0) | 0.30 µm | 1.0 µm | 0.22 µm |
+| M1.f | Metal1 | 10.0 µm | 10.0 µm | 0.60 µm |
+| M2.e to M5.e | Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0) | 0.39 µm | 1.0 µm | 0.24 µm |
+| M2.f to M5.f | Metal2 to Metal5 | 10.0 µm | 10.0 µm | 0.60 µm |
+| TM2.bR | TopMetal2 (134/0) | 5.0 µm | 50.0 µm | 5.0 µm |
+
+As in the deck, the wide part of a layer is what survives an undersize by half
+the width followed by an oversize by the same amount, so a line of exactly the
+width is not wide. TopMetal2 under IND (27/0) is left out of the wide part of
+TM2.bR, as the deck does. A space check of the whole layer in the projection
+metric then finds the facing edges, between two polygons or across a notch of
+one, and a pair counts when its common run along the wide part is longer than
+the rule's run. A line that is wide over only part of a straight edge therefore
+counts with that part alone. The search reaches twice the rule's space, so a
+cell that keeps the rule still gets a margin, which is the measured space less
+the rule's space. Each layer gets a line with its least margin over its rules and
+the two edges that give it, in µm of the cell, and the cell fails on any negative
+margin. For the 0.5 µm substrate ring cell the check prints:
+
+```
+ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 Metal1: margin +0.000 um by M1.e, space 0.220 um against 0.22 um, between (1.42, 0.53)-(4.34, 0.53) and (1.42, 0.75)-(4.34, 0.75) um
+PASS ringsub_r0p5u_hvn_w2u_l1u_ng2_x2: least margin +0.000 um, on Metal1 by M1.e
+```
+
+A layer without a wide line, or whose wide lines have no neighbour within the
+search, gets a line that says so and no margin. A layer that the cell does not
+draw gets no line. Each cell ends with its least margin and the run with the
+least margin of all cells, before `wide_metal: PASS` or `wide_metal: FAIL`. A
+missing or unreadable GDS, a cell missing from its file, an empty cell, a
+slanted metal edge, a bad configuration and a crash fail.
+
+The deck's checks print no figure. They also check Metal against its own wide
+part with shielding, and in a run of the deck's Metal1 table (KLayout 0.30.12)
+two 1 µm Metal1 lines 0.215 µm apart gave no M1.e marker, while our check fails
+them. On the other layouts of the tests the deck flagged exactly the ones that
+fail here.
+
+Every one of the 42 cells in the sign-off list passed:
+
+| Cells | Least margin | Run |
+|---|---|---|
+| the 15 ring, pair, common-centroid pair and mirror cells with a 0.5 µm or 1.655 µm ring | +0.000 µm on Metal1 by M1.e, between the inner edge of the ring's Metal1 and the Metal1 0.22 µm inside it | `make wide-metal`, 2026-12-25 |
+| the three capacitor arrays of more than one group | +0.160 µm on Metal3 by M3.e, between two buses | the same |
+| the array of one 75 µm unit | +0.000 µm on Metal5 by M5.f, between the plates of two rows of units | the same |
+| the other 23 cells | none, no wide line has a neighbour within the search | the same |
+
+The tests (tests/test_wide_metal.py) draw their layouts from
+tests/cases/wide_metal/, which make_cases.py there writes. For M1.e, M2.e, M5.e,
+M1.f, M3.f and TM2.bR, a space one grid step above the rule passes with a margin
+of +0.005 µm and one a step below fails with −0.005 µm. A Metal1 line of exactly
+0.30 µm at 0.18 µm from its neighbour passes and one of 0.305 µm fails. A run of
+exactly 1 µm passes and one of 1.005 µm fails, also where the run is the wide
+stretch of a straight edge. A notch of one polygon and two wide lines facing each
+other are measured, TopMetal2 under IND is not wide, two cells and two layers
+with unequal margins are taken in both orders, and the margin of a Metal2 pair
+is compared with the hand figure. A missing, garbled or truncated GDS, a missing
+cell, an empty cell, a slanted edge, a crash and a missing, garbled or empty
+configuration fail.
+
 ## LEF
 
 Each top cell has a LEF macro of CLASS BLOCK whose pins list all metal of their
-net, so no OBS is needed. The committed copies in lef/ are written by `make lef`.
+net. The metal of the nets that are no port, the inner nodes of a mirror and the
+floating top plates of the dummy capacitors, is listed as OBS. The committed copies in lef/ are written by `make lef`.
 lef21 3.0.0-pre.2, the newest release that the registry serves, writes a semicolon
 after each macro name, which the LEF standard does not have and which makes
 OpenROAD's reader drop the file. The library removes it after writing, and a unit
@@ -511,16 +711,16 @@ in rustfmt.toml), `cargo clippy --all-targets` with warnings as errors, `cargo
 test` with the doc tests, `cargo doc` with warnings as errors, the example and
 its deck, the comparison of every core cell with its PCell, the OpenROAD reading
 of every LEF, the ring and dummy check, the centroid check, the LU.b
-measurement, the Python tests of the own checks, the characterisation decks with
-the fit and its checks, prints the open items of signoff/pending, and runs
-`signoff run signoff/primitives.toml` whole. It fails when any of these fails.
-CI runs it through `.ci/run`, which installs what it uses. A whole `.ci/run` on
-a clean clone, the package installs included, took 7 min 54 s on 8 cores (run of
-2026-12-25).
+measurement, the wide-metal spacing check, the Python tests of the own checks,
+the characterisation decks with the fit and its checks, prints the open items of
+signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
+when any of these fails. CI runs it through `.ci/run`, which installs what it
+uses. A whole `.ci/run` on a clean clone, the package installs included, took 7
+min 54 s on 8 cores (run of 2026-12-25).
 
 Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
-of the three layout checks are of the script alone:
+of the four layout checks are of the script alone:
 
 | Target | Runs | Time |
 |---|---|---|
@@ -534,6 +734,7 @@ of the three layout checks are of the script alone:
 | `make rings` | the ring and dummy check on every cell of the sign-off list | 13.4 s |
 | `make centroid` | the centroid check on every group of data/centroid.toml | 2.7 s |
 | `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.6 s |
+| `make wide-metal` | the wide-metal spacing check on every cell of the sign-off list | 0.7 s |
 | `make test-python` | the pytest cases of the own checks | 3 min 14 s |
 | `make fit` | every characterisation deck and the fit | 7.6 s |
 
@@ -562,7 +763,7 @@ took 65 s, LVS 58 s and extraction 57 s, and the LEF checks and the comparison
 of the rebuilt files 3 s and 4 s. The ten planted faults took 116 s, most of it the
 cargo build in each copy.
 
-Ten planted faults under tests/faults/ are applied to a copy by their
+Twelve planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -576,6 +777,8 @@ Ten planted faults under tests/faults/ are applied to a copy by their
 | ring_side_deleted.patch | the smallest n-well ring cell is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
 | ccpair_shared_side_deleted.patch | every common-centroid pair is drawn with one ring around both rows, without the shared side | `make rings`, on the 16/2 µm pair's shared side missing between rows 1 and 2 |
 | finger_moved.patch | the first device finger of the bottom row of every common-centroid pair is drawn 10 nm to the right | `make centroid`, on the 16/2 µm pair's offset of 1.25 nm in x (10 nm over 8 fingers) |
+| mirror_finger_moved.patch | the first device finger of the mirror row of every mirror is drawn 10 nm to the right | `make centroid`, on the plan NMOS mirror's offset of 0.5 nm in x (10 nm over 20 fingers of OUT1) |
+| cap_unit_moved.patch | the first unit of a group in every capacitor array is drawn 10 nm to the right | `make centroid`, on the small array's offset of 2.5 nm in x (10 nm over 4 units) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
 ## Tools
@@ -585,7 +788,7 @@ The machine must provide these, on PATH or at the paths given:
 | Tool | Used for |
 |---|---|
 | Rust and cargo, with rustfmt and clippy | the library, its tests, its documentation, the example and the view writer |
-| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading, the ring and dummy check, the centroid check and the LU.b measurement |
+| KLayout 0.30 with Python | the PCell comparison (`klayout -zz`), and its module in python3 for the LEF reading, the ring and dummy check, the centroid check, the LU.b measurement and the wide-metal spacing check |
 | OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME | `read_lef` of every LEF, after platforms/ihp-sg13g2/lef/sg13g2_tech.lef |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | PCells, DRC deck, models |
 | signoff | DRC, LVS, extraction, LEF and lock checks |
