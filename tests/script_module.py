@@ -1,6 +1,7 @@
 # Loads a script of scripts/ as a module, so that tests can call its functions.
 
 import importlib.util
+import random
 
 
 def load_script(path):
@@ -28,3 +29,29 @@ def verdicts(title):
         assert last_line(output) == f"{title}: FAIL", output
 
     return assert_pass, assert_fail
+
+
+UNREADABLE = ("missing", "garbled", "truncated", "cell missing")
+
+
+def run_unreadable(kind, run, built, folder, cell, seed):
+    """Runs a layout check on `cell` with its GDS made unreadable in one way of UNREADABLE.
+
+    run(*arguments) runs the check, and built is the folder of the readable GDS. Gives the exit
+    code, the output and the line that the check must print.
+    """
+    path = folder / f"{cell}.gds"
+    if kind == "cell missing":
+        code, output = run("--layout", built / f"{cell}.gds", "other")
+        return code, output, f"FAIL other: no cell other in {built}/{cell}.gds"
+    if kind == "missing":
+        expected = f"FAIL {cell}: GDS {path} not found"
+    elif kind == "garbled":
+        path.write_bytes(random.Random(seed).randbytes(4096))
+        expected = f"FAIL {cell}: GDS {path} is not a GDS file"
+    else:
+        whole = (built / f"{cell}.gds").read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+        expected = f"FAIL {cell}: GDS {path} cannot be read: "
+    code, output = run("--layout", f"{folder}/{{cell}}.gds", cell)
+    return code, output, expected

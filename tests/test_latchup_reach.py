@@ -1,7 +1,6 @@
 # Runs scripts/latchup_reach.py on the text layouts of tests/cases/latchup, written to GDS here.
 
 import math
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 import pytest
 
 from layout_case import write_case
-from script_module import load_script, verdicts
+from script_module import UNREADABLE, load_script, run_unreadable, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "latchup_reach.py"
@@ -181,31 +180,11 @@ def test_box_cap_fails_the_cell_as_undecided(gds, module, capsys, monkeypatch):
 
 # Unreadable input
 
-def test_missing_gds_fails(tmp_path):
-    code, output = run_cells(tmp_path, "corner_tie")
+@pytest.mark.parametrize("kind", UNREADABLE)
+def test_unreadable_gds_fails(kind, gds, tmp_path):
+    code, output, line = run_unreadable(kind, run, gds, tmp_path, "corner_tie", seed=17)
     assert_fail(code, output)
-    assert f"FAIL corner_tie: GDS {tmp_path}/corner_tie.gds not found" in output, output
-
-
-def test_garbled_gds_fails(tmp_path):
-    (tmp_path / "corner_tie.gds").write_bytes(random.Random(17).randbytes(4096))
-    code, output = run_cells(tmp_path, "corner_tie")
-    assert_fail(code, output)
-    assert f"FAIL corner_tie: GDS {tmp_path}/corner_tie.gds is not a GDS file" in output, output
-
-
-def test_truncated_gds_fails(gds, tmp_path):
-    whole = (gds / "corner_tie.gds").read_bytes()
-    (tmp_path / "corner_tie.gds").write_bytes(whole[:len(whole) // 2])
-    code, output = run_cells(tmp_path, "corner_tie")
-    assert_fail(code, output)
-    assert f"FAIL corner_tie: GDS {tmp_path}/corner_tie.gds cannot be read: " in output, output
-
-
-def test_cell_missing_from_gds_fails(gds):
-    code, output = run("--layout", gds / "corner_tie.gds", "other")
-    assert_fail(code, output)
-    assert f"FAIL other: no cell other in {gds}/corner_tie.gds" in output, output
+    assert line in output, output
 
 
 # Command line and config

@@ -1,6 +1,5 @@
 # Runs scripts/rings_dummies.py on the text layouts of tests/cases/rings, written to GDS here.
 
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import pytest
 
 from layout_case import CaseError, read_case, write_case
 from ring_mutations import MutationError, mutate, read_cases
-from script_module import load_script, verdicts
+from script_module import UNREADABLE, load_script, run_unreadable, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rings_dummies.py"
@@ -418,31 +417,11 @@ def test_one_failing_cell_fails_the_run(gds, cells):
 
 # Unreadable input
 
-def test_missing_gds_fails(tmp_path):
-    code, output = run_cells(tmp_path, "nmos_matched")
+@pytest.mark.parametrize("kind", UNREADABLE)
+def test_unreadable_gds_fails(kind, gds, tmp_path):
+    code, output, line = run_unreadable(kind, run, gds, tmp_path, "nmos_matched", seed=13)
     assert_fail(code, output)
-    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds not found" in output, output
-
-
-def test_garbled_gds_fails(tmp_path):
-    (tmp_path / "nmos_matched.gds").write_bytes(random.Random(13).randbytes(4096))
-    code, output = run_cells(tmp_path, "nmos_matched")
-    assert_fail(code, output)
-    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds is not a GDS file" in output, output
-
-
-def test_truncated_gds_fails(gds, tmp_path):
-    whole = (gds / "nmos_matched.gds").read_bytes()
-    (tmp_path / "nmos_matched.gds").write_bytes(whole[:len(whole) // 2])
-    code, output = run_cells(tmp_path, "nmos_matched")
-    assert_fail(code, output)
-    assert f"FAIL nmos_matched: GDS {tmp_path}/nmos_matched.gds cannot be read: " in output, output
-
-
-def test_cell_missing_from_gds_fails(gds):
-    code, output = run("--layout", gds / "nmos_matched.gds", "nmos_other")
-    assert_fail(code, output)
-    assert f"FAIL nmos_other: no cell nmos_other in {gds}/nmos_matched.gds" in output, output
+    assert line in output, output
 
 
 # Command line and config

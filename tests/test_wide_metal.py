@@ -1,6 +1,5 @@
 # Runs scripts/wide_metal.py on the text layouts of tests/cases/wide_metal, written to GDS here.
 
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from layout_case import write_case
-from script_module import load_script, verdicts
+from script_module import UNREADABLE, load_script, run_unreadable, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "wide_metal.py"
@@ -223,31 +222,11 @@ def test_least_of_two_rules_on_one_layer_in_either_order(gds, cell, least, line)
 
 # Unreadable input
 
-def test_missing_gds_fails(tmp_path):
-    code, output = run_cells(tmp_path, "m1e_225")
+@pytest.mark.parametrize("kind", UNREADABLE)
+def test_unreadable_gds_fails(kind, gds, tmp_path):
+    code, output, line = run_unreadable(kind, run, gds, tmp_path, "m1e_225", seed=23)
     assert_fail(code, output)
-    assert f"FAIL m1e_225: GDS {tmp_path}/m1e_225.gds not found" in output, output
-
-
-def test_garbled_gds_fails(tmp_path):
-    (tmp_path / "m1e_225.gds").write_bytes(random.Random(23).randbytes(4096))
-    code, output = run_cells(tmp_path, "m1e_225")
-    assert_fail(code, output)
-    assert f"FAIL m1e_225: GDS {tmp_path}/m1e_225.gds is not a GDS file" in output, output
-
-
-def test_truncated_gds_fails(gds, tmp_path):
-    whole = (gds / "m1e_225.gds").read_bytes()
-    (tmp_path / "m1e_225.gds").write_bytes(whole[:len(whole) // 2])
-    code, output = run_cells(tmp_path, "m1e_225")
-    assert_fail(code, output)
-    assert f"FAIL m1e_225: GDS {tmp_path}/m1e_225.gds cannot be read: " in output, output
-
-
-def test_cell_missing_from_gds_fails(gds):
-    code, output = run("--layout", gds / "m1e_225.gds", "other")
-    assert_fail(code, output)
-    assert f"FAIL other: no cell other in {gds}/m1e_225.gds" in output, output
+    assert line in output, output
 
 
 def test_empty_cell_fails(tmp_path):
