@@ -342,7 +342,7 @@ pub fn caparray(params: &CapArrayParams) -> CellViews {
     let mut drawing = Drawing::new();
     let mut metal: Vec<Vec<(Metal, Rect)>> = vec![Vec::new(); nets];
     let mut top_metal: Vec<Vec<(Metal, Rect)>> = vec![Vec::new(); tops.len()];
-    let mut subckt_lines = Vec::new();
+    let mut units = Vec::new();
     let mut dummy = 0;
 
     // Units, with the net of each column's Metal4 tracks
@@ -382,7 +382,7 @@ pub fn caparray(params: &CapArrayParams) -> CellViews {
                     let line = top_of(group);
                     top_metal[line].push((TM1, top));
                     drawing.shapes.push((TOP_VIA2, Rect::square(top.centre(), TOP_VIA2_SIZE)));
-                    subckt_lines.push((group, top.centre()));
+                    units.push(group);
                 }
                 None => {
                     dummy += 1;
@@ -422,9 +422,8 @@ pub fn caparray(params: &CapArrayParams) -> CellViews {
         let half = VIAN_SIZE / 2 + METALN_ENDCAP_VIA;
         metal[net].push((M3, Rect::new(x0 - half, bus_y[net], x1 + half, bus_y[net] + BUS_HEIGHT)));
     }
-    let plates =
+    let shield =
         Rect::new(unit_at(0, 0).x + bottom_plate.x0, 0, unit_at(columns - 1, 0).x + bottom_plate.x1, shield_y1);
-    let shield = plates;
     metal[shield_net].push((M5, shield));
 
     // TopMetal2 lines over the columns of each top net, to a bus over or under the array
@@ -491,7 +490,7 @@ pub fn caparray(params: &CapArrayParams) -> CellViews {
     let names: Vec<&str> = names.iter().map(String::as_str).collect();
     let mut subckt = Subckt::new(&name, &names);
     let sizes = [("w", microns(params.unit.width())), ("l", microns(params.unit.length()))];
-    for (number, (group, _)) in subckt_lines.iter().enumerate() {
+    for (number, group) in units.iter().enumerate() {
         subckt.add(&format!("XC{}", number + 1), &[&groups[*group].top, &groups[*group].name], "cap_cmim", &sizes);
     }
     for number in 1..=dummy {
