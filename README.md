@@ -715,8 +715,8 @@ measurement, the wide-metal spacing check, the Python tests of the own checks,
 the characterisation decks with the fit and its checks, prints the open items of
 signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
 when any of these fails. CI runs it through `.ci/run`, which installs what it
-uses. A whole `.ci/run` on a clean clone, the package installs included, took 7
-min 54 s on 8 cores (run of 2026-12-25).
+uses. A whole `.ci/run` on a clean clone, the package installs included, took 18
+min 38 s on 8 cores (run of 2026-12-25).
 
 Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
@@ -730,12 +730,12 @@ of the four layout checks are of the script alone:
 | `make doc` | `cargo doc --no-deps` with warnings as errors | 1.4 s |
 | `make example` | the example program and its deck in ngspice | 3.4 s |
 | `make compare` | the comparison of every core cell with its PCell | 4.1 s |
-| `make lef-read` | the OpenROAD reading of every built and committed LEF | 1.5 s |
-| `make rings` | the ring and dummy check on every cell of the sign-off list | 13.4 s |
-| `make centroid` | the centroid check on every group of data/centroid.toml | 2.7 s |
-| `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.6 s |
-| `make wide-metal` | the wide-metal spacing check on every cell of the sign-off list | 0.7 s |
-| `make test-python` | the pytest cases of the own checks | 3 min 14 s |
+| `make lef-read` | the OpenROAD reading of every built and committed LEF | 2.8 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 29 s |
+| `make centroid` | the centroid check on every group of data/centroid.toml | 12 s |
+| `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.8 s |
+| `make wide-metal` | the wide-metal spacing check on every cell of the sign-off list | 1.3 s |
+| `make test-python` | the pytest cases of the own checks | 3 min 49 s |
 | `make fit` | every characterisation deck and the fit | 7.6 s |
 
 `JOBS` sets how many characterisation decks run at once, and it defaults to the
@@ -758,9 +758,11 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-In the `signoff run signoff/primitives.toml` of that run (31 cells, 8 cores) DRC
-took 65 s, LVS 58 s and extraction 57 s, and the LEF checks and the comparison
-of the rebuilt files 3 s and 4 s. The ten planted faults took 116 s, most of it the
+In the `signoff run signoff/primitives.toml` of that run (42 cells, 8 cores) DRC
+took 187 s, and LVS and extraction, which share Magic's extraction of each cell,
+609 s together. Most of that is the two largest mirrors, 5.3 mm long, whose
+extraction takes about 6 minutes each. The LEF checks and the comparison of the
+rebuilt files took 11 s each, and the twelve planted faults 150 s, most of it the
 cargo build in each copy.
 
 Twelve planted faults under tests/faults/ are applied to a copy by their
