@@ -2,6 +2,8 @@
 
 import importlib.util
 import random
+import subprocess
+import sys
 
 
 def load_script(path):
@@ -9,6 +11,32 @@ def load_script(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def runners(script):
+    """Gives run(*arguments, cwd=None) and run_cells(folder, *cells) for a check script, each
+    returning the exit code and the output."""
+
+    def run(*arguments, cwd=None):
+        command = [sys.executable, str(script)] + [str(argument) for argument in arguments]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=cwd)
+        return result.returncode, result.stdout + result.stderr
+
+    def run_cells(folder, *cells):
+        return run("--layout", f"{folder}/{{cell}}.gds", *cells)
+
+    return run, run_cells
+
+
+def write_cases(cases, folder):
+    """Writes every text layout of the folder cases to GDS in folder, and gives folder."""
+    from layout_case import write_case
+
+    texts = sorted(cases.glob("*.txt"))
+    assert texts, f"no cases in {cases}"
+    for text in texts:
+        write_case(text, folder)
+    return folder
 
 
 def last_line(output):

@@ -1,15 +1,13 @@
 # Runs scripts/latchup_reach.py on the text layouts of tests/cases/latchup, written to GDS here.
 
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from layout_case import write_case
-from script_module import UNREADABLE, load_script, run_unreadable, verdicts
+from script_module import UNREADABLE, load_script, run_unreadable, runners, verdicts, write_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "latchup_reach.py"
@@ -19,12 +17,7 @@ BUILT = ROOT / "build" / "gds"
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("latchup_gds")
-    cases = sorted(CASES.glob("*.txt"))
-    assert cases, f"no cases in {CASES}"
-    for case in cases:
-        write_case(case, folder)
-    return folder
+    return write_cases(CASES, tmp_path_factory.mktemp("latchup_gds"))
 
 
 @pytest.fixture(scope="module")
@@ -32,14 +25,7 @@ def module():
     return load_script(SCRIPT)
 
 
-def run(*arguments, cwd=None):
-    command = [sys.executable, str(SCRIPT)] + [str(argument) for argument in arguments]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=cwd)
-    return result.returncode, result.stdout + result.stderr
-
-
-def run_cells(folder, *cells):
-    return run("--layout", f"{folder}/{{cell}}.gds", *cells)
+run, run_cells = runners(SCRIPT)
 
 
 assert_pass, assert_fail = verdicts("latchup_reach")

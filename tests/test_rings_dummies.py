@@ -1,14 +1,12 @@
 # Runs scripts/rings_dummies.py on the text layouts of tests/cases/rings, written to GDS here.
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from layout_case import CaseError, read_case, write_case
 from ring_mutations import MutationError, mutate, read_cases
-from script_module import UNREADABLE, load_script, run_unreadable, verdicts
+from script_module import UNREADABLE, load_script, run_unreadable, runners, verdicts, write_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rings_dummies.py"
@@ -17,22 +15,10 @@ CASES = ROOT / "tests" / "cases" / "rings"
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rings_gds")
-    cases = sorted(CASES.glob("*.txt"))
-    assert cases, f"no cases in {CASES}"
-    for case in cases:
-        write_case(case, folder)
-    return folder
+    return write_cases(CASES, tmp_path_factory.mktemp("rings_gds"))
 
 
-def run(*arguments, cwd=None):
-    command = [sys.executable, str(SCRIPT)] + [str(argument) for argument in arguments]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=cwd)
-    return result.returncode, result.stdout + result.stderr
-
-
-def run_cells(folder, *cells):
-    return run("--layout", f"{folder}/{{cell}}.gds", *cells)
+run, run_cells = runners(SCRIPT)
 
 
 assert_pass, assert_fail = verdicts("rings_dummies")

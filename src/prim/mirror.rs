@@ -2,11 +2,14 @@
 //! in its half of one guard ring.
 
 use crate::device::{column_metal, contact_column, finger_positions, size_token, MosKind, MosParams};
-use crate::geom::{grid_floor, Point, Rect, GRID};
+use crate::geom::{grid_floor, Point, Rect};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
 use crate::prim::ccpair::riser;
-use crate::prim::pair::{check_dummies, MAX_DUMMIES};
+use crate::prim::pair::{
+    check_dummies, row_implants, source_column, BAR_GAP, BAR_HEIGHT, GATE_PAD_END, GATE_PAD_SIDE, MAX_DUMMIES,
+    STRAP_HEIGHT,
+};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{spread, Drawing, PrimError};
 use crate::tech::*;
@@ -302,11 +305,6 @@ fn row_columns(row: &[Slot]) -> Vec<Column> {
 }
 
 // Distances from the Activ row, in nm
-const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
-const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
-const GATE_PAD_SIDE: i64 = 70;
-const GATE_PAD_END: i64 = 80;
-const STRAP_HEIGHT: i64 = 260;
 const TRACK_HEIGHT: i64 = 300;
 const TRACK_SPACE: i64 = 250;
 const TRACK_START: i64 = 400;
@@ -407,30 +405,14 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     }
     shapes.extend(dummy_contacts.iter().map(|contact| (CONT, *contact)));
 
-    // Column metal, with a Via1 in the middle of every source column. A source column of a
-    // narrow row reaches M1.d's area only when lengthened about its centre.
+    // Column metal, with a Via1 in the middle of every source column
     let via_y = grid_floor(width - VIA1_SIZE, 2);
-    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
-    let source_height = (source_height + GRID - 1) / GRID * GRID;
-    let source_bottom = grid_floor(width - source_height, 2);
     let mut column_metal = Vec::new();
     let mut via_pads = Vec::new();
     for (index, (&x, column)) in column_x.iter().zip(&columns).enumerate() {
         if let Column::Source(_) = column {
-            column_metal.push(Rect::new(
-                x,
-                metal_bottom.min(source_bottom),
-                x + CONT_SIZE,
-                metal_top.max(source_bottom + source_height),
-            ));
-            let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
-            let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
-            let pad = Rect::new(
-                via.x0 - METAL1_OVER_VIA1,
-                via.y0 - METAL1_ENDCAP_VIA1,
-                via.x1 + METAL1_OVER_VIA1,
-                via.y1 + METAL1_ENDCAP_VIA1,
-            );
+            let (metal, via, pad) = source_column(device.kind(), width, x);
+            column_metal.push(metal);
             via_pads.push((index, pad, via));
             shapes.push((VIA1, via));
         } else {
@@ -439,15 +421,8 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     }
 
     // Thick oxide over the row and its bar, pSD over a PMOS row
-    let poly_extent =
-        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
-    shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
-    if device.kind() == MosKind::HvPmos {
-        shapes.push((
-            PSD,
-            Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE),
-        ));
-    }
+    let implants = row_implants(device.kind(), &shapes, activ);
+    shapes.extend(implants);
 
     Row { shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, via_y, width }
 }

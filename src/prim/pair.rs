@@ -196,11 +196,53 @@ pub(crate) fn letters(sides: &[Side]) -> String {
 }
 
 // Distances from the Activ row, in nm
-const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
-const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
-const GATE_PAD_SIDE: i64 = 70;
-const GATE_PAD_END: i64 = 80;
-const STRAP_HEIGHT: i64 = 260;
+pub(crate) const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
+pub(crate) const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
+pub(crate) const GATE_PAD_SIDE: i64 = 70;
+pub(crate) const GATE_PAD_END: i64 = 80;
+pub(crate) const STRAP_HEIGHT: i64 = 260;
+
+/// Metal1 of a source column at `x` with its Via1 in the middle of a row `width` high: the
+/// column, the via and the via's Metal1 pad. A source column of a narrow row reaches M1.d's area
+/// only when lengthened about its centre.
+pub(crate) fn source_column(kind: MosKind, width: i64, x: i64) -> (Rect, Rect, Rect) {
+    let (metal_bottom, metal_top) = column_metal(kind, width);
+    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
+    let source_height = (source_height + GRID - 1) / GRID * GRID;
+    let source_bottom = grid_floor(width - source_height, 2);
+    let column =
+        Rect::new(x, metal_bottom.min(source_bottom), x + CONT_SIZE, metal_top.max(source_bottom + source_height));
+    let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
+    let via_y = grid_floor(width - VIA1_SIZE, 2);
+    let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
+    let pad = Rect::new(
+        via.x0 - METAL1_OVER_VIA1,
+        via.y0 - METAL1_ENDCAP_VIA1,
+        via.x1 + METAL1_OVER_VIA1,
+        via.y1 + METAL1_ENDCAP_VIA1,
+    );
+    (column, via, pad)
+}
+
+/// ThickGateOx over a row of Activ `activ` and every GatPoly of its shapes, and pSD over a PMOS
+/// row as the PCell draws it.
+pub(crate) fn row_implants(kind: MosKind, shapes: &[(Layer, Rect)], activ: Rect) -> Vec<(Layer, Rect)> {
+    let poly_extent =
+        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
+    let mut implants = vec![(THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV))];
+    if kind == MosKind::HvPmos {
+        implants.push((
+            PSD,
+            Rect::new(
+                activ.x0 - PSD_OVER_PACTIV,
+                activ.y0 - PSD_OVER_HV_GATE,
+                activ.x1 + PSD_OVER_PACTIV,
+                activ.y1 + PSD_OVER_HV_GATE,
+            ),
+        ));
+    }
+    implants
+}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub(crate) enum Net {
@@ -391,37 +433,16 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
     let mut vias = Vec::new();
     let via_y = grid_floor(width - VIA1_SIZE, 2);
 
-    // A source column of a narrow row reaches M1.d's area only when lengthened about its centre
-    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
-    let source_height = (source_height + GRID - 1) / GRID * GRID;
-    let source_bottom = grid_floor(width - source_height, 2);
     for (index, (&x, net)) in columns.iter().zip(&nets).enumerate() {
         match net {
             Net::Body => body_columns.push((index < left_dummies, x)),
             Net::Drain(Side::A) => drain_a.push((M1, Rect::new(x, metal_bottom, x + CONT_SIZE, strap_a.y1))),
             Net::Drain(Side::B) => drain_b.push((M1, Rect::new(x, strap_b.y0, x + CONT_SIZE, metal_top))),
             Net::Source => {
-                let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
-                let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
+                let (column, via, pad) = source_column(device.kind(), width, x);
                 vias.push(via);
-                source.push((
-                    M1,
-                    Rect::new(
-                        x,
-                        metal_bottom.min(source_bottom),
-                        x + CONT_SIZE,
-                        metal_top.max(source_bottom + source_height),
-                    ),
-                ));
-                source.push((
-                    M1,
-                    Rect::new(
-                        via.x0 - METAL1_OVER_VIA1,
-                        via.y0 - METAL1_ENDCAP_VIA1,
-                        via.x1 + METAL1_OVER_VIA1,
-                        via.y1 + METAL1_ENDCAP_VIA1,
-                    ),
-                ));
+                source.push((M1, column));
+                source.push((M1, pad));
             }
         }
     }
@@ -445,15 +466,8 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
     shapes.extend(vias.iter().map(|via| (VIA1, *via)));
 
     // Thick oxide over the row and its bars, pSD over a PMOS row
-    let poly_extent =
-        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
-    shapes.push((THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV)));
-    if device.kind() == MosKind::HvPmos {
-        shapes.push((
-            PSD,
-            Rect::new(-PSD_OVER_PACTIV, -PSD_OVER_HV_GATE, activ_end + PSD_OVER_PACTIV, width + PSD_OVER_HV_GATE),
-        ));
-    }
+    let implants = row_implants(device.kind(), &shapes, activ);
+    shapes.extend(implants);
 
     RowDrawing {
         shapes,
