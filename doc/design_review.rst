@@ -12,15 +12,17 @@ test or run that covers it.
 So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
 with its tie), the guard rings, the interdigitated pair, the
-common-centroid pair, the cascoded mirror and the cap_cmim unit array exist. The cells have their own primitive sign-off, the
+common-centroid pair, the cascoded mirror, the cap_cmim unit array and the
+transmission-gate chopper switch exist. The cells have their own primitive sign-off, the
 device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
 every ring and pair our ring and dummy check on the GDS, which judges each
 ring side, the side shared by two holes included, and the dummy beside each end
 device of a matched row. Every
 common-centroid pair, mirror and capacitor array has our centroid check, and
 every cell our measurement of the LU.b distance and of the space beside wide
-metal. None of these covers a finding below. The
-constants and their checks cover finding 11. For every other finding the
+metal. The
+constants and their checks cover finding 11, and the chopper switch's
+constructor finding 10. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
 
@@ -96,7 +98,7 @@ fixes are now part of the plan.
      - Half-size TG dummies can be illegal although the main width is legal (0.59 µm gives uncontacted 0.295 µm dummies, 0.50 µm gives 0.25 µm, 0.605 µm is off grid).
      - minor
      - The constructor refuses a main width below 0.60 µm or one that is not a multiple of 10 nm.
-     - Not yet. Unit tests at 0.59, 0.60 and 0.605 µm with the TG chopper switch (step 2).
+     - Covered (step 2). The unit test `refuses_main_width_whose_dummy_is_illegal` in src/prim/chopper.rs refuses a main finger width of 0.59 µm and of 0.605 µm for the NMOS and for the PMOS, and accepts 0.60 µm, whose dummies have 0.30 µm fingers. The smallest chopper cell, at 0.60 µm, passes the PDK's DRC and LVS in sign-off.
    * - 11
      - A deck on the plain models gives zero spread in both AVT fits, which then agree, a per-device fit is 1/√2 too small in both, and without scipy the check cannot run.
      - minor

@@ -2,6 +2,7 @@
 
 pub mod caparray;
 pub mod ccpair;
+pub mod chopper;
 pub mod mirror;
 pub mod pair;
 pub mod ring;
@@ -173,6 +174,20 @@ pub enum PrimError {
         /// The group.
         group: String,
     },
+    /// A TG device of the wrong type, an hv PMOS given as the NMOS or the other way round.
+    SwitchKind {
+        /// NMOS or PMOS, the role that the device was given.
+        role: &'static str,
+        /// Name of the device.
+        device: String,
+    },
+    /// A TG main finger width whose half is no legal dummy finger: below 600 nm or off the 10 nm step.
+    SwitchWidth {
+        /// Name of the main device.
+        device: String,
+        /// Its finger width.
+        width: i64,
+    },
 }
 
 impl From<ParamError> for PrimError {
@@ -291,6 +306,20 @@ impl fmt::Display for PrimError {
                 "branches of {:?} units have more than one odd count, so they cannot share one centroid in a row",
                 units
             ),
+            PrimError::SwitchKind { role, device } => write!(f, "the {} of a TG must be {}, not {}", role, match *role {
+                "NMOS" => "an hv NMOS",
+                _ => "an hv PMOS",
+            }, device),
+            PrimError::SwitchWidth { device, width } => write!(
+                f,
+                "main finger width {} nm of {} gives a half-size dummy finger of {} nm, so it must be at least {} nm \
+                 and a multiple of {} nm",
+                width,
+                device,
+                *width as f64 / 2.0,
+                chopper::MIN_MAIN_WIDTH,
+                chopper::MAIN_WIDTH_STEP
+            ),
         }
     }
 }
@@ -408,6 +437,7 @@ pub fn catalogue() -> Vec<CellViews> {
     cells.extend(ccpair::catalogue());
     cells.extend(mirror::catalogue());
     cells.extend(caparray::catalogue());
+    cells.extend(chopper::catalogue());
     cells
 }
 

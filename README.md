@@ -209,7 +209,7 @@ sign-off configuration and rows of the PCell comparison, so the kit's DRC and LV
 test the bounds in every CI run. A cap_cmim's sides are tied by its area, so the
 narrowest strip at the largest area is drawn both ways round.
 
-## Guard rings, pairs, mirrors and the capacitor array
+## Guard rings, pairs, mirrors, the capacitor array and the chopper switch
 
 The primitives are in the `prim` module, one file each. Like a device, a
 primitive is built from a parameter struct whose constructor refuses every size
@@ -404,6 +404,52 @@ on TA and TB), the input array (20 by 21 units inside a ring, 146 by 166 µm),
 one unit of 2.4 µm and one of 75 µm, each in its ring, and the most units that
 the constructor takes, four groups of 128 units of 2.4 µm.
 
+### Chopper switch
+
+The chopper switch (`prim::chopper`) is four transmission gates, each an hv NMOS
+and an hv PMOS in parallel. While PH1 is high (PH1B low) INP passes to OUTP and
+INN to OUTN, and while PH2 is high (PH2B low) they cross, INP to OUTN and INN to
+OUTP. Every TG has a dummy TG on its output side, which is the side of Cin in the
+input chopper. The dummy has the main device's length and fingers at half its
+finger width, its source and drain both on the output, and its gates on the
+opposite phase, so it takes up about the channel charge that the main device
+leaves on the output when it opens. The dummy must itself be a legal device,
+which asks for a main finger width of at least 0.60 µm on a 10 nm step (design
+review, finding 10).
+
+Each main device is followed by its dummy along one row, the NMOS row in a
+substrate ring (VSS) and the PMOS row above it in an n-well ring (VDD). Every
+device is its own Activ island with the gate bar and straps of the device cell.
+The drains of the main devices, both straps of the dummies and every gate rise
+on Metal1 to a Metal2 track per net over the row, and the main sources fall to a
+Metal2 track per input under it. The tracks of both rows run out to the right of
+the rings, where one Metal3 riser per net joins them.
+
+| Port | Net |
+|---|---|
+| INP, INN | inputs, on Metal3 |
+| OUTP, OUTN | outputs, on Metal3 |
+| PH1, PH1B, PH2, PH2B | the two phases and their complements, on Metal3 |
+| VDD | PMOS body, the n-well ring |
+| VSS | NMOS body, the substrate ring |
+
+The subcircuit has XN1 to XN4 and XP1 to XP4 for the TGs in the order of the
+table above and XDN1 to XDP4 for their dummies, for example
+`XN1 OUTP PH1 INP VSS sg13_hv_nmos w=4u l=0.45u ng=2` and
+`XDN1 OUTP PH1B OUTP VSS sg13_hv_nmos w=2u l=0.45u ng=2`.
+
+The input chopper (CHin) must stay under about 2.5 kΩ at ss_hot over the whole
+input common-mode range, or its RC lag with Cin costs more gain than its budget
+(design review, finding 6). Near 2.0 V at 3.0 V supply the NMOS is almost off and
+the PMOS carries the signal, so the PMOS is twice as wide. The cell
+chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u has an NMOS of 2 fingers of
+2 µm at 0.45 µm and a PMOS of 4 fingers of 2 µm at 0.40 µm. The output chopper
+(CHout) sits at the cascode sources, where a few kΩ cost nothing, and is drawn
+at 1 µm and 2 µm with one finger each at the least lengths until the sizing of
+step 3 gives its size. The extreme cells are one finger of 0.60 µm for both types
+at the least lengths (0.3 µm ring), and 100 fingers of 10/10 µm for both
+(1.655 µm ring), 8.4 mm long.
+
 ### Refusals
 
 Besides everything that the device constructor refuses for either device, the
@@ -432,6 +478,8 @@ constructors refuse:
 | a group of more than 5625 µm² of MIM | MIM.g, because LVS merges a group's units into one device |
 | more than 512 units in all | the largest array that the sign-off extracts in about a minute |
 | with two top nets an odd unit count, and with one more than one | each group must be point-symmetric, and only one unit fits in the middle |
+| a TG main finger width below 0.60 µm or off the 10 nm step (0.59 and 0.605 µm are refused) | its half-size dummy must be a legal finger on the 5 nm grid |
+| a TG whose NMOS is no hv NMOS or whose PMOS is no hv PMOS | each row has its own ring |
 
 ### The ring and dummy check
 
