@@ -20,7 +20,8 @@ device of a matched row. Every
 common-centroid pair, mirror and capacitor array has our centroid check, and
 every cell our measurement of the LU.b distance and of the space beside wide
 metal. None of these covers a finding below. The
-constants and their checks cover finding 11. For every other finding the
+constants and their checks cover finding 11, and the on-resistance bench of the
+TG chopper switch covers finding 6 at the switch itself. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
 
@@ -76,7 +77,7 @@ fixes are now part of the plan.
      - A 0.6 µm CHin switch at ss_hot has 10.3 kΩ at 1.5 V and 18.4 kΩ at 2.0 V, so with 4.2 pF at 50 kHz the input is counted 0.87 % and 1.55 % short.
      - major
      - We chop at 25 kHz and size CHin for an on-resistance below about 2.5 kΩ at ss_hot over the whole input common-mode range.
-     - Not yet. `ccia:spec:gain` run at both common-mode ends (step 4).
+     - In part. `primitives:spec:chopper_ron` holds the on-resistance of the input chopper's INP-OUTP switch to at most 2.5 kΩ at every corner, at VDD/2 − 0.5 V and VDD/2 + 0.5 V of input common mode (step 2). `ccia:spec:gain` run at both common-mode ends follows (step 4).
    * - 7
      - The output-side phase lines carry three times the load of the input-side lines, and a skew s between them costs about 2s/T of gain (0.08 % for 4 ns at 50 kHz).
      - minor

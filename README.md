@@ -783,6 +783,63 @@ Twelve planted faults under tests/faults/ are applied to a copy by their
 | cap_unit_moved.patch | the first unit of a group in every capacitor array is drawn 10 nm to the right | `make centroid`, on the small array's offset of 2.5 nm in x (10 nm over 4 units) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 
+### Chopper switch on-resistance bench
+
+The input chopper `chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u` has four
+transmission gates. Each is an hv NMOS of 4 µm by 0.45 µm in two fingers beside
+an hv PMOS of 8 µm by 0.4 µm in four fingers, switched by PH1 or PH2 and its
+complement. The bench benches/tg_ron.sp measures the switch from INP to OUTP with
+PH1 asserted and PH2 low. Both inputs are held at the common mode VDD/2 + dcm,
+and a DC sweep of two points forces OUTP 10 mV below and 10 mV above INP. The
+resistance is the 20 mV step over the change of the current, so the junction
+leakage into OUTP drops out. The deck prints one figure, and it fails with an
+error when the current does not rise with the forced voltage.
+
+| Printed | Unit | Row | Limit | Conditions |
+|---|---|---|---|---|
+| `ron_kohm` | kΩ | `primitives:spec:chopper_ron` | at most 2.5 | every corner, at dcm = −0.5 V and +0.5 V |
+
+The limit follows from the charge that the input capacitor misses in each half
+period. The shortfall is about 4·R_on·Cin·f_chop, which gives the figures of
+finding 6 of the design review, and with Cin = 4.2 pF and f_chop = 25 kHz a
+switch of 2.5 kΩ counts the input 0.105 % short, a tenth of the 1 % gain-error
+budget.
+
+The deck also runs by hand from any folder, with the kit's .spiceinit and
+PDK=ihp-sg13g2. It loads mos_tt, includes the cell's netlist from build/spice,
+and defaults to the tt supply and dcm = +0.5 V. signoff drops the model and
+netlist lines and appends each corner's supply and each row's dcm. The tests in
+tests/test_tg_ron.py compare the deck at tt with a 21-point DC sweep of bare kit
+devices of the same sizes (tests/cases/tg_ron/bare_tg_sweep.sp), whose slope
+dV/dI must agree within 2 %. They also run the deck on copies of the netlist in
+which the switch's devices are removed or their gates tied off, which must read
+above the limit or fail, and on copies with a series resistor that puts the sum
+1 % either side of the limit. A missing, garbled, truncated or renamed netlist
+must fail.
+
+| Run | Corner | VDD/2 − 0.5 V | VDD/2 + 0.5 V |
+|---|---|---|---|
+| benches/tg_ron.sp by hand, on a netlist written to the cell's interface before the cell was generated | tt | 0.556 kΩ | 0.833 kΩ |
+| bare_tg_sweep.sp with the corner's model section, temperature and supply | tt | 0.556 kΩ | 0.833 kΩ |
+| the same | ss_hot | 0.955 kΩ | 1.481 kΩ |
+| the same | ff_cold | 0.355 kΩ | 0.448 kΩ |
+
+A sweep of the bare devices over dcm from −0.5 V to +0.6 V, in steps of 0.1 V
+and of 0.05 V above +0.3 V, showed the resistance rising from the lower end to
+the upper end at all three corners, so the two ends bound the range. At ss_hot it
+peaks close to the upper end, and falls to 1.460 kΩ at dcm = +0.55 V.
+
+A square-law estimate confirms the size. At ss_hot and 2.0 V the NMOS is only
+15 mV above its threshold (0.98 V with 2 V of source-body bias), so the PMOS
+carries nearly all of the current. The model card gives the PMOS 7.22 nm of
+oxide at ss (Cox = 4.78 fF/µm²) and a zero-field hole mobility of 184 cm²/Vs,
+which is 120 cm²/Vs at 125 °C with the usual T^−1.5. With W/L = 20 and
+Vsg − |Vt| = 2.0 − 0.99 = 1.01 V, g = µp·Cox·(W/L)·(Vsg − |Vt|) = 1.16 mS, or
+0.86 kΩ. The model gives 1.57 kΩ for the PMOS alone, 1.8 times more, because the
+estimate leaves out the loss of mobility to the vertical field. The thresholds
+and the PMOS figure are from the operating point of the bare devices at ss_hot
+and 2.0 V.
+
 ## Tools
 
 The machine must provide these, on PATH or at the paths given:
