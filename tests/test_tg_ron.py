@@ -17,8 +17,7 @@ CELL = "chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
-# TG_RON_NETLIST stands in for the built netlist only in runs made before the cell is built.
-NETLIST = Path(os.environ.get("TG_RON_NETLIST", ROOT / "build" / "spice" / f"{CELL}.spice"))
+NETLIST = ROOT / "build" / "spice" / f"{CELL}.spice"
 
 TOLERANCE = 0.02
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR)\b|error:")

@@ -18,6 +18,11 @@ pub const MIN_MAIN_WIDTH: i64 = 2 * MIN_FINGER_WIDTH;
 /// Step of the main finger width in nm, so that the dummy's half width stays on the grid.
 pub const MAIN_WIDTH_STEP: i64 = 2 * GRID;
 
+/// Most fingers of a main device. The largest switch then passes LVS in the sign-off in about a
+/// minute, where Magic was still extracting one of 100 fingers of 10/10 µm after 14 minutes, and
+/// a chopper switch has no use for more.
+pub const MAX_SWITCH_FINGERS: i64 = 20;
+
 /// Ports of every chopper cell, in the order of the subcircuit.
 pub const PORTS: [&str; 10] = ["INP", "INN", "OUTP", "OUTN", "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS"];
 
@@ -83,13 +88,16 @@ pub struct ChopperParams {
 impl ChopperParams {
     /// Checks the NMOS and PMOS of one TG and the ring width in nm.
     ///
-    /// It refuses an NMOS that is no hv NMOS or a PMOS that is no hv PMOS, a main finger width
-    /// below 600 nm or off the 10 nm step (0.59 and 0.605 µm), whose half would be no legal
-    /// dummy, and every ring width that the ring refuses.
+    /// It refuses an NMOS that is no hv NMOS or a PMOS that is no hv PMOS, more than 20 fingers,
+    /// a main finger width below 600 nm or off the 10 nm step (0.59 and 0.605 µm), whose half
+    /// would be no legal dummy, and every ring width that the ring refuses.
     pub fn new(nmos: MosParams, pmos: MosParams, ring_width: i64) -> Result<Self, PrimError> {
         for (role, device, kind) in [("NMOS", nmos, MosKind::HvNmos), ("PMOS", pmos, MosKind::HvPmos)] {
             if device.kind() != kind {
                 return Err(PrimError::SwitchKind { role, device: device.name() });
+            }
+            if device.fingers() > MAX_SWITCH_FINGERS {
+                return Err(PrimError::SwitchFingers { device: device.name(), fingers: device.fingers() });
             }
             let width = device.finger_width();
             if width < MIN_MAIN_WIDTH || width % MAIN_WIDTH_STEP != 0 {
@@ -387,7 +395,11 @@ pub fn catalogue() -> Vec<CellViews> {
         ((2_000, HV_NMOS_MIN_LENGTH, 2), (2_000, HV_PMOS_MIN_LENGTH, 4), 500),
         ((1_000, HV_NMOS_MIN_LENGTH, 1), (2_000, HV_PMOS_MIN_LENGTH, 1), 500),
         ((MIN_MAIN_WIDTH, HV_NMOS_MIN_LENGTH, 1), (MIN_MAIN_WIDTH, HV_PMOS_MIN_LENGTH, 1), RING_MIN_WIDTH),
-        ((MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS), (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_FINGERS), RING_MAX_WIDTH),
+        (
+            (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_SWITCH_FINGERS),
+            (MAX_FINGER_WIDTH, MAX_LENGTH, MAX_SWITCH_FINGERS),
+            RING_MAX_WIDTH,
+        ),
     ];
     sizes
         .into_iter()
@@ -440,6 +452,19 @@ mod tests {
         assert_eq!(ChopperParams::new(nmos, pmos, RING_MAX_WIDTH + GRID), Err(PrimError::RingWide { width: 1660 }));
         assert!(ChopperParams::new(nmos, pmos, RING_MIN_WIDTH).is_ok());
         assert!(ChopperParams::new(nmos, pmos, RING_MAX_WIDTH).is_ok());
+    }
+
+    #[test]
+    fn refuses_more_than_twenty_fingers() {
+        assert_eq!(
+            ChopperParams::from_sizes((1_000, 450, 21), (1_000, 400, 20), 500),
+            Err(PrimError::SwitchFingers { device: "hvn_w21u_l0p45u_ng21".into(), fingers: 21 })
+        );
+        assert_eq!(
+            ChopperParams::from_sizes((1_000, 450, 20), (1_000, 400, 21), 500),
+            Err(PrimError::SwitchFingers { device: "hvp_w21u_l0p4u_ng21".into(), fingers: 21 })
+        );
+        assert!(ChopperParams::from_sizes((1_000, 450, 20), (1_000, 400, 20), 500).is_ok());
     }
 
     #[test]
@@ -513,7 +538,7 @@ mod tests {
                 "chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u",
                 "chop_hvn_w1u_l0p45u_ng1_hvp_w2u_l0p4u_ng1_r0p5u",
                 "chop_hvn_w0p6u_l0p45u_ng1_hvp_w0p6u_l0p4u_ng1_r0p3u",
-                "chop_hvn_w1000u_l10u_ng100_hvp_w1000u_l10u_ng100_r1p655u",
+                "chop_hvn_w200u_l10u_ng20_hvp_w200u_l10u_ng20_r1p655u",
             ]
         );
     }

@@ -181,6 +181,13 @@ pub enum PrimError {
         /// Name of the device.
         device: String,
     },
+    /// A TG device of more fingers than a chopper switch takes.
+    SwitchFingers {
+        /// Name of the device.
+        device: String,
+        /// Its fingers.
+        fingers: i64,
+    },
     /// A TG main finger width whose half is no legal dummy finger: below 600 nm or off the 10 nm step.
     SwitchWidth {
         /// Name of the main device.
@@ -310,6 +317,13 @@ impl fmt::Display for PrimError {
                 "NMOS" => "an hv NMOS",
                 _ => "an hv PMOS",
             }, device),
+            PrimError::SwitchFingers { device, fingers } => write!(
+                f,
+                "{} has {} fingers, more than the {} that a chopper switch takes",
+                device,
+                fingers,
+                chopper::MAX_SWITCH_FINGERS
+            ),
             PrimError::SwitchWidth { device, width } => write!(
                 f,
                 "main finger width {} nm of {} gives a half-size dummy finger of {} nm, so it must be at least {} nm \

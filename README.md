@@ -447,8 +447,8 @@ chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u has an NMOS of 2 fingers of
 (CHout) sits at the cascode sources, where a few kΩ cost nothing, and is drawn
 at 1 µm and 2 µm with one finger each at the least lengths until the sizing of
 step 3 gives its size. The extreme cells are one finger of 0.60 µm for both types
-at the least lengths (0.3 µm ring), and 100 fingers of 10/10 µm for both
-(1.655 µm ring), 8.4 mm long.
+at the least lengths (0.3 µm ring), and 20 fingers of 10/10 µm for both
+(1.655 µm ring), 1.7 mm long.
 
 ### Refusals
 
@@ -480,6 +480,7 @@ constructors refuse:
 | with two top nets an odd unit count, and with one more than one | each group must be point-symmetric, and only one unit fits in the middle |
 | a TG main finger width below 0.60 µm or off the 10 nm step (0.59 and 0.605 µm are refused) | its half-size dummy must be a legal finger on the 5 nm grid |
 | a TG whose NMOS is no hv NMOS or whose PMOS is no hv PMOS | each row has its own ring |
+| a TG device of more than 20 fingers | the largest switch that the sign-off extracts in about a minute, where one of 100 fingers of 10/10 µm was still being extracted after 14 minutes |
 
 ### The ring and dummy check
 
@@ -867,10 +868,18 @@ must fail.
 
 | Run | Corner | VDD/2 − 0.5 V | VDD/2 + 0.5 V |
 |---|---|---|---|
-| benches/tg_ron.sp by hand, on a netlist written to the cell's interface before the cell was generated | tt | 0.556 kΩ | 0.833 kΩ |
+| `signoff sim signoff/primitives.toml tg_ron`, on the cell extracted with wire resistance | tt | 0.630 kΩ | 0.879 kΩ |
+| the same | ss_hot | 1.029 kΩ | 1.545 kΩ |
+| the same | ff_cold | 0.426 kΩ | 0.486 kΩ |
+| the same with `--schematic` | tt | 0.556 kΩ | 0.833 kΩ |
+| the same | ss_hot | 0.955 kΩ | 1.481 kΩ |
+| the same | ff_cold | 0.354 kΩ | 0.448 kΩ |
 | bare_tg_sweep.sp with the corner's model section, temperature and supply | tt | 0.556 kΩ | 0.833 kΩ |
 | the same | ss_hot | 0.955 kΩ | 1.481 kΩ |
 | the same | ff_cold | 0.355 kΩ | 0.448 kΩ |
+
+The input chopper is extracted with `parasitics = "rc"`, so the row holds the
+contacts, vias and tracks of the drawn switch too. They add about 40 to 75 Ω.
 
 A sweep of the bare devices over dcm from −0.5 V to +0.6 V, in steps of 0.1 V
 and of 0.05 V above +0.3 V, showed the resistance rising from the lower end to
