@@ -20,10 +20,12 @@ DBU = 0.001
 
 LENGTH = "length"
 COUNT = "count"
+BENDS = "bends"
 PCELL_PARAMETERS = {
     "nmosHV": {"w": LENGTH, "l": LENGTH, "ng": COUNT},
     "pmosHV": {"w": LENGTH, "l": LENGTH, "ng": COUNT},
     "cmim": {"w": LENGTH, "l": LENGTH},
+    "rhigh": {"w": LENGTH, "l": LENGTH, "b": BENDS, "ps": LENGTH},
 }
 
 # Bounds keep a typo from asking the PCell for a device that takes minutes to draw. The
@@ -33,6 +35,7 @@ MAX_COUNT = 1000
 
 LENGTH_PATTERN = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([un])")
 COUNT_PATTERN = re.compile(r"[1-9]\d*")
+BENDS_PATTERN = re.compile(r"0|[1-9]\d*")
 ASSIGNMENT_PATTERN = re.compile(r"(\w+)=(\S+)")
 
 
@@ -92,6 +95,12 @@ def count_value(name, text):
     return text
 
 
+def bends_value(name, text):
+    if not BENDS_PATTERN.fullmatch(text) or int(text) > MAX_COUNT:
+        raise CheckError(f"bad value {name}={text} (expected a count from 0 to {MAX_COUNT})")
+    return text
+
+
 def parse_parameters(pcell, field, declared):
     """Returns the PCell parameters in the kit's own string form (2u, 0.5u, 8)."""
     allowed = PCELL_PARAMETERS[pcell]
@@ -110,6 +119,8 @@ def parse_parameters(pcell, field, declared):
             raise CheckError(f"parameter {name} given twice")
         if allowed[name] == LENGTH:
             parameters[name] = length_value(name, text)
+        elif allowed[name] == BENDS:
+            parameters[name] = bends_value(name, text)
         else:
             parameters[name] = count_value(name, text)
     missing = [name for name in allowed if name not in parameters]

@@ -1,4 +1,4 @@
-//! Device cells of sg13_hv_nmos, sg13_hv_pmos and cap_cmim.
+//! Device cells of sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rhigh.
 //!
 //! The core cell of each device draws exactly what the SG13_dev PCell draws for the same
 //! parameters. The top cell places the core, adds its straps and tie, labels every port on
@@ -126,6 +126,48 @@ pub enum ParamError {
         /// Area asked for.
         area_nm2: i64,
     },
+    /// An rhigh narrower than the PCell's minW of 0.5 µm (also Rhi.a).
+    RhighWidthBelowMin {
+        /// Width asked for.
+        width: i64,
+    },
+    /// An rhigh wider than the PCell's maxW of 1 mm.
+    RhighWidthAboveMax {
+        /// Width asked for.
+        width: i64,
+    },
+    /// An rhigh shorter than the PCell's minL of 0.96 µm.
+    RhighLengthBelowMin {
+        /// Length asked for.
+        length: i64,
+    },
+    /// An rhigh longer than the PCell's maxL of 1 mm.
+    RhighLengthAboveMax {
+        /// Length asked for.
+        length: i64,
+    },
+    /// A negative bend count, below the PCell's minB of 0.
+    RhighBendsBelowMin {
+        /// Bends asked for.
+        bends: i64,
+    },
+    /// More bends than the PCell's maxB of 100.
+    RhighBendsAboveMax {
+        /// Bends asked for.
+        bends: i64,
+    },
+    /// A bent rhigh whose stripes the PCell's contact push shortens to nothing, so that its
+    /// bends overlap.
+    RhighStripesOverlap {
+        /// Width asked for.
+        width: i64,
+        /// Length asked for.
+        length: i64,
+        /// Bends asked for.
+        bends: i64,
+        /// Least length that this width and bend count allow.
+        least: i64,
+    },
 }
 
 impl fmt::Display for ParamError {
@@ -171,6 +213,32 @@ impl fmt::Display for ParamError {
                 "cap_cmim area of {} um2 is above the {} um2 that MIM.g allows per device",
                 square_microns(*area_nm2),
                 square_microns(MIM_MAX_AREA_NM2)
+            ),
+            ParamError::RhighWidthBelowMin { width } => write!(
+                f,
+                "rhigh width {} nm is below the PCell's minimum of {} nm (minW, Rhi.a)",
+                width, RHIGH_MIN_WIDTH
+            ),
+            ParamError::RhighWidthAboveMax { width } => {
+                write!(f, "rhigh width {} nm is above the PCell's maximum of {} nm (maxW)", width, RHIGH_MAX_WIDTH)
+            }
+            ParamError::RhighLengthBelowMin { length } => {
+                write!(f, "rhigh length {} nm is below the PCell's minimum of {} nm (minL)", length, RHIGH_MIN_LENGTH)
+            }
+            ParamError::RhighLengthAboveMax { length } => {
+                write!(f, "rhigh length {} nm is above the PCell's maximum of {} nm (maxL)", length, RHIGH_MAX_LENGTH)
+            }
+            ParamError::RhighBendsBelowMin { bends } => {
+                write!(f, "rhigh bend count {} is below the PCell's minimum of 0 (minB)", bends)
+            }
+            ParamError::RhighBendsAboveMax { bends } => {
+                write!(f, "rhigh bend count {} is above the PCell's maximum of {} (maxB)", bends, RHIGH_MAX_BENDS)
+            }
+            ParamError::RhighStripesOverlap { width, length, bends, least } => write!(
+                f,
+                "rhigh of width {} nm with {} bends needs a length of at least {} nm, and {} nm leaves no stripe \
+                 once the PCell pushes the contacts out, so its bends overlap",
+                width, bends, least, length
             ),
         }
     }
@@ -750,6 +818,419 @@ pub fn cmim(params: &CmimParams) -> CellViews {
     CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 
+/// The size of one rhigh resistor: the width and length of each stripe in nm and the number of
+/// bends, which are the rhigh PCell's w, l and b.
+///
+/// A resistor of b bends is b + 1 stripes side by side, joined at alternate ends. The stripes
+/// are always drawn at the PCell's ps of 0.18 µm, which is both its default and its minimum, so
+/// ps is no parameter. [`RhighParams::new`] is the only way to build one:
+///
+/// ```
+/// use ibaprim::device::RhighParams;
+///
+/// let params = RhighParams::new(500, 10_000, 2).unwrap();
+/// assert_eq!(params.name(), "rhigh_w0p5u_l10u_b2");
+/// assert!(RhighParams::new(400, 10_000, 2).is_err());
+/// ```
+///
+/// The fields are private, so a struct literal outside the crate does not compile:
+///
+/// ```compile_fail
+/// use ibaprim::device::RhighParams;
+///
+/// let params = RhighParams { width: 400, length: 500, bends: 2 };
+/// ```
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct RhighParams {
+    width: i64,
+    length: i64,
+    bends: i64,
+}
+
+impl RhighParams {
+    /// Checks an rhigh of stripes `width` by `length` nm with `bends` bends.
+    ///
+    /// It refuses sizes off the 5 nm grid, a width from 0.5 µm (minW, Rhi.a) to 1 mm (maxW),
+    /// a length from 0.96 µm (minL) to 1 mm (maxL) and 0 to 100 bends (minB, maxB) outside
+    /// those ranges, and a length that the PCell's contact push leaves without stripes, as
+    /// [`RhighParams::least_length`] gives it.
+    pub fn new(width: i64, length: i64, bends: i64) -> Result<Self, ParamError> {
+        for (what, value) in [("rhigh width", width), ("rhigh length", length)] {
+            if !on_grid(value) {
+                return Err(ParamError::OffGrid { what, value });
+            }
+        }
+        if width < RHIGH_MIN_WIDTH {
+            return Err(ParamError::RhighWidthBelowMin { width });
+        }
+        if width > RHIGH_MAX_WIDTH {
+            return Err(ParamError::RhighWidthAboveMax { width });
+        }
+        if length < RHIGH_MIN_LENGTH {
+            return Err(ParamError::RhighLengthBelowMin { length });
+        }
+        if length > RHIGH_MAX_LENGTH {
+            return Err(ParamError::RhighLengthAboveMax { length });
+        }
+        if bends < 0 {
+            return Err(ParamError::RhighBendsBelowMin { bends });
+        }
+        if bends > RHIGH_MAX_BENDS {
+            return Err(ParamError::RhighBendsAboveMax { bends });
+        }
+        let least = RhighParams::least_length(width, bends);
+        if length < least {
+            return Err(ParamError::RhighStripesOverlap { width, length, bends, least });
+        }
+        Ok(RhighParams { width, length, bends })
+    }
+
+    /// The least length in nm that the PCell draws without overlapping bends, for a width and
+    /// bend count that are in range.
+    ///
+    /// With three stripes or more the PCell pushes both contacts out of the stripes' span by
+    /// w + 0.2 µm (Sal.c plus Sal.d) and shortens every stripe by GridFix(2(w + 0.2 µm) / stripes)
+    /// plus one grid step to pay for it. A stripe must keep some length after that, so a wide
+    /// resistor with few bends needs a long one: w = 2 µm with 2 bends needs 1.475 µm. At one
+    /// grid step less the middle stripes are drawn empty and the bends touch, and below that the
+    /// bends overlap and Magic extracts about half the length. The kit's DRC deck and LVS pass
+    /// all of these, so this bound is our own.
+    pub fn least_length(width: i64, bends: i64) -> i64 {
+        (contact_push_shortening(width, bends + 1) + GRID).max(RHIGH_MIN_LENGTH)
+    }
+
+    /// Width of each stripe in nm, the PCell's w.
+    pub fn width(&self) -> i64 {
+        self.width
+    }
+
+    /// Length of each stripe in nm as the PCell takes it, its l.
+    pub fn length(&self) -> i64 {
+        self.length
+    }
+
+    /// Number of bends, the PCell's b.
+    pub fn bends(&self) -> i64 {
+        self.bends
+    }
+
+    /// Instance parameters w, l, b and ps, as the subcircuit and the PCell take them.
+    pub(crate) fn instance_params(&self) -> Vec<(&'static str, String)> {
+        vec![
+            ("w", microns(self.width)),
+            ("l", microns(self.length)),
+            ("b", self.bends.to_string()),
+            ("ps", microns(RHIGH_POLY_SPACE)),
+        ]
+    }
+
+    /// Cell name such as rhigh_w0p5u_l10u_b2.
+    pub fn name(&self) -> String {
+        format!("rhigh_w{}_l{}_b{}", size_token(self.width), size_token(self.length), self.bends)
+    }
+}
+
+/// How much the PCell shortens each of `stripes` stripes of width `width` to push the contacts
+/// out, in nm, or zero when it does not push them.
+fn contact_push_shortening(width: i64, stripes: i64) -> i64 {
+    if stripes > 2 {
+        grid_floor(2 * (width + SAL_BLOCK_OVER_POLY), stripes) + GRID
+    } else {
+        0
+    }
+}
+
+// Material constants of the PCell's resistance label, from the kit's technology file
+const RHIGH_SHEET: f64 = 1360.0;
+const RHIGH_KAPPA: f64 = 1.85;
+const RHIGH_HEAD: f64 = 80e-6;
+const RHIGH_WIDTH_DELTA: f64 = -0.04;
+
+// The rhigh PCell works in floating-point micrometres, and KLayout rounds each coordinate
+// to the nm. We repeat its arithmetic step by step in f64 so that the half-nm centres of its
+// texts round the same way.
+fn pcell_microns(nm: i64) -> f64 {
+    (nm as f64 / 1000.0 * 1e-6) * 1e6
+}
+
+fn pcell_nm(microns: f64) -> i64 {
+    (microns * 1000.0).round() as i64
+}
+
+fn pcell_rect(x0: f64, y0: f64, x1: f64, y1: f64) -> Rect {
+    Rect::new(pcell_nm(x0), pcell_nm(y0), pcell_nm(x1), pcell_nm(y1))
+}
+
+fn grid_fix(microns: f64) -> f64 {
+    (microns * (1.0 / 0.005) + 0.001).floor() * 0.005
+}
+
+/// The PCell's resistance label in ohms, as CbResCalc of the kit's utility functions gives it
+/// from sizes in metres.
+fn rhigh_label_resistance(length: f64, width: f64, bends: i64, space: f64) -> f64 {
+    let (length, width, space) = (length * 1e6, width * 1e6, space * 1e6);
+    let head = RHIGH_HEAD * 1e6;
+    let delta = RHIGH_WIDTH_DELTA * 1e-6 * 1e6;
+    let effective = width + delta;
+    length / effective * (bends + 1) as f64 * RHIGH_SHEET
+        + (2.0 / RHIGH_KAPPA * effective + space) * bends as f64 / effective * RHIGH_SHEET
+        + 2.0 / width * head
+}
+
+// The PCell draws a row of contacts in place of the bar only below the 0.48 um of CntB.a1 and
+// CntB.d, which minW excludes, so the core draws bars alone.
+const _: () = assert!(RHIGH_MIN_WIDTH - 2 * POLY_OVER_CONT_BAR >= CONT_BAR_MIN_LENGTH);
+
+struct RhighCore {
+    cell: Cell,
+    plus: Rect,
+    minus: Rect,
+}
+
+/// The rhigh PCell drawn in its own coordinates, with the PLUS and MINUS metal of its heads.
+fn rhigh_core(params: &RhighParams, name: &str) -> RhighCore {
+    let mut cell = Cell::new(name);
+    let w = pcell_microns(params.width);
+    let mut l = pcell_microns(params.length);
+    let b = params.bends;
+    let ps = pcell_microns(RHIGH_POLY_SPACE);
+    let stripes = b + 1;
+    let salover = SAL_BLOCK_OVER_POLY as f64 / 1000.0;
+    let implant = RHIGH_IMPLANT_OVER_POLY as f64 / 1000.0;
+    let salblock_to_cont = RHIGH_SAL_BLOCK_TO_CONT as f64 / 1000.0;
+    let cont = CONT_SIZE as f64 / 1000.0;
+    let poly_cont_len = cont + POLY_OVER_CONT as f64 / 1000.0;
+    let bar_inset = POLY_OVER_CONT_BAR as f64 / 1000.0;
+    let endcap = METAL1_ENDCAP as f64 / 1000.0;
+    let grid = GRID as f64 / 1000.0;
+
+    // Contact push for three stripes or more, since ps is under Sal.c plus Sal.d
+    let mut push = 0.0;
+    let mut correction = 0.0;
+    if stripes > 2 {
+        push = w + salover;
+        let shortening = grid_fix(2.0 * push / stripes as f64) + grid;
+        let old_sum = l * stripes as f64;
+        l -= shortening;
+        let new_sum = l * stripes as f64 + push * 2.0;
+        correction = old_sum - new_sum;
+    }
+    let head_depth = push + poly_cont_len + salblock_to_cont;
+    let implants = |cell: &mut Cell, rect: Rect, with_ext_block: bool| {
+        cell.rect(PSD, rect);
+        cell.rect(NSD, rect);
+        if with_ext_block {
+            cell.rect(EXT_BLOCK, rect);
+        }
+    };
+
+    // PLUS head below the first stripe. The PCell's asymmetric contacts for one bend move the
+    // heads by its dogbone overlap, which is zero at every width it takes.
+    let mut dir = -1.0;
+    let mut x0 = 0.0;
+    let mut x1 = w;
+    let mut y0 = -push * dir;
+    cell.rect(GATPOLY, pcell_rect(x0, y0 + push * dir, x1, y0 + head_depth * dir));
+    implants(
+        &mut cell,
+        pcell_rect(x0 - implant, y0 + (push - implant) * dir, x1 + implant, y0 + (head_depth + implant) * dir),
+        true,
+    );
+    cell.rect(
+        CONT,
+        pcell_rect(
+            x0 + bar_inset,
+            y0 + (push + salblock_to_cont) * dir,
+            x1 - bar_inset,
+            y0 + (push + cont + salblock_to_cont) * dir,
+        ),
+    );
+    let plus = pcell_rect(
+        x0 + bar_inset - endcap,
+        y0 + (push + salblock_to_cont - endcap) * dir,
+        x1 - bar_inset + endcap,
+        y0 + (push + cont + salblock_to_cont + endcap) * dir,
+    );
+    cell.rect(METAL1, plus);
+    cell.rect(METAL1_PIN, plus);
+
+    // SalBlock, EXTBlock and implants over the stripes and bends
+    dir = 1.0;
+    let span = x0 + stripes as f64 * (w + ps) - ps;
+    let last = span - w;
+    if push > 0.0 {
+        let block = pcell_rect(x0 - salover, y0 - push * dir, span + salover, y0 + l + w + salover);
+        cell.rect(SAL_BLOCK, block);
+        cell.rect(EXT_BLOCK, block);
+        implants(
+            &mut cell,
+            pcell_rect(x0 - implant, y0 - push * dir, span + implant, y0 + (l + w + implant) * dir),
+            false,
+        );
+
+        // The last stripe runs on by the rounding left over from the shortening.
+        let (bottom, top) = if stripes % 2 == 1 {
+            (y0 + l + w + salover, y0 + l + w + salover + correction)
+        } else {
+            (y0 - push - correction, y0 - push)
+        };
+        let block = pcell_rect(last - salover, bottom, span + salover, top);
+        cell.rect(SAL_BLOCK, block);
+        cell.rect(EXT_BLOCK, block);
+        implants(&mut cell, pcell_rect(last - implant, bottom, span + implant, top), false);
+    } else {
+        let body_top = y0 + l;
+        let block = pcell_rect(x0 - salover, y0, span + salover, body_top);
+        cell.rect(SAL_BLOCK, block);
+        cell.rect(EXT_BLOCK, block);
+        implants(&mut cell, pcell_rect(x0 - implant, y0, span + implant, body_top), false);
+        if stripes == 2 {
+            let block = pcell_rect(x0 - salover, body_top, span + salover, body_top + w + salover);
+            cell.rect(SAL_BLOCK, block);
+            cell.rect(EXT_BLOCK, block);
+            implants(&mut cell, pcell_rect(x0 - implant, body_top, span + implant, body_top + w + implant), false);
+        }
+    }
+
+    // Stripes and bends, each with its heat mark
+    let body = |cell: &mut Cell, rect: (f64, f64, f64, f64)| {
+        let (left, right) = (rect.0.min(rect.2), rect.0.max(rect.2));
+        let (bottom, top) = (rect.1.min(rect.3), rect.1.max(rect.3));
+        let shape = pcell_rect(left, bottom, right, top);
+        cell.rect(POLY_RES, shape);
+        cell.rect(HEAT_RES, shape);
+        cell.text(Text {
+            string: "rhigh".to_string(),
+            layer: HEAT_RES,
+            at: Point::new(pcell_nm((left + right) / 2.0), pcell_nm((bottom + top) / 2.0)),
+            size: 1,
+            angle: 0,
+            centred: true,
+        });
+    };
+    let mut y1 = y0;
+    for stripe in 1..=stripes {
+        x1 = x0 + w;
+        y1 = y0 + l * dir;
+        if stripe == 1 {
+            body(&mut cell, (x0, y0 - push * dir, x1, y1));
+            implants(&mut cell, pcell_rect(x0 - implant, y0 - push * dir, x1 + implant, y1), false);
+        } else if stripe == stripes {
+            let end = y1 + (push + correction) * dir;
+            body(&mut cell, (x0, y0, x1, end));
+            implants(&mut cell, pcell_rect(x0 - implant, y0, x1 + implant, end), false);
+        } else {
+            body(&mut cell, (x0, y0, x1, y1));
+        }
+        if stripe < stripes {
+            y0 = y1 + w * dir;
+            x1 = x0 + 2.0 * w + ps;
+            y1 = y0 - w * dir;
+            dir = -dir;
+            body(&mut cell, (x0, y0, x1, y1));
+            x0 = x0 + w + ps;
+            y0 = y1;
+        }
+    }
+
+    // MINUS head beyond the last stripe
+    let reach = correction + push;
+    cell.rect(GATPOLY, pcell_rect(x0, y1 + reach * dir, x1, y1 + (reach + poly_cont_len + salblock_to_cont) * dir));
+    implants(
+        &mut cell,
+        pcell_rect(
+            x0 - implant,
+            y1 + (reach - implant) * dir,
+            x1 + implant,
+            y1 + (reach + poly_cont_len + salblock_to_cont + implant) * dir,
+        ),
+        true,
+    );
+    let bar = (
+        x0 + bar_inset,
+        y1 + (reach + salblock_to_cont) * dir,
+        x1 - bar_inset,
+        y1 + (reach + cont + salblock_to_cont) * dir,
+    );
+    cell.rect(CONT, pcell_rect(bar.0, bar.1, bar.2, bar.3));
+    let (bar_bottom, bar_top) = (bar.1.min(bar.3), bar.1.max(bar.3));
+    let minus = pcell_rect(bar.0 - endcap, bar_bottom - endcap, bar.2 + endcap, bar_top + endcap);
+    cell.rect(METAL1, minus);
+    cell.rect(METAL1_PIN, minus);
+
+    // Resistance label on the first stripe, upright unless the stripe is wider than long
+    let mean = (l * stripes as f64 + push * 2.0 + correction) / stripes as f64;
+    let resistance = rhigh_label_resistance(mean * 1e-6, w * 1e-6, b, ps * 1e-6);
+    cell.text(Text {
+        string: format!("rhigh r={:.3}", resistance),
+        layer: TEXT,
+        at: Point::new(pcell_nm(w / 2.0), pcell_nm(l / 2.0)),
+        size: LABEL_SIZE,
+        angle: if w > l { 0 } else { 90 },
+        centred: true,
+    });
+    RhighCore { cell, plus, minus }
+}
+
+// Substrate tie below an rhigh, its Activ clear of the resistor's pSD by pSD.b
+const RHIGH_TIE_GAP: i64 = PSD_MIN_SPACE + PSD_OVER_PACTIV_IN_PWELL;
+const RHIGH_TIE_HEIGHT: i64 = TIE_TOP - TIE_BOTTOM;
+
+/// Draws an rhigh: the core cell as the PCell draws it, and the top cell with a substrate tie
+/// under the whole resistor and the ports PLUS and MINUS (the Metal1 of the first and the last
+/// head) and B (the tie), all on Metal1.
+pub fn rhigh(params: &RhighParams) -> CellViews {
+    let name = params.name();
+    let RhighCore { cell: core, plus, minus } = rhigh_core(params, &format!("{}_core", name));
+    let extent = core.bbox(&[&core]).expect("an rhigh core draws something");
+
+    let tie = Rect::new(extent.x0, extent.y0 - RHIGH_TIE_GAP - RHIGH_TIE_HEIGHT, extent.x1, extent.y0 - RHIGH_TIE_GAP);
+    let (mut shapes, tie_metal) = substrate_tie(tie);
+    let ports = [
+        Port::on("PLUS", M1, vec![plus], plus.centre()),
+        Port::on("MINUS", M1, vec![minus], minus.centre()),
+        Port::on("B", M1, vec![tie_metal], tie_metal.centre()),
+    ];
+    for port in &ports {
+        for (metal, shape) in &port.shapes {
+            shapes.push((metal.drawing, *shape));
+        }
+    }
+
+    let bbox = shapes.iter().fold(extent, |bbox, (_, rect)| bbox.union(rect));
+    let shift = Point::new(-bbox.x0, -bbox.y0);
+    let mut top = Cell::new(&name);
+    top.place(&core, shift);
+    for (layer, rect) in &shapes {
+        top.rect(*layer, rect.translate(shift));
+    }
+    let ports: Vec<Port> = ports.iter().map(|port| port.translated(shift)).collect();
+    for port in &ports {
+        label(&mut top, port);
+    }
+
+    let mut subckt = Subckt::new(&name, &["PLUS", "MINUS", "B"]);
+    subckt.add("XR1", &["PLUS", "MINUS", "B"], "rhigh", &params.instance_params());
+
+    let pcell = PcellReference::new(&core.name, "rhigh", pcell_text(&params.instance_params()));
+    CellViews::new(vec![core, top], ports, subckt, Some(pcell))
+}
+
+/// A p+ substrate tie of the given Activ: its pSD, its row of contacts and the Metal1 over
+/// them, which is returned apart.
+pub(crate) fn substrate_tie(activ: Rect) -> (Vec<(Layer, Rect)>, Rect) {
+    let contacts = contact_row(activ);
+    let metal = Rect::new(
+        contacts[0].x0 - METAL1_ENDCAP,
+        activ.y0 + ACTIV_OVER_CONT - METAL1_ENDCAP,
+        contacts.last().unwrap().x1 + METAL1_ENDCAP,
+        activ.y1 - ACTIV_OVER_CONT + METAL1_ENDCAP,
+    );
+    let mut shapes = vec![(ACTIV, activ), (PSD, activ.grow(PSD_OVER_PACTIV_IN_PWELL))];
+    shapes.extend(contacts.into_iter().map(|contact| (CONT, contact)));
+    (shapes, metal)
+}
+
 /// Cells of everyday sizes, and the smallest and largest sizes that each constructor accepts,
 /// so that the kit's DRC and LVS prove the bounds.
 pub fn catalogue() -> Vec<CellViews> {
@@ -776,6 +1257,20 @@ pub fn catalogue() -> Vec<CellViews> {
         (longest, CMIM_MIN_SIDE),
     ];
 
+    // The sense ladder's segment, the least rhigh with no bend and with one, the largest of each
+    // size, and a wide rhigh at the least length that the contact push leaves it, with an odd and
+    // with an even stripe count
+    let rhigh_sizes = [
+        (500, 19_250, 16),
+        (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0),
+        (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 1),
+        (RHIGH_MAX_WIDTH, RHIGH_MIN_LENGTH, 0),
+        (RHIGH_MIN_WIDTH, RHIGH_MAX_LENGTH, 0),
+        (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, RHIGH_MAX_BENDS),
+        (10_000, RhighParams::least_length(10_000, 2), 2),
+        (10_000, RhighParams::least_length(10_000, 3), 3),
+    ];
+
     let mut cells: Vec<CellViews> = mos_sizes
         .iter()
         .map(|&(kind, finger_width, length, fingers)| {
@@ -787,6 +1282,9 @@ pub fn catalogue() -> Vec<CellViews> {
             .iter()
             .map(|&(width, length)| cmim(&CmimParams::new(width, length).expect("catalogue size is legal"))),
     );
+    cells.extend(rhigh_sizes.iter().map(|&(width, length, bends)| {
+        rhigh(&RhighParams::new(width, length, bends).expect("catalogue size is legal"))
+    }));
     cells
 }
 
@@ -922,6 +1420,8 @@ mod tests {
         assert!(MosParams::new(mos.kind(), mos.finger_width(), mos.length(), mos.fingers()).is_err());
         let cap = CmimParams { width: 1_000, length: 1_000 };
         assert!(CmimParams::new(cap.width(), cap.length()).is_err());
+        let resistor = RhighParams { width: 400, length: 500, bends: 2 };
+        assert!(RhighParams::new(resistor.width(), resistor.length(), resistor.bends()).is_err());
     }
 
     #[test]
@@ -957,6 +1457,12 @@ mod tests {
             "cmim_75x75",
             "cmim_2p4x2343p75",
             "cmim_2343p75x2p4",
+            "rhigh_w0p5u_l0p96u_b0",
+            "rhigh_w1000u_l0p96u_b0",
+            "rhigh_w0p5u_l1000u_b0",
+            "rhigh_w0p5u_l0p96u_b100",
+            "rhigh_w10u_l6p81u_b2",
+            "rhigh_w10u_l5p11u_b3",
         ] {
             assert!(names.iter().any(|found| found == name), "{} missing from {:?}", name, names);
         }
@@ -967,6 +1473,7 @@ mod tests {
         assert_eq!(nmos(5000, 1000, 8).unwrap().name(), "hvn_w40u_l1u_ng8");
         assert_eq!(pmos(500, 450, 2).unwrap().name(), "hvp_w1u_l0p45u_ng2");
         assert_eq!(CmimParams::new(10_000, 5_500).unwrap().name(), "cmim_10x5p5");
+        assert_eq!(resistor(1_005, 19_250, 16).unwrap().name(), "rhigh_w1p005u_l19p25u_b16");
     }
 
     #[test]
@@ -1013,5 +1520,116 @@ mod tests {
                     .any(|text| text.string == port.name && text.layer == port.metal.text));
             }
         }
+    }
+
+    fn resistor(width: i64, length: i64, bends: i64) -> Result<RhighParams, ParamError> {
+        RhighParams::new(width, length, bends)
+    }
+
+    #[test]
+    fn refuses_rhigh_width_outside_the_pcell_range() {
+        assert_eq!(resistor(495, 960, 0), Err(ParamError::RhighWidthBelowMin { width: 495 }));
+        assert!(resistor(500, 960, 0).is_ok());
+        assert_eq!(resistor(1_000_005, 960, 0), Err(ParamError::RhighWidthAboveMax { width: 1_000_005 }));
+        assert!(resistor(1_000_000, 960, 0).is_ok());
+    }
+
+    #[test]
+    fn refuses_rhigh_length_outside_the_pcell_range() {
+        assert_eq!(resistor(500, 955, 0), Err(ParamError::RhighLengthBelowMin { length: 955 }));
+        assert!(resistor(500, 960, 0).is_ok());
+        assert_eq!(resistor(500, 1_000_005, 0), Err(ParamError::RhighLengthAboveMax { length: 1_000_005 }));
+        assert!(resistor(500, 1_000_000, 0).is_ok());
+    }
+
+    #[test]
+    fn refuses_rhigh_bends_outside_the_pcell_range() {
+        assert_eq!(resistor(500, 960, -1), Err(ParamError::RhighBendsBelowMin { bends: -1 }));
+        assert!(resistor(500, 960, 0).is_ok());
+        assert_eq!(resistor(500, 960, 101), Err(ParamError::RhighBendsAboveMax { bends: 101 }));
+        assert!(resistor(500, 960, 100).is_ok());
+    }
+
+    #[test]
+    fn refuses_rhigh_off_grid() {
+        assert_eq!(resistor(502, 960, 0), Err(ParamError::OffGrid { what: "rhigh width", value: 502 }));
+        assert_eq!(resistor(500, 963, 0), Err(ParamError::OffGrid { what: "rhigh length", value: 963 }));
+        assert!(resistor(505, 965, 0).is_ok());
+    }
+
+    // By hand: 2 um with 2 bends pushes each contact out by 2.2 um and shortens each of the
+    // three stripes by GridFix(4.4 um / 3) + 5 nm = 1.47 um. With 3 bends, 10 um loses
+    // GridFix(20.4 um / 4) + 5 nm = 5.105 um on each of four stripes.
+    #[test]
+    fn refuses_rhigh_whose_bends_overlap() {
+        assert_eq!(RhighParams::least_length(2_000, 2), 1_475);
+        assert_eq!(
+            resistor(2_000, 1_470, 2),
+            Err(ParamError::RhighStripesOverlap { width: 2_000, length: 1_470, bends: 2, least: 1_475 })
+        );
+        assert!(resistor(2_000, 1_475, 2).is_ok());
+        assert_eq!(RhighParams::least_length(10_000, 3), 5_110);
+        assert_eq!(
+            resistor(10_000, 5_105, 3),
+            Err(ParamError::RhighStripesOverlap { width: 10_000, length: 5_105, bends: 3, least: 5_110 })
+        );
+        assert!(resistor(10_000, 5_110, 3).is_ok());
+        assert_eq!(RhighParams::least_length(RHIGH_MAX_WIDTH, 1), RHIGH_MIN_LENGTH);
+        assert_eq!(RhighParams::least_length(RHIGH_MIN_WIDTH, RHIGH_MAX_BENDS), RHIGH_MIN_LENGTH);
+    }
+
+    // At the least length the bends beside the middle stripe lie 5 nm apart, one step less they
+    // touch, and one more step less they overlap.
+    #[test]
+    fn overlap_bound_follows_the_drawing() {
+        let gap = |length: i64| {
+            let core = rhigh_core(&RhighParams { width: 2_000, length, bends: 2 }, "probe").cell;
+            let bends: Vec<Rect> = core
+                .rects
+                .iter()
+                .filter(|(layer, rect)| *layer == POLY_RES && rect.width() == 2 * 2_000 + RHIGH_POLY_SPACE)
+                .map(|(_, rect)| *rect)
+                .collect();
+            assert_eq!(bends.len(), 2);
+            (bends[0].y0 - bends[1].y1).max(bends[1].y0 - bends[0].y1)
+        };
+        assert_eq!(gap(1_475), 5);
+        assert_eq!(gap(1_470), 0);
+        assert_eq!(gap(1_465), -5);
+    }
+
+    #[test]
+    fn rhigh_errors_name_their_limit() {
+        let text = |width, length, bends| resistor(width, length, bends).unwrap_err().to_string();
+        assert_eq!(text(495, 960, 0), "rhigh width 495 nm is below the PCell's minimum of 500 nm (minW, Rhi.a)");
+        assert!(text(1_000_005, 960, 0).ends_with("(maxW)"));
+        assert!(text(500, 955, 0).ends_with("(minL)"));
+        assert!(text(500, 1_000_005, 0).ends_with("(maxL)"));
+        assert!(text(500, 960, -1).ends_with("(minB)"));
+        assert!(text(500, 960, 101).ends_with("(maxB)"));
+        assert_eq!(
+            text(2_000, 1_470, 2),
+            "rhigh of width 2000 nm with 2 bends needs a length of at least 1475 nm, and 1470 nm leaves no stripe \
+             once the PCell pushes the contacts out, so its bends overlap"
+        );
+    }
+
+    // The label by hand: 0.96 um / 0.46 um * 1360 ohm + 2 / 0.5 um * 80 ohm um = 3158.261 ohm.
+    #[test]
+    fn rhigh_core_matches_pcell_reading() {
+        let cell = rhigh(&resistor(500, 960, 0).unwrap());
+        let core = &cell.cells()[0];
+        for shape in [
+            (CONT, Rect::new(70, -360, 430, -200)),
+            (CONT, Rect::new(70, 1160, 430, 1320)),
+            (METAL1_PIN, Rect::new(20, -410, 480, -150)),
+            (POLY_RES, Rect::new(0, 0, 500, 960)),
+            (SAL_BLOCK, Rect::new(-200, 0, 700, 960)),
+        ] {
+            assert!(core.rects.contains(&shape), "{:?}", shape);
+        }
+        let label = core.texts.iter().find(|text| text.layer == TEXT).unwrap();
+        assert_eq!((label.string.as_str(), label.at, label.angle), ("rhigh r=3158.261", Point::new(250, 480), 90));
+        assert_eq!(cell.subckt().to_spice().lines().nth(2), Some("XR1 PLUS MINUS B rhigh w=0.5u l=0.96u b=0 ps=0.18u"));
     }
 }

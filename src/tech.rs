@@ -300,3 +300,45 @@ pub const CMIM_MIN_VIAS: i64 =
 /// Least cap_cmim side: 2400 nm, 2.4 µm. Holds [`CMIM_MIN_VIAS`] Vmim with [`MIM_OVER_VMIM`]
 /// (MIM.d) on each side; derived, not a kit rule.
 pub const CMIM_MIN_SIDE: i64 = CMIM_MIN_VIAS * VMIM_PITCH - VMIM_SPACE + 2 * MIM_OVER_VMIM;
+
+// Layers of the rhigh resistor
+
+/// nSD, 7/0 drawing: n+ implant. Drawn only over an rhigh resistor, where it must equal the
+/// pSD (Rhi.b).
+pub const NSD: Layer = layer("nSD", 7, 0);
+/// SalBlock, 28/0 drawing: silicide block over a resistor body.
+pub const SAL_BLOCK: Layer = layer("SalBlock", 28, 0);
+/// HeatRes, 52/0 drawing: marks the heat source of a resistor (its body).
+pub const HEAT_RES: Layer = layer("HeatRes", 52, 0);
+/// EXTBlock, 111/0 drawing: marks a poly resistor for extraction.
+pub const EXT_BLOCK: Layer = layer("EXTBlock", 111, 0);
+/// PolyRes, 128/0 drawing: the body of a poly resistor, drawn in place of GatPoly.
+pub const POLY_RES: Layer = layer("PolyRes", 128, 0);
+
+// rhigh rules and limits in nm
+
+/// Minimum SalBlock extension over GatPoly: 200 nm (Sal.c).
+pub const SAL_BLOCK_OVER_POLY: i64 = 200;
+/// Minimum SalBlock space to unrelated GatPoly: 200 nm (Sal.d).
+pub const SAL_BLOCK_TO_POLY: i64 = 200;
+/// Minimum pSD and nSD enclosure of rhigh GatPoly: 180 nm (Rhi.c).
+pub const RHIGH_IMPLANT_OVER_POLY: i64 = 180;
+/// SalBlock space to the Cont of an rhigh head, minimum and maximum: 200 nm (Rhi.d).
+pub const RHIGH_SAL_BLOCK_TO_CONT: i64 = 200;
+/// Minimum ContBar length: 340 nm (CntB.a1).
+pub const CONT_BAR_MIN_LENGTH: i64 = 340;
+/// Minimum GatPoly enclosure of ContBar: 70 nm (CntB.d).
+pub const POLY_OVER_CONT_BAR: i64 = 70;
+/// Least rhigh width: 500 nm (Rhi.a, also the PCell's minW).
+pub const RHIGH_MIN_WIDTH: i64 = 500;
+/// Largest rhigh width: 1 000 000 nm, 1 mm. Not a layout rule: maxW of the kit's rhigh PCell.
+pub const RHIGH_MAX_WIDTH: i64 = 1_000_000;
+/// Least rhigh length: 960 nm. Not a layout rule: minL of the kit's rhigh PCell.
+pub const RHIGH_MIN_LENGTH: i64 = 960;
+/// Largest rhigh length: 1 000 000 nm, 1 mm. Not a layout rule: maxL of the kit's rhigh PCell.
+pub const RHIGH_MAX_LENGTH: i64 = 1_000_000;
+/// Most bends of one rhigh, a count: 100. Not a layout rule: maxB of the kit's rhigh PCell.
+pub const RHIGH_MAX_BENDS: i64 = 100;
+/// Space between the stripes of a bent rhigh: 180 nm. Not a layout rule: the PCell's ps, whose
+/// default is also its minimum (minPS).
+pub const RHIGH_POLY_SPACE: i64 = 180;

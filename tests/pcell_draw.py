@@ -14,10 +14,13 @@ DEVICES = [
     ("hvp_w80u_l1u_ng16", "pmosHV", {"w": "80u", "l": "1u", "ng": "16"}),
     ("cmim_5x5", "cmim", {"w": "5u", "l": "5u"}),
     ("cmim_10x10", "cmim", {"w": "10u", "l": "10u"}),
+    ("rhigh_w0p5u_l0p96u_b0", "rhigh", {"w": "0.5u", "l": "0.96u", "b": "0", "ps": "0.18u"}),
+    ("rhigh_w0p5u_l0p96u_b2", "rhigh", {"w": "0.5u", "l": "0.96u", "b": "2", "ps": "0.18u"}),
 ]
 
 CUT_LAYERS = {(6, 0), (129, 0)}
 TEXT_LAYER = (63, 0)
+RESISTANCE_LABEL = "rhigh r="
 METAL2 = (10, 0)
 THICK_GATE_OX = (44, 0)
 
@@ -129,6 +132,25 @@ def mutations(shapes, texts):
     yield "text_turned", shapes, turned
 
 
+def resistor_mutations(shapes, texts):
+    """Yields (suffix, shapes, texts) for the mutated copies of one rhigh."""
+    moved = list(shapes)
+    for index, (key, shape) in enumerate(moved):
+        if key in CUT_LAYERS:
+            moved[index] = (key, shape.moved(5, 0))
+            break
+    yield "cut_moved", moved, texts
+
+    relabelled = list(texts)
+    for index, (key, text) in enumerate(relabelled):
+        if key == TEXT_LAYER and text.string.startswith(RESISTANCE_LABEL):
+            changed = db.Text(text)
+            changed.string = RESISTANCE_LABEL + "1000.000"
+            relabelled[index] = (key, changed)
+            break
+    yield "label_changed", shapes, relabelled
+
+
 def reference_lines(name, pcell, params, shapes, texts):
     setting = ",".join(f"{key}={value}" for key, value in params.items())
     lines = [f"# {name}: SG13_dev {pcell} {setting}, flattened, coordinates in nm"]
@@ -153,7 +175,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw SG13_dev PCells into GDS test inputs.")
     parser.add_argument("outdir", help="folder for the GDS files")
     parser.add_argument("--ref", help="folder for the flattened box and text lists")
-    parser.add_argument("--mutate", default="hvn_w2u_l1u_ng2", help="device to write mutated copies of")
+    parser.add_argument("--mutate", nargs="*", default=["hvn_w2u_l1u_ng2", "rhigh_w0p5u_l0p96u_b2"],
+                        help="devices to write mutated copies of")
     args = parser.parse_args()
 
     load_library()
@@ -164,8 +187,9 @@ def main():
     for name, pcell, params in DEVICES:
         shapes, texts = draw(pcell, params)
         write_cell(os.path.join(args.outdir, name + ".gds"), name, shapes, texts)
-        if name == args.mutate:
-            for suffix, changed_shapes, changed_texts in mutations(shapes, texts):
+        if name in args.mutate:
+            mutate = resistor_mutations if pcell == "rhigh" else mutations
+            for suffix, changed_shapes, changed_texts in mutate(shapes, texts):
                 if changed_shapes == shapes and changed_texts == texts:
                     sys.exit(f"pcell_draw: mutation {suffix} leaves {name} unchanged")
                 write_cell(os.path.join(args.outdir, f"{name}_{suffix}.gds"), name, changed_shapes, changed_texts)

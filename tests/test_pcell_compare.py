@@ -69,6 +69,7 @@ def fail_lines(output):
     ("equal_nmos", ["hvn_w2u_l1u_ng2_core"]),
     ("equal_pmos", ["hvp_w2u_l1u_ng2_core"]),
     ("equal_cmim", ["cmim_5x5_core"]),
+    ("equal_rhigh", ["rhigh_w0p5u_l0p96u_b0_core", "rhigh_w0p5u_l0p96u_b2_core"]),
     ("equal_all", ["hvn_w2u_l1u_ng2_core", "hvn_w40u_l1u_ng8_core", "hvp_w2u_l1u_ng2_core",
                    "hvp_w80u_l1u_ng16_core", "cmim_5x5_core", "cmim_10x10_core"]),
 ])
@@ -113,6 +114,18 @@ def test_differences_fail(workdir, name, reasons):
     assert "pcell_compare: FAIL, 1 of 1 rows differ or could not be checked" in output, output
 
 
+@pytest.mark.parametrize("name, reasons", [
+    ("rhigh_cut_moved", ["layer 6/0 differs, xor 0.001600"]),
+    ("rhigh_label_changed", ["text 'rhigh r=1000.000' 63/0 at (0.250, 0.245) turned 0 size 0.100 only in our cell",
+                             "text 'rhigh r=12839.671' 63/0 at (0.250, 0.245) turned 0 size 0.100 only in the PCell"]),
+])
+def test_rhigh_differences_fail(workdir, name, reasons):
+    code, output = run_case(workdir, name)
+    assert code == 1, output
+    found = fail_lines(output)
+    assert found == [f"FAIL line 2 rhigh_w0p5u_l0p96u_b2_core: {reason}" for reason in reasons], output
+
+
 @pytest.mark.parametrize("name, failing, passing", [
     ("differ_then_equal", 2, 3),
     ("equal_then_differ", 3, 2),
@@ -137,6 +150,8 @@ def test_one_differing_row_fails_the_list(workdir, name, failing, passing):
     ("unknown_parameter", "FAIL line 2 hvn_w2u_l1u_ng2_core: unknown parameter nf for nmosHV"),
     ("missing_parameter", "FAIL line 2 hvn_w2u_l1u_ng2_core: missing parameter ng for nmosHV"),
     ("no_parameters", "FAIL line 2 cmim_5x5_core: no parameters for cmim"),
+    ("rhigh_bad_bends", "FAIL line 2 rhigh_w0p5u_l0p96u_b2_core: bad value b=-1 (expected a count from 0 to 1000)"),
+    ("rhigh_missing_parameter", "FAIL line 2 rhigh_w0p5u_l0p96u_b2_core: missing parameter b for rhigh"),
 ])
 def test_bad_row_fails(workdir, name, reason):
     code, output = run_case(workdir, name)
@@ -168,6 +183,20 @@ def test_bad_lengths_fail(workdir, tmp_path):
     for number, (line, value) in enumerate(zip(found, values), start=2):
         assert line.startswith(f"FAIL line {number} hvn_w2u_l1u_ng2_core: bad value w={value} "), output
     assert f"pcell_compare: FAIL, {len(values)} of {len(values)} rows" in output, output
+
+
+def test_bad_bend_counts_fail(workdir, tmp_path):
+    values = ["-1", "2.5", "x", "", "02", "1001"]
+    path = write_list(tmp_path, "bad_bends",
+                      [f"gds/rhigh_w0p5u_l0p96u_b2.gds\trhigh_w0p5u_l0p96u_b2_core\trhigh\tw=0.5u,l=0.96u,b={value},ps=0.18u"
+                       for value in values])
+    code, output = run_compare(workdir, path)
+    assert code == 1, output
+    found = fail_lines(output)
+    assert len(found) == len(values), output
+    for number, (line, value) in enumerate(zip(found, values), start=2):
+        expected = "bad parameter 'b='" if value == "" else f"bad value b={value} "
+        assert line.startswith(f"FAIL line {number} rhigh_w0p5u_l0p96u_b2_core: {expected}"), output
 
 
 def test_nanometre_values_pass(workdir, tmp_path):

@@ -52,6 +52,7 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
 |---|---|---|---|
 | `device::MosParams` | `new(kind, finger_width, length, fingers)` | `device::mos` | hv MOS with its tie |
 | `device::CmimParams` | `new(width, length)` | `device::cmim` | cap_cmim |
+| `device::RhighParams` | `new(width, length, bends)` | `device::rhigh` | rhigh with its tie |
 | `prim::ring::RingGroupParams` | `new(device, count, ring_width)` | `prim::ring::ring_group` | a row of devices in a guard ring |
 | `prim::pair::PairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::pair::pair` | interdigitated pair in its ring |
 | `prim::ccpair::CcPairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::ccpair::ccpair` | common-centroid pair in its ring |
@@ -163,6 +164,14 @@ places the core and adds the straps, the tie and a label on metal for every port
 | cmim_75x75 | cap_cmim | 75 µm × 75 µm (largest square) | PLUS MINUS | none |
 | cmim_2p4x2343p75 | cap_cmim | 2.4 µm × 2343.75 µm (narrowest at the largest area) | PLUS MINUS | none |
 | cmim_2343p75x2p4 | cap_cmim | 2343.75 µm × 2.4 µm (the same turned) | PLUS MINUS | none |
+| rhigh_w0p5u_l19p25u_b16 | rhigh | W 0.5 µm, L 19.25 µm, 16 bends (the sense ladder's segment) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b0 | rhigh | W 0.5 µm, L 0.96 µm, no bend (smallest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b1 | rhigh | W 0.5 µm, L 0.96 µm, 1 bend | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w1000u_l0p96u_b0 | rhigh | W 1000 µm, L 0.96 µm (widest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l1000u_b0 | rhigh | W 0.5 µm, L 1000 µm (longest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b100 | rhigh | W 0.5 µm, L 0.96 µm, 100 bends (most bends) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w10u_l6p81u_b2 | rhigh | W 10 µm, 2 bends, L 6.81 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w10u_l5p11u_b3 | rhigh | W 10 µm, 3 bends, L 5.11 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
 | ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 | two sg13_hv_nmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.5 µm |
 | ringwell_r0p5u_hvp_w2u_l1u_ng2_x2 | two sg13_hv_pmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | n-well ring, 0.5 µm |
 | ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2 | two sg13_hv_nmos | the smallest each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.3 µm (narrowest) |
@@ -179,7 +188,10 @@ places the core and adds the straps, the tie and a label on metal for every port
 W is the total width. The ring cells and the pairs are described below. In the MOS top cells the gate bar runs above the fingers and
 is contacted at its left end (G), the drains go up to a Metal1 strap (D) and the
 sources down to another (S). PLUS of a cap_cmim is its TopMetal1 plate and MINUS
-its Metal5 plate.
+its Metal5 plate. An rhigh of b bends is b + 1 stripes of W by L side by side at the
+PCell's ps of 0.18 µm, which is also its least. PLUS and MINUS are the Metal1 over the
+contact bars at its two ends, and its body B is a p+ substrate tie that runs under the
+whole resistor, 0.34 µm clear of its pSD (pSD.b).
 
 The parameter constructors refuse every size whose drawing would break a rule of
 the kit, and each error names the rule or limit:
@@ -194,6 +206,10 @@ the kit, and each error names the rule or limit:
 | cap_cmim area below 1.30 µm² | MIM.f |
 | cap_cmim side below 2.4 µm | TM1.a, through the via count |
 | cap_cmim area above 5625 µm² | MIM.g |
+| rhigh width below 0.5 µm or above 1 mm | the PCell's range (minW, maxW), and Rhi.a |
+| rhigh length below 0.96 µm or above 1 mm | the PCell's range (minL, maxL) |
+| fewer than 0 or more than 100 bends | the PCell's range (minB, maxB) |
+| with two bends or more, an rhigh length up to GridFix(2(W + 0.2 µm)/(b + 1)) + 5 nm | the PCell shortens every stripe by that, and its bends then touch or overlap |
 
 The PCell spreads Vmim at a pitch of 1.26 µm with 0.36 µm of MIM around them, and
 its TopMetal1 plate reaches 0.42 µm past the outer vias, so a row of n vias gives a
@@ -203,6 +219,17 @@ the hv devices, whose minimum is 0.30 µm, but it has its own error because the
 PCell draws a finger without contacts there. MIM.f never decides once both sides
 are 2.4 µm, and it keeps its own error so that a tiny plate is refused by the rule
 that it breaks first.
+
+With three stripes or more, the rhigh PCell pushes both contact heads out beyond the
+ends of the stripes by W + 0.2 µm (Sal.c plus Sal.d, because ps is below them) and
+shortens every stripe by the amount in the table to keep the total length. The length
+must exceed that shortening. At exactly the shortening the middle stripes are drawn empty
+and the bends beside them touch, and below it the bends overlap. The kit's DRC deck passes
+such a drawing, and so does LVS, which does not compare resistor sizes, but Magic then
+extracts too short a resistor. At W = 10 µm with 2 bends, for example, the shortening is
+6.805 µm, and at L = 6.8 µm the extracted length is 3.47 µm. The least accepted length of
+a wide rhigh with few bends is therefore well above minL, and `RhighParams::least_length`
+gives it.
 
 The smallest and the largest size that each constructor accepts are cells of the
 sign-off configuration and rows of the PCell comparison, so the kit's DRC and LVS
