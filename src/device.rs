@@ -981,14 +981,14 @@ fn rhigh_label_resistance(length: f64, width: f64, bends: i64, space: f64) -> f6
 // CntB.d, which minW excludes, so the core draws bars alone.
 const _: () = assert!(RHIGH_MIN_WIDTH - 2 * POLY_OVER_CONT_BAR >= CONT_BAR_MIN_LENGTH);
 
-struct RhighCore {
-    cell: Cell,
-    plus: Rect,
-    minus: Rect,
+pub(crate) struct RhighCore {
+    pub cell: Cell,
+    pub plus: Rect,
+    pub minus: Rect,
 }
 
 /// The rhigh PCell drawn in its own coordinates, with the PLUS and MINUS metal of its heads.
-fn rhigh_core(params: &RhighParams, name: &str) -> RhighCore {
+pub(crate) fn rhigh_core(params: &RhighParams, name: &str) -> RhighCore {
     let mut cell = Cell::new(name);
     let w = pcell_microns(params.width);
     let mut l = pcell_microns(params.length);
@@ -1261,7 +1261,7 @@ pub fn catalogue() -> Vec<CellViews> {
     // size, and a wide rhigh at the least length that the contact push leaves it, with an odd and
     // with an even stripe count
     let rhigh_sizes = [
-        (500, 19_250, 16),
+        (500, 17_500, 16),
         (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0),
         (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 1),
         (RHIGH_MAX_WIDTH, RHIGH_MIN_LENGTH, 0),
@@ -1473,7 +1473,7 @@ mod tests {
         assert_eq!(nmos(5000, 1000, 8).unwrap().name(), "hvn_w40u_l1u_ng8");
         assert_eq!(pmos(500, 450, 2).unwrap().name(), "hvp_w1u_l0p45u_ng2");
         assert_eq!(CmimParams::new(10_000, 5_500).unwrap().name(), "cmim_10x5p5");
-        assert_eq!(resistor(1_005, 19_250, 16).unwrap().name(), "rhigh_w1p005u_l19p25u_b16");
+        assert_eq!(resistor(1_005, 17_500, 16).unwrap().name(), "rhigh_w1p005u_l17p5u_b16");
     }
 
     #[test]

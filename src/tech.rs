@@ -342,3 +342,7 @@ pub const RHIGH_MAX_BENDS: i64 = 100;
 /// Space between the stripes of a bent rhigh: 180 nm. Not a layout rule: the PCell's ps, whose
 /// default is also its minimum (minPS).
 pub const RHIGH_POLY_SPACE: i64 = 180;
+/// Minimum SalBlock space or notch: 420 nm (Sal.b).
+pub const SAL_BLOCK_SPACE: i64 = 420;
+/// Minimum EXTBlock space to pSD: 310 nm (EXTB.c).
+pub const EXT_BLOCK_TO_PSD: i64 = 310;

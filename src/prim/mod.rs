@@ -2,6 +2,7 @@
 
 pub mod caparray;
 pub mod ccpair;
+pub mod ladder;
 pub mod mirror;
 pub mod pair;
 pub mod ring;
@@ -173,6 +174,18 @@ pub enum PrimError {
         /// The group.
         group: String,
     },
+    /// More segments than a ladder holds.
+    SegmentsAboveMax {
+        /// Segments asked for.
+        segments: i64,
+    },
+    /// A tap count other than one at each joint of a ladder.
+    LadderTaps {
+        /// Segments asked for.
+        segments: i64,
+        /// Taps asked for.
+        taps: i64,
+    },
 }
 
 impl From<ParamError> for PrimError {
@@ -291,6 +304,19 @@ impl fmt::Display for PrimError {
                 "branches of {:?} units have more than one odd count, so they cannot share one centroid in a row",
                 units
             ),
+            PrimError::SegmentsAboveMax { segments } => write!(
+                f,
+                "{} segments are more than the {} whose row of the widest rhigh fits the 32-bit coordinates of GDS",
+                segments,
+                ladder::MAX_SEGMENTS
+            ),
+            PrimError::LadderTaps { segments, taps } => write!(
+                f,
+                "a ladder of {} segments has {} taps, one at each joint, and {} were asked for",
+                segments,
+                segments - 1,
+                taps
+            ),
         }
     }
 }
@@ -408,6 +434,7 @@ pub fn catalogue() -> Vec<CellViews> {
     cells.extend(ccpair::catalogue());
     cells.extend(mirror::catalogue());
     cells.extend(caparray::catalogue());
+    cells.extend(ladder::catalogue());
     cells
 }
 

@@ -63,6 +63,7 @@ impl RingKind {
             (RingKind::Substrate, ACTIV) => Some(("pSD.j1", PSD_TO_HV_NGATE + PSD_OVER_PACTIV_IN_PWELL)),
             (RingKind::Substrate, NWELL) => Some(("NW.f", NWELL_TO_PTIE)),
             (RingKind::Substrate, PSD) => Some(("pSD.b", PSD_MIN_SPACE + PSD_OVER_PACTIV_IN_PWELL)),
+            (RingKind::Substrate, EXT_BLOCK) => Some(("EXTB.c", EXT_BLOCK_TO_PSD + PSD_OVER_PACTIV_IN_PWELL)),
             (RingKind::NWell, ACTIV) => Some(("Act.b", ACTIV_SPACE)),
             (RingKind::NWell, PSD) => Some(("pSD.d1", PSD_TO_NACTIV_IN_NWELL)),
             _ => None,

@@ -1,9 +1,9 @@
 VERSION 5.8 ; 
-MACRO rhigh_w0p5u_l19p25u_b16
+MACRO rhigh_w0p5u_l17p5u_b16
     CLASS BLOCK  ;
-    FOREIGN rhigh_w0p5u_l19p25u_b16 0 0 ;
+    FOREIGN rhigh_w0p5u_l17p5u_b16 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 11.84 BY 22.5 ;
+    SIZE 11.84 BY 20.75 ;
     PIN PLUS 
         DIRECTION INOUT ; 
         PORT 
@@ -15,7 +15,7 @@ MACRO rhigh_w0p5u_l19p25u_b16
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 11.13 22.04 11.59 22.3 ; 
+                RECT 11.13 20.29 11.59 20.55 ; 
         END 
     END MINUS 
     PIN B 
@@ -25,6 +25,6 @@ MACRO rhigh_w0p5u_l19p25u_b16
                 RECT 0.05 0.05 11.79 0.31 ; 
         END 
     END B 
-END rhigh_w0p5u_l19p25u_b16 
+END rhigh_w0p5u_l17p5u_b16 
 END LIBRARY 
 

@@ -58,6 +58,7 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
 | `prim::ccpair::CcPairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::ccpair::ccpair` | common-centroid pair in its ring |
 | `prim::mirror::MirrorParams` | `new(mirror, cascode, ratios, arrangement, dummies, ring_width)` or `from_sizes` | `prim::mirror::mirror` | cascoded mirror in its ring |
 | `prim::caparray::CapArrayParams` | `new(unit, groups)` or `from_sizes(width, length, groups)` | `prim::caparray::caparray` | cap_cmim units in common centroid |
+| `prim::ladder::LadderParams` | `new(segment, segments, taps, ring_width)` or `from_sizes` | `prim::ladder::ladder` | rhigh segments in series with taps, in a ring |
 
 `cargo doc --no-deps --open` gives the reference of every public item.
 
@@ -164,7 +165,7 @@ places the core and adds the straps, the tie and a label on metal for every port
 | cmim_75x75 | cap_cmim | 75 µm × 75 µm (largest square) | PLUS MINUS | none |
 | cmim_2p4x2343p75 | cap_cmim | 2.4 µm × 2343.75 µm (narrowest at the largest area) | PLUS MINUS | none |
 | cmim_2343p75x2p4 | cap_cmim | 2343.75 µm × 2.4 µm (the same turned) | PLUS MINUS | none |
-| rhigh_w0p5u_l19p25u_b16 | rhigh | W 0.5 µm, L 19.25 µm, 16 bends (the sense ladder's segment) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l17p5u_b16 | rhigh | W 0.5 µm, L 17.5 µm, 16 bends (the sense ladder's segment) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w0p5u_l0p96u_b0 | rhigh | W 0.5 µm, L 0.96 µm, no bend (smallest) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w0p5u_l0p96u_b1 | rhigh | W 0.5 µm, L 0.96 µm, 1 bend | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w1000u_l0p96u_b0 | rhigh | W 1000 µm, L 0.96 µm (widest) | PLUS MINUS B | ptap row under the resistor |
@@ -266,6 +267,7 @@ shapes, with these distances from the ring's Activ:
 | Metal1 | 0.18 µm, or 0.22 µm when the ring is wider than 0.30 µm | the same | M1.b, M1.e |
 | NWell | 0.24 µm | covered | NW.f |
 | pSD | 0.34 µm | 0.03 µm | pSD.b, pSD.d1 |
+| EXTBlock | 0.34 µm | none | EXTB.c |
 
 A ring cell holds a row of equal devices drawn without their own ties, so the
 ring is their only body contact. Its ports are D, G and S of each device,
@@ -431,6 +433,49 @@ on TA and TB), the input array (20 by 21 units inside a ring, 146 by 166 µm),
 one unit of 2.4 µm and one of 75 µm, each in its ring, and the most units that
 the constructor takes, four groups of 128 units of 2.4 µm.
 
+### rhigh segment ladder
+
+The ladder (`prim::ladder`) holds N equal rhigh segments in series, with a tap at
+each of the N − 1 joints. The segments stand side by side in one row at the least
+SalBlock space (Sal.b, 0.42 µm), all the same way up, with one more segment of the
+same size at each end as a dummy. A substrate ring goes around the row and is the
+body B. The ring keeps 0.34 µm from the segments' pSD (pSD.b) and from their EXTBlock
+(EXTB.c). The PLUS head of each dummy is tied down to the ring on Metal1, and its
+MINUS head is left open. We do not tie both heads, because Magic extracts a bent rhigh
+whose two heads are on one net with twice its length and a width that changes from run
+to run and is often below zero, once the PCell pushes the contacts out with an odd
+stripe count (2, 4 and 16 bends gave that), and the sign-off then refuses the netlist.
+With one head open every dummy is extracted at its drawn size.
+
+Each joint is a Metal1 path from the MINUS head of one segment to the PLUS head of
+the next. With an odd bend count both heads lie at the bottom, and the joint runs
+under the row. With an even bend count the MINUS head is at the top, so the joint
+runs over the segment, down the gap to the next one and under it to its PLUS head.
+
+| Port | Net |
+|---|---|
+| PLUS | first head of the first segment |
+| T1 to T(N−1) | the joints, counted from PLUS |
+| MINUS | last head of the last segment |
+| B | body, the ring and the dummies' PLUS heads |
+
+The subcircuit has XR1 to XRN from the PLUS end, for example `XR1 PLUS T1 B rhigh
+w=0.5u l=17.5u b=16 ps=0.18u`, and the dummies XD1 and XD2 with their open heads on
+DT1 and DT2 (`XD1 B DT1 B rhigh ...`). The LEF lists the Metal1 of the open heads as
+obstructions.
+
+The typical cell, ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u, is the common-mode sense
+of the amplifier. Its PLUS and MINUS go to the two outputs, and T1 then sits at their
+mean. Each segment is 0.5 µm wide with 16 bends and 17 stripes of 17.5 µm, and it is
+998.7 kΩ in ngspice with the kit's typical models at 27 °C (res_typ, the same from
+0.05 V to 1.65 V across it). The cell measures 50.1 µm by 22.1 µm. The extreme cells
+are one segment of the least rhigh (0.5 µm by 0.96 µm, no bend) in the narrowest
+ring and 19 of them in the widest.
+
+A ladder holds at most 19 segments. Its row with the two dummies must fit the 32-bit
+nm coordinates of GDS (2.147 m), and 21 of the widest rhigh, 1 mm stripes with 100
+bends, take 2.121 m.
+
 ### Refusals
 
 Besides everything that the device constructor refuses for either device, the
@@ -459,6 +504,8 @@ constructors refuse:
 | a group of more than 5625 µm² of MIM | MIM.g, because LVS merges a group's units into one device |
 | more than 512 units in all | the largest array that the sign-off extracts in about a minute |
 | with two top nets an odd unit count, and with one more than one | each group must be point-symmetric, and only one unit fits in the middle |
+| a ladder of no segment, or of more than 19 | the row of 21 widest segments is the longest that GDS coordinates hold |
+| a tap count other than one less than the segment count | a ladder has a tap at each joint |
 
 ### The ring and dummy check
 
