@@ -157,7 +157,7 @@ pub enum ParamError {
         bends: i64,
     },
     /// A bent rhigh whose stripes the PCell's contact push shortens to nothing, so that its
-    /// bends overlap.
+    /// bends touch or overlap.
     RhighStripesOverlap {
         /// Width asked for.
         width: i64,
@@ -236,8 +236,8 @@ impl fmt::Display for ParamError {
             }
             ParamError::RhighStripesOverlap { width, length, bends, least } => write!(
                 f,
-                "rhigh of width {} nm with {} bends needs a length of at least {} nm, and {} nm leaves no stripe \
-                 once the PCell pushes the contacts out, so its bends overlap",
+                "rhigh of width {} nm with {} bends needs a length of at least {} nm, because at {} nm the PCell's \
+                 contact push leaves its middle stripes no length, so that its bends touch or overlap",
                 width, bends, least, length
             ),
         }
@@ -1609,8 +1609,8 @@ mod tests {
         assert!(text(500, 960, 101).ends_with("(maxB)"));
         assert_eq!(
             text(2_000, 1_470, 2),
-            "rhigh of width 2000 nm with 2 bends needs a length of at least 1475 nm, and 1470 nm leaves no stripe \
-             once the PCell pushes the contacts out, so its bends overlap"
+            "rhigh of width 2000 nm with 2 bends needs a length of at least 1475 nm, because at 1470 nm the PCell's \
+             contact push leaves its middle stripes no length, so that its bends touch or overlap"
         );
     }
 

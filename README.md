@@ -504,7 +504,7 @@ constructors refuse:
 | a group of more than 5625 µm² of MIM | MIM.g, because LVS merges a group's units into one device |
 | more than 512 units in all | the largest array that the sign-off extracts in about a minute |
 | with two top nets an odd unit count, and with one more than one | each group must be point-symmetric, and only one unit fits in the middle |
-| a ladder of no segment, or of more than 19 | the row of 21 widest segments is the longest that GDS coordinates hold |
+| a ladder of no segment, or of more than 19 | 19 segments of the widest rhigh and the two dummies are the longest row that GDS coordinates hold |
 | a tap count other than one less than the segment count | a ladder has a tap at each joint |
 
 ### The ring and dummy check
