@@ -3,6 +3,7 @@
 pub mod caparray;
 pub mod ccpair;
 pub mod chopper;
+pub mod ladder;
 pub mod mirror;
 pub mod pair;
 pub mod ring;
@@ -195,6 +196,18 @@ pub enum PrimError {
         /// Its finger width.
         width: i64,
     },
+    /// More segments than a ladder holds.
+    SegmentsAboveMax {
+        /// Segments asked for.
+        segments: i64,
+    },
+    /// A tap count other than one at each joint of a ladder.
+    LadderTaps {
+        /// Segments asked for.
+        segments: i64,
+        /// Taps asked for.
+        taps: i64,
+    },
 }
 
 impl From<ParamError> for PrimError {
@@ -334,6 +347,19 @@ impl fmt::Display for PrimError {
                 chopper::MIN_MAIN_WIDTH,
                 chopper::MAIN_WIDTH_STEP
             ),
+            PrimError::SegmentsAboveMax { segments } => write!(
+                f,
+                "{} segments are more than the {} whose row of the widest rhigh fits the 32-bit coordinates of GDS",
+                segments,
+                ladder::MAX_SEGMENTS
+            ),
+            PrimError::LadderTaps { segments, taps } => write!(
+                f,
+                "a ladder of {} segments has {} taps, one at each joint, and {} were asked for",
+                segments,
+                segments - 1,
+                taps
+            ),
         }
     }
 }
@@ -452,6 +478,7 @@ pub fn catalogue() -> Vec<CellViews> {
     cells.extend(mirror::catalogue());
     cells.extend(caparray::catalogue());
     cells.extend(chopper::catalogue());
+    cells.extend(ladder::catalogue());
     cells
 }
 

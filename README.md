@@ -52,11 +52,13 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
 |---|---|---|---|
 | `device::MosParams` | `new(kind, finger_width, length, fingers)` | `device::mos` | hv MOS with its tie |
 | `device::CmimParams` | `new(width, length)` | `device::cmim` | cap_cmim |
+| `device::RhighParams` | `new(width, length, bends)` | `device::rhigh` | rhigh with its tie |
 | `prim::ring::RingGroupParams` | `new(device, count, ring_width)` | `prim::ring::ring_group` | a row of devices in a guard ring |
 | `prim::pair::PairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::pair::pair` | interdigitated pair in its ring |
 | `prim::ccpair::CcPairParams` | `new(a, b, pattern, dummies, ring_width)` or `from_sizes` | `prim::ccpair::ccpair` | common-centroid pair in its ring |
 | `prim::mirror::MirrorParams` | `new(mirror, cascode, ratios, arrangement, dummies, ring_width)` or `from_sizes` | `prim::mirror::mirror` | cascoded mirror in its ring |
 | `prim::caparray::CapArrayParams` | `new(unit, groups)` or `from_sizes(width, length, groups)` | `prim::caparray::caparray` | cap_cmim units in common centroid |
+| `prim::ladder::LadderParams` | `new(segment, segments, taps, ring_width)` or `from_sizes` | `prim::ladder::ladder` | rhigh segments in series with taps, in a ring |
 
 `cargo doc --no-deps --open` gives the reference of every public item.
 
@@ -163,6 +165,14 @@ places the core and adds the straps, the tie and a label on metal for every port
 | cmim_75x75 | cap_cmim | 75 µm × 75 µm (largest square) | PLUS MINUS | none |
 | cmim_2p4x2343p75 | cap_cmim | 2.4 µm × 2343.75 µm (narrowest at the largest area) | PLUS MINUS | none |
 | cmim_2343p75x2p4 | cap_cmim | 2343.75 µm × 2.4 µm (the same turned) | PLUS MINUS | none |
+| rhigh_w0p5u_l17p5u_b16 | rhigh | W 0.5 µm, L 17.5 µm, 16 bends (the sense ladder's segment) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b0 | rhigh | W 0.5 µm, L 0.96 µm, no bend (smallest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b1 | rhigh | W 0.5 µm, L 0.96 µm, 1 bend | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w1000u_l0p96u_b0 | rhigh | W 1000 µm, L 0.96 µm (widest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l1000u_b0 | rhigh | W 0.5 µm, L 1000 µm (longest) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w0p5u_l0p96u_b100 | rhigh | W 0.5 µm, L 0.96 µm, 100 bends (most bends) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w10u_l6p81u_b2 | rhigh | W 10 µm, 2 bends, L 6.81 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w10u_l5p11u_b3 | rhigh | W 10 µm, 3 bends, L 5.11 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
 | ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 | two sg13_hv_nmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.5 µm |
 | ringwell_r0p5u_hvp_w2u_l1u_ng2_x2 | two sg13_hv_pmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | n-well ring, 0.5 µm |
 | ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2 | two sg13_hv_nmos | the smallest each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.3 µm (narrowest) |
@@ -179,7 +189,10 @@ places the core and adds the straps, the tie and a label on metal for every port
 W is the total width. The ring cells and the pairs are described below. In the MOS top cells the gate bar runs above the fingers and
 is contacted at its left end (G), the drains go up to a Metal1 strap (D) and the
 sources down to another (S). PLUS of a cap_cmim is its TopMetal1 plate and MINUS
-its Metal5 plate.
+its Metal5 plate. An rhigh of b bends is b + 1 stripes of W by L side by side at the
+PCell's ps of 0.18 µm, which is also its least. PLUS and MINUS are the Metal1 over the
+contact bars at its two ends, and its body B is a p+ substrate tie that runs under the
+whole resistor, 0.34 µm clear of its pSD (pSD.b).
 
 The parameter constructors refuse every size whose drawing would break a rule of
 the kit, and each error names the rule or limit:
@@ -194,6 +207,10 @@ the kit, and each error names the rule or limit:
 | cap_cmim area below 1.30 µm² | MIM.f |
 | cap_cmim side below 2.4 µm | TM1.a, through the via count |
 | cap_cmim area above 5625 µm² | MIM.g |
+| rhigh width below 0.5 µm or above 1 mm | the PCell's range (minW, maxW), and Rhi.a |
+| rhigh length below 0.96 µm or above 1 mm | the PCell's range (minL, maxL) |
+| fewer than 0 or more than 100 bends | the PCell's range (minB, maxB) |
+| with two bends or more, an rhigh length up to GridFix(2(W + 0.2 µm)/(b + 1)) + 5 nm | the PCell shortens every stripe by that, and its bends then touch or overlap |
 
 The PCell spreads Vmim at a pitch of 1.26 µm with 0.36 µm of MIM around them, and
 its TopMetal1 plate reaches 0.42 µm past the outer vias, so a row of n vias gives a
@@ -203,6 +220,17 @@ the hv devices, whose minimum is 0.30 µm, but it has its own error because the
 PCell draws a finger without contacts there. MIM.f never decides once both sides
 are 2.4 µm, and it keeps its own error so that a tiny plate is refused by the rule
 that it breaks first.
+
+With three stripes or more, the rhigh PCell pushes both contact heads out beyond the
+ends of the stripes by W + 0.2 µm (Sal.c plus Sal.d, because ps is below them) and
+shortens every stripe by the amount in the table to keep the total length. The length
+must exceed that shortening. At exactly the shortening the middle stripes are drawn empty
+and the bends beside them touch, and below it the bends overlap. The kit's DRC deck passes
+such a drawing, and so does LVS, which does not compare resistor sizes, but Magic then
+extracts too short a resistor. At W = 10 µm with 2 bends, for example, the shortening is
+6.805 µm, and at L = 6.8 µm the extracted length is 3.47 µm. The least accepted length of
+a wide rhigh with few bends is therefore well above minL, and `RhighParams::least_length`
+gives it.
 
 The smallest and the largest size that each constructor accepts are cells of the
 sign-off configuration and rows of the PCell comparison, so the kit's DRC and LVS
@@ -239,6 +267,7 @@ shapes, with these distances from the ring's Activ:
 | Metal1 | 0.18 µm, or 0.22 µm when the ring is wider than 0.30 µm | the same | M1.b, M1.e |
 | NWell | 0.24 µm | covered | NW.f |
 | pSD | 0.34 µm | 0.03 µm | pSD.b, pSD.d1 |
+| EXTBlock | 0.34 µm | none | EXTB.c |
 
 A ring cell holds a row of equal devices drawn without their own ties, so the
 ring is their only body contact. Its ports are D, G and S of each device,
@@ -450,6 +479,49 @@ step 3 gives its size. The extreme cells are one finger of 0.60 µm for both typ
 at the least lengths (0.3 µm ring), and 20 fingers of 10/10 µm for both
 (1.655 µm ring), 1.7 mm long.
 
+### rhigh segment ladder
+
+The ladder (`prim::ladder`) holds N equal rhigh segments in series, with a tap at
+each of the N − 1 joints. The segments stand side by side in one row at the least
+SalBlock space (Sal.b, 0.42 µm), all the same way up, with one more segment of the
+same size at each end as a dummy. A substrate ring goes around the row and is the
+body B. The ring keeps 0.34 µm from the segments' pSD (pSD.b) and from their EXTBlock
+(EXTB.c). The PLUS head of each dummy is tied down to the ring on Metal1, and its
+MINUS head is left open. We do not tie both heads, because Magic extracts a bent rhigh
+whose two heads are on one net with twice its length and a width that changes from run
+to run and is often below zero, once the PCell pushes the contacts out with an odd
+stripe count (2, 4 and 16 bends gave that), and the sign-off then refuses the netlist.
+With one head open every dummy is extracted at its drawn size.
+
+Each joint is a Metal1 path from the MINUS head of one segment to the PLUS head of
+the next. With an odd bend count both heads lie at the bottom, and the joint runs
+under the row. With an even bend count the MINUS head is at the top, so the joint
+runs over the segment, down the gap to the next one and under it to its PLUS head.
+
+| Port | Net |
+|---|---|
+| PLUS | first head of the first segment |
+| T1 to T(N−1) | the joints, counted from PLUS |
+| MINUS | last head of the last segment |
+| B | body, the ring and the dummies' PLUS heads |
+
+The subcircuit has XR1 to XRN from the PLUS end, for example `XR1 PLUS T1 B rhigh
+w=0.5u l=17.5u b=16 ps=0.18u`, and the dummies XD1 and XD2 with their open heads on
+DT1 and DT2 (`XD1 B DT1 B rhigh ...`). The LEF lists the Metal1 of the open heads as
+obstructions.
+
+The typical cell, ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u, is the common-mode sense
+of the amplifier. Its PLUS and MINUS go to the two outputs, and T1 then sits at their
+mean. Each segment is 0.5 µm wide with 16 bends and 17 stripes of 17.5 µm, and it is
+998.7 kΩ in ngspice with the kit's typical models at 27 °C (res_typ, the same from
+0.05 V to 1.65 V across it). The cell measures 50.1 µm by 22.1 µm. The extreme cells
+are one segment of the least rhigh (0.5 µm by 0.96 µm, no bend) in the narrowest
+ring and 19 of them in the widest.
+
+A ladder holds at most 19 segments. Its row with the two dummies must fit the 32-bit
+nm coordinates of GDS (2.147 m), and 21 of the widest rhigh, 1 mm stripes with 100
+bends, take 2.121 m.
+
 ### Refusals
 
 Besides everything that the device constructor refuses for either device, the
@@ -481,6 +553,8 @@ constructors refuse:
 | a TG main finger width below 0.60 µm or off the 10 nm step (0.59 and 0.605 µm are refused) | its half-size dummy must be a legal finger on the 5 nm grid |
 | a TG whose NMOS is no hv NMOS or whose PMOS is no hv PMOS | each row has its own ring |
 | a TG device of more than 20 fingers | the largest switch that the sign-off extracts in about a minute, where one of 100 fingers of 10/10 µm was still being extracted after 14 minutes |
+| a ladder of no segment, or of more than 19 | 19 segments of the widest rhigh and the two dummies are the longest row that GDS coordinates hold |
+| a tap count other than one less than the segment count | a ladder has a tap at each joint |
 
 ### The ring and dummy check
 
