@@ -10,10 +10,10 @@ budget gave 29. Each row names the failing case, how the plan answers it and the
 test or run that covers it.
 
 So far the device constants of step 1 and, of step 2, the device cells
-(hv NMOS, hv PMOS and cap_cmim, each a bare inner cell inside an outer cell
-with its tie), the guard rings, the interdigitated pair, the
-common-centroid pair, the cascoded mirror, the cap_cmim unit array and the
-transmission-gate chopper switch exist. The cells have their own primitive sign-off, the
+(hv NMOS, hv PMOS, cap_cmim and rhigh, each a bare inner cell inside an outer
+cell with its tie), the guard rings, the interdigitated pair, the
+common-centroid pair, the cascoded mirror, the cap_cmim unit array, the rhigh
+segment ladder and the transmission-gate chopper switch exist. The cells have their own primitive sign-off, the
 device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
 every ring and pair our ring and dummy check on the GDS, which judges each
 ring side, the side shared by two holes included, and the dummy beside each end

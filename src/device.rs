@@ -156,6 +156,15 @@ pub enum ParamError {
         /// Bends asked for.
         bends: i64,
     },
+    /// An rhigh whose stripes span more than 1 mm side by side.
+    RhighSpanAboveMax {
+        /// Width asked for.
+        width: i64,
+        /// Bends asked for.
+        bends: i64,
+        /// Span of the stripes and the spaces between them.
+        span: i64,
+    },
     /// A bent rhigh whose stripes the PCell's contact push shortens to nothing, so that its
     /// bends touch or overlap.
     RhighStripesOverlap {
@@ -234,6 +243,12 @@ impl fmt::Display for ParamError {
             ParamError::RhighBendsAboveMax { bends } => {
                 write!(f, "rhigh bend count {} is above the PCell's maximum of {} (maxB)", bends, RHIGH_MAX_BENDS)
             }
+            ParamError::RhighSpanAboveMax { width, bends, span } => write!(
+                f,
+                "rhigh of width {} nm with {} bends spans {} nm, more than the {} nm that we allow a whole resistor \
+                 (the PCell's maxW)",
+                width, bends, span, RHIGH_MAX_SPAN
+            ),
             ParamError::RhighStripesOverlap { width, length, bends, least } => write!(
                 f,
                 "rhigh of width {} nm with {} bends needs a length of at least {} nm, because at {} nm the PCell's \
@@ -852,7 +867,8 @@ impl RhighParams {
     ///
     /// It refuses sizes off the 5 nm grid, a width from 0.5 µm (minW, Rhi.a) to 1 mm (maxW),
     /// a length from 0.96 µm (minL) to 1 mm (maxL) and 0 to 100 bends (minB, maxB) outside
-    /// those ranges, and a length that the PCell's contact push leaves without stripes, as
+    /// those ranges, stripes that span more than 1 mm side by side ([`RhighParams::span`]), and
+    /// a length that the PCell's contact push leaves without stripes, as
     /// [`RhighParams::least_length`] gives it.
     pub fn new(width: i64, length: i64, bends: i64) -> Result<Self, ParamError> {
         for (what, value) in [("rhigh width", width), ("rhigh length", length)] {
@@ -878,11 +894,20 @@ impl RhighParams {
         if bends > RHIGH_MAX_BENDS {
             return Err(ParamError::RhighBendsAboveMax { bends });
         }
+        let span = RhighParams::span(width, bends);
+        if span > RHIGH_MAX_SPAN {
+            return Err(ParamError::RhighSpanAboveMax { width, bends, span });
+        }
         let least = RhighParams::least_length(width, bends);
         if length < least {
             return Err(ParamError::RhighStripesOverlap { width, length, bends, least });
         }
         Ok(RhighParams { width, length, bends })
+    }
+
+    /// Span in nm of `bends + 1` stripes of `width` side by side at the PCell's ps.
+    pub fn span(width: i64, bends: i64) -> i64 {
+        (bends + 1) * width + bends * RHIGH_POLY_SPACE
     }
 
     /// The least length in nm that the PCell draws without overlapping bends, for a width and
@@ -1258,8 +1283,11 @@ pub fn catalogue() -> Vec<CellViews> {
     ];
 
     // The sense ladder's segment, the least rhigh with no bend and with one, the largest of each
-    // size, and a wide rhigh at the least length that the contact push leaves it, with an odd and
-    // with an even stripe count
+    // size, the two largest squares that the span allows (one stripe and the most bends), and a
+    // wide rhigh at the least length that the contact push leaves it, with an odd and with an even
+    // stripe count
+    let widest_at_most_bends =
+        (RHIGH_MAX_SPAN - RHIGH_MAX_BENDS * RHIGH_POLY_SPACE) / (RHIGH_MAX_BENDS + 1) / GRID * GRID;
     let rhigh_sizes = [
         (500, 17_500, 16),
         (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0),
@@ -1267,6 +1295,8 @@ pub fn catalogue() -> Vec<CellViews> {
         (RHIGH_MAX_WIDTH, RHIGH_MIN_LENGTH, 0),
         (RHIGH_MIN_WIDTH, RHIGH_MAX_LENGTH, 0),
         (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, RHIGH_MAX_BENDS),
+        (RHIGH_MAX_WIDTH, RHIGH_MAX_LENGTH, 0),
+        (widest_at_most_bends, RHIGH_MAX_LENGTH, RHIGH_MAX_BENDS),
         (10_000, RhighParams::least_length(10_000, 2), 2),
         (10_000, RhighParams::least_length(10_000, 3), 3),
     ];
@@ -1461,6 +1491,8 @@ mod tests {
             "rhigh_w1000u_l0p96u_b0",
             "rhigh_w0p5u_l1000u_b0",
             "rhigh_w0p5u_l0p96u_b100",
+            "rhigh_w1000u_l1000u_b0",
+            "rhigh_w9p72u_l1000u_b100",
             "rhigh_w10u_l6p81u_b2",
             "rhigh_w10u_l5p11u_b3",
         ] {
@@ -1550,6 +1582,25 @@ mod tests {
         assert!(resistor(500, 960, 100).is_ok());
     }
 
+    // By hand: 101 stripes of 9.72 um and 100 spaces of 0.18 um span 999.72 um, and 9.725 um
+    // stripes 1000.225 um. Two stripes of 499.91 um span exactly 1 mm with their space.
+    #[test]
+    fn refuses_rhigh_wider_than_a_millimetre_in_all() {
+        assert_eq!(RhighParams::span(9_720, 100), 999_720);
+        assert!(resistor(9_720, 1_000_000, 100).is_ok());
+        assert_eq!(
+            resistor(9_725, 1_000_000, 100),
+            Err(ParamError::RhighSpanAboveMax { width: 9_725, bends: 100, span: 1_000_225 })
+        );
+        assert!(resistor(499_910, 960, 1).is_ok());
+        assert_eq!(
+            resistor(499_915, 960, 1),
+            Err(ParamError::RhighSpanAboveMax { width: 499_915, bends: 1, span: 1_000_010 })
+        );
+        assert!(resistor(RHIGH_MAX_WIDTH, RHIGH_MAX_LENGTH, 0).is_ok());
+        assert!(resistor(500, 960, 100).is_ok());
+    }
+
     #[test]
     fn refuses_rhigh_off_grid() {
         assert_eq!(resistor(502, 960, 0), Err(ParamError::OffGrid { what: "rhigh width", value: 502 }));
@@ -1607,6 +1658,11 @@ mod tests {
         assert!(text(500, 1_000_005, 0).ends_with("(maxL)"));
         assert!(text(500, 960, -1).ends_with("(minB)"));
         assert!(text(500, 960, 101).ends_with("(maxB)"));
+        assert_eq!(
+            text(9_725, 960, 100),
+            "rhigh of width 9725 nm with 100 bends spans 1000225 nm, more than the 1000000 nm that we allow a whole \
+             resistor (the PCell's maxW)"
+        );
         assert_eq!(
             text(2_000, 1_470, 2),
             "rhigh of width 2000 nm with 2 bends needs a length of at least 1475 nm, because at 1470 nm the PCell's \

@@ -339,6 +339,10 @@ pub const RHIGH_MIN_LENGTH: i64 = 960;
 pub const RHIGH_MAX_LENGTH: i64 = 1_000_000;
 /// Most bends of one rhigh, a count: 100. Not a layout rule: maxB of the kit's rhigh PCell.
 pub const RHIGH_MAX_BENDS: i64 = 100;
+/// Largest span of an rhigh's stripes side by side: 1 000 000 nm, 1 mm. Not a layout rule: the
+/// PCell's maxW taken for the whole resistor, because 100 bends of 1 mm stripes make a resistor
+/// 101 mm wide that the sign-off cannot check in CI time.
+pub const RHIGH_MAX_SPAN: i64 = 1_000_000;
 /// Space between the stripes of a bent rhigh: 180 nm. Not a layout rule: the PCell's ps, whose
 /// default is also its minimum (minPS).
 pub const RHIGH_POLY_SPACE: i64 = 180;

@@ -2,7 +2,7 @@
 //! segment at each end and a substrate ring as the body.
 
 use crate::device::{rhigh_core, size_token, RhighCore, RhighParams};
-use crate::geom::{Point, Rect};
+use crate::geom::{Point, Rect, GRID};
 use crate::layout::Port;
 use crate::netlist::Subckt;
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
@@ -10,11 +10,10 @@ use crate::prim::{Drawing, PrimError};
 use crate::tech::*;
 use crate::views::CellViews;
 
-/// Most segments in one ladder: 19. The segments and their two dummies lie in one row, and
-/// 21 of the widest rhigh (1 mm stripes with 100 bends, 101.02 mm each with the gap between
-/// them) span 2.121 m, the longest row whose nm coordinates still fit the 32-bit integers of
-/// GDS. One segment more would not.
-pub const MAX_SEGMENTS: i64 = 19;
+/// Longest row of segments and dummies in nm: 1 mm, the most that we allow one rhigh to span.
+/// A longer row would put a ring of hundreds of thousands of contacts around it, which the
+/// sign-off cannot extract in CI time, so this bound and the segment size set the most segments.
+pub const MAX_ROW: i64 = 1_000_000;
 
 // Space between neighbouring segments, and the width of the Metal1 joints
 const SEGMENT_GAP: i64 = SAL_BLOCK_SPACE;
@@ -56,14 +55,16 @@ impl LadderParams {
     /// Checks a ladder of `segments` copies of `segment` with `taps` taps in a ring of
     /// `ring_width` nm.
     ///
-    /// It refuses no segment, more than [`MAX_SEGMENTS`], a tap count other than one less than
-    /// the segment count, and a ring width that the ring constructor refuses.
+    /// It refuses no segment, a row of segments and dummies longer than [`MAX_ROW`], a tap count
+    /// other than one less than the segment count, and a ring width that the ring constructor
+    /// refuses.
     pub fn new(segment: RhighParams, segments: i64, taps: i64, ring_width: i64) -> Result<Self, PrimError> {
         if segments < 1 {
             return Err(PrimError::Zero { what: "segment count" });
         }
-        if segments > MAX_SEGMENTS {
-            return Err(PrimError::SegmentsAboveMax { segments });
+        let length = row_length(&segment, segments);
+        if length > MAX_ROW {
+            return Err(PrimError::LadderRowLong { segments, length });
         }
         if taps != segments - 1 {
             return Err(PrimError::LadderTaps { segments, taps });
@@ -84,6 +85,13 @@ impl LadderParams {
     ) -> Result<Self, PrimError> {
         let segment = RhighParams::new(width, length, bends)?;
         LadderParams::new(segment, segments, taps, ring_width)
+    }
+
+    /// Most segments of `segment` whose row with its dummies fits [`MAX_ROW`], zero when not
+    /// even one fits.
+    pub fn most_segments(segment: &RhighParams) -> i64 {
+        let pitch = row_length(segment, 1) - row_length(segment, 0);
+        ((MAX_ROW - row_length(segment, 0)) / pitch).max(0)
     }
 
     /// The resistor of every segment and dummy.
@@ -119,6 +127,13 @@ impl LadderParams {
     pub fn name(&self) -> String {
         format!("ladder_{}_x{}_r{}", self.segment.name(), self.segments, size_token(self.ring_width))
     }
+}
+
+/// Length in nm of a row of `segments` copies of `segment` and the two dummies.
+fn row_length(segment: &RhighParams, segments: i64) -> i64 {
+    let core = rhigh_core(segment, "probe").cell;
+    let width = core.bbox(&[&core]).expect("an rhigh core draws something").width();
+    (segments + 2) * (width + SEGMENT_GAP) - SEGMENT_GAP
 }
 
 /// Draws the ladder: the segments and the dummies left to right at the least SalBlock space
@@ -195,13 +210,25 @@ pub fn ladder(params: &LadderParams) -> Result<CellViews, PrimError> {
     Ok(drawing.finish(&name, subckt))
 }
 
+/// The widest segment of `length` nm with no bend of which one fits a ladder.
+fn widest_single_segment(length: i64) -> i64 {
+    let mut width = RHIGH_MAX_WIDTH;
+    while LadderParams::from_sizes(width, length, 0, 1, 0, RING_MIN_WIDTH).is_err() {
+        width -= GRID;
+    }
+    width
+}
+
 /// The two-segment common-mode sense ladder, one segment of the least rhigh in the narrowest
-/// ring, and the most segments of the least rhigh in the widest ring.
+/// ring, the most segments of the least rhigh and the widest and longest single segment, both
+/// in the widest ring.
 pub fn catalogue() -> Vec<CellViews> {
+    let least = RhighParams::new(RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0).expect("the least rhigh is legal");
     let sizes = [
         (500, 17_500, 16, 2, 500),
         (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0, 1, RING_MIN_WIDTH),
-        (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0, MAX_SEGMENTS, RING_MAX_WIDTH),
+        (RHIGH_MIN_WIDTH, RHIGH_MIN_LENGTH, 0, LadderParams::most_segments(&least), RING_MAX_WIDTH),
+        (widest_single_segment(RHIGH_MAX_LENGTH), RHIGH_MAX_LENGTH, 0, 1, RING_MAX_WIDTH),
     ];
     sizes
         .iter()
@@ -245,10 +272,27 @@ mod tests {
         assert!(LadderParams::new(least(), 1, 0, 500).is_ok());
     }
 
+    // By hand: the least rhigh's core is 0.9 um wide with its SalBlock, so segments lie at a
+    // pitch of 1.32 um and a row of n segments and two dummies is (n + 2) 1.32 um - 0.42 um.
     #[test]
-    fn refuses_too_many_segments() {
-        assert_eq!(LadderParams::new(least(), 20, 19, 500), Err(PrimError::SegmentsAboveMax { segments: 20 }));
-        assert!(LadderParams::new(least(), 19, 18, 500).is_ok());
+    fn refuses_a_row_longer_than_a_millimetre() {
+        assert_eq!(row_length(&least(), 1), 3_540);
+        let most = LadderParams::most_segments(&least());
+        assert_eq!(most, 755);
+        assert_eq!(row_length(&least(), most), 998_820);
+        assert!(LadderParams::new(least(), most, most - 1, 500).is_ok());
+        assert_eq!(
+            LadderParams::new(least(), most + 1, most, 500),
+            Err(PrimError::LadderRowLong { segments: 756, length: 1_000_140 })
+        );
+        let widest = widest_single_segment(RHIGH_MAX_LENGTH);
+        assert!(LadderParams::from_sizes(widest, RHIGH_MAX_LENGTH, 0, 1, 0, 500).is_ok());
+        assert!(matches!(
+            LadderParams::from_sizes(widest + GRID, RHIGH_MAX_LENGTH, 0, 1, 0, 500),
+            Err(PrimError::LadderRowLong { segments: 1, .. })
+        ));
+        let widest = RhighParams::new(RHIGH_MAX_WIDTH, RHIGH_MIN_LENGTH, 0).unwrap();
+        assert_eq!(LadderParams::most_segments(&widest), 0);
     }
 
     #[test]
@@ -292,22 +336,11 @@ mod tests {
             PrimError::LadderTaps { segments: 2, taps: 0 }.to_string(),
             "a ladder of 2 segments has 1 taps, one at each joint, and 0 were asked for"
         );
-        assert!(PrimError::SegmentsAboveMax { segments: 20 }.to_string().contains("32-bit coordinates of GDS"));
-    }
-
-    // The widest rhigh with the most bends is 101 stripes of 1 mm at 0.18 um, 101.0184 mm with its
-    // SalBlock, and the row holds the segments, two dummies, the gaps, and the ring's clearance
-    // and width at both ends.
-    #[test]
-    fn most_segments_of_the_widest_rhigh_fit_gds() {
-        let widest = RhighParams::new(RHIGH_MAX_WIDTH, RHIGH_MAX_LENGTH, RHIGH_MAX_BENDS).unwrap();
-        let core = rhigh_core(&widest, "probe").cell;
-        let width = core.bbox(&[&core]).unwrap().width();
-        assert_eq!(width, 101_018_400);
-        let margin = EXT_BLOCK_TO_PSD + PSD_OVER_PACTIV_IN_PWELL + RING_MAX_WIDTH;
-        let row = |segments: i64| (segments + 2) * (width + SEGMENT_GAP) - SEGMENT_GAP + 2 * margin;
-        assert!(row(MAX_SEGMENTS) <= i32::MAX as i64);
-        assert!(row(MAX_SEGMENTS + 1) > i32::MAX as i64);
+        assert_eq!(
+            PrimError::LadderRowLong { segments: 756, length: 1_000_140 }.to_string(),
+            "a ladder of 756 segments and its two dummies is 1000140 nm long, more than the 1000000 nm that we \
+             allow a row"
+        );
     }
 
     #[test]
@@ -367,7 +400,8 @@ mod tests {
             [
                 "ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u",
                 "ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u",
-                "ladder_rhigh_w0p5u_l0p96u_b0_x19_r1p655u",
+                "ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u",
+                "ladder_rhigh_w332p65u_l1000u_b0_x1_r1p655u",
             ]
         );
     }

@@ -196,10 +196,12 @@ pub enum PrimError {
         /// Its finger width.
         width: i64,
     },
-    /// More segments than a ladder holds.
-    SegmentsAboveMax {
+    /// A ladder whose row of segments and dummies is longer than 1 mm.
+    LadderRowLong {
         /// Segments asked for.
         segments: i64,
+        /// Length of the row in nm.
+        length: i64,
     },
     /// A tap count other than one at each joint of a ladder.
     LadderTaps {
@@ -347,11 +349,12 @@ impl fmt::Display for PrimError {
                 chopper::MIN_MAIN_WIDTH,
                 chopper::MAIN_WIDTH_STEP
             ),
-            PrimError::SegmentsAboveMax { segments } => write!(
+            PrimError::LadderRowLong { segments, length } => write!(
                 f,
-                "{} segments are more than the {} whose row of the widest rhigh fits the 32-bit coordinates of GDS",
+                "a ladder of {} segments and its two dummies is {} nm long, more than the {} nm that we allow a row",
                 segments,
-                ladder::MAX_SEGMENTS
+                length,
+                ladder::MAX_ROW
             ),
             PrimError::LadderTaps { segments, taps } => write!(
                 f,

@@ -171,6 +171,8 @@ places the core and adds the straps, the tie and a label on metal for every port
 | rhigh_w1000u_l0p96u_b0 | rhigh | W 1000 µm, L 0.96 µm (widest) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w0p5u_l1000u_b0 | rhigh | W 0.5 µm, L 1000 µm (longest) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w0p5u_l0p96u_b100 | rhigh | W 0.5 µm, L 0.96 µm, 100 bends (most bends) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w1000u_l1000u_b0 | rhigh | W 1 mm, L 1 mm, no bend (largest stripe) | PLUS MINUS B | ptap row under the resistor |
+| rhigh_w9p72u_l1000u_b100 | rhigh | W 9.72 µm, L 1 mm, 100 bends (widest at the most bends) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w10u_l6p81u_b2 | rhigh | W 10 µm, 2 bends, L 6.81 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
 | rhigh_w10u_l5p11u_b3 | rhigh | W 10 µm, 3 bends, L 5.11 µm (least L for them) | PLUS MINUS B | ptap row under the resistor |
 | ringsub_r0p5u_hvn_w2u_l1u_ng2_x2 | two sg13_hv_nmos | W 2 µm, L 1 µm, 2 fingers each | D1 G1 S1 D2 G2 S2 B | substrate ring, 0.5 µm |
@@ -210,6 +212,7 @@ the kit, and each error names the rule or limit:
 | rhigh width below 0.5 µm or above 1 mm | the PCell's range (minW, maxW), and Rhi.a |
 | rhigh length below 0.96 µm or above 1 mm | the PCell's range (minL, maxL) |
 | fewer than 0 or more than 100 bends | the PCell's range (minB, maxB) |
+| rhigh stripes that span more than 1 mm side by side, (b + 1)·W + b·0.18 µm | our bound, the PCell's maxW taken for the whole resistor, because 100 bends of 1 mm stripes give a resistor 101 mm wide that the sign-off cannot check in CI time |
 | with two bends or more, an rhigh length up to GridFix(2(W + 0.2 µm)/(b + 1)) + 5 nm | the PCell shortens every stripe by that, and its bends then touch or overlap |
 
 The PCell spreads Vmim at a pitch of 1.26 µm with 0.36 µm of MIM around them, and
@@ -226,8 +229,8 @@ ends of the stripes by W + 0.2 µm (Sal.c plus Sal.d, because ps is below them) 
 shortens every stripe by the amount in the table to keep the total length. The length
 must exceed that shortening. At exactly the shortening the middle stripes are drawn empty
 and the bends beside them touch, and below it the bends overlap. The kit's DRC deck passes
-such a drawing, and so does LVS, which does not compare resistor sizes, but Magic then
-extracts too short a resistor. At W = 10 µm with 2 bends, for example, the shortening is
+such a drawing, and so does the sign-off's LVS, which allows a bent resistor 2 W more
+for each bend (`signoff help drawn`), but Magic then extracts too short a resistor. At W = 10 µm with 2 bends, for example, the shortening is
 6.805 µm, and at L = 6.8 µm the extracted length is 3.47 µm. The least accepted length of
 a wide rhigh with few bends is therefore well above minL, and `RhighParams::least_length`
 gives it.
@@ -514,13 +517,16 @@ The typical cell, ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u, is the common-mode sen
 of the amplifier. Its PLUS and MINUS go to the two outputs, and T1 then sits at their
 mean. Each segment is 0.5 µm wide with 16 bends and 17 stripes of 17.5 µm, and it is
 998.7 kΩ in ngspice with the kit's typical models at 27 °C (res_typ, the same from
-0.05 V to 1.65 V across it). The cell measures 50.1 µm by 22.1 µm. The extreme cells
-are one segment of the least rhigh (0.5 µm by 0.96 µm, no bend) in the narrowest
-ring and 19 of them in the widest.
+0.05 V to 1.65 V across it). The cell measures 50.1 µm by 22.1 µm.
 
-A ladder holds at most 19 segments. Its row with the two dummies must fit the 32-bit
-nm coordinates of GDS (2.147 m), and 21 of the widest rhigh, 1 mm stripes with 100
-bends, take 2.121 m.
+The row of segments and dummies may be at most 1 mm long, the span that we allow one
+rhigh, because a longer row puts a ring of hundreds of thousands of contacts around it,
+which the sign-off cannot extract in CI time. The segment size therefore sets the most
+segments. The least rhigh is 0.9 µm wide with its SalBlock and lies at a pitch of
+1.32 µm, so a ladder of it holds at most 755 segments (998.82 µm). The extreme cells
+are one segment of the least rhigh (0.5 µm by 0.96 µm, no bend) in the narrowest
+ring, 755 of them in the widest, and the widest single segment 1 mm long,
+332.65 µm with no bend, in the widest.
 
 ### Refusals
 
@@ -553,7 +559,7 @@ constructors refuse:
 | a TG main finger width below 0.60 µm or off the 10 nm step (0.59 and 0.605 µm are refused) | its half-size dummy must be a legal finger on the 5 nm grid |
 | a TG whose NMOS is no hv NMOS or whose PMOS is no hv PMOS | each row has its own ring |
 | a TG device of more than 20 fingers | the largest switch that the sign-off extracts in about a minute, where one of 100 fingers of 10/10 µm was still being extracted after 14 minutes |
-| a ladder of no segment, or of more than 19 | 19 segments of the widest rhigh and the two dummies are the longest row that GDS coordinates hold |
+| a ladder of no segment, or one whose row of segments and dummies is longer than 1 mm | our bound, the span that we allow one rhigh |
 | a tap count other than one less than the segment count | a ladder has a tap at each joint |
 
 ### The ring and dummy check
