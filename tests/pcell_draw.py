@@ -100,14 +100,19 @@ def write_cell(path, name, shapes, texts):
     layout.write(path, options)
 
 
-def mutations(shapes, texts):
-    """Yields (suffix, shapes, texts) for the mutated copies of one device."""
+def cut_moved(shapes):
+    """The shapes with the first cut moved 5 nm to the right."""
     moved = list(shapes)
     for index, (key, shape) in enumerate(moved):
         if key in CUT_LAYERS:
             moved[index] = (key, shape.moved(5, 0))
             break
-    yield "cut_moved", moved, texts
+    return moved
+
+
+def mutations(shapes, texts):
+    """Yields (suffix, shapes, texts) for the mutated copies of one device."""
+    yield "cut_moved", cut_moved(shapes), texts
 
     yield "no_tgo", [item for item in shapes if item[0] != THICK_GATE_OX], texts
 
@@ -134,12 +139,7 @@ def mutations(shapes, texts):
 
 def resistor_mutations(shapes, texts):
     """Yields (suffix, shapes, texts) for the mutated copies of one rhigh."""
-    moved = list(shapes)
-    for index, (key, shape) in enumerate(moved):
-        if key in CUT_LAYERS:
-            moved[index] = (key, shape.moved(5, 0))
-            break
-    yield "cut_moved", moved, texts
+    yield "cut_moved", cut_moved(shapes), texts
 
     relabelled = list(texts)
     for index, (key, text) in enumerate(relabelled):
