@@ -50,8 +50,12 @@ latchup: views
 wide-metal: views
 	$(PYTHON) scripts/wide_metal.py --config signoff/primitives.toml
 
+# The kit's PCell library writes its preprocessed modules into TMPDIR under fixed names, so the
+# run takes a folder of its own.
 compare: views
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
+	rm -rf build/pcell_compare_tmp && mkdir -p build/pcell_compare_tmp
+	TMPDIR=$(CURDIR)/build/pcell_compare_tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
+		klayout -zz -r scripts/pcell_compare.py -rd list=build/pcell_compare.tsv
 
 fmt-check:
 	$(CARGO) fmt --check

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -23,12 +24,23 @@ def kit_path():
     return path
 
 
+def private_temp(folder):
+    """The environment with a temporary folder of the run's own.
+
+    The kit's PCell library writes preprocessed modules into the temporary folder under fixed
+    names and deletes them after loading, so two runs that share one can break each other.
+    """
+    env = dict(os.environ)
+    env["TMPDIR"] = tempfile.mkdtemp(dir=folder)
+    return env
+
+
 @pytest.fixture(scope="session")
 def workdir(tmp_path_factory):
     """Folder with gds/ drawn from the PCells, used as the current directory of every run."""
     folder = tmp_path_factory.mktemp("pcell_compare")
     kit_path()
-    subprocess.run([sys.executable, str(DRAW), str(folder / "gds")], check=True, timeout=120)
+    subprocess.run([sys.executable, str(DRAW), str(folder / "gds")], check=True, timeout=120, env=private_temp(folder))
 
     good = (folder / "gds" / "hvn_w2u_l1u_ng2.gds").read_bytes()
     (folder / "gds" / "truncated.gds").write_bytes(good[:200])
@@ -39,7 +51,7 @@ def workdir(tmp_path_factory):
 def run_compare(workdir, list_path=None, klayout_path=None, extra=()):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
-    env = dict(os.environ)
+    env = private_temp(workdir)
     env["KLAYOUT_PATH"] = str(klayout_path or kit_path())
     command = [klayout, "-zz", "-r", str(SCRIPT)]
     if list_path is not None:
