@@ -791,14 +791,14 @@ two 1 µm Metal1 lines 0.215 µm apart gave no M1.e marker, while our check fail
 them. On the other layouts of the tests the deck flagged exactly the ones that
 fail here.
 
-Every one of the 42 cells in the sign-off list passed:
+Every one of the 60 cells in the sign-off list passed:
 
 | Cells | Least margin | Run |
 |---|---|---|
-| the 15 ring, pair, common-centroid pair and mirror cells with a 0.5 µm or 1.655 µm ring | +0.000 µm on Metal1 by M1.e, between the inner edge of the ring's Metal1 and the Metal1 0.22 µm inside it | `make wide-metal`, 2026-12-25 |
+| the 20 ring, pair, common-centroid pair, mirror, chopper and ladder cells with a 0.5 µm or 1.655 µm ring | +0.000 µm on Metal1 by M1.e, between the inner edge of the ring's Metal1 and the Metal1 0.22 µm inside it | `make wide-metal`, 2026-12-25 |
 | the three capacitor arrays of more than one group | +0.160 µm on Metal3 by M3.e, between two buses | the same |
 | the array of one 75 µm unit | +0.000 µm on Metal5 by M5.f, between the plates of two rows of units | the same |
-| the other 23 cells | none, no wide line has a neighbour within the search | the same |
+| the other 36 cells | none, no wide line has a neighbour within the search | the same |
 
 The tests (tests/test_wide_metal.py) draw their layouts from
 tests/cases/wide_metal/, which make_cases.py there writes. For M1.e, M2.e, M5.e,
@@ -844,8 +844,8 @@ measurement, the wide-metal spacing check, the Python tests of the own checks,
 the characterisation decks with the fit and its checks, prints the open items of
 signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
 when any of these fails. CI runs it through `.ci/run`, which installs what it
-uses. A whole `.ci/run` on a clean clone, the package installs included, took 18
-min 38 s on 8 cores (run of 2026-12-25).
+uses. A whole `.ci/run` on a clean clone, the package installs included, took 17
+min 33 s on 8 cores (run of 2026-12-25).
 
 Parts of it run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
@@ -858,13 +858,13 @@ of the four layout checks are of the script alone:
 | `make test-rust` | `cargo test`, unit and doc tests | 3.1 s (15 s with a cold build) |
 | `make doc` | `cargo doc --no-deps` with warnings as errors | 1.4 s |
 | `make example` | the example program and its deck in ngspice | 3.4 s |
-| `make compare` | the comparison of every core cell with its PCell | 4.1 s |
+| `make compare` | the comparison of every core cell with its PCell | 5.0 s |
 | `make lef-read` | the OpenROAD reading of every built and committed LEF | 2.8 s |
-| `make rings` | the ring and dummy check on every cell of the sign-off list | 29 s |
-| `make centroid` | the centroid check on every group of data/centroid.toml | 12 s |
-| `make latchup` | the LU.b measurement on every cell of the sign-off list | 0.8 s |
+| `make rings` | the ring and dummy check on every cell of the sign-off list | 40 s |
+| `make centroid` | the centroid check on every group of data/centroid.toml | 13 s |
+| `make latchup` | the LU.b measurement on every cell of the sign-off list | 1.0 s |
 | `make wide-metal` | the wide-metal spacing check on every cell of the sign-off list | 1.3 s |
-| `make test-python` | the pytest cases of the own checks | 3 min 49 s |
+| `make test-python` | the pytest cases of the own checks and of the on-resistance bench | 3 min 44 s |
 | `make fit` | every characterisation deck and the fit | 7.6 s |
 
 `JOBS` sets how many characterisation decks run at once, and it defaults to the
@@ -887,14 +887,14 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-In the `signoff run signoff/primitives.toml` of that run (42 cells, 8 cores) DRC
-took 187 s, and LVS and extraction, which share Magic's extraction of each cell,
-609 s together. Most of that is the two largest mirrors, 5.3 mm long, whose
-extraction takes about 6 minutes each. The LEF checks and the comparison of the
-rebuilt files took 11 s each, and the twelve planted faults 150 s, most of it the
-cargo build in each copy.
+In the `signoff run signoff/primitives.toml` of that run (60 cells, 8 cores) DRC
+took 214 s, and LVS and extraction, which share Magic's extraction of each cell,
+516 s together. Most of that is the two largest mirrors, 5.3 mm long, whose
+extraction takes about 6 minutes each. The LEF checks took 18 s, the comparison
+of the rebuilt files 14 s, the on-resistance bench 18 s and the thirteen planted
+faults 184 s, most of it the cargo build in each copy.
 
-Twelve planted faults under tests/faults/ are applied to a copy by their
+Thirteen planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -911,6 +911,7 @@ Twelve planted faults under tests/faults/ are applied to a copy by their
 | mirror_finger_moved.patch | the first device finger of the mirror row of every mirror is drawn 10 nm to the right | `make centroid`, on the plan NMOS mirror's offset of 0.5 nm in x (10 nm over 20 fingers of OUT1) |
 | cap_unit_moved.patch | the first unit of a group in every capacitor array is drawn 10 nm to the right | `make centroid`, on the small array's offset of 2.5 nm in x (10 nm over 4 units) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
+| chopper_pmos_narrow.patch | every chopper switch draws and lists the PMOS of each TG with one finger | `spec:chopper_ron`, on the input chopper's 5.14 kΩ at ss_hot and VDD/2 + 0.5 V |
 
 ### Chopper switch on-resistance bench
 
