@@ -693,21 +693,11 @@ pub fn mos(params: &MosParams) -> CellViews {
     let name = params.name();
     let width = params.finger_width;
     let MosParts { core, activ_end, mut shapes, ports } = mos_parts(params);
-    let mut top = Cell::new(&name);
 
     // Body tie under the source strap
     let tie = Rect::new(0, TIE_BOTTOM, activ_end, TIE_TOP);
-    shapes.push((ACTIV, tie));
-    let tie_contacts = contact_row(tie);
-    for contact in &tie_contacts {
-        shapes.push((CONT, *contact));
-    }
-    let tie_metal = Rect::new(
-        tie_contacts[0].x0 - METAL1_ENDCAP,
-        tie.y0 + ACTIV_OVER_CONT - METAL1_ENDCAP,
-        tie_contacts.last().unwrap().x1 + METAL1_ENDCAP,
-        tie.y1 - ACTIV_OVER_CONT + METAL1_ENDCAP,
-    );
+    let (tie_shapes, tie_metal) = tie_row(tie);
+    shapes.extend(tie_shapes);
     let body = Port::on("B", M1, vec![tie_metal], tie_metal.centre());
     match params.kind {
         MosKind::HvNmos => shapes.push((PSD, tie.grow(PSD_OVER_PACTIV_IN_PWELL))),
@@ -724,18 +714,31 @@ pub fn mos(params: &MosParams) -> CellViews {
 
     let mut ports = ports;
     ports.push(body);
+
+    let mut subckt = Subckt::new(&name, &["D", "G", "S", "B"]);
+    subckt.add("XM1", &["D", "G", "S", "B"], params.kind.model(), &params.instance_params());
+    let pcell = PcellReference::new(&core.name, params.kind.pcell(), pcell_text(&params.instance_params()));
+    device_views(core, shapes, ports, subckt, pcell)
+}
+
+/// The views of a device: the top cell places the core and draws the shapes and the port metal,
+/// all moved so that the top cell starts at the origin, and labels every port.
+fn device_views(
+    core: Cell,
+    mut shapes: Vec<(Layer, Rect)>,
+    ports: Vec<Port>,
+    subckt: Subckt,
+    pcell: PcellReference,
+) -> CellViews {
     for port in &ports {
         for (metal, shape) in &port.shapes {
             shapes.push((metal.drawing, *shape));
         }
     }
-
-    // Move everything so that the top cell starts at the origin
-    let mut bbox = core.bbox(&[&core]).unwrap();
-    for (_, rect) in &shapes {
-        bbox = bbox.union(rect);
-    }
+    let bbox =
+        shapes.iter().fold(core.bbox(&[&core]).expect("a core draws something"), |bbox, (_, rect)| bbox.union(rect));
     let shift = Point::new(-bbox.x0, -bbox.y0);
+    let mut top = Cell::new(&subckt.name);
     top.place(&core, shift);
     for (layer, rect) in &shapes {
         top.rect(*layer, rect.translate(shift));
@@ -744,11 +747,6 @@ pub fn mos(params: &MosParams) -> CellViews {
     for port in &ports {
         label(&mut top, port);
     }
-
-    let mut subckt = Subckt::new(&name, &["D", "G", "S", "B"]);
-    subckt.add("XM1", &["D", "G", "S", "B"], params.kind.model(), &params.instance_params());
-
-    let pcell = PcellReference::new(&core.name, params.kind.pcell(), pcell_text(&params.instance_params()));
     CellViews::new(vec![core, top], ports, subckt, Some(pcell))
 }
 
@@ -1210,40 +1208,23 @@ pub fn rhigh(params: &RhighParams) -> CellViews {
     let extent = core.bbox(&[&core]).expect("an rhigh core draws something");
 
     let tie = Rect::new(extent.x0, extent.y0 - RHIGH_TIE_GAP - RHIGH_TIE_HEIGHT, extent.x1, extent.y0 - RHIGH_TIE_GAP);
-    let (mut shapes, tie_metal) = substrate_tie(tie);
-    let ports = [
+    let (mut shapes, tie_metal) = tie_row(tie);
+    shapes.push((PSD, tie.grow(PSD_OVER_PACTIV_IN_PWELL)));
+    let ports = vec![
         Port::on("PLUS", M1, vec![plus], plus.centre()),
         Port::on("MINUS", M1, vec![minus], minus.centre()),
         Port::on("B", M1, vec![tie_metal], tie_metal.centre()),
     ];
-    for port in &ports {
-        for (metal, shape) in &port.shapes {
-            shapes.push((metal.drawing, *shape));
-        }
-    }
-
-    let bbox = shapes.iter().fold(extent, |bbox, (_, rect)| bbox.union(rect));
-    let shift = Point::new(-bbox.x0, -bbox.y0);
-    let mut top = Cell::new(&name);
-    top.place(&core, shift);
-    for (layer, rect) in &shapes {
-        top.rect(*layer, rect.translate(shift));
-    }
-    let ports: Vec<Port> = ports.iter().map(|port| port.translated(shift)).collect();
-    for port in &ports {
-        label(&mut top, port);
-    }
 
     let mut subckt = Subckt::new(&name, &["PLUS", "MINUS", "B"]);
     subckt.add("XR1", &["PLUS", "MINUS", "B"], "rhigh", &params.instance_params());
-
     let pcell = PcellReference::new(&core.name, "rhigh", pcell_text(&params.instance_params()));
-    CellViews::new(vec![core, top], ports, subckt, Some(pcell))
+    device_views(core, shapes, ports, subckt, pcell)
 }
 
-/// A p+ substrate tie of the given Activ: its pSD, its row of contacts and the Metal1 over
-/// them, which is returned apart.
-pub(crate) fn substrate_tie(activ: Rect) -> (Vec<(Layer, Rect)>, Rect) {
+/// A tie row of the given Activ with its contacts, and apart the Metal1 over them. The implant
+/// or well that makes it a p+ or an n+ tie is the caller's.
+fn tie_row(activ: Rect) -> (Vec<(Layer, Rect)>, Rect) {
     let contacts = contact_row(activ);
     let metal = Rect::new(
         contacts[0].x0 - METAL1_ENDCAP,
@@ -1251,7 +1232,7 @@ pub(crate) fn substrate_tie(activ: Rect) -> (Vec<(Layer, Rect)>, Rect) {
         contacts.last().unwrap().x1 + METAL1_ENDCAP,
         activ.y1 - ACTIV_OVER_CONT + METAL1_ENDCAP,
     );
-    let mut shapes = vec![(ACTIV, activ), (PSD, activ.grow(PSD_OVER_PACTIV_IN_PWELL))];
+    let mut shapes = vec![(ACTIV, activ)];
     shapes.extend(contacts.into_iter().map(|contact| (CONT, contact)));
     (shapes, metal)
 }
