@@ -6,8 +6,11 @@ the amplifier was built. The first review gave findings 1 to 11, a second
 reading of the plan against the specification gave 12 to 17, and a review of the
 plan's answers to those gave 18 to 22. A reading with the work orders of the
 sizing step gave 23 to 28, and a simulation run made for the verification
-budget gave 29. Each row names the failing case, how the plan answers it and the
-test or run that covers it.
+budget gave 29. A review of the change made for finding 29 gave 30 to 34, a
+second run made for the budget found what starts the stops and gave 35 and 36,
+and a review of the change made for those two gave 37 to 41. In all, six
+reviews and two runs gave 41 findings. Each row names the failing case, how the
+plan answers it and the test or run that covers it.
 
 So far the device constants of step 1 and, of step 2, the device cells
 (hv NMOS, hv PMOS, cap_cmim and rhigh, each a bare inner cell inside an outer
@@ -29,8 +32,14 @@ release step that will add it. The steps are:
 
 1. device constants fitted from Monte Carlo
 2. the primitives (device cells, pairs, mirrors, cap array, rhigh ladder, TG
-   chopper switch, guard rings, clock cell)
-3. the amplifier and its gm/ID sizing
+   chopper switch, guard rings, clock cell). The clock cell is step 2e, in two
+   parts. Part 1 is the clock study (`make clock-study`). It looks for a clock
+   cell that runs, runs it with clk edges of 1, 2, 3 and 5 ns on mismatch seeds
+   1 to 40 at all three corners, and chooses the configuration's integration
+   from that matrix. Part 2 is the clock cell and its gap bench.
+3. the amplifier and its gm/ID sizing, with the sizing script in step 3b and,
+   in step 3c, the convergence run of the first netlist of the OTA with its
+   clock cell and bias, which measures the cost of a run at every corner
 4. the amplifier benches
 5. the layout with DRC, LVS, extraction, symbol, LEF, Verilog-A model and
    datasheet
@@ -284,3 +293,143 @@ at all. The review gives it no severity.
      - The clock cell uses static latches and no dynamic node, and its bench drives clk with 1 ns edges. The first netlist of the OTA with its clock cell and bias runs 20 periods at all three corners before any bench is written on it. A stop is traced by bisection and mended in the circuit, never with a model switch, an element that the layout does not hold or fewer corners. If no acceptable circuit runs, its rows stay open with the failing deck as a fixture.
      - The clock bench (step 2e) and the convergence run of the first amplifier netlist (step 3c).
      - not built yet, listed under `primitives:spec:clock_gap` and the `ccia:spec` rows
+
+Review of the convergence change
+--------------------------------
+
+The change made for finding 29 (static latches, 1 ns clk edges, a convergence
+run before the benches, shorter benches) was given to one reviewer who had no
+part in it, who made 43 short ngspice runs on the decks of finding 29. All five
+findings were taken into the plan. The crossings of the corner study, a supply
+ramp, rst edges of 10 ns and 1 µs, a 30 % clk duty and an `.op` without
+nodesets all ran and are not faults. None of these parts is built yet, so the
+last column names the step that will add the test. A status that names no row
+means that signoff/pending has no row for the finding yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 30
+     - The static divider that ran at all three corners has its phases only 0.21 ns apart at ff_cold (50 % crossings), against the locked 5 ns. With 1 pF on each non-overlap delay node the gap is 6.3 ns at ff_cold, 10.1 ns at tt and 15.0 ns at ss_hot, but the ff_cold run stops at 215 µs, and with 0.2 pF it stops at tt and ff_cold. The unloaded cell also stops at ff_cold with clk edges of 2, 3 and 5 ns.
+     - blocker
+     - Nothing is claimed until step 2e has a sized cell with at least 5 ns of gap at every corner that runs over clk edges of 1 to 5 ns, the range that the port table now asks for. If no cell that a designer would accept runs, clock_gap and every row that needs the cell at that corner stay open, with the failing deck committed as a fixture.
+     - The clock study (`make clock-study`, step 2e part 1), and the clock cell with its gap bench over clk edges of 1 to 5 ns at every corner (step 2e part 2).
+     - not built yet, listed under `primitives:spec:clock_gap` and `ibaprim:primitive:clock_cell`
+   * - 31
+     - The same cell with mos_ff_mismatch stops with "timestep too small" at ckb for seeds 1, 3, 4, 5 and 6 of six, and with mos_tt_mismatch for seed 1 of three. Gear and tmax 100 ns do not rescue seed 1 at ff_cold. The offset row needs 40 samples at each corner, so nearly every offset run would stop, and a convergence run on nominal models cannot see this.
+     - blocker
+     - The clock bench and the convergence run of step 3c run the fixed seeds of the mismatch rows at every corner, and the fault copies. A seed that stops is a failing run.
+     - The clock study on seeds 1 to 40 at every corner (step 2e part 1), the clock bench on the fixed seeds (step 2e part 2) and the convergence run of the first amplifier netlist (step 3c).
+     - not built yet, listed under `primitives:spec:clock_gap`, `ccia:spec:offset` and `ccia:spec:gain_mismatch`
+   * - 32
+     - 10500 periods at 1.0 s are 175 core-minutes, 88 minutes on two cores, before about 20 minutes of build, DRC, LVS and extraction. Cut to 10 periods a run (the supply-ramp runs kept at 50), the total is 5190 periods, still 63 minutes with the build. With 4000 parasitic capacitors the proxy costs 1.3 s per period at ss_hot, and at tt the only setting that finishes costs 1.9 s. To fit, a period must cost about 0.5 s of one core with parasitics.
+     - blocker
+     - The plan no longer claims that shorter benches close the budget. The cost per period of the first netlist of the OTA with its clock and bias, with parasitics, is measured at every corner in step 3c, with 0.5 s as its target. An overrun is reported on the issue before any bench is cut (finding 8), and the locked sample counts are never cut.
+     - The convergence run and its cost table (step 3c).
+     - not built yet
+   * - 33
+     - At ss_hot the closed-loop τ is 45.5 µs (3.5 kHz), 1.14 periods. A gain level must settle to 0.05 %, about 8.6 periods for the first level and 9.4 for a 200 mV step, so a gain run needs about 23 periods, and one with 3 periods of settling reads about 93. The offset of the proxy at ss_hot drifts by several mV between periods 4 and 9 and is within 5 µV input-referred only from period 10, so an offset run needs about 14 periods.
+     - major
+     - The sizing prints the closed-loop τ at the slowest corner and crossing. Each bench takes its length from that τ and from an error target for its row (0.05 % for gain, 5 µV for offset), prints the change between its last two averaging windows and fails when the change exceeds the target.
+     - The τ line of the sizing script (step 3b) and the settling test of every transient bench (step 4).
+     - not built yet, listed under `ibaprim:sizing` and the `ccia:spec` rows
+   * - 34
+     - With the inverter that drives both p1 drivers cut to 0.3/0.3 µm, the copy runs at tt and ss_hot and shows the intended overlap (1.8 and 3.0 ns), but stops at ff_cold at 225 µs. A clock bench that fails when a run cannot finish then counts the fault as caught with no gap measured.
+     - major
+     - The fault copies run in the convergence runs. The sign-off command counts a crash as no catch, so the patch and the cell are chosen so that the copy finishes at every corner and prints a gap below 5 ns. A corner where the copy cannot finish leaves the fault open in signoff/pending as not measured, never as caught.
+     - The clock bench and its fault copy at every corner (step 2e part 2).
+     - not built yet, listed under `primitives:spec:clock_gap` and `ibaprim:fault:clock_inverter_minimum`
+
+The stop mechanism
+------------------
+
+A second run made for the verification budget, not a reading of the plan, found
+what starts the stops of findings 29 to 31 and measured what a finished run
+costs. Findings 35 to 41 change how the clock study and every later bench are
+run. Every bench drives clk with an explicit PWL, the configuration uses an
+integration that every mismatch seed runs with, every transient bench starts
+from a supply ramp with rst held instead of a DC solution, and the cost of a run
+is measured as points per period and seconds per point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 35
+     - ngspice's PULSE source rounds (t − td)/per down to find the period, and at some period starts (165, 205 and 245 µs for td = 5 µs and per = 20 µs) the quotient falls a hair short, so the breakpoint at the end of the rise is lost. The quiet proxy's next step of 0.5 to 1 µs then crosses the whole 1 ns edge and Newton fails, and in the hv PMOS the impact-ionization term drives the internal bulk nodes to 1e6 to 1e9 V, where the junction current is NaN, and every retry starts from that NaN. With a PWL clk the full proxy runs 20 periods at all three corners. With mismatch and trapezoidal integration 2 of 6 tt seeds still stop a few ns after a resolved edge, and ff_cold seeds 2 and 10 of 10 stop at 2.6 µs after gmin and source stepping fail at the operating point. Gear runs every tt and ss_hot seed of 1 to 10 and 8 of 10 at ff_cold. A divider of L = 0.45 µm devices stops on 10 of 20 ff_cold seeds whatever the source, the long-channel divider on none of 60.
+     - blocker
+     - Every bench drives clk with an explicit PWL that lists both corners of every edge, written from the period, duty, edge time, bench length and supply, and a PULSE clk source is never used. The clock cell keeps long channels. An ngspice option that every bench can use and that changes no model (method=gear is one) may be chosen for the whole configuration, with its cost. The remaining stops are found by bisection and mended in the circuit, its start-up state or the bench's initial conditions, and a stop that no acceptable circuit avoids stays open as a 'tool:' row with its deck.
+     - The clock study (`make clock-study`, step 2e part 1) and the convergence run (step 3c). The clock bench (step 2e part 2) and the benches of step 4 take the same PWL clk.
+     - not built yet, listed under `primitives:spec:clock_gap` and the `ccia:spec` rows
+   * - 36
+     - The nominal proxy with the PWL clk, alone on one core, costs 1.10 s per chopping period at tt, 1.24 s at ff_cold and 1.04 s at ss_hot with trapezoidal integration, and 2.86 s at tt with gear. Magic extracts every finger as its own device, and the proxy split the same way costs 1.77 s per period, 4.19 s with gear. The locked rows alone need about 220 transient runs, which at 10 periods and 1.8 s are 33 minutes on two cores, beside the 19 minutes that the primitive library's CI run takes on two cores.
+     - blocker
+     - The cost per period of the extracted netlist is measured at every corner in step 3c, with the integration that the seeds need, and the budget is rebuilt from it before any bench is written. The levers, each with its measured saving, are a clock cell with the fewest internal transitions per edge, bench lengths from the closed-loop τ with initial conditions near the settled state, a looser trtol, and an extracted netlist of our own with the parallel fingers of each device merged. The locked sample counts are never cut. If the measured budget does not fit 60 minutes on two cores, the overrun is reported on the issue with the figures.
+     - The convergence run and its cost table (step 3c).
+     - not built yet
+
+Review of the mechanism change
+------------------------------
+
+The change made for findings 35 and 36 (a PWL clk in every bench, gear allowed,
+the budget rebuilt from measured costs) was given to one reviewer who had no
+part in it, who read the plan and made short ngspice runs on the convergence
+decks. All five findings were taken into the plan, and with those of the stop
+mechanism they set how the clock study and every later bench are run. PWL levels
+written as `{vdd}` follow the `.param vdd` that signoff appends, single-edge
+PULSE sources (rst, steps) do not lose breakpoints, and the error of gear at
+1 µs steps moves no figure by more than 1 %, so these are not faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 37
+     - Finding 36 prices the locked rows at 10 periods a run and 1.8 s per period, 33 minutes on two cores. The plan's own lengths are 14 periods for an offset run, 23 for a gain run and at least 50 for start-up, so the locked rows need about 3550 periods and the whole run table about 6800. The mismatch rows need gear (finding 39), and gear with split fingers costs 4.19 s per period, 124 minutes on two cores for the locked rows and 238 for the table, against about 40 left after the primitive library.
+     - blocker
+     - The budget is stated as points per period times seconds per point times periods, with the plan's lengths and the integration that every seed runs with. With today's figures it does not close on two cores, and the plan and step 3c state that overrun openly. The levers, each to be measured on the real netlist, are merged fingers, trapezoidal integration once every seed runs with it, a longer tmax, a chopping frequency of 12.5 kHz, a warm start that the settling test accepts, the offset copy of the clock-inverter fault planted only at a release (`release = true`), the primitive library's own share and the clock cell's own seed runs. Locked sample counts and corners are never cut.
+     - The sizing, which weighs the chopping frequency (step 3b), and the convergence run with its cost table (step 3c).
+     - not built yet, listed under `ibaprim:sizing` and `ibaprim:fault:clock_inverter_minimum`
+   * - 38
+     - A PWL clk with 1 ns edges into a bare resistor, with tmax 1 µs, already takes 109 time points per chopping period. The proxy spends 6.9 ms a point with trapezoidal integration and split fingers and 10.8 ms with gear, so even a block whose clock and choppers added no points would cost 0.75 and 1.18 s per period. A silent clock cell can remove at most about half the points.
+     - blocker
+     - Points per period and seconds per point are measured and budgeted separately. Merged fingers give 4.3 ms a point, and signoff accepted a merged netlist of the plan mirror (11 devices for Magic's 72) as its `extracted`. tmax 5 µs cuts the floor from 109 to 85 points. The 0.5 s target stays as the goal, and step 3c reports what the combination reaches.
+     - The convergence run (step 3c). The clock study (step 2e part 1) and the benches of step 4 give their cost in the same two figures.
+     - not built yet
+   * - 39
+     - The long-channel divider with a PWL clk of 5 ns edges, trapezoidal integration, tmax 1 µs and seeds 1 to 40 at each corner finished 117 of 120 runs. tt seed 23, ss_hot seed 4 and ff_cold seed 36 stopped at ckb 1 to 4 ns after a resolved falling edge. All three run with gear, and a deck that differs only in its nodeset levels, capacitor corner and falling-edge time ran them, so the stops depend on small details, and a few stops per hundred runs void some row in every CI run of about 300.
+     - major
+     - The clock study runs 1, 2, 3 and 5 ns edges on seeds 1 to 40 at all three corners and chooses the configuration's integration from that matrix, and its cost goes into the budget of finding 37. The port's edge range stays 1 to 5 ns.
+     - The clock study (`make clock-study`, step 2e part 1).
+     - not built yet
+   * - 40
+     - signoff draws the same seeds for every row and a deck cannot choose its own, and one voided run fails the whole row. A row with no figure cannot stand at a release as out of reach. The proxy's ff_cold seed 2 fails its operating point under both integrations, and gear still stops 2 of 10 ff_cold seeds, so the 40 ff_cold offset runs would rarely all finish, and the plan's fallback (the same bench at the seeds that do run) cannot be built.
+     - blocker
+     - Every transient bench starts from a state that needs no DC solution, with the supply ramping from zero and rst held as in the start-up bench, and the ramp's periods are counted in the budget. Step 3c accepts the netlist only when every seed of every mismatch row at each corner runs, and the fault copies too. The per-seed stand-in is dropped, and a stop that no acceptable circuit avoids leaves its row open as a 'tool:' row with the deck, which blocks a release.
+     - The convergence run (step 3c), and the supply-ramp start of the clock bench (step 2e part 2) and of every transient bench of step 4.
+     - not built yet, listed under the `ccia:spec` rows
+   * - 41
+     - When gmin and source stepping fail, ngspice 45 runs a short transient and takes its end state as the operating point, and signoff only notes that a node may be unsettled. A current of 1 µA into 1 nF with no DC path printed 10 mV from `.op` and no error. xbias solves a harder case than the proxy (rst low, picoampere nodes, gmin 1e-16), so on such a seed the X and gate nodes print wherever the fallback left them, and the row can pass.
+     - major
+     - After the `.op`, xbias runs a quiet transient of a few seconds with clk held and a long tmax, and fails when any pseudo-resistor node drifts. A test on a deck that needs the fallback must fail.
+     - The xbias bench and that test (step 4), run on the extracted block as for findings 16 and 19.
+     - not built yet, listed as `ibaprim:miss:settled_x_bias_leakage`
