@@ -10,6 +10,7 @@ ACTIV = "1/0"
 METAL1 = "8/0"
 METAL2 = "10/0"
 METAL3 = "30/0"
+METAL4 = "50/0"
 METAL5 = "67/0"
 IND = "27/0"
 TOPMETAL2 = "134/0"
@@ -58,6 +59,8 @@ CASES = {
     "m1e_240": ("A Metal1 line 1 um wide with a neighbour 0.24 um away over 10 um.", beside(METAL1, 1000, 240)),
     "m2e_245": ("A Metal2 line 1 um wide with a neighbour 0.245 um away over 10 um.", beside(METAL2, 1000, 245)),
     "m2e_235": ("A Metal2 line 1 um wide with a neighbour 0.235 um away over 10 um.", beside(METAL2, 1000, 235)),
+    "m4e_245": ("A Metal4 line 1 um wide with a neighbour 0.245 um away over 10 um.", beside(METAL4, 1000, 245)),
+    "m4e_235": ("A Metal4 line 1 um wide with a neighbour 0.235 um away over 10 um.", beside(METAL4, 1000, 235)),
     "m5e_245": ("A Metal5 line 1 um wide with a neighbour 0.245 um away over 10 um.", beside(METAL5, 1000, 245)),
     "m5e_235": ("A Metal5 line 1 um wide with a neighbour 0.235 um away over 10 um.", beside(METAL5, 1000, 235)),
     "m1f_605": ("A Metal1 line 12 um wide with a neighbour 0.605 um away over 20 um.",
