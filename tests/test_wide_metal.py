@@ -66,6 +66,27 @@ def test_margin_matches_a_hand_calculation(gds):
             "between (0, 1)-(10, 1) and (0, 1.235)-(10, 1.235) um") in output, output
 
 
+# Probes of the kit's DRC, which passed every one of these in signoff while we fail them
+
+PROBES = [
+    ("probe_m1e_215", "Metal1", "-0.005", "M1.e", "0.215", "0.22", "(0, 1)-(5, 1) and (0, 1.215)-(5, 1.215)"),
+    ("probe_m2e_235", "Metal2", "-0.005", "M2.e", "0.235", "0.24", "(0, 1)-(5, 1) and (0, 1.235)-(5, 1.235)"),
+    ("probe_m3e_235", "Metal3", "-0.005", "M3.e", "0.235", "0.24", "(0, 1)-(5, 1) and (0, 1.235)-(5, 1.235)"),
+    ("probe_m1f_590", "Metal1", "-0.010", "M1.f", "0.590", "0.6", "(0, 11)-(11, 11) and (0, 11.59)-(11, 11.59)"),
+    ("probe_m2f_590", "Metal2", "-0.010", "M2.f", "0.590", "0.6", "(0, 11)-(11, 11) and (0, 11.59)-(11, 11.59)"),
+    ("probe_tm2_4950", "TopMetal2", "-0.050", "TM2.bR", "4.950", "5", "(0, 6)-(60, 6) and (0, 10.95)-(60, 10.95)"),
+]
+
+
+@pytest.mark.parametrize("cell, layer, margin, rule, space, required, edges", PROBES)
+def test_probe_that_the_kit_drc_passed_fails(gds, cell, layer, margin, rule, space, required, edges):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert (f"FAIL {cell} {layer}: margin {margin} um by {rule}, space {space} um against {required} um, "
+            f"between {edges} um") in output, output
+    assert f"FAIL {cell}: least margin {margin} um, on {layer} by {rule}" in output, output
+
+
 # Width and run thresholds
 
 def test_line_of_exactly_the_width_is_not_wide(gds):

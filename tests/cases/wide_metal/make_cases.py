@@ -15,6 +15,10 @@ METAL5 = "67/0"
 IND = "27/0"
 TOPMETAL2 = "134/0"
 
+# Pin and label layers of each metal, for the probe cells of the kit's DRC
+PORT_LAYERS = {METAL1: ("8/2", "8/25"), METAL2: ("10/2", "10/25"), METAL3: ("30/2", "30/25"),
+               TOPMETAL2: ("134/2", "134/25")}
+
 
 def box(layer, x0, y0, x1, y1):
     return f"box {layer} {x0} {y0} {x1} {y1}"
@@ -24,6 +28,17 @@ def beside(layer, width, gap, length=10000, neighbour=200, y=0):
     """A line of the given width from x = 0 to length, and a neighbour line gap above it along the same length."""
     top = y + width
     return [box(layer, 0, y, length, top), box(layer, 0, top + gap, length, top + gap + neighbour)]
+
+
+def probe(layer, width, gap, length):
+    """Two lines of the given width, gap apart along length, the lower one port A and the upper one port B,
+    each with a pin over the whole line and a label at its middle."""
+    pin, label = PORT_LAYERS[layer]
+    lines = []
+    for port, y in [("A", 0), ("B", width + gap)]:
+        lines += [box(layer, 0, y, length, y + width), box(pin, 0, y, length, y + width),
+                  f"text {label} {length // 2} {y + width // 2} {port}"]
+    return lines
 
 
 def short_neighbour(run):
@@ -99,6 +114,18 @@ CASES = {
     "m1f_least": ("M1.e at a margin of 0.02 um below the line and M1.f at 0.005 um above it.", two_rules(240, 605)),
     "m3_alone": ("A Metal3 line 12 um wide without a neighbour.", [box(METAL3, 0, 0, 20000, 12000)]),
     "no_metal": ("Activ only.", [box(ACTIV, 0, 0, 1000, 1000)]),
+    "probe_m1e_215": ("Metal1 lines 1 um wide, 0.215 um apart over 5 um, a probe of the kit's DRC.",
+                      probe(METAL1, 1000, 215, 5000)),
+    "probe_m2e_235": ("Metal2 lines 1 um wide, 0.235 um apart over 5 um, a probe of the kit's DRC.",
+                      probe(METAL2, 1000, 235, 5000)),
+    "probe_m3e_235": ("Metal3 lines 1 um wide, 0.235 um apart over 5 um, a probe of the kit's DRC.",
+                      probe(METAL3, 1000, 235, 5000)),
+    "probe_m1f_590": ("Metal1 lines 11 um wide, 0.59 um apart over 11 um, a probe of the kit's DRC.",
+                      probe(METAL1, 11000, 590, 11000)),
+    "probe_m2f_590": ("Metal2 lines 11 um wide, 0.59 um apart over 11 um, a probe of the kit's DRC.",
+                      probe(METAL2, 11000, 590, 11000)),
+    "probe_tm2_4950": ("TopMetal2 lines 6 um wide, 4.95 um apart over 60 um, a probe of the kit's DRC.",
+                       probe(TOPMETAL2, 6000, 4950, 60000)),
 }
 
 NAMES = list(CASES)
