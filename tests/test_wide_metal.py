@@ -87,6 +87,15 @@ def test_probe_that_the_kit_drc_passed_fails(gds, cell, layer, margin, rule, spa
     assert f"FAIL {cell}: least margin {margin} um, on {layer} by {rule}" in output, output
 
 
+def test_probe_project_holds_the_probes_and_controls(tmp_path):
+    writer = load_script(CASES / "write_probe.py")
+    assert writer.main([str(tmp_path)]) == 0
+    cells = [name for name, *_ in PROBES] + ["control_m1b_175", "control_lub_40"]
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == sorted(cells)
+    config = (tmp_path / "signoff" / "probe.toml").read_text()
+    assert all(f'"{cell}",' in config for cell in cells), config
+
+
 # Width and run thresholds
 
 def test_line_of_exactly_the_width_is_not_wide(gds):
