@@ -29,6 +29,7 @@ assert_pass, assert_fail = verdicts("wide_metal")
 LIMITS = [
     ("m1e_225", "m1e_215", "Metal1", "M1.e", "0.22", "0.225", "0.215", "(0, 1)-(10, 1)"),
     ("m2e_245", "m2e_235", "Metal2", "M2.e", "0.24", "0.245", "0.235", "(0, 1)-(10, 1)"),
+    ("m4e_245", "m4e_235", "Metal4", "M4.e", "0.24", "0.245", "0.235", "(0, 1)-(10, 1)"),
     ("m5e_245", "m5e_235", "Metal5", "M5.e", "0.24", "0.245", "0.235", "(0, 1)-(10, 1)"),
     ("m1f_605", "m1f_595", "Metal1", "M1.f", "0.6", "0.605", "0.595", "(0, 12)-(20, 12)"),
     ("m3f_605", "m3f_595", "Metal3", "M3.f", "0.6", "0.605", "0.595", "(0, 12)-(20, 12)"),
@@ -63,6 +64,36 @@ def test_margin_matches_a_hand_calculation(gds):
     assert round(space - 0.24, 3) == -0.005
     assert ("FAIL m2e_235 Metal2: margin -0.005 um by M2.e, space 0.235 um against 0.24 um, "
             "between (0, 1)-(10, 1) and (0, 1.235)-(10, 1.235) um") in output, output
+
+
+# Probes of the kit's DRC, which passed every one of these in signoff while we fail them
+
+PROBES = [
+    ("probe_m1e_215", "Metal1", "-0.005", "M1.e", "0.215", "0.22", "(0, 1)-(5, 1) and (0, 1.215)-(5, 1.215)"),
+    ("probe_m2e_235", "Metal2", "-0.005", "M2.e", "0.235", "0.24", "(0, 1)-(5, 1) and (0, 1.235)-(5, 1.235)"),
+    ("probe_m3e_235", "Metal3", "-0.005", "M3.e", "0.235", "0.24", "(0, 1)-(5, 1) and (0, 1.235)-(5, 1.235)"),
+    ("probe_m1f_590", "Metal1", "-0.010", "M1.f", "0.590", "0.6", "(0, 11)-(11, 11) and (0, 11.59)-(11, 11.59)"),
+    ("probe_m2f_590", "Metal2", "-0.010", "M2.f", "0.590", "0.6", "(0, 11)-(11, 11) and (0, 11.59)-(11, 11.59)"),
+    ("probe_tm2_4950", "TopMetal2", "-0.050", "TM2.bR", "4.950", "5", "(0, 6)-(60, 6) and (0, 10.95)-(60, 10.95)"),
+]
+
+
+@pytest.mark.parametrize("cell, layer, margin, rule, space, required, edges", PROBES)
+def test_probe_that_the_kit_drc_passed_fails(gds, cell, layer, margin, rule, space, required, edges):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert (f"FAIL {cell} {layer}: margin {margin} um by {rule}, space {space} um against {required} um, "
+            f"between {edges} um") in output, output
+    assert f"FAIL {cell}: least margin {margin} um, on {layer} by {rule}" in output, output
+
+
+def test_probe_project_holds_the_probes_and_controls(tmp_path):
+    writer = load_script(CASES / "write_probe.py")
+    assert writer.main([str(tmp_path)]) == 0
+    cells = [name for name, *_ in PROBES] + ["control_m1b_175", "control_lub_40"]
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == sorted(cells)
+    config = (tmp_path / "signoff" / "probe.toml").read_text()
+    assert all(f'"{cell}",' in config for cell in cells), config
 
 
 # Width and run thresholds
