@@ -1,5 +1,6 @@
 # Runs benches/tg_ron.sp in ngspice on the chopper's schematic netlist and on broken copies of it.
 
+import itertools
 import os
 import random
 import re
@@ -21,6 +22,10 @@ NETLIST = ROOT / "build" / "spice" / f"{CELL}.spice"
 
 TOLERANCE = 0.02
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR)\b|error:")
+FIGURE = re.compile(r"(?m)^(ron(?:_[a-z]+_[a-z]+)?_kohm) = (\S+)\s*$")
+
+# Input and output of each switch, in the order of the subcircuit
+PATHS = [("INP", "OUTP"), ("INN", "OUTN"), ("INP", "OUTN"), ("INN", "OUTP")]
 
 
 # Rows of the sign-off configuration
@@ -80,16 +85,27 @@ def run_bench(folder, netlist, dcm=0.5):
     return simulate(folder, "tg_ron.sp", with_conditions(BENCH.read_text(), dcm), netlist)
 
 
+def name(path):
+    return f"ron_{path[0].lower()}_{path[1].lower()}_kohm"
+
+
+def label(path):
+    return "-".join(path)
+
+
 def figures(output):
-    return [float(value) for value in re.findall(r"(?m)^ron_kohm = (\S+)\s*$", output)]
+    return [(figure, float(value)) for figure, value in FIGURE.findall(output)]
 
 
-def resistance_kohm(code, output):
+def readings(code, output):
+    """The figures of a run that must pass, by name: each switch and the largest."""
     assert code == 0, output
     assert not ERROR.search(output), output
-    values = figures(output)
-    assert len(values) == 1, output
-    return values[0]
+    printed = figures(output)
+    assert sorted(figure for figure, _ in printed) == sorted([name(path) for path in PATHS] + ["ron_kohm"]), output
+    values = dict(printed)
+    assert values["ron_kohm"] == max(values[name(path)] for path in PATHS), output
+    return values
 
 
 def assert_fails(code, output):
@@ -117,42 +133,50 @@ def sweep_kohm(folder, dcm):
 
 # Broken copies of the netlist
 
-def switch_lines(netlist):
-    """Indices of the NMOS and PMOS lines whose source and drain are INP and OUTP."""
+def switch_lines(netlist, path):
+    """Indices of the NMOS and PMOS lines whose source and drain are the path's input and output."""
     found = {}
     for index, line in enumerate(netlist.split("\n")):
         words = line.split()
-        if len(words) > 5 and words[0][0] in "Xx" and {words[1].upper(), words[3].upper()} == {"INP", "OUTP"}:
+        if len(words) > 5 and words[0][0] in "Xx" and {words[1].upper(), words[3].upper()} == set(path):
             found.setdefault(words[5].lower(), []).append(index)
     assert sorted(found) == ["sg13_hv_nmos", "sg13_hv_pmos"] and all(len(lines) == 1 for lines in found.values()), \
-        f"the netlist needs exactly one NMOS and one PMOS between INP and OUTP:\n{netlist}"
+        f"the netlist needs exactly one NMOS and one PMOS between {path[0]} and {path[1]}:\n{netlist}"
     return found["sg13_hv_nmos"][0], found["sg13_hv_pmos"][0]
 
 
-def edited(netlist, change, added=()):
-    """The netlist with change(words, model) applied to both switch lines, and lines added before .ends."""
+def edited(netlist, path, change, added=()):
+    """The netlist with change(words, model, path) applied to both lines of the path's switch, and lines
+    added before .ends."""
     lines = netlist.split("\n")
-    for index, model in zip(switch_lines(netlist), ("nmos", "pmos")):
-        lines[index] = " ".join(change(lines[index].split(), model))
+    for index, model in zip(switch_lines(netlist, path), ("nmos", "pmos")):
+        lines[index] = " ".join(change(lines[index].split(), model, path))
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     assert len(ends) == 1, netlist
     return "\n".join(lines[:ends[0]] + list(added) + lines[ends[0]:])
 
 
-def removed(words, model):
+def removed(words, model, path):
     return ["*", *words]
 
 
-def gates_off(words, model):
+def gates_off(words, model, path):
     return [words[0], words[1], "VSS" if model == "nmos" else "VDD", *words[3:]]
 
 
-def through_series_node(words, model):
-    return [word if index not in (1, 3) or word.upper() != "INP" else "INP_SERIES" for index, word in enumerate(words)]
+def series_node(path):
+    return f"{path[0]}_{path[1]}_SERIES"
 
 
-def unchanged(words, model):
-    return words
+def through_series_node(words, model, path):
+    return [series_node(path) if index in (1, 3) and word.upper() == path[0] else word
+            for index, word in enumerate(words)]
+
+
+def with_series(netlist, path, ohms):
+    """The netlist with a resistor between the path's input and its switch, which no other switch shares."""
+    resistor = f"RSERIES_{path[0]}_{path[1]} {path[0]} {series_node(path)} {ohms:.3f}"
+    return edited(netlist, path, through_series_node, [resistor])
 
 
 # The bench against the bare devices
@@ -166,53 +190,83 @@ def test_spec_row_reads_the_bench():
 
 
 def test_bench_defaults_are_the_typical_corner_at_the_upper_end(tmp_path):
-    alone = resistance_kohm(*simulate(tmp_path / "alone", "tg_ron.sp", BENCH.read_text(), built_netlist()))
-    appended = resistance_kohm(*run_bench(tmp_path / "appended", built_netlist(), max(ENDS)))
+    alone = readings(*simulate(tmp_path / "alone", "tg_ron.sp", BENCH.read_text(), built_netlist()))
+    appended = readings(*run_bench(tmp_path / "appended", built_netlist(), max(ENDS)))
     assert alone == appended
 
 
+# The four switches are drawn alike, so each is held to the same sweep.
 @pytest.mark.parametrize("dcm", ENDS)
 def test_bench_matches_a_sweep_of_bare_devices(tmp_path, dcm):
-    code, output = run_bench(tmp_path / "bench", built_netlist(), dcm)
-    bench = resistance_kohm(code, output)
+    values = readings(*run_bench(tmp_path / "bench", built_netlist(), dcm))
     sweep = sweep_kohm(tmp_path / "sweep", dcm)
-    assert abs(bench - sweep) <= TOLERANCE * sweep, f"bench {bench:.4f} kOhm, sweep {sweep:.4f} kOhm"
-    assert bench < LIMIT
+    for path in PATHS:
+        bench = values[name(path)]
+        assert abs(bench - sweep) <= TOLERANCE * sweep, f"{label(path)}: bench {bench:.4f} kOhm, sweep {sweep:.4f} kOhm"
+    assert values["ron_kohm"] < LIMIT
+
+
+# The largest switch
+
+@pytest.mark.parametrize("path", PATHS, ids=label)
+def test_series_resistance_makes_its_switch_the_largest(tmp_path, path):
+    netlist = built_netlist()
+    clean = readings(*run_bench(tmp_path / "clean", netlist))
+    values = readings(*run_bench(tmp_path / "series", with_series(netlist, path, 300)))
+    for other in PATHS:
+        added = 0.3 if other == path else 0
+        change = values[name(other)] - clean[name(other)]
+        assert abs(change - added) <= 0.002, f"{label(other)} changed by {change:.4f} kOhm"
+    assert values["ron_kohm"] == values[name(path)]
+
+
+@pytest.mark.parametrize("larger, smaller", list(itertools.permutations(PATHS, 2)),
+                         ids=lambda path: label(path))
+def test_largest_of_two_unequal_switches(tmp_path, larger, smaller):
+    netlist = with_series(with_series(built_netlist(), larger, 400), smaller, 200)
+    values = readings(*run_bench(tmp_path, netlist))
+    others = [values[name(path)] for path in PATHS if path not in (larger, smaller)]
+    assert values[name(larger)] > values[name(smaller)] + 0.15 > max(others) + 0.3, values
+    assert values["ron_kohm"] == values[name(larger)]
 
 
 # A switch that conducts too little
 
 @pytest.mark.parametrize("change", [removed, gates_off])
 @pytest.mark.parametrize("dcm", ENDS)
-def test_switch_that_does_not_conduct_reads_above_the_limit(tmp_path, change, dcm):
-    code, output = run_bench(tmp_path, edited(built_netlist(), change), dcm)
-    values = figures(output)
-    if values:
-        assert code == 0 and min(values) > LIMIT, output
+@pytest.mark.parametrize("path", PATHS, ids=label)
+def test_switch_that_does_not_conduct_reads_above_the_limit(tmp_path, path, change, dcm):
+    code, output = run_bench(tmp_path, edited(built_netlist(), path, change), dcm)
+    if figures(output):
+        values = readings(code, output)
+        assert values["ron_kohm"] == values[name(path)] > LIMIT, output
     else:
         assert_fails(code, output)
 
 
-# A resistor in series with the switch brings the sum to 1 % either side of the limit.
+# A resistor in series with one switch brings it to 1 % either side of the limit.
 @pytest.mark.parametrize("share", [0.99, 1.01])
-def test_series_resistance_on_either_side_of_the_limit(tmp_path, share):
+@pytest.mark.parametrize("path", PATHS, ids=label)
+def test_series_resistance_on_either_side_of_the_limit(tmp_path, path, share):
     netlist = built_netlist()
-    clean = resistance_kohm(*run_bench(tmp_path / "clean", netlist))
-    series = (share * LIMIT - clean) * 1e3
-    with_series = edited(netlist, through_series_node, [f"RSERIES INP INP_SERIES {series:.3f}"])
-    code, output = run_bench(tmp_path / "series", with_series)
-    value = resistance_kohm(code, output)
+    clean = readings(*run_bench(tmp_path / "clean", netlist))[name(path)]
+    values = readings(*run_bench(tmp_path / "series", with_series(netlist, path, (share * LIMIT - clean) * 1e3)))
+    value = values["ron_kohm"]
+    assert value == values[name(path)], values
     assert abs(value - share * LIMIT) <= 0.002 * LIMIT, f"{value:.4f} kOhm against {share * LIMIT:.4f} kOhm"
     assert (value < LIMIT) == (share < 1), value
 
 
-def test_current_that_falls_with_the_difference_fails(tmp_path):
+# A negative resistor of twice the switch in series with it turns the sum negative.
+@pytest.mark.parametrize("path", PATHS, ids=label)
+def test_current_that_falls_with_the_difference_fails(tmp_path, path):
     netlist = built_netlist()
-    clean = resistance_kohm(*run_bench(tmp_path / "clean", netlist))
-    negative = edited(netlist, unchanged, [f"RPARALLEL INP OUTP {-clean * 1e3 / 2:.3f}"])
-    code, output = run_bench(tmp_path / "negative", negative)
+    clean = readings(*run_bench(tmp_path / "clean", netlist))[name(path)]
+    code, output = run_bench(tmp_path / "negative", with_series(netlist, path, -2 * clean * 1e3))
     assert_fails(code, output)
-    assert "Error: tg_ron: the current through OUTP does not rise with the forced difference" in output, output
+    switch = f"{path[0]}_{path[1]}".lower()
+    assert f"Error: tg_ron: the current of the {switch} switch does not rise with the forced difference" in output, \
+        output
 
 
 # Missing and garbled netlists
