@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Checks the guard rings and end dummies of matched transistor rows in flattened GDS cells.
+# Checks the guard rings and end dummies of matched transistor rows and rhigh ladders in flattened GDS cells.
 
 import sys
 from decimal import ROUND_HALF_UP, Decimal
@@ -19,13 +19,17 @@ DBU = 0.001
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 
 NMOS = "NMOS"
 PMOS = "PMOS"
@@ -35,6 +39,7 @@ BODY_NET = "SUB"
 
 # Channels that each kind of ring must hold
 RING_DEVICE = {SUBSTRATE: NMOS, NWELL_TIE: PMOS}
+RHIGH = "rhigh resistor"
 
 
 def square_microns(area):
@@ -53,7 +58,7 @@ def hull(polygon):
 
 
 class Extraction:
-    """The flattened layers of one cell, its devices and ties, and its nets."""
+    """The flattened layers of one cell, its devices, resistors and ties, and its nets."""
 
     def __init__(self, layout, cell):
         # A LayoutToNetlist built on a recursive iterator works on one flat copy of the cell.
@@ -72,6 +77,10 @@ class Extraction:
         self.metal2 = polygons(METAL2)
         self.nwell = polygons(NWELL)
         self.psd = polygons(PSD)
+        self.nsd = polygons(NSD)
+        self.salblock = polygons(SALBLOCK)
+        self.extblock = polygons(EXTBLOCK)
+        self.polyres = polygons(POLYRES)
 
         # Devices, ties and rows
         self.channels = list((self.gatpoly & self.activ).merged().each())
@@ -92,6 +101,17 @@ class Extraction:
                 self.bare.append(polygon)
         self.ties.sort(key=position)
         self.rows.sort(key=position)
+
+        # Resistors, derived as the kit's LVS derives rhigh but with Activ as the only layer
+        # that excludes one. Each merged body is one resistor, its stripes and bends together,
+        # and its heads are the GatPoly pieces that touch it.
+        marked = (self.polyres & self.extblock).interacting(self.gatpoly) - self.activ
+        self.resistors = sorted((marked & self.psd & self.nsd & self.salblock).merged().each(), key=position)
+        self.resistor_index = {resistor: number for number, resistor in enumerate(self.resistors)}
+        self.resistor_region = db.Region(self.resistors)
+        self.unknown_resistors = list((self.polyres - self.resistor_region).merged().each())
+        self.resistor_kinds = [self.resistor_kind(resistor) for resistor in self.resistors]
+        self.heads = [list(self.gatpoly.interacting(db.Region(resistor)).each()) for resistor in self.resistors]
 
         # Nets
         self.sd = self.activ - self.gatpoly
@@ -144,8 +164,23 @@ class Extraction:
             return NWELL_TIE
         return None
 
+    def resistor_kind(self, resistor):
+        """The ring kind that an rhigh needs: substrate outside NWell, n-well inside it."""
+        region = db.Region(resistor)
+        if not region.outside(self.nwell).is_empty():
+            return SUBSTRATE
+        if not region.inside(self.nwell).is_empty():
+            return NWELL_TIE
+        return None
+
     def channels_inside(self, region):
         return {self.channel_index[channel] for channel in self.channel_region.inside(region).each()}
+
+    def resistors_inside(self, region):
+        return {self.resistor_index[resistor] for resistor in self.resistor_region.inside(region).each()}
+
+    def holds_device(self, region):
+        return bool(self.channels_inside(region) or self.resistors_inside(region))
 
     def net(self, layer, polygon):
         net = self.l2n.probe_net(layer, inner_point(polygon))
@@ -158,6 +193,13 @@ class Extraction:
             return self.substrate_net
         if self.kinds[number] == PMOS:
             return self.net(self.nwell, self.channels[number])
+        return None
+
+    def resistor_body_net(self, number):
+        if self.resistor_kinds[number] == SUBSTRATE:
+            return self.substrate_net
+        if self.resistor_kinds[number] == NWELL_TIE:
+            return self.net(self.nwell, self.resistors[number])
         return None
 
 
@@ -192,19 +234,20 @@ def projection(box, axis):
 
 
 class Ring:
-    """Tie Activ that holds channels in its outline: one piece with a hole, or pieces around them."""
+    """Tie Activ that holds channels or resistors in its outline: one piece with a hole, or pieces around them."""
 
     def __init__(self, extraction, pieces):
         self.activ = db.Region(pieces).merged()
         self.outer = self.activ.bbox()
         frame = db.Region(self.outer) - self.activ
-        self.inside = db.Region([piece for piece in frame.each() if extraction.channels_inside(db.Region(piece))])
+        self.inside = db.Region([piece for piece in frame.each() if extraction.holds_device(db.Region(piece))])
         if self.inside.is_empty():
             self.inside = db.Region([db.Polygon(list(polygon.each_point_hole(hole)))
                                      for polygon in self.activ.each() for hole in range(polygon.holes())])
         self.hole = self.inside.bbox()
         self.holes = list(self.inside.each())
         self.enclosed = extraction.channels_inside(self.inside)
+        self.resistors = extraction.resistors_inside(self.inside)
         self.kind = implant_kind(extraction, self.activ)
         self.contacts = extraction.cont.inside(self.activ)
         self.gaps = self.find_gaps()
@@ -308,27 +351,23 @@ def implant_kind(extraction, region):
     return SUBSTRATE if substrate >= well else NWELL_TIE
 
 
-def holds_channel(extraction, box):
-    return bool(extraction.channels_inside(db.Region(box)))
-
-
 def find_rings(extraction):
     """Splits the ties into rings and plain ties, and gives the rings and the plain ties with their kinds."""
     rings = []
     plain = []
     for polygon in extraction.ties:
-        if polygon.holes() > 0 or holds_channel(extraction, polygon.bbox()):
+        if polygon.holes() > 0 or extraction.holds_device(db.Region(polygon.bbox())):
             rings.append([polygon])
         else:
             plain.append(polygon)
 
-    # Pieces of one kind on two or more sides of a channel are a ring broken apart.
+    # Pieces of one kind on two or more sides of a channel or a resistor are a ring broken apart.
     by_kind = {}
     for polygon in plain:
         by_kind.setdefault(implant_kind(extraction, db.Region(polygon)), []).append(polygon)
     ties = []
     for kind, pieces in by_kind.items():
-        if kind is not None and len(pieces) > 1 and holds_channel(extraction, db.Region(pieces).bbox()):
+        if kind is not None and len(pieces) > 1 and extraction.holds_device(db.Region(db.Region(pieces).bbox())):
             rings.append(pieces)
         else:
             ties += [(polygon, extraction.tie_kind(db.Region(polygon))) for polygon in pieces]
@@ -392,9 +431,19 @@ def metal_closed(extraction, ring):
     # A Metal1 strap out to a dummy gate can split the ring's hole in two, so we test
     # against the filled outline of the Metal1 polygon instead of against one hole.
     for metal in extraction.metal1.overlapping(ring.activ).each():
-        if metal.holes() > 0 and ring.enclosed <= extraction.channels_inside(hull(metal)):
+        if metal.holes() > 0 and ring.enclosed <= extraction.channels_inside(hull(metal)) \
+                and ring.resistors <= extraction.resistors_inside(hull(metal)):
             return True
     return False
+
+
+def held_text(extraction, ring):
+    devices = [channel for channel in ring.enclosed if extraction.kinds[channel] == RING_DEVICE[ring.kind]]
+    resistors = [number for number in ring.resistors if extraction.resistor_kinds[number] == ring.kind]
+    held = [counted(len(devices), RING_DEVICE[ring.kind] + " channel")] if devices or not resistors else []
+    if resistors:
+        held.append(counted(len(resistors), RHIGH))
+    return " and ".join(held)
 
 
 def check_ring(name, number, extraction, ring, rows):
@@ -430,11 +479,12 @@ def check_ring(name, number, extraction, ring, rows):
             faults.append(f"its {phrase(side)} has no contact for {length * DBU:g} um, "
                           f"at {span_text(axis, low, high)}")
     if not metal_closed(extraction, ring):
-        faults.append("its Metal1 does not close around its channels")
+        held = ["channels"] if ring.enclosed or not ring.resistors else []
+        held += ["rhigh resistors"] if ring.resistors else []
+        faults.append(f"its Metal1 does not close around its {' and '.join(held)}")
 
-    devices = [channel for channel in ring.enclosed if extraction.kinds[channel] == RING_DEVICE[ring.kind]]
     say(f"{label}: {ring.kind}, closed, {counted(ring.contacts.count(), 'contact')} ({', '.join(counts)}), "
-        f"holds {counted(len(devices), RING_DEVICE[ring.kind] + ' channel')}")
+        f"holds {held_text(extraction, ring)}")
     for fault in faults:
         say(f"FAIL {label}: {fault}")
     return len(faults)
@@ -483,6 +533,8 @@ def several_devices(terminals):
 
 
 class Row:
+    WORDS = {"dummy": "dummy", "item": "finger", "device": "device", "pitch": "device pitch"}
+
     def __init__(self, extraction, polygon):
         self.box = polygon.bbox()
         fingers = sorted(extraction.channels_inside(db.Region(polygon)))
@@ -538,25 +590,108 @@ def say_row(name, number, row):
         f"gate area {square_microns(row.gate_area)} um2 and {square_microns(row.dummy_area)} um2 of dummies")
 
 
-def check_ends(name, number, row):
-    """Fails each end device whose outer neighbour is no dummy at the row's device pitch."""
-    devices = [index for index, dummy in enumerate(row.dummies) if not dummy]
+def check_ends(label, row):
+    """Fails each end device whose outer neighbour is no dummy at the row's pitch."""
+    words = row.WORDS
+    dummy, item, device_word, pitch_word = words["dummy"], words["item"], words["device"], words["pitch"]
+    devices = [index for index, is_dummy in enumerate(row.dummies) if not is_dummy]
     pitch = row.pitch()
     ends = (("left", "left of"), ("right", "right of")) if row.along_x else (("bottom", "below"), ("top", "above"))
     failures = 0
     for (end, beyond), device, step in zip(ends, (devices[0], devices[-1]), (-1, 1)):
         neighbour = device + step
-        if not 0 <= neighbour < len(row.fingers):
-            say(f"FAIL {name} row {number}: no dummy {beyond} finger {device}, the {end} end device")
+        if not 0 <= neighbour < len(row.places):
+            say(f"FAIL {label}: no {dummy} {beyond} {item} {device}, the {end} end {device_word}")
             failures += 1
             continue
         distance = abs(row.places[neighbour] - row.places[device])
         if distance != pitch:
-            say(f"FAIL {name} row {number}: no dummy at the device pitch of {pitch * DBU:g} um {beyond} "
-                f"finger {device}, the {end} end device, whose next finger out ({neighbour}) "
+            say(f"FAIL {label}: no {dummy} at the {pitch_word} of {pitch * DBU:g} um {beyond} "
+                f"{item} {device}, the {end} end {device_word}, whose next {item} out ({neighbour}) "
                 f"is {distance * DBU:g} um away")
             failures += 1
     return failures
+
+
+# rhigh rows
+
+class ResistorRow:
+    """Equal rhigh bodies side by side in one line, with each end's outer neighbour to judge.
+
+    A segment is a dummy when one of its heads is on the body net or both are on one net. A
+    floating segment is no dummy, because its poly would be left without a potential.
+    """
+    WORDS = {"dummy": "dummy segment", "item": "segment", "device": "segment", "pitch": "segment pitch"}
+
+    def __init__(self, extraction, numbers, along_x):
+        self.along_x = along_x
+
+        def place(number):
+            centre = extraction.resistors[number].bbox().center()
+            return centre.x if along_x else centre.y
+
+        self.segments = sorted(numbers, key=place)
+        self.places = [place(number) for number in self.segments]
+        self.dummies = []
+        for number in self.segments:
+            body = extraction.resistor_body_net(number)
+            heads = [extraction.net(extraction.gatpoly, head).cluster_id for head in extraction.heads[number]]
+            self.dummies.append((body is not None and body.cluster_id in heads)
+                                or (len(heads) >= 2 and len(set(heads)) == 1))
+
+    def judged(self):
+        return not all(self.dummies)
+
+    def pitch(self):
+        """The least spacing of neighbouring segments from the first segment in series to the last.
+
+        With one segment in series the row holds no spacing of its own between segments, so the
+        lesser spacing to its neighbours is taken, and a dummy moved away from it fails.
+        """
+        devices = [index for index, dummy in enumerate(self.dummies) if not dummy]
+        if not devices:
+            return None
+        if len(devices) >= 2:
+            return min(self.places[index + 1] - self.places[index] for index in range(devices[0], devices[-1]))
+        index = devices[0]
+        spacings = [abs(self.places[other] - self.places[index]) for other in (index - 1, index + 1)
+                    if 0 <= other < len(self.places)]
+        return min(spacings, default=None)
+
+
+def find_resistor_rows(extraction, rings):
+    """Groups the rhigh bodies of equal size that stand in one line in one ring hole into rows.
+
+    Bodies with the same bottom and top form a row along x, and the bodies left over with the
+    same left and right one along y. A body alone is no row.
+    """
+    hole_of = {}
+    holes = [hole for ring in rings for hole in ring.holes]
+    for index, hole in enumerate(holes):
+        for number in extraction.resistors_inside(db.Region(hole)):
+            hole_of.setdefault(number, index)
+
+    rows = []
+    left = list(range(len(extraction.resistors)))
+    for along_x in (True, False):
+        groups = {}
+        for number in left:
+            box = extraction.resistors[number].bbox()
+            across = (box.bottom, box.top) if along_x else (box.left, box.right)
+            groups.setdefault((hole_of.get(number), across, box.width(), box.height()), []).append(number)
+        rows += [ResistorRow(extraction, numbers, along_x) for numbers in groups.values() if len(numbers) > 1]
+        grouped = {number for row in rows for number in row.segments}
+        left = [number for number in left if number not in grouped]
+    rows.sort(key=lambda row: position(extraction.resistors[row.segments[0]]))
+    return rows
+
+
+def say_resistor_row(label, row):
+    pitch = row.pitch()
+    pitch_text = "" if pitch is None else f", segment pitch {pitch * DBU:g} um"
+    series = row.dummies.count(False)
+    say(f"{label}: {counted(len(row.segments), 'segment')}{pitch_text}, {series} in series, "
+        f"{ends_text(row.dummies[0], row.dummies[-1], row.along_x)}")
 
 
 # Cells
@@ -575,16 +710,23 @@ def check_cell(name, path_text):
                 "is neither a substrate nor an n-well tie")
             failures += 1
     held = {SUBSTRATE: set(), NWELL_TIE: set()}
+    held_resistors = {SUBSTRATE: set(), NWELL_TIE: set()}
     for number, ring in enumerate(rings, start=1):
         failures += check_ring(name, number, extraction, ring, rows)
         if ring.kind is not None and not ring.gaps:
             held[ring.kind] |= ring.enclosed
+            held_resistors[ring.kind] |= ring.resistors
 
     matched = []
     for number, row in enumerate(rows, start=1):
         say_row(name, number, row)
         if row.matched:
             matched.append((number, row))
+    ladders = []
+    for number, row in enumerate(find_resistor_rows(extraction, rings), start=1):
+        say_resistor_row(f"{name} rhigh row {number}", row)
+        if row.judged():
+            ladders.append((number, row))
 
     for polygon in extraction.bare:
         say(f"FAIL {name}: Activ at {microns(polygon.bbox())} touches GatPoly but holds no channel")
@@ -595,14 +737,29 @@ def check_cell(name, path_text):
         say(f"FAIL {name}: {counted(len(unknown), 'channel')} {verb} neither NMOS nor PMOS (unknown device), "
             f"the first at {microns(extraction.channels[unknown[0]].bbox())}")
         failures += 1
+    if extraction.unknown_resistors:
+        verb = "is" if len(extraction.unknown_resistors) == 1 else "are"
+        say(f"FAIL {name}: {counted(len(extraction.unknown_resistors), 'PolyRes piece')} {verb} no rhigh "
+            f"(unknown resistor), the first at {microns(extraction.unknown_resistors[0].bbox())}")
+        failures += 1
+    for number, resistor in enumerate(extraction.resistors):
+        heads = len(extraction.heads[number])
+        if heads != 2:
+            say(f"FAIL {name}: the rhigh at {microns(resistor.bbox())} has {counted(heads, 'head')}, expected 2")
+            failures += 1
+        if extraction.resistor_kinds[number] is None:
+            say(f"FAIL {name}: the rhigh at {microns(resistor.bbox())} lies partly in NWell")
+            failures += 1
 
-    if not rings and not matched:
+    if not rings and not matched and not ladders:
         say(f"{name}: no guard ring and no matched row, not judged")
         return failures
 
     # Judgement
     for number, row in matched:
-        failures += check_ends(name, number, row)
+        failures += check_ends(f"{name} row {number}", row)
+    for number, row in ladders:
+        failures += check_ends(f"{name} rhigh row {number}", row)
     totals = {}
     for ring_kind, kind in RING_DEVICE.items():
         channels = [number for number, device in enumerate(extraction.kinds) if device == kind]
@@ -612,11 +769,22 @@ def check_cell(name, path_text):
             verb = "lies" if len(outside) == 1 else "lie"
             say(f"FAIL {name}: {counted(len(outside), kind + ' channel')} {verb} outside a closed {ring_kind} ring")
             failures += 1
+        outside = [number for number, kind in enumerate(extraction.resistor_kinds)
+                   if kind == ring_kind and number not in held_resistors[ring_kind]]
+        if outside:
+            verb = "lies" if len(outside) == 1 else "lie"
+            say(f"FAIL {name}: {counted(len(outside), RHIGH)} {verb} outside a closed {ring_kind} ring")
+            failures += 1
     if not failures:
+        resistors = len(extraction.resistors)
+        resistor_text = f" and {counted(resistors, RHIGH)}" if resistors else ""
         rows_text = f", dummies at the device pitch beside every end device of {counted(len(matched), 'matched row')}" \
             if matched else ""
+        if ladders:
+            rows_text += (f", dummy segments at the segment pitch beside every end segment of "
+                          f"{counted(len(ladders), 'rhigh row')}")
         say(f"PASS {name}: {counted(len(rings), 'ring')} closed and contacted on every side, "
-            f"{totals[NMOS]} NMOS and {totals[PMOS]} PMOS channels inside{rows_text}")
+            f"{totals[NMOS]} NMOS and {totals[PMOS]} PMOS channels{resistor_text} inside{rows_text}")
     return failures
 
 

@@ -7,13 +7,22 @@ import klayout.db as db
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
+SALBLOCK = (28, 0)
+HEATRES = (52, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+
+# Layers of an rhigh segment below Metal1, which a segment mutation deletes or moves
+SEGMENT_LAYERS = (GATPOLY, CONT, NSD, PSD, SALBLOCK, HEATRES, EXTBLOCK, POLYRES)
 
 GRID = 5
 PSD_OVER_RING = 30
-KEYS = {"side_deleted": {"side"}, "activ_gap": {"side", "width"}, "finger_deleted": {"finger"},
-        "finger_moved": {"finger", "dx"}}
+KEYS = {"side_deleted": {"side"}, "side_activ_deleted": {"side"}, "activ_gap": {"side", "width"},
+        "finger_deleted": {"finger"}, "finger_moved": {"finger", "dx"}, "segment_deleted": {"segment"},
+        "segment_moved": {"segment", "dx"}}
 
 # A finger mutation of a cell with more than one row names the row, counted from 1 at the bottom.
 OPTIONAL = {"finger_deleted": {"row"}, "finger_moved": {"row"}}
@@ -81,6 +90,11 @@ class FlatCell:
         channels = (self.region(GATPOLY) & db.Region(rows[row - 1])).merged()
         return sorted(channels.each(), key=lambda channel: channel.bbox().center().x)
 
+    def segments(self):
+        """The outline boxes of the rhigh segments, left to right, each over its implants and SalBlock."""
+        drawn = (self.region(NSD) + self.region(EXTBLOCK) + self.region(SALBLOCK) + self.region(POLYRES)).merged()
+        return sorted((polygon.bbox() for polygon in drawn.each()), key=lambda box: box.center().x)
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -100,10 +114,10 @@ def side_box(outer, holes, side):
             "right": db.Box(hole.right, hole.bottom, outer.right, hole.top)}[side]
 
 
-def delete_side(flat, side):
+def delete_side(flat, side, activ_only=False):
     outer, holes = flat.ring()
     box = side_box(outer, holes, side)
-    if side == "shared":
+    if side == "shared" or activ_only:
         for key in (ACTIV, CONT):
             flat.replace(key, flat.region(key) - db.Region(box))
         return
@@ -151,18 +165,45 @@ def move_finger(flat, finger, dx, row=None):
     flat.replace(CONT, (flat.region(CONT) - contacts) + contacts.transformed(shift))
 
 
+def segment_box(flat, segment):
+    boxes = flat.segments()
+    if not 0 <= segment < len(boxes):
+        raise MutationError(f"{flat.cell.name} has no segment {segment}")
+    return db.Region(boxes[segment])
+
+
+def delete_segment(flat, segment):
+    box = segment_box(flat, segment)
+    for key in SEGMENT_LAYERS:
+        flat.replace(key, flat.region(key) - box)
+
+
+def move_segment(flat, segment, dx):
+    box = segment_box(flat, segment)
+    shift = db.Trans(dx, 0)
+    for key in SEGMENT_LAYERS:
+        region = flat.region(key)
+        flat.replace(key, (region - box) + (region & box).transformed(shift))
+
+
 def mutate(case, source, target):
     """Writes the mutated flat copy of the case's cell from the GDS source to the GDS target."""
     flat = FlatCell(source, case["cell"])
     mutation = case["mutation"]
     if mutation == "side_deleted":
         delete_side(flat, case["side"])
+    elif mutation == "side_activ_deleted":
+        delete_side(flat, case["side"], activ_only=True)
     elif mutation == "activ_gap":
         cut_gap(flat, case["side"], nm(case["width"]))
     elif mutation == "finger_deleted":
         delete_finger(flat, case["finger"], case.get("row"))
     elif mutation == "finger_moved":
         move_finger(flat, case["finger"], nm(case["dx"]), case.get("row"))
+    elif mutation == "segment_deleted":
+        delete_segment(flat, case["segment"])
+    elif mutation == "segment_moved":
+        move_segment(flat, case["segment"], nm(case["dx"]))
     else:
         raise MutationError(f"unknown mutation {mutation}")
     flat.write(target)

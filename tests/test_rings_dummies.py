@@ -390,6 +390,169 @@ def test_pmos_row_in_open_nwell_ring_fails(gds):
     assert "FAIL pmos_ring_gap: 10 PMOS channels lie outside a closed n-well ring" in output, output
 
 
+# rhigh ladders
+
+def test_rhigh_ladder_in_closed_ring_passes(gds):
+    code, output = run_cells(gds, "rhigh_ladder")
+    assert_pass(code, output)
+    # Five segments at 1.32 um from -0.54 um to 6.32 um with the 0.34 um margin, so the ring is
+    # 7.86 um wide outside and takes (7860 - 340 - 160) // 400 + 1 = 19 contacts on each long
+    # side. The hole is 2 um of body, two 430 nm heads, two 200 nm implants and two margins,
+    # 3.94 um high, which gives (3940 - 240 - 160) // 400 + 1 = 9 on each short side.
+    assert ("rhigh_ladder ring 1: substrate, closed, 56 contacts (bottom 19, top 19, left 9, right 9), "
+            "holds 5 rhigh resistors") in output, output
+    assert "rhigh_ladder rhigh row 1: 5 segments, segment pitch 1.32 um, 3 in series, dummy at both ends" \
+        in output, output
+    assert ("PASS rhigh_ladder: 1 ring closed and contacted on every side, 0 NMOS and 0 PMOS channels and "
+            "5 rhigh resistors inside, dummy segments at the segment pitch beside every end segment of 1 rhigh row") \
+        in output, output
+
+
+@pytest.mark.parametrize("cell, end, segment", [("rhigh_ladder_no_left_dummy", "left", 0),
+                                                ("rhigh_ladder_no_right_dummy", "right", 3)])
+def test_missing_dummy_segment_fails(gds, cell, end, segment):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert f"dummy at its {'left' if end == 'right' else 'right'} end only" in output, output
+    assert f"FAIL {cell} rhigh row 1: no dummy segment {end} of segment {segment}, the {end} end segment" \
+        in output, output
+    assert "outside a closed" not in output, output
+
+
+# The limit is the pitch itself, so the dummy of rhigh_ladder passes at it and one 5 nm step
+# either way fails.
+@pytest.mark.parametrize("cell, distance", [("rhigh_ladder_dummy_out", "1.325"), ("rhigh_ladder_dummy_in", "1.315")])
+def test_dummy_segment_a_grid_step_off_the_pitch_fails(gds, cell, distance):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert (f"FAIL {cell} rhigh row 1: no dummy segment at the segment pitch of 1.32 um right of segment 3, "
+            f"the right end segment, whose next segment out (4) is {distance} um away") in output, output
+    assert "left of segment" not in output, output
+
+
+def test_single_segment_with_both_dummies_at_one_spacing_passes(gds):
+    code, output = run_cells(gds, "rhigh_single")
+    assert_pass(code, output)
+    assert "rhigh_single rhigh row 1: 3 segments, segment pitch 1.32 um, 1 in series, dummy at both ends" \
+        in output, output
+
+
+# With one segment in series the pitch is the nearer dummy's spacing, so the farther one fails
+# whichever end it is at.
+@pytest.mark.parametrize("cell, end, other, neighbour", [("rhigh_single_left_far", "left", "right", 0),
+                                                         ("rhigh_single_right_far", "right", "left", 2)])
+def test_single_segment_fails_on_the_farther_dummy(gds, cell, end, other, neighbour):
+    code, output = run_cells(gds, cell)
+    assert_fail(code, output)
+    assert (f"FAIL {cell} rhigh row 1: no dummy segment at the segment pitch of 1.32 um {end} of segment 1, "
+            f"the {end} end segment, whose next segment out ({neighbour}) is 1.325 um away") in output, output
+    assert f"{other} of segment" not in output, output
+
+
+def test_floating_dummy_segment_is_no_dummy(gds):
+    code, output = run_cells(gds, "rhigh_ladder_floating_dummy")
+    assert_fail(code, output)
+    assert "rhigh_ladder_floating_dummy rhigh row 1: 5 segments, segment pitch 1.32 um, 4 in series, " \
+        "dummy at its right end only" in output, output
+    assert "FAIL rhigh_ladder_floating_dummy rhigh row 1: no dummy segment left of segment 0, the left end segment" \
+        in output, output
+
+
+def test_ladder_turned_upwards_has_its_left_end_at_the_bottom(gds):
+    code, output = run_cells(gds, "rhigh_ladder_turned")
+    assert_fail(code, output)
+    assert ("rhigh_ladder_turned rhigh row 1: 4 segments, segment pitch 1.32 um, 3 in series, "
+            "dummy at its top end only") in output, output
+    assert "FAIL rhigh_ladder_turned rhigh row 1: no dummy segment below segment 0, the bottom end segment" \
+        in output, output
+    assert "above segment" not in output, output
+
+
+def test_ladder_in_open_ring_fails(gds):
+    code, output = run_cells(gds, "rhigh_ladder_ring_gap")
+    assert_fail(code, output)
+    assert "rhigh_ladder_ring_gap ring 1: substrate, open on Activ" in output, output
+    assert ("FAIL rhigh_ladder_ring_gap ring 1: Activ is not closed, a gap of 0.005 um crosses its right side "
+            "at y = 1.03 to 1.035 um") in output, output
+    assert "FAIL rhigh_ladder_ring_gap: 5 rhigh resistors lie outside a closed substrate ring" in output, output
+
+
+def test_gap_in_ladder_ring_metal_only_fails(gds):
+    code, output = run_cells(gds, "rhigh_ladder_metal_gap")
+    assert_fail(code, output)
+    assert "rhigh_ladder_metal_gap ring 1: substrate, closed, 56 contacts" in output, output
+    assert "FAIL rhigh_ladder_metal_gap ring 1: its Metal1 does not close around its rhigh resistors" in output, output
+
+
+# Without the ring the dummies have nothing to be tied to, so they float as well.
+def test_ladder_without_ring_is_judged_by_its_row(gds):
+    code, output = run_cells(gds, "rhigh_ladder_no_ring")
+    assert_fail(code, output)
+    assert "not judged" not in output, output
+    assert "FAIL rhigh_ladder_no_ring: 5 rhigh resistors lie outside a closed substrate ring" in output, output
+
+
+def test_ladder_in_nwell_takes_an_nwell_ring(gds):
+    code, output = run_cells(gds, "rhigh_ladder_in_well")
+    assert_pass(code, output)
+    assert "rhigh_ladder_in_well ring 1: n-well, closed, 56 contacts (bottom 19, top 19, left 9, right 9), " \
+        "holds 5 rhigh resistors" in output, output
+
+
+def test_rhigh_with_one_head_fails(gds):
+    code, output = run_cells(gds, "rhigh_ladder_one_head")
+    assert_fail(code, output)
+    assert "FAIL rhigh_ladder_one_head: the rhigh at (2.89, 1) um has 1 head, expected 2" in output, output
+
+
+def test_polyres_that_is_no_rhigh_fails(gds):
+    code, output = run_cells(gds, "rhigh_ladder_no_nsd")
+    assert_fail(code, output)
+    assert "FAIL rhigh_ladder_no_nsd: 1 PolyRes piece is no rhigh (unknown resistor), the first at (2.89, 1) um" \
+        in output, output
+
+
+def test_lone_rhigh_is_not_judged_without_a_ring(gds):
+    code, output = run_cells(gds, "rhigh_lone")
+    assert_pass(code, output)
+    assert "rhigh_lone: no guard ring and no matched row, not judged" in output, output
+    assert "rhigh row" not in output, output
+
+
+def test_lone_rhigh_in_a_ring_needs_no_dummy(gds):
+    code, output = run_cells(gds, "rhigh_lone_ring")
+    assert_pass(code, output)
+    assert ("PASS rhigh_lone_ring: 1 ring closed and contacted on every side, 0 NMOS and 0 PMOS channels and "
+            "1 rhigh resistor inside") in output, output
+
+
+@pytest.mark.parametrize("kind", UNREADABLE)
+def test_unreadable_ladder_gds_fails(kind, gds, tmp_path):
+    code, output, line = run_unreadable(kind, run, gds, tmp_path, "rhigh_ladder", seed=17)
+    assert_fail(code, output)
+    assert line in output, output
+
+
+def fake_resistor_row(places, dummies):
+    row = type("FakeResistorRow", (), {})()
+    row.places = places
+    row.dummies = dummies
+    return row
+
+
+@pytest.mark.parametrize("places, dummies, pitch", [
+    ([0, 1320, 2640, 3965, 5285], [True, False, False, False, True], 1320),
+    ([0, 1325, 2645, 3965, 5285], [True, False, False, False, True], 1320),
+    ([0, 1320, 2645], [True, False, True], 1320),
+    ([0, 1325, 2645], [True, False, True], 1320),
+    ([0, 1320], [False, True], 1320),
+    ([0, 1320, 2640], [True, True, True], None),
+])
+def test_segment_pitch_is_the_least_spacing(places, dummies, pitch):
+    module = load_script(SCRIPT)
+    assert module.ResistorRow.pitch(fake_resistor_row(places, dummies)) == pitch
+
+
 # Several cells
 
 @pytest.mark.parametrize("cells", [("nmos_ring_gap", "nmos_matched"), ("nmos_matched", "nmos_ring_gap")])
@@ -465,7 +628,7 @@ def test_areas_are_printed_in_um2_to_three_decimals():
 def test_case_files_match_their_generator():
     generator = load_script(CASES / "make_cases.py")
     committed = sorted(path.stem for path in CASES.glob("*.txt"))
-    names = list(generator.CASES) + list(generator.TWO_ROW_CASES)
+    names = generator.case_names()
     assert committed == sorted(names)
     for name in names:
         assert (CASES / f"{name}.txt").read_text() == generator.case_text(name), name
@@ -529,6 +692,29 @@ def test_built_pair_matches_a_hand_count():
             "gate area 80 um2 and 10 um2 of dummies") in output, output
 
 
+# The built sense ladder
+
+LADDER = "ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u"
+
+
+def test_built_sense_ladder_matches_a_hand_count():
+    path = BUILT / f"{LADDER}.gds"
+    assert path.is_file(), f"{path} is missing; make views builds it"
+    code, output = run("--layout", f"{BUILT}/{{cell}}.gds", LADDER)
+    assert_pass(code, output)
+
+    # The ring is 50.06 um wide outside with a hole 21.04 um high, so 2 * 147 + 2 * 61.
+    outer, hole = ring_outline(path, LADDER)
+    assert (outer.width(), hole.height()) == (50060, 21040)
+    assert (per_side(outer.width(), 70), per_side(hole.height(), 110)) == (147, 61)
+    assert (f"{LADDER} ring 1: substrate, closed, 416 contacts (bottom 147, top 147, left 61, right 61), "
+            "holds 4 rhigh resistors") in output, output
+
+    # Each segment is 17 stripes of 0.5 um at 0.18 um apart, 11.38 um, with 0.2 um of SalBlock
+    # on each side and the 0.42 um SalBlock space to the next, so a pitch of 12.2 um.
+    assert f"{LADDER} rhigh row 1: 4 segments, segment pitch 12.2 um, 2 in series, dummy at both ends" in output, output
+
+
 # Mutated copies of built cells
 
 MUTATIONS = read_cases(CASES / "mutations.toml")
@@ -557,12 +743,20 @@ def test_every_survivor_of_the_draw_has_a_case():
                  ("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "activ_gap", "right"),
                  ("ringwell_r0p3u_hvp_w0p3u_l0p4u_ng1_x2", "activ_gap", "top"),
                  ("ringsub_r0p3u_hvn_w0p3u_l0p45u_ng1_x2", "activ_gap", "left"),
-                 ("ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1", "activ_gap", "right")}
+                 ("ringsub_r1p655u_hvn_w1000u_l10u_ng100_x1", "activ_gap", "right"),
+                 ("ladder_rhigh_w332p65u_l1000u_b0_x1_r1p655u", "side_activ_deleted", "bottom"),
+                 ("ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u", "side_deleted", "top"),
+                 ("ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u", "side_deleted", "left"),
+                 ("ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u", "activ_gap", "right"),
+                 ("ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u", "activ_gap", "top"),
+                 ("ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u", "activ_gap", "bottom")}
     drawn = {(case["cell"], case["mutation"], case.get("side")) for case in MUTATIONS}
     assert survivors <= drawn
     for kind in ("hvn", "hvp"):
         cell = f"ipair_{kind}_w1000u_l10u_ng100_abba_d2_r1p655u"
         assert (cell, "finger_deleted", None) in drawn and (cell, "finger_moved", None) in drawn
+    mutations = {case["mutation"] for case in MUTATIONS if case["cell"].startswith("ladder_")}
+    assert {"segment_deleted", "segment_moved"} <= mutations
     assert all(not case["passes"] for case in MUTATIONS if case["name"].find("inner") >= 0)
     assert any(case["passes"] for case in MUTATIONS if case["name"].find("outer") >= 0)
 

@@ -4,7 +4,9 @@
 # along the side. A deleted or moved finger takes its gate poly and the contacts on it along.
 # `says` is a line that the check must print, and `passes` whether the cell must still pass.
 # The shared side of a ring with two holes runs across the width of the holes between them, and
-# deleting it takes its Activ and contacts only.
+# deleting it takes its Activ and contacts only, as side_activ_deleted does on any side. Segments
+# of an rhigh ladder count from 0 at the left end of the row, the dummies included, and a deleted
+# or moved segment takes every layer of its own below Metal1 along.
 
 [[case]]
 name = "ringwell_bottom_side_deleted"
@@ -171,3 +173,73 @@ finger = 45
 dx = 0.005
 passes = false
 says = "FAIL mirror_hvn_w4u_l4u_ng4_cas_w2u_l1u_ng2_n5x5_cc_d1_r0p5u row 1: no dummy at the device pitch of 4.38 um right of finger 44, the right end device, whose next finger out (45) is 4.385 um away"
+
+# An rhigh ladder's ring holds no channel, so it is found and judged by the rhigh inside it.
+[[case]]
+name = "ladder_widest_bottom_side_activ_deleted"
+cell = "ladder_rhigh_w332p65u_l1000u_b0_x1_r1p655u"
+mutation = "side_activ_deleted"
+side = "bottom"
+passes = false
+says = "FAIL ladder_rhigh_w332p65u_l1000u_b0_x1_r1p655u ring 1: Activ is not closed, its bottom side is missing"
+
+[[case]]
+name = "ladder_most_top_side_deleted"
+cell = "ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u"
+mutation = "side_deleted"
+side = "top"
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u ring 1: Activ is not closed, its top side is missing"
+
+[[case]]
+name = "ladder_least_left_side_deleted"
+cell = "ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u"
+mutation = "side_deleted"
+side = "left"
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u ring 1: Activ is not closed, its left side is missing"
+
+[[case]]
+name = "ladder_least_right_gap"
+cell = "ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u"
+mutation = "activ_gap"
+side = "right"
+width = 1.955
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l0p96u_b0_x1_r0p3u ring 1: Activ is not closed, a gap of 1.955 um crosses its right side at y = 0.78 to 2.735 um"
+
+[[case]]
+name = "ladder_sense_top_gap"
+cell = "ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u"
+mutation = "activ_gap"
+side = "top"
+width = 1.435
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u ring 1: Activ is not closed, a gap of 1.435 um crosses its top side at x = 24.34 to 25.775 um"
+
+[[case]]
+name = "ladder_sense_bottom_gap"
+cell = "ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u"
+mutation = "activ_gap"
+side = "bottom"
+width = 1.285
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u ring 1: Activ is not closed, a gap of 1.285 um crosses its bottom side at x = 24.415 to 25.7 um"
+
+[[case]]
+name = "ladder_sense_left_dummy_deleted"
+cell = "ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u"
+mutation = "segment_deleted"
+segment = 0
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u rhigh row 1: no dummy segment left of segment 0, the left end segment"
+
+# Moved 5 um out, the dummy lands beyond the ring, so it leaves the row as well.
+[[case]]
+name = "ladder_most_right_dummy_moved"
+cell = "ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u"
+mutation = "segment_moved"
+segment = 756
+dx = 5.0
+passes = false
+says = "FAIL ladder_rhigh_w0p5u_l0p96u_b0_x755_r1p655u rhigh row 1: no dummy segment right of segment 755, the right end segment"
