@@ -276,11 +276,39 @@ slanted metal edge, a bad configuration and a crash fail.
 
 ### Against the kit's deck
 
-The deck's checks print no figure. They also check Metal against its own wide
-part with shielding, and in a run of the deck's Metal1 table (KLayout 0.30.12)
-two 1 µm Metal1 lines 0.215 µm apart gave no M1.e marker, while our check fails
-them. On the other layouts of the tests the deck flagged exactly the ones that
-fail here.
+signoff's DRC runs the kit's deck, and that deck does not catch the space
+between two lines that are both wide. Six probe cells of two parallel lines were
+run through `signoff run --only drc` on a scratch configuration (run of
+2026-12-25, KLayout 0.30.8), and the deck passed every one of them, although it
+ran M1.e, M1.f, M2.e, M2.f, M3.e and TM2.bR:
+
+| Probe | Lines | Space | Rule asks |
+|---|---|---|---|
+| probe_m1e_215 | Metal1, 1 µm wide, over 5 µm | 0.215 µm | 0.22 µm (M1.e) |
+| probe_m2e_235 | Metal2, 1 µm wide, over 5 µm | 0.235 µm | 0.24 µm (M2.e) |
+| probe_m3e_235 | Metal3, 1 µm wide, over 5 µm | 0.235 µm | 0.24 µm (M3.e) |
+| probe_m1f_590 | Metal1, 11 µm wide, over 11 µm | 0.59 µm | 0.6 µm (M1.f) |
+| probe_m2f_590 | Metal2, 11 µm wide, over 11 µm | 0.59 µm | 0.6 µm (M2.f) |
+| probe_tm2_4950 | TopMetal2, 6 µm wide, over 60 µm | 4.95 µm | 5 µm (TM2.bR) |
+
+The same run failed two Metal1 lines 0.175 µm apart by M1.b and an N+ island
+40 µm from its tie by LU.b, so the run itself works. The deck checks each metal
+against its own wide part with shielding. A copy of its Metal1 line, run in the
+KLayout module 0.30.12, found a wide line beside a narrow one but never two wide
+lines facing each other. Our check fails every probe, the probes are cases of
+its tests, and the pending list carries the row `ibaprim:tool:wide_metal_drc`
+with this reason. Our own cells need the check, because the array of one 75 µm
+unit has Metal5 plates of two rows facing each other at exactly 0.6 µm and the
+array buses face each other at 0.4 µm on Metal3.
+
+To repeat the probe:
+
+```
+python3 tests/cases/wide_metal/write_probe.py /tmp/probe
+cd /tmp/probe
+signoff validate signoff/probe.toml
+signoff run signoff/probe.toml --only drc -v
+```
 
 ### Results
 
@@ -296,8 +324,8 @@ Every one of the 60 cells in the sign-off list passed:
 ### Tests
 
 The tests (tests/test_wide_metal.py) draw their layouts from
-tests/cases/wide_metal/, which make_cases.py there writes. For M1.e, M2.e, M5.e,
-M1.f, M3.f and TM2.bR, a space one grid step above the rule passes with a margin
+tests/cases/wide_metal/, which make_cases.py there writes. For M1.e, M2.e, M4.e,
+M5.e, M1.f, M3.f and TM2.bR, a space one grid step above the rule passes with a margin
 of +0.005 µm and one a step below fails with −0.005 µm. A Metal1 line of exactly
 0.30 µm at 0.18 µm from its neighbour passes and one of 0.305 µm fails. A run of
 exactly 1 µm passes and one of 1.005 µm fails, also where the run is the wide
@@ -306,19 +334,25 @@ other are measured, TopMetal2 under IND is not wide, two cells and two layers
 with unequal margins are taken in both orders, and the margin of a Metal2 pair
 is compared with the hand figure. A missing, garbled or truncated GDS, a missing
 cell, an empty cell, a slanted edge, a crash and a missing, garbled or empty
-configuration fail.
+configuration fail. The six probe cells of the kit's deck must fail by their rule,
+with the margin and the edges of the hand figure.
 
 ## Chopper switch on-resistance bench
 
 The input chopper `chop_hvn_w4u_l0p45u_ng2_hvp_w8u_l0p4u_ng4_r0p5u` has four
 transmission gates. Each is an hv NMOS of 4 µm by 0.45 µm in two fingers beside
 an hv PMOS of 8 µm by 0.4 µm in four fingers, switched by PH1 or PH2 and its
-complement. The bench benches/tg_ron.sp measures the switch from INP to OUTP with
-PH1 asserted and PH2 low. Both inputs are held at the common mode VDD/2 + dcm,
-and a DC sweep of two points forces OUTP 10 mV below and 10 mV above INP. The
-resistance is the 20 mV step over the change of the current, so the junction
-leakage into OUTP drops out. The deck prints one figure, and it fails with an
-error when the current does not rise with the forced voltage.
+complement. The bench benches/tg_ron.sp measures all four switches, INP to
+OUTP and INN to OUTN with PH1 asserted, INP to OUTN and INN to OUTP with PH2
+asserted. One DC source sets the phases, with PH1 asserted at its first value
+and PH2 at its second. Both inputs are held at the common mode VDD/2 + dcm, and
+both outputs are forced 10 mV below and 10 mV above it, each through its own
+ammeter. Each switch's resistance is the 20 mV step over the change of its
+output current, so the junction leakage into the output drops out. The deck
+prints `ron_inp_outp_kohm`, `ron_inn_outn_kohm`, `ron_inp_outn_kohm` and
+`ron_inn_outp_kohm`, and the largest of them as `ron_kohm`. When the current of
+any switch does not rise with the forced voltage, it fails with an error that
+names the switch and prints no figure.
 
 | Printed | Unit | Row | Limit | Conditions |
 |---|---|---|---|---|
@@ -337,22 +371,37 @@ netlist lines and appends each corner's supply and each row's dcm.
 
 ### Tests
 
-The tests in tests/test_tg_ron.py compare the deck at tt with a 21-point DC sweep of bare kit
-devices of the same sizes (tests/cases/tg_ron/bare_tg_sweep.sp), whose slope
-dV/dI must agree within 2 %. They also run the deck on copies of the netlist in
-which the switch's devices are removed or their gates tied off, which must read
-above the limit or fail, and on copies with a series resistor that puts the sum
-1 % either side of the limit. A missing, garbled, truncated or renamed netlist
-must fail.
+The tests in tests/test_tg_ron.py compare all four switches at tt and both
+common-mode ends with a 21-point DC sweep of bare kit devices of the same sizes
+(tests/cases/tg_ron/bare_tg_sweep.sp), whose slope dV/dI must agree within 2 %.
+A series resistor of 300 Ω on each switch in turn must raise that switch alone
+by 0.3 kΩ and make it `ron_kohm`, and every ordered pair of switches with 400 Ω
+and 200 Ω must give the larger one. Each switch is also put 1 % either side of
+the limit, removed, given gates tied off (which must read above the limit or
+fail) and given a current that falls with the forced voltage (which must fail
+with the switch named). A missing, garbled, truncated or renamed netlist must
+fail.
 
 ### Results
 
+The run `signoff run signoff/primitives.toml --only spec` of 2026-12-25 gave
+these figures on the cell extracted with wire resistance, in kΩ:
+
+| Corner | dcm | INP-OUTP | INN-OUTN | INP-OUTN | INN-OUTP | `ron_kohm` |
+|---|---|---|---|---|---|---|
+| tt | −0.5 V | 0.630 | 0.626 | 0.621 | 0.616 | 0.630 |
+| tt | +0.5 V | 0.879 | 0.876 | 0.871 | 0.867 | 0.879 |
+| ss_hot | −0.5 V | 1.029 | 1.025 | 1.020 | 1.016 | 1.029 |
+| ss_hot | +0.5 V | 1.545 | 1.540 | 1.534 | 1.528 | 1.545 |
+| ff_cold | −0.5 V | 0.426 | 0.423 | 0.418 | 0.414 | 0.426 |
+| ff_cold | +0.5 V | 0.486 | 0.483 | 0.480 | 0.477 | 0.486 |
+
+On the schematic netlist every switch reads the same, and the bare devices give
+the same figures:
+
 | Run | Corner | VDD/2 − 0.5 V | VDD/2 + 0.5 V |
 |---|---|---|---|
-| `signoff sim signoff/primitives.toml tg_ron`, on the cell extracted with wire resistance | tt | 0.630 kΩ | 0.879 kΩ |
-| the same | ss_hot | 1.029 kΩ | 1.545 kΩ |
-| the same | ff_cold | 0.426 kΩ | 0.486 kΩ |
-| the same with `--schematic` | tt | 0.556 kΩ | 0.833 kΩ |
+| `signoff sim signoff/primitives.toml tg_ron --schematic` | tt | 0.556 kΩ | 0.833 kΩ |
 | the same | ss_hot | 0.955 kΩ | 1.481 kΩ |
 | the same | ff_cold | 0.354 kΩ | 0.448 kΩ |
 | bare_tg_sweep.sp with the corner's model section, temperature and supply | tt | 0.556 kΩ | 0.833 kΩ |
@@ -360,7 +409,9 @@ must fail.
 | the same | ff_cold | 0.355 kΩ | 0.448 kΩ |
 
 The input chopper is extracted with `parasitics = "rc"`, so the row holds the
-contacts, vias and tracks of the drawn switch too. They add about 40 to 75 Ω.
+contacts, vias and tracks of the drawn switch too. They add about 40 to 75 Ω,
+and with them the INP-OUTP switch is the largest at every corner, 3 to 5 Ω
+above the INN-OUTN switch and 9 to 17 Ω above the INN-OUTP switch.
 
 A sweep of the bare devices over dcm from −0.5 V to +0.6 V, in steps of 0.1 V
 and of 0.05 V above +0.3 V, showed the resistance rising from the lower end to
