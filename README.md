@@ -166,7 +166,7 @@ ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
 yet.
 
-Thirteen planted faults under tests/faults/ are applied to a copy by their
+Fifteen planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
 
 | Patch | What it breaks | Must fail |
@@ -179,11 +179,13 @@ Thirteen planted faults under tests/faults/ are applied to a copy by their
 | dummy_deleted.patch | every interdigitated pair has one dummy fewer at the right end of its row | `make rings`, on the rows with no dummy left there |
 | ring_side_deleted.patch | the smallest n-well ring cell is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
 | ccpair_shared_side_deleted.patch | every common-centroid pair is drawn with one ring around both rows, without the shared side | `make rings`, on the 16/2 µm pair's shared side missing between rows 1 and 2 |
+| ladder_ring_side_deleted.patch | the sense ladder is drawn without the top side of its ring | `make rings`, on its Activ open at the top side |
 | finger_moved.patch | the first device finger of the bottom row of every common-centroid pair is drawn 10 nm to the right | `make centroid`, on the 16/2 µm pair's offset of 1.25 nm in x (10 nm over 8 fingers) |
 | mirror_finger_moved.patch | the first device finger of the mirror row of every mirror is drawn 10 nm to the right | `make centroid`, on the plan NMOS mirror's offset of 0.5 nm in x (10 nm over 20 fingers of OUT1) |
 | cap_unit_moved.patch | the first unit of a group in every capacitor array is drawn 10 nm to the right | `make centroid`, on the small array's offset of 2.5 nm in x (10 nm over 4 units) |
 | public_fields.patch | MosParams gets public fields | `cargo test --doc`, on the compile_fail example of its struct literal, which then compiles |
 | chopper_pmos_narrow.patch | every chopper switch draws and lists the PMOS of each TG with one finger | `spec:chopper_ron`, on the input chopper's 5.14 kΩ at ss_hot and VDD/2 + 0.5 V |
+| chopper_cross_pmos_narrow.patch | the PH2 switches of every chopper draw and list their PMOS with one finger | `spec:chopper_ron`, on the input chopper's INP-OUTN switch at 5.13 kΩ at ss_hot and VDD/2 + 0.5 V |
 
 The bench behind `primitives:spec:chopper_ron` and its figures at each corner are
 described in the Own checks document, section Chopper switch on-resistance bench.

@@ -101,6 +101,35 @@ line, each fault a line that names the side or the finger (counted from 0 at the
 left or bottom end), and the last line is `rings_dummies: PASS` or
 `rings_dummies: FAIL`.
 
+Besides the channels, the check finds rhigh resistors as the kit's LVS derives
+them, from PolyRes under EXTBlock that touches GatPoly, outside Activ and under
+pSD, nSD and SalBlock. The kit's other excluding layers, such as nBuLay and
+ThickGateOx, are not looked at. Each merged body is one resistor, its stripes
+and bends included, and its heads are the GatPoly pieces that touch it. A tie
+whose outline holds an rhigh is a ring just as one that holds a channel, so the
+ring of a ladder gets the same judgements and lines as a MOS ring. An rhigh
+outside NWell needs a closed substrate ring and one in NWell an n-well ring.
+PolyRes that forms no rhigh, an rhigh with other than two heads and one partly
+in NWell fail in every cell.
+
+Bodies of equal size in one line in one ring hole form an rhigh row, whose
+segments are counted from 0 at the left or bottom end, dummies included. A
+segment is a dummy when one of its heads is on the body net or both are on one
+net, so a floating segment is no dummy. A row with a segment in series is judged
+like a matched row. Beside each end segment the next segment out must be a dummy
+at exactly the segment pitch, which is the least spacing from the first segment
+in series to the last, or the nearer dummy's spacing when only one segment is in
+series. A lone rhigh, such as a device cell with its tie strip, is no row. For
+the sense ladder the check prints:
+
+```
+ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u ring 1: substrate, closed, 416 contacts (bottom 147, top 147, left 61, right 61), holds 4 rhigh resistors
+ladder_rhigh_w0p5u_l17p5u_b16_x2_r0p5u rhigh row 1: 4 segments, segment pitch 12.2 um, 2 in series, dummy at both ends
+```
+
+The pitch is 17 stripes of 0.5 µm with 16 spaces of 0.18 µm, 0.2 µm of SalBlock
+on each side and the 0.42 µm SalBlock space.
+
 When two matched rows share a hole, the Activ of the ring that lies between them
 is laid on the line along the missing side. With no Activ there the side is
 reported as missing, and every bare stretch of a broken side as a gap. A matched
@@ -145,6 +174,19 @@ move the right end dummy of its mirror row 5 nm off the pitch. Deleting the
 outer dummy of two must pass. A unit test gives the rule for several devices on
 one gate net its mirror and cascode rows in both orders, one device with its
 diffusions strapped and one in series without straps.
+
+The ladder cases (the `rhigh_*` files of tests/cases/rings) hold a good row, a
+row without its left or right dummy, a right dummy 5 nm out or 5 nm in, a
+single segment with its left or right dummy 5 nm farther out, a floating dummy,
+a turned ladder, an open ring, a Metal1 cut in the ring, a ladder without its
+ring or in NWell, an rhigh with one head, PolyRes without nSD, and a lone rhigh
+with and without a ring. The mutations of the built ladders delete a ring side
+whole (the top side of the 755-segment ladder, the left side of the least one),
+or its Activ and contacts alone (the bottom side of the 332.65 µm one), and cut
+Activ gaps of 1.955 µm (right side of the least ladder), 1.435 µm (top side of
+the sense ladder) and 1.285 µm (its bottom side). They also delete the sense
+ladder's left dummy and move the right dummy of the 755-segment ladder 5 µm out.
+Each must fail with a line that names the side or the segment.
 
 ## Centroid check
 
