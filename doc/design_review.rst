@@ -18,15 +18,16 @@ cell with its tie), the guard rings, the interdigitated pair, the
 common-centroid pair, the cascoded mirror, the cap_cmim unit array, the rhigh
 segment ladder and the transmission-gate chopper switch exist. The cells have their own primitive sign-off, the
 device cells a layer-by-layer comparison with the PDK's SG13_dev PCells, and
-every ring and pair our ring and dummy check on the GDS, which judges each
-ring side, the side shared by two holes included, and the dummy beside each end
-device of a matched row. Every
+every ring, pair and ladder our ring and dummy check on the GDS, which judges
+each ring side, the side shared by two holes included, the dummy beside each end
+device of a matched row and the dummy segment beside each end segment of an
+rhigh ladder. Every
 common-centroid pair, mirror and capacitor array has our centroid check, and
 every cell our measurement of the LU.b distance and of the space beside wide
 metal. The
 constants and their checks cover finding 11, the chopper switch's
 constructor finding 10, and the on-resistance bench of the TG chopper switch
-covers finding 6 at the switch itself. For every other finding the
+covers finding 6 at the switch itself, on all four of its switches. For every other finding the
 column "Covered by" names the test, row or check that will cover it and the
 release step that will add it. The steps are:
 
@@ -88,7 +89,7 @@ fixes are now part of the plan.
      - A 0.6 µm CHin switch at ss_hot has 10.3 kΩ at 1.5 V and 18.4 kΩ at 2.0 V, so with 4.2 pF at 50 kHz the input is counted 0.87 % and 1.55 % short.
      - major
      - We chop at 25 kHz and size CHin for an on-resistance below about 2.5 kΩ at ss_hot over the whole input common-mode range.
-     - In part. `primitives:spec:chopper_ron` holds the on-resistance of the input chopper's INP-OUTP switch to at most 2.5 kΩ at every corner, at VDD/2 − 0.5 V and VDD/2 + 0.5 V of input common mode (step 2). `ccia:spec:gain` run at both common-mode ends follows (step 4).
+     - In part. `primitives:spec:chopper_ron` holds the on-resistance of each of the input chopper's four switches (INP-OUTP and INN-OUTN with PH1 asserted, INP-OUTN and INN-OUTP with PH2 asserted) to at most 2.5 kΩ at every corner, at VDD/2 − 0.5 V and VDD/2 + 0.5 V of input common mode (step 2). `ccia:spec:gain` run at both common-mode ends follows (step 4).
    * - 7
      - The output-side phase lines carry three times the load of the input-side lines, and a skew s between them costs about 2s/T of gain (0.08 % for 4 ns at 50 kHz).
      - minor
