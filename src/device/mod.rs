@@ -24,7 +24,6 @@ pub use rhigh::{rhigh, RhighParams};
 pub(crate) use cmim::cmim_core;
 pub(crate) use mos::{mos_parts, MosParts};
 pub(crate) use rhigh::{rhigh_core, RhighCore};
-pub(crate) use row::{column_metal, contact_column, finger_positions};
 
 /// The 3.3 V transistors of the kit that the library draws.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

@@ -3,7 +3,8 @@
 
 use std::collections::HashSet;
 
-use crate::device::{finger_positions, size_token, MosKind, MosParams};
+use crate::device::row::{finger_positions, riser, shifted};
+use crate::device::{size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
 use crate::layout::Port;
 use crate::netlist::Subckt;
@@ -140,32 +141,6 @@ impl CcPairParams {
     }
 }
 
-type Shapes<L> = Vec<(L, Rect)>;
-
-// A Via1 and Via2 stack needs Mn.d's area of Metal2 around it
-const STACK_PAD: i64 = 400;
-
-/// A Metal3 line between two Via1 and Via2 stacks on the same x, with the Metal2 pads and the
-/// Metal3 of the net, and the cuts.
-pub(crate) fn riser(low: Point, high: Point) -> (Shapes<Metal>, Shapes<Layer>) {
-    let mut metal = Vec::new();
-    let mut cuts = Vec::new();
-    for point in [low, high] {
-        metal.push((M2, Rect::square(point, STACK_PAD)));
-        cuts.push((VIA1, Rect::square(point, VIA1_SIZE)));
-        cuts.push((VIA2, Rect::square(point, VIA2_SIZE)));
-    }
-    let half = VIA2_SIZE / 2 + METAL3_OVER_VIA2;
-    let line = Rect::new(
-        low.x - half,
-        low.y - VIA2_SIZE / 2 - METAL3_ENDCAP_VIA2,
-        low.x + half,
-        high.y + VIA2_SIZE / 2 + METAL3_ENDCAP_VIA2,
-    );
-    metal.push((M3, line));
-    (metal, cuts)
-}
-
 /// Draws the pair: both rows, each in its half of the ring, with the gates, drains and sources
 /// of the two rows joined across the shared side.
 ///
@@ -202,7 +177,7 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
         kind,
         bottom.inner().translate(lift),
         params.ring_width,
-        &shifted_content(&drawn[1].content(), lift),
+        &shifted(&drawn[1].content(), lift),
     )?;
 
     let mut drawing = Drawing::new();
@@ -272,10 +247,6 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
     let next = add_dummies(&mut subckt, device, &rows[0], &drawn[0].nets, 1);
     add_dummies(&mut subckt, device, &rows[1], &drawn[1].nets, next);
     Ok(drawing.finish(&name, subckt))
-}
-
-fn shifted_content(content: &[(Layer, Rect)], by: Point) -> Vec<(Layer, Rect)> {
-    content.iter().map(|(layer, rect)| (*layer, rect.translate(by))).collect()
 }
 
 /// The second-stage pair, and the smallest and largest pair that the constructor accepts for

@@ -1,15 +1,15 @@
 //! The cascoded current mirror: a row of mirror devices under a row of their cascodes, each row
 //! in its half of one guard ring.
 
-use crate::device::{column_metal, contact_column, finger_positions, size_token, MosKind, MosParams};
+use crate::device::row::{
+    activ_row, bar_contact, column_metal, device_gate, dummy_gate, finger_positions, gate_bar, gate_pad, metal3_line,
+    riser, row_implants, shifted, source_column, via1_pad, via_strap, STRAP_HEIGHT,
+};
+use crate::device::{size_token, MosKind, MosParams};
 use crate::geom::{grid_floor, Point, Rect};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
-use crate::prim::ccpair::riser;
-use crate::prim::pair::{
-    check_dummies, row_implants, source_column, BAR_GAP, BAR_HEIGHT, GATE_PAD_END, GATE_PAD_SIDE, MAX_DUMMIES,
-    STRAP_HEIGHT,
-};
+use crate::prim::pair::{check_dummies, MAX_DUMMIES};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{spread, Drawing, PrimError};
 use crate::tech::*;
@@ -318,7 +318,6 @@ struct Row {
     via_pads: Vec<(usize, Rect, Rect)>,
     pad: Rect,
     dummy_contacts: Vec<Rect>,
-    via_y: i64,
     width: i64,
 }
 
@@ -353,52 +352,26 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     let columns = row_columns(row);
     let (column_x, polys, activ_end) = finger_positions(length, row.len());
     let (metal_bottom, metal_top) = column_metal(device.kind(), width);
-
-    let mut shapes = Vec::new();
-    let activ = Rect::new(0, 0, activ_end, width);
-    shapes.push((ACTIV, activ));
-    for &x in &column_x {
-        shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
-    }
+    let (activ, mut shapes) = activ_row(&column_x, activ_end, width);
 
     // Gate bar over or under every device finger and the contact
     let devices: Vec<usize> = (0..row.len()).filter(|&index| row[index] != Slot::Dummy).collect();
     let x0 = polys[devices[0]].min(contact_x - POLY_OVER_CONT);
     let x1 = (polys[*devices.last().unwrap()] + length).max(contact_x + CONT_SIZE + POLY_OVER_CONT);
-    let bar = if bar_above {
-        Rect::new(x0, width + BAR_GAP, x1, width + BAR_GAP + BAR_HEIGHT)
-    } else {
-        Rect::new(x0, -BAR_GAP - BAR_HEIGHT, x1, -BAR_GAP)
-    };
-    let contact = Rect::new(contact_x, bar.y0 + POLY_OVER_CONT, contact_x + CONT_SIZE, bar.y1 - POLY_OVER_CONT);
+    let bar = gate_bar(x0, x1, width, bar_above);
+    let contact = bar_contact(bar, contact_x);
     shapes.extend([(GATPOLY, bar), (CONT, contact)]);
-    let pad = Rect::new(
-        contact.x0 - GATE_PAD_SIDE,
-        contact.y0 - GATE_PAD_END,
-        contact.x1 + GATE_PAD_SIDE,
-        contact.y1 + GATE_PAD_END,
-    );
+    let pad = gate_pad(contact);
 
     // Fingers, the dummies contacted away from the bar
     let mut dummy_contacts = Vec::new();
     for (slot, &x) in row.iter().zip(&polys) {
-        let gate = match (slot, bar_above) {
-            (Slot::Device(_), true) => Rect::new(x, -POLY_ENDCAP, x + length, bar.y1),
-            (Slot::Device(_), false) => Rect::new(x, bar.y0, x + length, width + POLY_ENDCAP),
-            (Slot::Dummy, _) => {
-                let contact_x = x + grid_floor(length - CONT_SIZE, 2);
-                let (y0, y1) = if bar_above {
-                    (-POLY_CONT_TO_ACTIV - CONT_SIZE, -POLY_CONT_TO_ACTIV)
-                } else {
-                    (width + POLY_CONT_TO_ACTIV, width + POLY_CONT_TO_ACTIV + CONT_SIZE)
-                };
-                let contact = Rect::new(contact_x, y0, contact_x + CONT_SIZE, y1);
+        let gate = match slot {
+            Slot::Device(_) => device_gate(x, length, width, bar),
+            Slot::Dummy => {
+                let (gate, contact) = dummy_gate(x, length, width, bar_above);
                 dummy_contacts.push(contact);
-                if bar_above {
-                    Rect::new(x, y0 - POLY_OVER_CONT, x + length, width + POLY_ENDCAP)
-                } else {
-                    Rect::new(x, -POLY_ENDCAP, x + length, y1 + POLY_OVER_CONT)
-                }
+                gate
             }
         };
         shapes.push((GATPOLY, gate));
@@ -406,7 +379,6 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     shapes.extend(dummy_contacts.iter().map(|contact| (CONT, *contact)));
 
     // Column metal, with a Via1 in the middle of every source column
-    let via_y = grid_floor(width - VIA1_SIZE, 2);
     let mut column_metal = Vec::new();
     let mut via_pads = Vec::new();
     for (index, (&x, column)) in column_x.iter().zip(&columns).enumerate() {
@@ -424,11 +396,7 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     let implants = row_implants(device.kind(), &shapes, activ);
     shapes.extend(implants);
 
-    Row { shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, via_y, width }
-}
-
-fn shifted(shapes: &[(Layer, Rect)], by: Point) -> Vec<(Layer, Rect)> {
-    shapes.iter().map(|(layer, rect)| (*layer, rect.translate(by))).collect()
+    Row { shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, width }
 }
 
 /// Draws the mirror: the mirror row in the lower half of the ring and the cascode row in the
@@ -470,12 +438,7 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
         source.push((M1, *pad));
     }
     let vias: Vec<Rect> = mirror.via_pads.iter().map(|(_, _, via)| *via).collect();
-    let source_strap = Rect::new(
-        vias[0].x0 - METAL2_ENDCAP_VIA1,
-        mirror.via_y - METAL2_OVER_VIA1,
-        vias.last().unwrap().x1 + METAL2_ENDCAP_VIA1,
-        mirror.via_y + VIA1_SIZE + METAL2_OVER_VIA1,
-    );
+    let source_strap = via_strap(&vias);
     source.push((M2, source_strap));
 
     // Mirror drains on one Metal2 track per branch, each reaching the x of its riser
@@ -492,15 +455,7 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
             inner.push((M1, Rect::new(metal.x0, metal.y0, metal.x1, centre_y + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1)));
             let via = Rect::square(Point::new(mirror.centre(column), centre_y), VIA1_SIZE);
             shapes.push((VIA1, via));
-            inner.push((
-                M1,
-                Rect::new(
-                    via.x0 - METAL1_OVER_VIA1,
-                    via.y0 - METAL1_ENDCAP_VIA1,
-                    via.x1 + METAL1_OVER_VIA1,
-                    via.y1 + METAL1_ENDCAP_VIA1,
-                ),
-            ));
+            inner.push((M1, via1_pad(via)));
             x0 = x0.min(via.x0 - METAL2_ENDCAP_VIA1);
             x1 = x1.max(via.x1 + METAL2_ENDCAP_VIA1);
         }
@@ -523,12 +478,8 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
             cascode_inner.push((M1, cascode.column_metal[*index]));
             cascode_inner.push((M1, *pad));
         }
-        let strap = Rect::new(
-            sources[0].2.x0 - METAL2_ENDCAP_VIA1,
-            cascode.via_y - METAL2_OVER_VIA1,
-            sources.last().unwrap().2.x1 + METAL2_ENDCAP_VIA1,
-            cascode.via_y + VIA1_SIZE + METAL2_OVER_VIA1,
-        );
+        let vias: Vec<Rect> = sources.iter().map(|(_, _, via)| *via).collect();
+        let strap = via_strap(&vias);
         cascode_inner.push((M2, strap));
         cascode_straps.push(strap);
 
@@ -588,16 +539,7 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
         let high = Point::new(riser_x[branch], up(&cascode_straps[branch]).centre().y);
         shapes.push((VIA2, Rect::square(low, VIA2_SIZE)));
         shapes.push((VIA2, Rect::square(high, VIA2_SIZE)));
-        let half = VIA2_SIZE / 2 + METAL3_OVER_VIA2;
-        inner.push((
-            M3,
-            Rect::new(
-                low.x - half,
-                low.y - VIA2_SIZE / 2 - METAL3_ENDCAP_VIA2,
-                low.x + half,
-                high.y + VIA2_SIZE / 2 + METAL3_ENDCAP_VIA2,
-            ),
-        ));
+        inner.push((M3, metal3_line(low, high)));
     }
 
     // IN from its drain strap down to the mirror gate pad

@@ -1,8 +1,12 @@
 //! The interdigitated pair: two equal hv MOS with a common source, whose two-finger units
 //! alternate along one Activ row between dummy fingers, inside a guard ring.
 
-use crate::device::{column_metal, contact_column, finger_positions, size_token, MosKind, MosParams};
-use crate::geom::{grid_floor, Rect, GRID};
+use crate::device::row::{
+    activ_row, bar_contact, column_metal, device_gate, dummy_gate, finger_positions, gate_bar, gate_pad, row_implants,
+    source_column, via_strap, STRAP_HEIGHT,
+};
+use crate::device::{size_token, MosKind, MosParams};
+use crate::geom::Rect;
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
 use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
@@ -195,55 +199,6 @@ pub(crate) fn letters(sides: &[Side]) -> String {
     sides.iter().map(|side| if *side == Side::A { 'A' } else { 'B' }).collect()
 }
 
-// Distances from the Activ row, in nm
-pub(crate) const BAR_GAP: i64 = POLY_ENDCAP + GATPOLY_SPACE;
-pub(crate) const BAR_HEIGHT: i64 = CONT_SIZE + 2 * POLY_OVER_CONT;
-pub(crate) const GATE_PAD_SIDE: i64 = 70;
-pub(crate) const GATE_PAD_END: i64 = 80;
-pub(crate) const STRAP_HEIGHT: i64 = 260;
-
-/// Metal1 of a source column at `x` with its Via1 in the middle of a row `width` high: the
-/// column, the via and the via's Metal1 pad. A source column of a narrow row reaches M1.d's area
-/// only when lengthened about its centre.
-pub(crate) fn source_column(kind: MosKind, width: i64, x: i64) -> (Rect, Rect, Rect) {
-    let (metal_bottom, metal_top) = column_metal(kind, width);
-    let source_height = (METAL1_MIN_AREA + CONT_SIZE - 1) / CONT_SIZE;
-    let source_height = (source_height + GRID - 1) / GRID * GRID;
-    let source_bottom = grid_floor(width - source_height, 2);
-    let column =
-        Rect::new(x, metal_bottom.min(source_bottom), x + CONT_SIZE, metal_top.max(source_bottom + source_height));
-    let via_x = x + grid_floor(CONT_SIZE - VIA1_SIZE, 2);
-    let via_y = grid_floor(width - VIA1_SIZE, 2);
-    let via = Rect::new(via_x, via_y, via_x + VIA1_SIZE, via_y + VIA1_SIZE);
-    let pad = Rect::new(
-        via.x0 - METAL1_OVER_VIA1,
-        via.y0 - METAL1_ENDCAP_VIA1,
-        via.x1 + METAL1_OVER_VIA1,
-        via.y1 + METAL1_ENDCAP_VIA1,
-    );
-    (column, via, pad)
-}
-
-/// ThickGateOx over a row of Activ `activ` and every GatPoly of its shapes, and pSD over a PMOS
-/// row as the PCell draws it.
-pub(crate) fn row_implants(kind: MosKind, shapes: &[(Layer, Rect)], activ: Rect) -> Vec<(Layer, Rect)> {
-    let poly_extent =
-        shapes.iter().filter(|(layer, _)| *layer == GATPOLY).map(|(_, rect)| *rect).fold(activ, |a, b| a.union(&b));
-    let mut implants = vec![(THICK_GATE_OX, poly_extent.grow(TGO_OVER_ACTIV))];
-    if kind == MosKind::HvPmos {
-        implants.push((
-            PSD,
-            Rect::new(
-                activ.x0 - PSD_OVER_PACTIV,
-                activ.y0 - PSD_OVER_HV_GATE,
-                activ.x1 + PSD_OVER_PACTIV,
-                activ.y1 + PSD_OVER_HV_GATE,
-            ),
-        ));
-    }
-    implants
-}
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub(crate) enum Net {
     Source,
@@ -348,75 +303,30 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
     let (columns, polys, activ_end) = finger_positions(length, row.len());
     let (metal_bottom, metal_top) = column_metal(device.kind(), width);
 
-    let mut shapes = Vec::new();
-    let activ = Rect::new(0, 0, activ_end, width);
-    shapes.push((ACTIV, activ));
-    for &x in &columns {
-        shapes.extend(contact_column(x, width).into_iter().map(|contact| (CONT, contact)));
-    }
+    let (activ, mut shapes) = activ_row(&columns, activ_end, width);
 
     // Gate bars, A above the row and B below
     let first = |side: Side| row.iter().position(|finger| *finger == Finger::Device(side)).unwrap();
     let last = |side: Side| row.iter().rposition(|finger| *finger == Finger::Device(side)).unwrap();
     let gate_a_column = plan.gate_a_column.unwrap_or(first(Side::A));
     let gate_b_column = plan.gate_b_column.unwrap_or(last(Side::B) + 1);
-    let bar_a = Rect::new(
-        columns[gate_a_column] - POLY_OVER_CONT,
-        width + BAR_GAP,
-        polys[last(Side::A)] + length,
-        width + BAR_GAP + BAR_HEIGHT,
-    );
-    let bar_b = Rect::new(
-        polys[first(Side::B)],
-        -BAR_GAP - BAR_HEIGHT,
-        columns[gate_b_column] + CONT_SIZE + POLY_OVER_CONT,
-        -BAR_GAP,
-    );
-    let contact_a = Rect::new(
-        bar_a.x0 + POLY_OVER_CONT,
-        bar_a.y0 + POLY_OVER_CONT,
-        bar_a.x0 + POLY_OVER_CONT + CONT_SIZE,
-        bar_a.y1 - POLY_OVER_CONT,
-    );
-    let contact_b = Rect::new(
-        bar_b.x1 - POLY_OVER_CONT - CONT_SIZE,
-        bar_b.y0 + POLY_OVER_CONT,
-        bar_b.x1 - POLY_OVER_CONT,
-        bar_b.y1 - POLY_OVER_CONT,
-    );
+    let bar_a = gate_bar(columns[gate_a_column] - POLY_OVER_CONT, polys[last(Side::A)] + length, width, true);
+    let bar_b = gate_bar(polys[first(Side::B)], columns[gate_b_column] + CONT_SIZE + POLY_OVER_CONT, width, false);
+    let contact_a = bar_contact(bar_a, bar_a.x0 + POLY_OVER_CONT);
+    let contact_b = bar_contact(bar_b, bar_b.x1 - POLY_OVER_CONT - CONT_SIZE);
     shapes.extend([(GATPOLY, bar_a), (GATPOLY, bar_b), (CONT, contact_a), (CONT, contact_b)]);
-    let pad = |contact: Rect| {
-        Rect::new(
-            contact.x0 - GATE_PAD_SIDE,
-            contact.y0 - GATE_PAD_END,
-            contact.x1 + GATE_PAD_SIDE,
-            contact.y1 + GATE_PAD_END,
-        )
-    };
-    let (pad_a, pad_b) = (pad(contact_a), pad(contact_b));
+    let (pad_a, pad_b) = (gate_pad(contact_a), gate_pad(contact_b));
 
     // Fingers, with the dummies contacted outside the row away from the bars
     let mut dummy_contacts = Vec::new();
     for (finger, &x) in row.iter().zip(&polys) {
-        let contact_x = x + grid_floor(length - CONT_SIZE, 2);
         let gate = match finger {
-            Finger::Device(Side::A) => Rect::new(x, -POLY_ENDCAP, x + length, bar_a.y1),
-            Finger::Device(Side::B) => Rect::new(x, bar_b.y0, x + length, width + POLY_ENDCAP),
-            Finger::LeftDummy => {
-                let contact =
-                    Rect::new(contact_x, -POLY_CONT_TO_ACTIV - CONT_SIZE, contact_x + CONT_SIZE, -POLY_CONT_TO_ACTIV);
+            Finger::Device(Side::A) => device_gate(x, length, width, bar_a),
+            Finger::Device(Side::B) => device_gate(x, length, width, bar_b),
+            Finger::LeftDummy | Finger::RightDummy => {
+                let (gate, contact) = dummy_gate(x, length, width, *finger == Finger::LeftDummy);
                 dummy_contacts.push((*finger, contact));
-                Rect::new(x, contact.y0 - POLY_OVER_CONT, x + length, width + POLY_ENDCAP)
-            }
-            Finger::RightDummy => {
-                let contact = Rect::new(
-                    contact_x,
-                    width + POLY_CONT_TO_ACTIV,
-                    contact_x + CONT_SIZE,
-                    width + POLY_CONT_TO_ACTIV + CONT_SIZE,
-                );
-                dummy_contacts.push((*finger, contact));
-                Rect::new(x, -POLY_ENDCAP, x + length, contact.y1 + POLY_OVER_CONT)
+                gate
             }
         };
         shapes.push((GATPOLY, gate));
@@ -431,7 +341,6 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
     let mut source = Vec::new();
     let mut body_columns = Vec::new();
     let mut vias = Vec::new();
-    let via_y = grid_floor(width - VIA1_SIZE, 2);
 
     for (index, (&x, net)) in columns.iter().zip(&nets).enumerate() {
         match net {
@@ -456,12 +365,7 @@ pub(crate) fn draw_row(device: MosParams, row: &[Finger], plan: RowPlan) -> RowD
     let strap_b = span(&drain_b, strap_b, plan.strap_b);
     drain_a.push((M1, strap_a));
     drain_b.push((M1, strap_b));
-    let source_strap = Rect::new(
-        vias[0].x0 - METAL2_ENDCAP_VIA1,
-        via_y - METAL2_OVER_VIA1,
-        vias.last().unwrap().x1 + METAL2_ENDCAP_VIA1,
-        via_y + VIA1_SIZE + METAL2_OVER_VIA1,
-    );
+    let source_strap = via_strap(&vias);
     source.push((M2, source_strap));
     shapes.extend(vias.iter().map(|via| (VIA1, *via)));
 
