@@ -1,9 +1,11 @@
 //! The cascoded current mirror: a row of mirror devices under a row of their cascodes, each row
 //! in its half of one guard ring.
 
+use std::collections::HashSet;
+
 use crate::device::row::{
     activ_row, bar_contact, column_metal, device_gate, dummy_gate, finger_positions, gate_bar, gate_pad, metal3_line,
-    riser, row_implants, shifted, source_column, via1_pad, via_strap, STRAP_HEIGHT,
+    riser, row_implants, shifted, source_column, via1_pad, via_strap, Shapes, STRAP_HEIGHT,
 };
 use crate::device::{size_token, MosKind, MosParams};
 use crate::geom::{grid_floor, Point, Rect};
@@ -203,6 +205,10 @@ impl MirrorParams {
         )
     }
 
+    fn branches(&self) -> usize {
+        self.ratios.len() + 1
+    }
+
     /// Two-finger units of the mirror device of each branch, the input branch first.
     pub fn units(&self) -> Vec<i64> {
         let unit = self.mirror.fingers() / 2;
@@ -311,6 +317,7 @@ const TRACK_START: i64 = 400;
 
 /// One row of fingers with its gate bar, before its straps and ring.
 struct Row {
+    slots: Vec<Slot>,
     shapes: Vec<(Layer, Rect)>,
     columns: Vec<Column>,
     column_x: Vec<i64>,
@@ -396,7 +403,43 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
     let implants = row_implants(device.kind(), &shapes, activ);
     shapes.extend(implants);
 
-    Row { shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, width }
+    Row { slots: row.to_vec(), shapes, columns, column_x, column_metal, via_pads, pad, dummy_contacts, width }
+}
+
+/// The mirror row and the cascode row, the cascode row still at its own origin.
+struct Rows {
+    mirror: Row,
+    cascode: Row,
+    /// Move in x that puts the cascode row on the mirror row's centre line
+    offset: i64,
+    /// Where IN comes down, over the input cascode's first drain
+    in_x: i64,
+}
+
+/// Metal2 tracks of the branches over the mirror row, with the mirror drains joined to them.
+struct Tracks {
+    /// The x of each branch's riser, under the first source column of its cascodes
+    riser_x: Vec<i64>,
+    rects: Vec<Rect>,
+    metal: Vec<(Metal, Rect)>,
+    vias: Vec<(Layer, Rect)>,
+}
+
+/// Straps of the cascode row in its own coordinates.
+struct CascodeStraps {
+    /// Source columns and Metal2 straps, which no port carries
+    inner: Vec<(Metal, Rect)>,
+    sources: Vec<Rect>,
+    /// Drain columns and the Metal1 strap of each branch
+    drains: Vec<Vec<(Metal, Rect)>>,
+    drain_straps: Vec<Rect>,
+}
+
+/// The two halves of the ring, and where the cascode row goes in the upper one.
+struct Rings {
+    lower: RingParams,
+    upper: RingParams,
+    at: Point,
 }
 
 /// Draws the mirror: the mirror row in the lower half of the ring and the cascode row in the
@@ -411,78 +454,132 @@ fn draw_row(device: MosParams, row: &[Slot], bar_above: bool, contact_x: i64) ->
 /// accepted size reaches, because each row is at most 10 µm high.
 pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
     let name = params.name();
-    let kind = RingKind::for_mos(params.mirror.kind());
-    let branches = params.ratios.len() + 1;
+    let rows = draw_rows(params);
+    let (source, source_strap) = mirror_sources(&rows.mirror);
+    let tracks = drain_tracks(&rows, params.branches());
+    let straps = cascode_straps(&rows.cascode, params.branches());
+    let rings = place_rings(params, &rows, &tracks, &straps)?;
+    let up = |rect: &Rect| rect.translate(rings.at);
+
+    // Both rows with their metal, the cascode row in the upper half
+    let mut shapes = rows.mirror.shapes.clone();
+    shapes.extend(tracks.vias.iter().copied());
+    shapes.extend(shifted(&rows.cascode.shapes, rings.at));
+    let mut inner = tracks.metal.clone();
+    inner.extend(straps.inner.iter().map(|(metal, rect)| (*metal, up(rect))));
+
+    let (cuts, metal) = track_risers(&tracks, &straps, rings.at);
+    shapes.extend(cuts);
+    inner.extend(metal);
+    let (input, cuts) = input_riser(&rows, &straps, rings.at);
+    shapes.extend(cuts);
+    let (ring, body) = ring_and_ties(params, &rows, &rings);
+    shapes.extend(ring);
+
+    let mut drawing = Drawing::new();
+    drawing.shapes = shapes;
+    drawing.inner = inner;
+    drawing.ports.push(Port {
+        name: "IN".into(),
+        metal: M1,
+        shapes: input,
+        label: up(&straps.drain_straps[0]).centre(),
+    });
+    for branch in 1..params.branches() {
+        drawing.ports.push(Port {
+            name: format!("OUT{}", branch),
+            metal: M1,
+            shapes: straps.drains[branch].iter().map(|(metal, rect)| (*metal, up(rect))).collect(),
+            label: up(&straps.drain_straps[branch]).centre(),
+        });
+    }
+    let pad = up(&rows.cascode.pad);
+    drawing.ports.push(Port::on("VCAS", M1, vec![pad], pad.centre()));
+    drawing.ports.push(Port { name: "S".into(), metal: M2, shapes: source, label: source_strap.centre() });
+    drawing.ports.push(Port::on("B", M1, body, rings.lower.sides()[0].centre()));
+
+    Ok(drawing.finish(&name, netlist(params, &name, &rows)?))
+}
+
+/// Draws both rows: the cascode row with its gate bar above, contacted over its first source
+/// column, and the mirror row with its bar below, contacted where IN comes down.
+fn draw_rows(params: &MirrorParams) -> Rows {
     let mirror_slots = params.mirror_row();
     let cascode_slots = params.cascode_row();
-
-    // Cascode row, its gate bar above and contacted over the first source column
     let (cascode_x, _, cascode_end) = finger_positions(params.cascode.length(), cascode_slots.len());
     let first_device = cascode_slots.iter().position(|slot| *slot != Slot::Dummy).unwrap();
     let cascode = draw_row(params.cascode, &cascode_slots, true, cascode_x[first_device]);
 
-    // Both rows share one centre line, and IN comes down at the input cascode's first drain.
-    // Until the ring is known the cascode row sits at the height of the mirror row.
+    // Both rows share one centre line, and IN comes down at the input cascode's first drain
     let (_, _, mirror_end) = finger_positions(params.mirror.length(), mirror_slots.len());
     let offset = grid_floor(mirror_end - cascode_end, 2);
     let in_x = cascode.centre(cascode.first(Column::Drain(0))) + offset;
     let mirror = draw_row(params.mirror, &mirror_slots, false, in_x - CONT_SIZE / 2);
+    Rows { mirror, cascode, offset, in_x }
+}
 
-    let mut shapes = mirror.shapes.clone();
-    let mut inner: Vec<(Metal, Rect)> = Vec::new();
-
-    // Mirror sources on one Metal2 strap over the row
+/// The mirror sources on one Metal2 strap over the row, and the strap.
+fn mirror_sources(mirror: &Row) -> (Vec<(Metal, Rect)>, Rect) {
     let mut source = Vec::new();
     for (index, pad, _) in &mirror.via_pads {
         source.push((M1, mirror.column_metal[*index]));
         source.push((M1, *pad));
     }
     let vias: Vec<Rect> = mirror.via_pads.iter().map(|(_, _, via)| *via).collect();
-    let source_strap = via_strap(&vias);
-    source.push((M2, source_strap));
+    let strap = via_strap(&vias);
+    source.push((M2, strap));
+    (source, strap)
+}
 
-    // Mirror drains on one Metal2 track per branch, each reaching the x of its riser
+/// The mirror drains of each branch on one Metal2 track, each track reaching the x of its riser.
+fn drain_tracks(rows: &Rows, branches: usize) -> Tracks {
+    let (mirror, cascode) = (&rows.mirror, &rows.cascode);
     let riser_x: Vec<i64> =
-        (0..branches).map(|branch| cascode.centre(cascode.first(Column::Source(branch))) + offset).collect();
-    let mut tracks = Vec::new();
+        (0..branches).map(|branch| cascode.centre(cascode.first(Column::Source(branch))) + rows.offset).collect();
+    let mut rects = Vec::new();
+    let mut metal = Vec::new();
+    let mut vias = Vec::new();
     for (branch, &x) in riser_x.iter().enumerate() {
         let y0 = mirror.width + TRACK_START + branch as i64 * (TRACK_HEIGHT + TRACK_SPACE);
         let centre_y = y0 + TRACK_HEIGHT / 2;
         let mut x0 = x - VIA2_SIZE / 2 - METAL2_ENDCAP_VIA1;
         let mut x1 = x + VIA2_SIZE / 2 + METAL2_ENDCAP_VIA1;
         for column in mirror.where_net(Column::Drain(branch)) {
-            let metal = mirror.column_metal[column];
-            inner.push((M1, Rect::new(metal.x0, metal.y0, metal.x1, centre_y + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1)));
+            let drain = mirror.column_metal[column];
+            let top = centre_y + VIA1_SIZE / 2 + METAL1_ENDCAP_VIA1;
+            metal.push((M1, Rect::new(drain.x0, drain.y0, drain.x1, top)));
             let via = Rect::square(Point::new(mirror.centre(column), centre_y), VIA1_SIZE);
-            shapes.push((VIA1, via));
-            inner.push((M1, via1_pad(via)));
+            vias.push((VIA1, via));
+            metal.push((M1, via1_pad(via)));
             x0 = x0.min(via.x0 - METAL2_ENDCAP_VIA1);
             x1 = x1.max(via.x1 + METAL2_ENDCAP_VIA1);
         }
         let track = Rect::new(x0, y0, x1, y0 + TRACK_HEIGHT);
-        inner.push((M2, track));
-        tracks.push(track);
+        metal.push((M2, track));
+        rects.push(track);
     }
+    Tracks { riser_x, rects, metal, vias }
+}
 
-    // Cascode sources on a Metal2 strap per branch over the row, drains on a Metal1 strap per
-    // branch over the gate bar, all in the cascode row's own coordinates
-    let mut cascode_inner: Vec<(Metal, Rect)> = Vec::new();
-    let mut cascode_straps = Vec::new();
-    let mut drains: Vec<Vec<(Metal, Rect)>> = vec![Vec::new(); branches];
-    let mut drain_straps = Vec::new();
+/// The cascode sources on a Metal2 strap per branch over the row, and the drains on a Metal1
+/// strap per branch over the gate bar.
+fn cascode_straps(cascode: &Row, branches: usize) -> CascodeStraps {
+    let mut straps =
+        CascodeStraps { inner: Vec::new(), sources: Vec::new(), drains: Vec::new(), drain_straps: Vec::new() };
     let strap_y0 = cascode.pad.y1 + METAL1_SPACE;
-    for (branch, drain) in drains.iter_mut().enumerate() {
+    for branch in 0..branches {
         let sources: Vec<&(usize, Rect, Rect)> =
             cascode.via_pads.iter().filter(|(index, _, _)| cascode.columns[*index] == Column::Source(branch)).collect();
         for (index, pad, _) in &sources {
-            cascode_inner.push((M1, cascode.column_metal[*index]));
-            cascode_inner.push((M1, *pad));
+            straps.inner.push((M1, cascode.column_metal[*index]));
+            straps.inner.push((M1, *pad));
         }
         let vias: Vec<Rect> = sources.iter().map(|(_, _, via)| *via).collect();
         let strap = via_strap(&vias);
-        cascode_inner.push((M2, strap));
-        cascode_straps.push(strap);
+        straps.inner.push((M2, strap));
+        straps.sources.push(strap);
 
+        let mut drain = Vec::new();
         let columns = cascode.where_net(Column::Drain(branch));
         for &column in &columns {
             let metal = cascode.column_metal[column];
@@ -497,26 +594,39 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
             strap_y0 + STRAP_HEIGHT,
         );
         drain.push((M1, strap));
-        drain_straps.push(strap);
+        straps.drains.push(drain);
+        straps.drain_straps.push(strap);
     }
+    straps
+}
 
-    // The two halves of the ring, the cascode half on the mirror half's top side
-    let metal1 = |metal: &[(Metal, Rect)]| -> Vec<(Layer, Rect)> {
-        metal.iter().filter(|(on, _)| *on == M1).map(|(_, rect)| (METAL1, *rect)).collect()
-    };
-    let mut mirror_content = mirror.content();
-    mirror_content.extend(metal1(&inner));
-    let mut cascode_content = cascode.content();
-    cascode_content.extend(metal1(&cascode_inner));
-    for metal in &drains {
+/// The Metal1 among some metal, as the ring must clear it.
+fn metal1(metal: &[(Metal, Rect)]) -> Vec<(Layer, Rect)> {
+    metal.iter().filter(|(on, _)| *on == M1).map(|(_, rect)| (METAL1, *rect)).collect()
+}
+
+/// The two halves of the ring, each around its row and both as wide as the wider one needs,
+/// the cascode half on the mirror half's top side.
+fn place_rings(
+    params: &MirrorParams,
+    rows: &Rows,
+    tracks: &Tracks,
+    straps: &CascodeStraps,
+) -> Result<Rings, PrimError> {
+    let kind = RingKind::for_mos(params.mirror.kind());
+    let mut mirror_content = rows.mirror.content();
+    mirror_content.extend(metal1(&tracks.metal));
+    let mut cascode_content = rows.cascode.content();
+    cascode_content.extend(metal1(&straps.inner));
+    for metal in &straps.drains {
         cascode_content.extend(metal1(metal));
     }
-    let beside = Point::new(offset, 0);
+    let beside = Point::new(rows.offset, 0);
     let lower = RingParams::around(kind, &mirror_content, params.ring_width)?;
     let upper = RingParams::around(kind, &shifted(&cascode_content, beside), params.ring_width)?;
     let lift = lower.inner().y1 + params.ring_width - upper.inner().y0;
     let (x0, x1) = (lower.inner().x0.min(upper.inner().x0), lower.inner().x1.max(upper.inner().x1));
-    let at = Point::new(offset, lift);
+    let at = Point::new(rows.offset, lift);
     let lower = RingParams::holding(
         kind,
         Rect::new(x0, lower.inner().y0, x1, lower.inner().y1),
@@ -529,33 +639,49 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
         params.ring_width,
         &shifted(&cascode_content, at),
     )?;
-    let up = |rect: &Rect| rect.translate(at);
-    shapes.extend(shifted(&cascode.shapes, at));
-    inner.extend(cascode_inner.iter().map(|(metal, rect)| (*metal, up(rect))));
+    Ok(Rings { lower, upper, at })
+}
 
-    // Risers from the mirror tracks to the cascode source straps
-    for branch in 0..branches {
-        let low = Point::new(riser_x[branch], tracks[branch].centre().y);
-        let high = Point::new(riser_x[branch], up(&cascode_straps[branch]).centre().y);
-        shapes.push((VIA2, Rect::square(low, VIA2_SIZE)));
-        shapes.push((VIA2, Rect::square(high, VIA2_SIZE)));
-        inner.push((M3, metal3_line(low, high)));
+/// Via2 and Metal3 from the track of each branch up to its cascode source strap, the cascode
+/// row at `at`.
+fn track_risers(tracks: &Tracks, straps: &CascodeStraps, at: Point) -> (Shapes<Layer>, Shapes<Metal>) {
+    let mut cuts = Vec::new();
+    let mut metal = Vec::new();
+    for ((&x, track), strap) in tracks.riser_x.iter().zip(&tracks.rects).zip(&straps.sources) {
+        let low = Point::new(x, track.centre().y);
+        let high = Point::new(x, strap.translate(at).centre().y);
+        cuts.push((VIA2, Rect::square(low, VIA2_SIZE)));
+        cuts.push((VIA2, Rect::square(high, VIA2_SIZE)));
+        metal.push((M3, metal3_line(low, high)));
     }
+    (cuts, metal)
+}
 
-    // IN from its drain strap down to the mirror gate pad
-    let mut input: Vec<(Metal, Rect)> = drains[0].iter().map(|(metal, rect)| (*metal, up(rect))).collect();
-    let (metal, cuts) = riser(mirror.pad.centre(), Point::new(in_x, up(&drain_straps[0]).centre().y));
+/// The metal of IN, from its drain strap down to the mirror gate pad, and the cuts of its riser.
+fn input_riser(rows: &Rows, straps: &CascodeStraps, at: Point) -> (Shapes<Metal>, Shapes<Layer>) {
+    let up = |rect: &Rect| rect.translate(at);
+    let mut input: Vec<(Metal, Rect)> = straps.drains[0].iter().map(|(metal, rect)| (*metal, up(rect))).collect();
+    let top = Point::new(rows.in_x, up(&straps.drain_straps[0]).centre().y);
+    let (metal, cuts) = riser(rows.mirror.pad.centre(), top);
     input.extend(metal);
-    input.push((M1, mirror.pad));
-    shapes.extend(cuts);
+    input.push((M1, rows.mirror.pad));
+    (input, cuts)
+}
 
-    // Ring, with the dummy gates and the body columns of both rows tied to the shared side
-    let shared: std::collections::HashSet<(Layer, Rect)> = lower.shapes().into_iter().collect();
-    shapes.extend(lower.shapes());
+/// The ring with its shared side drawn once, and the body metal: the ring and the ties of the
+/// dummy gates and the body columns of both rows to the shared side.
+fn ring_and_ties(params: &MirrorParams, rows: &Rows, rings: &Rings) -> (Vec<(Layer, Rect)>, Vec<Rect>) {
+    let (lower, upper) = (&rings.lower, &rings.upper);
+    let up = |rect: &Rect| rect.translate(rings.at);
+    let shared: HashSet<(Layer, Rect)> = lower.shapes().into_iter().collect();
+    let mut shapes = lower.shapes();
     shapes.extend(upper.shapes().into_iter().filter(|shape| !shared.contains(shape)));
-    let shared: std::collections::HashSet<Rect> = lower.metal().into_iter().collect();
+    let shared: HashSet<Rect> = lower.metal().into_iter().collect();
     let mut body = lower.metal();
     body.extend(upper.metal().into_iter().filter(|side| !shared.contains(side)));
+
+    // Ties to the shared side
+    let (mirror, cascode) = (&rows.mirror, &rows.cascode);
     let middle = lower.inner().y1 + params.ring_width;
     for contact in &mirror.dummy_contacts {
         body.push(Rect::new(contact.x0, contact.y0 - METAL1_ENDCAP, contact.x1, middle));
@@ -573,29 +699,17 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
         let metal = up(&cascode.column_metal[column]);
         body.push(Rect::new(metal.x0, middle, metal.x1, metal.y1));
     }
+    (shapes, body)
+}
 
-    let mut drawing = Drawing::new();
-    drawing.shapes = shapes;
-    drawing.inner = inner;
-    drawing.ports.push(Port { name: "IN".into(), metal: M1, shapes: input, label: up(&drain_straps[0]).centre() });
-    for branch in 1..branches {
-        drawing.ports.push(Port {
-            name: format!("OUT{}", branch),
-            metal: M1,
-            shapes: drains[branch].iter().map(|(metal, rect)| (*metal, up(rect))).collect(),
-            label: up(&drain_straps[branch]).centre(),
-        });
-    }
-    let pad = up(&cascode.pad);
-    drawing.ports.push(Port::on("VCAS", M1, vec![pad], pad.centre()));
-    drawing.ports.push(Port { name: "S".into(), metal: M2, shapes: source, label: source_strap.centre() });
-    drawing.ports.push(Port::on("B", M1, body, lower.sides()[0].centre()));
-
+/// The subcircuit: a mirror device and a cascode for each branch, joined at node Nk, and every
+/// dummy finger of both rows with its gate on B.
+fn netlist(params: &MirrorParams, name: &str, rows: &Rows) -> Result<Subckt, PrimError> {
     let names = params.port_names();
     let names: Vec<&str> = names.iter().map(String::as_str).collect();
-    let mut subckt = Subckt::new(&name, &names);
+    let mut subckt = Subckt::new(name, &names);
     let model = params.mirror.kind().model();
-    for (branch, output) in names.iter().take(branches).enumerate() {
+    for (branch, output) in names.iter().take(params.branches()).enumerate() {
         let ratio = if branch == 0 { 1 } else { params.ratios[branch - 1] };
         let node = format!("N{}", branch);
         let mirror_device = scaled(params.mirror, ratio)?;
@@ -612,11 +726,11 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
         }
     };
     let mut number = 1;
-    for (row, (slots, drawn, device)) in
-        [(&mirror_slots, &mirror, params.mirror), (&cascode_slots, &cascode, params.cascode)].into_iter().enumerate()
+    for (row, (drawn, device)) in
+        [(&rows.mirror, params.mirror), (&rows.cascode, params.cascode)].into_iter().enumerate()
     {
         let dummy = [("w", microns(device.finger_width())), ("l", microns(device.length())), ("ng", "1".to_string())];
-        for (index, slot) in slots.iter().enumerate() {
+        for (index, slot) in drawn.slots.iter().enumerate() {
             if *slot != Slot::Dummy {
                 continue;
             }
@@ -625,7 +739,7 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
             number += 1;
         }
     }
-    Ok(drawing.finish(&name, subckt))
+    Ok(subckt)
 }
 
 /// The plan's bias mirrors, 100 nA in and 500 nA out on each of two branches, in both types,
