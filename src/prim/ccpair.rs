@@ -1,8 +1,6 @@
 //! The common-centroid pair: two equal hv MOS with a common source in two rows, the top row
 //! the bottom row with A and B swapped, each row inside its half of one guard ring.
 
-use std::collections::HashSet;
-
 use crate::device::row::{finger_positions, riser, shifted};
 use crate::device::{size_token, MosKind, MosParams};
 use crate::geom::{Point, Rect};
@@ -11,7 +9,7 @@ use crate::netlist::Subckt;
 use crate::prim::pair::{
     add_dummies, check_dummies, draw_row, letters, pattern_sides, Finger, RowPlan, Side, MAX_DUMMIES,
 };
-use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
+use crate::prim::ring::{check_width, stacked, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{Drawing, PrimError};
 use crate::tech::*;
 use crate::views::CellViews;
@@ -199,13 +197,9 @@ pub fn ccpair(params: &CcPairParams) -> Result<CellViews, PrimError> {
         body.extend(row.ties(bottom.outer()).iter().map(shift));
     }
 
-    // The top half repeats the shared side, which is drawn once
-    let shared: HashSet<(Layer, Rect)> = bottom.shapes().into_iter().collect();
-    drawing.shapes.extend(bottom.shapes());
-    drawing.shapes.extend(top.shapes().into_iter().filter(|shape| !shared.contains(shape)));
-    let shared: HashSet<Rect> = bottom.metal().into_iter().collect();
-    body.extend(bottom.metal());
-    body.extend(top.metal().into_iter().filter(|side| !shared.contains(side)));
+    let (ring_shapes, ring_metal) = stacked(&bottom, &top);
+    drawing.shapes.extend(ring_shapes);
+    body.extend(ring_metal);
 
     // Joins between the rows
     let up = |rect: Rect| rect.translate(lift);

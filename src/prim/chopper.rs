@@ -3,6 +3,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::device::row::metal3_line;
 use crate::device::{mos_parts, size_token, MosKind, MosParams, MosParts};
 use crate::geom::{Point, Rect, GRID};
 use crate::layout::{Cell, Port};
@@ -337,9 +338,7 @@ pub fn chopper(params: &ChopperParams) -> Result<CellViews, PrimError> {
             low = low.min(y);
             high = high.max(y);
         }
-        let half = VIA2_SIZE / 2 + METAL3_OVER_VIA2;
-        let reach = VIA2_SIZE / 2 + METAL3_ENDCAP_VIA2;
-        let riser = Rect::new(x - half, low - reach, x + half, high + reach);
+        let riser = metal3_line(Point::new(x, low), Point::new(x, high));
         nets.entry(net).or_default().push((M3, riser));
         labels.insert(*net, riser.centre());
     }

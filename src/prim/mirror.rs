@@ -1,8 +1,6 @@
 //! The cascoded current mirror: a row of mirror devices under a row of their cascodes, each row
 //! in its half of one guard ring.
 
-use std::collections::HashSet;
-
 use crate::device::row::{
     activ_row, bar_contact, column_metal, device_gate, dummy_gate, finger_positions, gate_bar, gate_pad, metal3_line,
     riser, row_implants, shifted, source_column, via1_pad, via_strap, Shapes, STRAP_HEIGHT,
@@ -12,7 +10,7 @@ use crate::geom::{grid_floor, Point, Rect};
 use crate::layout::Port;
 use crate::netlist::{microns, Subckt};
 use crate::prim::pair::{check_dummies, MAX_DUMMIES};
-use crate::prim::ring::{check_width, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
+use crate::prim::ring::{check_width, stacked, RingKind, RingParams, RING_MAX_WIDTH, RING_MIN_WIDTH};
 use crate::prim::{spread, Drawing, PrimError};
 use crate::tech::*;
 use crate::views::CellViews;
@@ -673,12 +671,7 @@ fn input_riser(rows: &Rows, straps: &CascodeStraps, at: Point) -> (Shapes<Metal>
 fn ring_and_ties(params: &MirrorParams, rows: &Rows, rings: &Rings) -> (Vec<(Layer, Rect)>, Vec<Rect>) {
     let (lower, upper) = (&rings.lower, &rings.upper);
     let up = |rect: &Rect| rect.translate(rings.at);
-    let shared: HashSet<(Layer, Rect)> = lower.shapes().into_iter().collect();
-    let mut shapes = lower.shapes();
-    shapes.extend(upper.shapes().into_iter().filter(|shape| !shared.contains(shape)));
-    let shared: HashSet<Rect> = lower.metal().into_iter().collect();
-    let mut body = lower.metal();
-    body.extend(upper.metal().into_iter().filter(|side| !shared.contains(side)));
+    let (shapes, mut body) = stacked(lower, upper);
 
     // Ties to the shared side
     let (mirror, cascode) = (&rows.mirror, &rows.cascode);

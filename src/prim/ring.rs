@@ -1,5 +1,7 @@
 //! Substrate and n-well guard rings, and the ring cells that hold a small group of devices.
 
+use std::collections::HashSet;
+
 use crate::device::{mos_parts, size_token, MosKind, MosParams};
 use crate::geom::{count_floor, grid_floor, on_grid, Point, Rect, GRID};
 use crate::layout::Port;
@@ -245,6 +247,18 @@ impl RingParams {
     pub fn metal(&self) -> Vec<Rect> {
         self.sides().to_vec()
     }
+}
+
+/// The shapes and the Metal1 of two rings stacked so that they share a side, with the shared
+/// side drawn once.
+pub(crate) fn stacked(lower: &RingParams, upper: &RingParams) -> (Vec<(Layer, Rect)>, Vec<Rect>) {
+    let shared: HashSet<(Layer, Rect)> = lower.shapes().into_iter().collect();
+    let mut shapes = lower.shapes();
+    shapes.extend(upper.shapes().into_iter().filter(|shape| !shared.contains(shape)));
+    let shared: HashSet<Rect> = lower.metal().into_iter().collect();
+    let mut metal = lower.metal();
+    metal.extend(upper.metal().into_iter().filter(|side| !shared.contains(side)));
+    (shapes, metal)
 }
 
 pub(crate) fn check_width(width: i64) -> Result<(), PrimError> {
