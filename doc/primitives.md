@@ -7,6 +7,22 @@ description. The devices (hv NMOS, hv PMOS, cap_cmim and rhigh) are in the
 `device` module, and the primitives built from them are in the `prim` module,
 one file each. Sizes are integer nanometres on the 5 nm grid.
 
+The `device` module has one file for each device and one for the row drawing
+that the devices and the primitives share:
+
+| File | Contents |
+|---|---|
+| src/device/mos.rs | `MosParams`, the hv NMOS and PMOS core as the PCell draws it, and its top cell |
+| src/device/cmim.rs | `CmimParams` and the cap_cmim cells |
+| src/device/rhigh.rs | `RhighParams` and the rhigh cells |
+| src/device/row.rs | finger and contact placement as the PCell places them, and the gate bars, pads, dummy gates, source columns, straps, implants and Metal3 risers of a row of fingers |
+| src/device/mod.rs | `MosKind`, `ParamError`, the top-cell assembly, the tie row, the port labels and the catalogue of cells |
+
+The pair, the common-centroid pair, the mirror and the chopper switch take their
+row drawing from `device::row`, and the two stacked rings of the common-centroid
+pair and the mirror share their middle side through one function of the ring
+module.
+
 ## Device cells
 
 Each device has two cells. The core cell (`<name>_core`) is the bare device and
