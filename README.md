@@ -111,21 +111,20 @@ signoff/pending, and runs `signoff run signoff/primitives.toml` whole. It fails
 when any of these fails. The own checks are described in the Own checks
 document, one section each (for example its section Ring and dummy check).
 
-CI runs `make check` through `.ci/run`, which installs what it uses. A whole
-`.ci/run` of ddfdaf3 on a clean clone, the package installs included, passed in
-19 min 14 s on all eight cores. A review of ddfdaf3 on a clean clone reports
-12 min on eight cores and 19 min 14 s on two cores (`taskset -c 0,1`). The two
-eight-core figures do not agree, and the review's two-core figure is the same as
-the eight-core run's, so none of the three has been confirmed by a second run.
+CI runs `make check` through `.ci/run`, which installs what it uses. Two whole
+runs of `.ci/run` on clean clones of 930bbfe, with an empty HOME and the package
+installs included, passed on 2026-12-25:
 
-The times of the sign-off stages are from an earlier clean-clone `.ci/run`, of
-2026-12-25 and before ddfdaf3, which took 17 min 33 s on 8 cores. In its `signoff
-run signoff/primitives.toml` (60 cells, 8 cores) DRC took 214 s, and LVS and
-extraction, which share Magic's extraction of each cell, 516 s together. Most of
-that is the two largest mirrors, 5.3 mm long, whose extraction takes about 6
-minutes each. The LEF checks took 18 s, the comparison of the rebuilt files 14 s,
-the on-resistance bench 18 s and the thirteen planted faults 184 s, most of it
-the cargo build in each copy.
+| Cores | Whole run | DRC | LVS and extraction | Bench | Planted faults | pytest |
+|---|---|---|---|---|---|---|
+| all eight | 9 min 53 s | 117 s | 259 s | 11 s | 87 s | 2 min 49 s |
+| two (`taskset -c 0,1`) | 15 min 29 s | 109 s | 366 s | 59 s | 254 s | 2 min 47 s |
+
+The stage times are those that `signoff run signoff/primitives.toml` (60 cells)
+printed in each run. LVS and extraction share Magic's extraction of each cell,
+and most of their time is the two largest mirrors, 5.3 mm long. Most of the time
+of the fifteen planted faults is the cargo build in each copy. The LEF checks
+took 11 s and 9 s, and the comparison of the rebuilt files 0 s and 2 s.
 
 Parts of `make check` run alone, each after `make` has built the views (0.8 s). The times
 are from runs of 2026-12-25 on 8 cores with the crate already built, and those
