@@ -122,7 +122,8 @@ installs included, passed on 2026-12-25:
 
 The stage times are those that `signoff run signoff/primitives.toml` (60 cells)
 printed in each run. LVS and extraction share Magic's extraction of each cell,
-and most of their time is the two largest mirrors, 5.3 mm long. Most of the time
+so signoff prints one time for both. In the eight-core run the netlists of the
+two largest mirrors, 5.3 mm long, were the last to be written. Most of the time
 of the fifteen planted faults is the cargo build in each copy. The LEF checks
 took 11 s and 9 s, and the comparison of the rebuilt files 0 s and 2 s.
 
