@@ -123,8 +123,8 @@ installs included, passed on 2026-12-25:
 The stage times are those that `signoff run signoff/primitives.toml` (60 cells)
 printed in each run. LVS and extraction share Magic's extraction of each cell,
 so signoff prints one time for both. In the eight-core run the netlists of the
-two largest mirrors, 5.3 mm long, were the last to be written. Most of the time
-of the fifteen planted faults is the cargo build in each copy. The LEF checks
+two largest mirrors, 5.3 mm long, were the last to be written. Each planted fault
+is built and run in a copy of its own. The LEF checks
 took 11 s and 9 s, and the comparison of the rebuilt files 0 s and 2 s.
 
 Parts of `make check` run alone, each after `make` has built the views (0.8 s). The times
@@ -164,7 +164,10 @@ checks on every cell listed in signoff/primitives.toml. Only a run whose last li
 is SIGNOFF PASS is signed off. While an item of signoff/pending is open the run
 ends in SIGNOFF OPEN, which is not a sign-off. For the primitive library that is
 `primitives:spec:clock_gap`, the gap bench of the clock cell that is not built
-yet.
+yet. The list also holds the project's own rows, for example
+`ibaprim:tool:wide_metal_drc`. The kit's DRC deck marks no space between two
+wide lines, so our wide-metal check stands in for those rules, as the Own checks
+document describes in its section Wide-metal spacing check.
 
 Fifteen planted faults under tests/faults/ are applied to a copy by their
 `[[fault]]` entries:
