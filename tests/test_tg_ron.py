@@ -118,6 +118,12 @@ def built_netlist():
     return NETLIST.read_text()
 
 
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """The figures of the built netlist at the defaults of run_bench, which the broken copies are set against."""
+    return readings(*run_bench(tmp_path_factory.mktemp("clean"), built_netlist()))
+
+
 def sweep_kohm(folder, dcm):
     """dV/dI of the bare devices by a straight line through 21 points within 20 mV of the common mode."""
     code, output = simulate(folder, "bare_tg_sweep.sp", with_conditions(SWEEP.read_text(), dcm))
@@ -209,10 +215,8 @@ def test_bench_matches_a_sweep_of_bare_devices(tmp_path, dcm):
 # The largest switch
 
 @pytest.mark.parametrize("path", PATHS, ids=label)
-def test_series_resistance_makes_its_switch_the_largest(tmp_path, path):
-    netlist = built_netlist()
-    clean = readings(*run_bench(tmp_path / "clean", netlist))
-    values = readings(*run_bench(tmp_path / "series", with_series(netlist, path, 300)))
+def test_series_resistance_makes_its_switch_the_largest(tmp_path, clean, path):
+    values = readings(*run_bench(tmp_path / "series", with_series(built_netlist(), path, 300)))
     for other in PATHS:
         added = 0.3 if other == path else 0
         change = values[name(other)] - clean[name(other)]
@@ -221,7 +225,7 @@ def test_series_resistance_makes_its_switch_the_largest(tmp_path, path):
 
 
 @pytest.mark.parametrize("larger, smaller", list(itertools.permutations(PATHS, 2)),
-                         ids=lambda path: label(path))
+                         ids=label)
 def test_largest_of_two_unequal_switches(tmp_path, larger, smaller):
     netlist = with_series(with_series(built_netlist(), larger, 400), smaller, 200)
     values = readings(*run_bench(tmp_path, netlist))
@@ -247,10 +251,9 @@ def test_switch_that_does_not_conduct_reads_above_the_limit(tmp_path, path, chan
 # A resistor in series with one switch brings it to 1 % either side of the limit.
 @pytest.mark.parametrize("share", [0.99, 1.01])
 @pytest.mark.parametrize("path", PATHS, ids=label)
-def test_series_resistance_on_either_side_of_the_limit(tmp_path, path, share):
-    netlist = built_netlist()
-    clean = readings(*run_bench(tmp_path / "clean", netlist))[name(path)]
-    values = readings(*run_bench(tmp_path / "series", with_series(netlist, path, (share * LIMIT - clean) * 1e3)))
+def test_series_resistance_on_either_side_of_the_limit(tmp_path, clean, path, share):
+    series = (share * LIMIT - clean[name(path)]) * 1e3
+    values = readings(*run_bench(tmp_path / "series", with_series(built_netlist(), path, series)))
     value = values["ron_kohm"]
     assert value == values[name(path)], values
     assert abs(value - share * LIMIT) <= 0.002 * LIMIT, f"{value:.4f} kOhm against {share * LIMIT:.4f} kOhm"
@@ -259,10 +262,8 @@ def test_series_resistance_on_either_side_of_the_limit(tmp_path, path, share):
 
 # A negative resistor of twice the switch in series with it turns the sum negative.
 @pytest.mark.parametrize("path", PATHS, ids=label)
-def test_current_that_falls_with_the_difference_fails(tmp_path, path):
-    netlist = built_netlist()
-    clean = readings(*run_bench(tmp_path / "clean", netlist))[name(path)]
-    code, output = run_bench(tmp_path / "negative", with_series(netlist, path, -2 * clean * 1e3))
+def test_current_that_falls_with_the_difference_fails(tmp_path, clean, path):
+    code, output = run_bench(tmp_path / "negative", with_series(built_netlist(), path, -2 * clean[name(path)] * 1e3))
     assert_fails(code, output)
     switch = f"{path[0]}_{path[1]}".lower()
     assert f"Error: tg_ron: the current of the {switch} switch does not rise with the forced difference" in output, \

@@ -466,9 +466,9 @@ pub fn mirror(params: &MirrorParams) -> Result<CellViews, PrimError> {
     let mut inner = tracks.metal.clone();
     inner.extend(straps.inner.iter().map(|(metal, rect)| (*metal, up(rect))));
 
-    let (cuts, metal) = track_risers(&tracks, &straps, rings.at);
-    shapes.extend(cuts);
+    let (metal, cuts) = track_risers(&tracks, &straps, rings.at);
     inner.extend(metal);
+    shapes.extend(cuts);
     let (input, cuts) = input_riser(&rows, &straps, rings.at);
     shapes.extend(cuts);
     let (ring, body) = ring_and_ties(params, &rows, &rings);
@@ -640,9 +640,9 @@ fn place_rings(
     Ok(Rings { lower, upper, at })
 }
 
-/// Via2 and Metal3 from the track of each branch up to its cascode source strap, the cascode
+/// Metal3 and Via2 from the track of each branch up to its cascode source strap, the cascode
 /// row at `at`.
-fn track_risers(tracks: &Tracks, straps: &CascodeStraps, at: Point) -> (Shapes<Layer>, Shapes<Metal>) {
+fn track_risers(tracks: &Tracks, straps: &CascodeStraps, at: Point) -> (Shapes<Metal>, Shapes<Layer>) {
     let mut cuts = Vec::new();
     let mut metal = Vec::new();
     for ((&x, track), strap) in tracks.riser_x.iter().zip(&tracks.rects).zip(&straps.sources) {
@@ -652,7 +652,7 @@ fn track_risers(tracks: &Tracks, straps: &CascodeStraps, at: Point) -> (Shapes<L
         cuts.push((VIA2, Rect::square(high, VIA2_SIZE)));
         metal.push((M3, metal3_line(low, high)));
     }
-    (cuts, metal)
+    (metal, cuts)
 }
 
 /// The metal of IN, from its drain strap down to the mirror gate pad, and the cuts of its riser.

@@ -233,11 +233,17 @@ def mos_cell(name, pattern, device="nmos", ring="closed", extra_psd=None, core=N
     if extra_psd is not None:
         drawing.comment("stray pSD")
         drawing.box(PSD, *extra_psd)
+    return closed_in_ring(drawing, inner, tie, ring, turn, ring_options)
+
+
+def closed_in_ring(drawing, inner, tie, ring, turn, ring_options=None):
+    """Draws the ring (closed, gap, metal_gap, no_contact or none) around inner, and the NWell of an
+    n-well tie, and gives the cell's lines, turned if asked."""
     if ring != "none":
         gap_layers = {"closed": (), "no_contact": (), "gap": (ACTIV, PSD, METAL1), "metal_gap": (METAL1,)}[ring]
         draw_ring(drawing, inner, tie, gap_layers, ring_gap(inner), contacts=ring != "no_contact",
                   **(ring_options or {}))
-    if device == "pmos":
+    if tie == "n-well":
         drawing.comment("n-well")
         drawing.box(NWELL, *grown(grown(inner, RING_WIDTH), NWELL_ENCLOSURE))
     if turn:
@@ -378,15 +384,7 @@ def ladder_cell(name, pattern, shifts=None, ring="closed", tie="substrate", head
             head = heads[index][0]
             drawing.box(METAL1, head[0], inner[1], head[2], head[1])
 
-    if ring != "none":
-        gap_layers = {"closed": (), "gap": (ACTIV, PSD, METAL1), "metal_gap": (METAL1,)}[ring]
-        draw_ring(drawing, inner, tie, gap_layers, ring_gap(inner))
-    if tie == "n-well":
-        drawing.comment("n-well")
-        drawing.box(NWELL, *grown(grown(inner, RING_WIDTH), NWELL_ENCLOSURE))
-    if turn:
-        return [turned(line) for line in drawing.lines]
-    return drawing.lines
+    return closed_in_ring(drawing, inner, tie, ring, turn)
 
 
 CASES = {

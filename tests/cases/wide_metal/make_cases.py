@@ -131,9 +131,9 @@ CASES = {
 NAMES = list(CASES)
 
 
-def case_text(name):
-    description, lines = CASES[name]
-    return "\n".join([HEADER, f"# {description}", "", f"cell {name}"] + lines) + "\n"
+def case_text(name, cases=CASES, header=HEADER):
+    description, lines = cases[name]
+    return "\n".join([header, f"# {description}", "", f"cell {name}"] + lines) + "\n"
 
 
 def main():

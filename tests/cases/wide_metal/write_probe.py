@@ -23,13 +23,10 @@ CONTROLS = {
                         box(ACTIV, 41000, 0, 42000, 1000)]),
 }
 
+CONTROL_HEADER = f"# Written by {Path(__file__).name}"
+
 PORTS = {name: "A B" for name in NAMES if name.startswith("probe_")}
 PORTS["control_m1b_175"] = "A B"
-
-
-def control_text(name):
-    description, lines = CONTROLS[name]
-    return "\n".join([f"# Written by {Path(__file__).name}", f"# {description}", "", f"cell {name}"] + lines) + "\n"
 
 
 def config_text(cells):
@@ -58,7 +55,7 @@ def main(arguments=None):
 
     cells = []
     for name in [name for name in NAMES if name.startswith("probe_")] + list(CONTROLS):
-        text = case_text(name) if name in NAMES else control_text(name)
+        text = case_text(name) if name in NAMES else case_text(name, CONTROLS, CONTROL_HEADER)
         (cases / f"{name}.txt").write_text(text)
         cells += write_case(cases / f"{name}.txt", gds)
 
