@@ -304,8 +304,8 @@ part in it, who made 43 short ngspice runs on the decks of finding 29. All five
 findings were taken into the plan. The crossings of the corner study, a supply
 ramp, rst edges of 10 ns and 1 µs, a 30 % clk duty and an `.op` without
 nodesets all ran and are not faults. None of these parts is built yet, so the
-last column names the step that will add the test. A status that names no row
-means that signoff/pending has no row for the finding yet.
+last column names the step that will add the test, and the status names the
+row of signoff/pending that keeps the finding open.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ means that signoff/pending has no row for the finding yet.
      - blocker
      - The plan no longer claims that shorter benches close the budget. The cost per period of the first netlist of the OTA with its clock and bias, with parasitics, is measured at every corner in step 3c, with 0.5 s as its target. An overrun is reported on the issue before any bench is cut (finding 8), and the locked sample counts are never cut.
      - The convergence run and its cost table (step 3c).
-     - not built yet
+     - not built yet, listed under `ibaprim:sizing`
    * - 33
      - At ss_hot the closed-loop τ is 45.5 µs (3.5 kHz), 1.14 periods. A gain level must settle to 0.05 %, about 8.6 periods for the first level and 9.4 for a 200 mV step, so a gain run needs about 23 periods, and one with 3 periods of settling reads about 93. The offset of the proxy at ss_hot drifts by several mV between periods 4 and 9 and is within 5 µV input-referred only from period 10, so an offset run needs about 14 periods.
      - major
@@ -380,7 +380,7 @@ is measured as points per period and seconds per point.
      - blocker
      - The cost per period of the extracted netlist is measured at every corner in step 3c, with the integration that the seeds need, and the budget is rebuilt from it before any bench is written. The levers, each with its measured saving, are a clock cell with the fewest internal transitions per edge, bench lengths from the closed-loop τ with initial conditions near the settled state, a looser trtol, and an extracted netlist of our own with the parallel fingers of each device merged. The locked sample counts are never cut. If the measured budget does not fit 60 minutes on two cores, the overrun is reported on the issue with the figures.
      - The convergence run and its cost table (step 3c).
-     - not built yet
+     - not built yet, listed under `ibaprim:sizing`
 
 Review of the mechanism change
 ------------------------------
@@ -415,13 +415,13 @@ PULSE sources (rst, steps) do not lose breakpoints, and the error of gear at
      - blocker
      - Points per period and seconds per point are measured and budgeted separately. Merged fingers give 4.3 ms a point, and signoff accepted a merged netlist of the plan mirror (11 devices for Magic's 72) as its `extracted`. tmax 5 µs cuts the floor from 109 to 85 points. The 0.5 s target stays as the goal, and step 3c reports what the combination reaches.
      - The convergence run (step 3c). The clock study (step 2e part 1) and the benches of step 4 give their cost in the same two figures.
-     - not built yet
+     - not built yet, listed under `ibaprim:sizing`
    * - 39
      - The long-channel divider with a PWL clk of 5 ns edges, trapezoidal integration, tmax 1 µs and seeds 1 to 40 at each corner finished 117 of 120 runs. tt seed 23, ss_hot seed 4 and ff_cold seed 36 stopped at ckb 1 to 4 ns after a resolved falling edge. All three run with gear, and a deck that differs only in its nodeset levels, capacitor corner and falling-edge time ran them, so the stops depend on small details, and a few stops per hundred runs void some row in every CI run of about 300.
      - major
      - The clock study runs 1, 2, 3 and 5 ns edges on seeds 1 to 40 at all three corners and chooses the configuration's integration from that matrix, and its cost goes into the budget of finding 37. The port's edge range stays 1 to 5 ns.
      - The clock study (`make clock-study`, step 2e part 1).
-     - not built yet
+     - not built yet, listed under `primitives:spec:clock_gap`
    * - 40
      - signoff draws the same seeds for every row and a deck cannot choose its own, and one voided run fails the whole row. A row with no figure cannot stand at a release as out of reach. The proxy's ff_cold seed 2 fails its operating point under both integrations, and gear still stops 2 of 10 ff_cold seeds, so the 40 ff_cold offset runs would rarely all finish, and the plan's fallback (the same bench at the seeds that do run) cannot be built.
      - blocker
