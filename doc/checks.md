@@ -402,9 +402,9 @@ names the switch and prints no figure.
 
 The limit follows from the charge that the input capacitor misses in each half
 period. The shortfall is about 4·R_on·Cin·f_chop, which gives the figures of
-finding 6 of the design review, and with Cin = 4.2 pF and f_chop = 25 kHz a
-switch of 2.5 kΩ counts the input 0.105 % short, a tenth of the 1 % gain-error
-budget.
+finding 6 of the design review, and with Cin = 7.66 pF (200 units of 38.3 fF)
+and f_chop = 25 kHz a switch of 2.5 kΩ counts the input 0.19 % short, about a
+fifth of the 1 % gain-error budget.
 
 The deck also runs by hand from any folder, with the kit's .spiceinit and
 PDK=ihp-sg13g2. It loads mos_tt, includes the cell's netlist from build/spice,
